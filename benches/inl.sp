@@ -1,0 +1,17 @@
+censettle inl: endpoint-fit INL of 17 held levels at code 8
+.include $ROOT/netlist/wires.sp
+.include $ROOT/netlist/censettle.sp
+.param code=8
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/stimulus/inl.sp
+.options reltol=1e-5 vntol=1e-8 method=gear
+.tran 0.1n {tstop} 0 20p
+
+.control
+save v(vout) v(xdut.phi2) v(phi2e)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata inl.txt v(vout) v(xdut.phi2) v(phi2e)
+.endc
+.end

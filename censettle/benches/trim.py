@@ -1,0 +1,134 @@
+"""Trim testbench: the production trim, then the corner at the trimmed code.
+
+The code is searched once per process and passive set at 27 C and 1.8 V, as a
+production test would, and that frozen code is then simulated at the corner's own
+supply and temperature.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from censettle import deck, measure, trim
+from censettle.benches.step import analyse
+from censettle.stimulus import TRIM_PAIRS
+from censettle.waves import read_table, report
+
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+MID_CODE = 8
+STEP_DECK = deck.ROOT / "benches/step.sp"
+
+
+class Bench:
+    def __init__(self, folder, header_text, netlist):
+        self.folder = Path(folder)
+        self.netlist = netlist
+        self.headers = {}
+        self.header_text = header_text
+
+    def header(self, name, text):
+        path = self.folder / f"header_{name}.spice"
+        path.write_text(text)
+        return path
+
+    def step_deck(self, header, code, stimulus):
+        title, body = STEP_DECK.read_text().split("\n", 1)
+        for old, new in ((".param code=8", f".param code={code}"),
+                         ("$ROOT/benches/stimulus/step.sp", f"$ROOT/benches/stimulus/{stimulus}.sp")):
+            if old not in body:
+                raise ValueError(f"step deck lacks {old}")
+            body = body.replace(old, new)
+        body = body.replace("$ROOT", str(deck.ROOT))
+        return f"{title}\n.include {header}\n.include {self.netlist}\n{body}"
+
+    def step(self, header, tag, code, vdd, stimulus="step"):
+        folder = self.folder / f"{tag}_code{code}"
+        folder.mkdir(exist_ok=True)
+        deck.run(self.step_deck(header, code, stimulus), folder, "step")
+        table = read_table(folder / "step.txt")
+        if stimulus == "trim":
+            return analyse(table, vdd, deck.ROOT, "benches/stimulus/trim.csv", TRIM_PAIRS)
+        return analyse(table, vdd, deck.ROOT)
+
+    def loop_deck(self, header, code):
+        top = self.folder / "censettle_loop.sp"
+        top.write_text(deck.top_level(loop_break=True))
+        lines = ["censettle trim: hold and track loop gain by Tian's method",
+                 f".include {header}", f".include {self.netlist}",
+                 f".include {deck.WIRES}", f".include {top}",
+                 f".param code={code}", ".param track=0 tian_v=1 tian_i=0",
+                 f".include {deck.FIXTURE}",
+                 "vclk clk_source 0 dc {vdd * track}",
+                 "vinput vin_source 0 dc 0.9",
+                 ".control"]
+        for phase, track in (("hold", 0), ("track", 1)):
+            for run, (tian_v, tian_i) in (("v", (1, 0)), ("i", (0, 1))):
+                lines += [f"alterparam track={track}", f"alterparam tian_v={tian_v}",
+                          f"alterparam tian_i={tian_i}", "reset",
+                          "ac dec 40 10k 10g",
+                          f"wrdata loop_{phase}_{run}.txt v(xdut.amp) i(v.xdut.vbreak)"]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def loops(self, header, code):
+        folder = self.folder / "loop"
+        folder.mkdir(exist_ok=True)
+        deck.run(self.loop_deck(header, code), folder, "loop")
+        margins = {}
+        for phase in ("hold", "track"):
+            runs = [self.ac_pair(folder / f"loop_{phase}_{run}.txt") for run in ("v", "i")]
+            frequency = runs[0][0]
+            gain = measure.tian_loop_gain(runs[0][1:], runs[1][1:])
+            margins[phase] = measure.phase_margin(frequency, gain)
+        return margins
+
+    @staticmethod
+    def ac_pair(path):
+        # wrdata of complex vectors: frequency, real, imaginary for each vector
+        rows = np.loadtxt(path, ndmin=2)
+        if rows.shape[1] != 6:
+            raise ValueError(f"{path}: expected two complex vectors")
+        return rows[:, 0], rows[:, 1] + 1j * rows[:, 2], rows[:, 4] + 1j * rows[:, 5]
+
+
+def main():
+    env = deck.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header_text = Path(env["SIGNOFF_HEADER"]).read_text()
+    vdd = float(env["SIGNOFF_VDD"])
+    bench = Bench(folder, header_text, env["SIGNOFF_NETLIST"])
+    production = bench.header("trim", deck.retarget_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD))
+    corner = bench.header("corner", header_text)
+
+    def simulate(code):
+        return bench.step(production, "trim", code, TRIM_VDD, stimulus="trim").responses["up"]
+
+    result = trim.search(simulate, start=MID_CODE)
+    for trial in result.tried:
+        print(f"trim code {trial.code}: settling {trial.settling * 1e9:.2f} ns, "
+              f"extrema {[round(value * 1e3, 3) for _, value in trial.extrema]} mV")
+
+    trimmed = bench.step(corner, "corner", result.code, vdd)
+    mid = trimmed if result.code == MID_CODE else bench.step(corner, "corner", MID_CODE, vdd)
+    worst = max(trimmed.settling.values())
+    worst_mid = max(mid.settling.values())
+    margins = bench.loops(corner, result.code)
+
+    report("code", result.code)
+    report("settle_ns", worst * 1e9)
+    report("settle_margin_ns", min(trimmed.margin.values()) * 1e9)
+    report("settle_mid_ns", worst_mid * 1e9)
+    # neither settling is no gain: an undecided figure must not pass
+    gain = -np.inf if np.isinf(worst) else worst_mid - worst
+    report("gain_over_mid_ns", gain * 1e9)
+    report("ugf_hold_mhz", margins["hold"][0] / 1e6)
+    report("pm_hold_deg", margins["hold"][1])
+    report("ugf_track_mhz", margins["track"][0] / 1e6)
+    report("pm_track_deg", margins["track"][1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+"""Decks that the Python command benches write around the top level."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "netlist/censettle.sp"
+WIRES = ROOT / "netlist/wires.sp"
+FIXTURE = ROOT / "benches/fixture.sp"
+NGSPICE_SECONDS = 1800
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def retarget_header(text, temp=None, vdd=None):
+    """The corner's header at another temperature or supply, for the production trim."""
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+        if count != 1:
+            raise ValueError("header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd:g}", text)
+        if count != 1:
+            raise ValueError("header has no single .param vdd line")
+    return text
+
+
+def top_level(loop_break=False):
+    """The top level; with loop_break the amplifier output (ota and ccomp) is split
+    from the rest of vout by a Tian probe, and X gets a DC path to vout.
+
+    The path is 1 Gohm, not 1 Tohm: the off S4 leaks about 0.6 pA out of X, which
+    across 1 Tohm would park the held output near 1.2 V, a level set by leakage that
+    moves with corner. 1 Gohm with Cs is a pole at 80 Hz, far below the sweep."""
+    text = TOP.read_text()
+    if not loop_break:
+        return text
+    replacements = [
+        (r"(?m)^(xota \S+ \S+ )vout( )", r"\1amp\2"),
+        (r"(?m)^(xccomp \S+ )vout( ccomp)$", r"\1amp\2"),
+    ]
+    for pattern, replacement in replacements:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise ValueError(f"top level does not match {pattern!r}")
+    probe = ("vbreak amp vout dc 0 ac {tian_v}\n"
+             "ibreak 0 amp dc 0 ac {tian_i}\n"
+             "rhold_level x vout 1e9\n")
+    text = text.replace(".ends censettle", probe + ".ends censettle")
+    return text
+
+
+def run(deck_text, folder, name):
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=NGSPICE_SECONDS)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    fatal = re.search(r"(?m)^\s*(Error|ERROR|.*[Aa]borted|.*[Ss]ingular matrix|.*[Tt]imestep too small).*$",
+                      result.stdout + result.stderr)
+    if result.returncode != 0 or fatal:
+        raise RuntimeError(f"ngspice failed on {deck}: {fatal.group(0) if fatal else result.returncode}")
+    return folder
