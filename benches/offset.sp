@@ -8,10 +8,10 @@ censettle offset: held output minus input at 0.9 V, one mismatch sample
 .tran 0.1n {tstop} 0 0.1n
 
 .control
-save v(vout) v(xdut.phi2) v(phi2e)
+save v(vout) v(xdut.phi2) v(phi2e) v(xdut.x) v(vcm)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt v(vout) v(xdut.phi2) v(phi2e)
+wrdata offset.txt v(vout) v(xdut.phi2) v(phi2e) v(xdut.x) v(vcm)
 .endc
 .end

@@ -17,6 +17,7 @@ from censettle.waves import report, run_folder
 
 F_LOW, F_HIGH = 1e3, 10e9
 CS = 2e-12
+LINEAR_WINDOW = 0.05     # V, X from vcm
 
 
 def spectrum(path):
@@ -28,8 +29,22 @@ def spectrum(path):
     return rows[:, 0], rows[:, 1]
 
 
+def check_linear(path):
+    """The amplifier must hold X at vcm in the operating point, or the spectrum is that of a railed stage."""
+    if not path.is_file():
+        raise ValueError(f"no operating point {path}")
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape != (1, 4):
+        raise ValueError(f"{path}: expected one row of x and vcm")
+    x, vcm = rows[0, 1], rows[0, 3]
+    if abs(x - vcm) > LINEAR_WINDOW:
+        raise ValueError(f"{path}: X sits {x - vcm:+.3f} V from vcm, so the amplifier is not linear")
+
+
 def main():
     folder = run_folder()
+    check_linear(folder / "op_track.txt")
+    check_linear(folder / "op_hold.txt")
     track = measure.integrate_density(*spectrum(folder / "noise_track.txt"), F_LOW, F_HIGH)
     hold = measure.integrate_density(*spectrum(folder / "noise_hold.txt"), F_LOW, F_HIGH)
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
