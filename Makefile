@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/censettle.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all gmid stimulus typical test signoff check twopole tolerance clean
+.PHONY: all gmid stimulus typical test signoff check twopole tolerance cells clean
 
 all: stimulus
 
@@ -14,7 +14,7 @@ stimulus:
 
 # whole track-and-hold at typical, one bench after another
 typical: stimulus
-	for bench in step inl noise trim; do \
+	for bench in step inl noise offset trim twopole; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
@@ -31,11 +31,15 @@ check: test signoff
 
 # two-pole (doublet-cancelled) sizing of the same amplifier, for the speed comparison
 twopole: stimulus
-	$(PYTHON) -m censettle.twopole
+	signoff sim $(CONFIG) twopole --corner tt
 
 # step and inl once more at reltol 1e-6
 tolerance: stimulus
 	$(PYTHON) -m censettle.tolerance
+
+# block benches of the cells at tt, one after another
+cells:
+	cd benches/cells && for deck in *.sp; do ngspice -b $$deck || exit 1; done
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from censettle import measure
 from censettle.benches.held import held_values, worst_error
@@ -24,7 +25,7 @@ class StepRun:
 
 def analyse(table, vdd, root=".", schedule=SCHEDULE, pairs=STEP_PAIRS):
     time, vout = column(table, "time"), column(table, "v(vout)")
-    held = held_values(table, f"{root}/{schedule}", vdd)
+    held = held_values(table, Path(root) / schedule, vdd)
     responses, settling, margin = {}, {}, {}
     for direction, (step, reference) in zip(("up", "down"), pairs):
         # the reference follows further normal periods at the same level, then a

@@ -22,9 +22,10 @@ STEP_DECK = deck.ROOT / "benches/step.sp"
 
 
 class Bench:
-    def __init__(self, folder, header_text, netlist):
+    def __init__(self, folder, header_text, netlist, top=None):
         self.folder = Path(folder)
         self.netlist = netlist
+        self.top = top
         self.headers = {}
         self.header_text = header_text
 
@@ -40,6 +41,10 @@ class Bench:
             if old not in body:
                 raise ValueError(f"step deck lacks {old}")
             body = body.replace(old, new)
+        if self.top is not None:
+            if ".include $ROOT/netlist/censettle.sp" not in body:
+                raise ValueError("step deck lacks the top-level include")
+            body = body.replace(".include $ROOT/netlist/censettle.sp", f".include {self.top}")
         body = body.replace("$ROOT", str(deck.ROOT))
         return f"{title}\n.include {header}\n.include {self.netlist}\n{body}"
 

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand and reported the faults below,
+each with the case that fails. A second reading of the plan added cases C1 to
+C4. We keep here the finding, its severity, what was done, and the run or test
+that covers it now. "Not run yet" means exactly that.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A strong second stage puts the first non-dominant pole near four times the
+       hold loop's crossover. The zero then leaves a slow closed-loop pole, the step
+       never rings, settling improves at every lower code and the trim has no
+       extrema to read.
+     - Blocks the design
+     - gm6, Cc and Rz sized together (gm6 2.7 mS at 600 uA, Cc 2.0 pF, Rz 1.40
+       kohm at code 8). Rz was set by the practical procedure of the thesis's
+       "Discussion" section on the transistor step, not by the solver, which is not
+       built yet. The zero sits at about 77 MHz, below the 133 MHz hold crossover.
+     - ``step`` and ``twopole`` at tt; ``trim`` at every corner. Open: the
+       up step at code 8 shows one extremum of +0.35 mV, not both bounds
+       (``doc/failures.rst``).
+   * - R2
+     - The noise budget did not add up, left out the second stage and the vcm
+       source, and used a single-pole bandwidth.
+     - Blocks the noise row
+     - ``vcm`` decoupled by 5 pF inside ``bias``. The estimate integrates the
+       closed-loop ``.noise`` of every source in track (across Cs) and in hold (at
+       the output).
+     - ``noise`` at every corner at 125 C. Open: 313 uV at tt against 150 uV.
+   * - R3
+     - A linear chain of series segments cannot give both the range and the step.
+     - Blocks the trim
+     - Parallel binary branches with a fixed branch, R = 8 Ru / (23 - code), 912 to
+       2620 ohm at tt, code 8 at 1398 ohm. The law is reciprocal, so the step grows
+       with the code (4.5 to 12.5%).
+     - ``benches/cells/rtrim_codes.sp`` (resistance against code); ``trim`` picks
+       code 4 at ss_hot, inside the range.
+   * - R4
+     - S1's resistance change over the input range limits SFDR to about 66 dB.
+     - Costs margin
+     - S1 is a transmission gate of 200 um ``nfet_01v8_lvt`` and 800 um
+       ``pfet_01v8``.
+     - ``benches/cells/sampler_ron.sp``. The SFDR rows need the model, which is
+       not built yet.
+   * - R5
+     - The converter sampled on the edge that opens S3, so S3's charge bowed the
+       transfer curve.
+     - Blocks INL as the converter sees it
+     - ``clkgen`` makes ``phi2e``, which drives the converter's switch and falls
+       before ``phi2``. Held values are read 0.3 ns before ``phi2e`` falls through
+       mid-rail.
+     - ``inl`` and ``step`` at every corner; ``tests/test_benches.py``
+       (held value reading).
+   * - R6
+     - The trim had no rule for a response with one extremum or none, and a
+       ``.meas`` that finds nothing keeps a stale value.
+     - Blocks the trim
+     - Settling is the last exit from the band, computed in Python. The extrema set
+       only the direction (overshoot past the band means a higher code, none means
+       a lower code). A truncated or missing waveform fails.
+     - ``tests/test_trim.py`` on synthetic responses with two, one and no
+       extrema, peaks in both orders, truncated and missing waveforms.
+   * - R7
+     - The default tolerance was coarser than the figures read.
+     - Costs margin
+     - reltol 1e-5, vntol 1e-8, gear, and a 20 ps maximum step in ``step``,
+       ``trim`` and ``inl``.
+     - ``make tolerance``: one rerun of ``step`` and ``inl`` at reltol 1e-6
+       (README, "Recorded runs").
+   * - Minor
+     - The converter's capacitor keeps the previous sample, so slewing happens in
+       both directions.
+     - Minor
+     - The ``step`` sequence steps up and down, and the fixture's converter keeps
+       its charge.
+     - ``step`` prints both directions.
+   * - Minor
+     - The second-stage current was given as two figures.
+     - Minor
+     - One figure, 600 uA, set by the rising slew.
+     - ``step`` (power and settling).
+   * - Minor
+     - The CPU time of one simulated period was not known.
+     - Minor
+     - Recorded from the ``step`` run.
+     - ``make tolerance`` prints it.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A trim code picked at each corner hides the shipped part, which keeps one
+       code over temperature and supply.
+     - Rows settling, phase margin, track stability
+     - The ``trim`` bench searches once at 27 C and 1.8 V with the corner's
+       process and passives, then freezes that code at the corner's own supply and
+       temperature.
+     - ``trim`` at every corner.
+   * - C2
+     - Settling measured against the same sample's stretched hold passes a
+       wrongly sampled value.
+     - Rows settling, hold, INL
+     - The reference is a later sample at the same level, held after one or two
+       more normal periods and then stretched. ``step`` also prints the track error
+       (step sample against the next sample at the same level).
+     - ``step``, ``trim``; ``tests/test_benches.py`` (a step sample 5 mV off never
+       settles).
+   * - C3
+     - Rows required on extracted transistors run on the schematic, and nothing
+       puts the extracted cells into the whole circuit.
+     - Rows settling, INL, phase margin
+     - Not built yet. When ``ota``, ``rtrim`` and ``ccomp`` are drawn, CI must build
+       the top level from their fresh extractions for these rows, fail when one is
+       missing, and keep the wire estimates between the cells.
+     - Pending (``layout``).
+   * - C4
+     - Series trim segments need bypass switches too large for the compensation
+       node.
+     - Blocks the trim
+     - Parallel binary ``res_high_po`` branches; the switches are a few kohm.
+     - ``benches/cells/rtrim_codes.sp``, ``trim``.

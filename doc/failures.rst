@@ -1,0 +1,128 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first circuit at typical, with
+its cause and the fix. Figures are from the schematic at tt unless a corner is
+named. Entries marked open are also rows of ``signoff/pending``.
+
+Bias line kicked by the output
+------------------------------
+
+The first ``bias`` ran the PMOS diode on ``vbp`` at 20 uA. The output and the
+tail swing at every hold start and kick ``vbp`` through about 0.2 pF of drain
+overlap. With the diode's low gm against about 6 pF of gates, the load current
+came back slowly and left a 2 mV tail past 20 ns of hold. The diode now carries
+100 uA (ten units of the reference), which brings its recovery to a few
+nanoseconds.
+
+Reference common mode disturbed by the input pair
+-------------------------------------------------
+
+A wide input pair (gm/ID near weak inversion) put several picofarads of gate on
+``vcm`` and on X. Each hold start pulled ``vcm`` through its 1 kohm source and
+the disturbance reached the held value. The pair was cut to 60/0.5 um, and
+``bias`` carries 5 pF of MIM on ``vcm``.
+
+Second stage cut off in the rising slew
+---------------------------------------
+
+With 300 uA in the output stage, a rising step needs more than
+Itail (1 + CL/Cc) from M7, so M6 switched off and the output overshot as n1
+recovered. The output stage now runs at 600 uA. A slew-recovery undershoot of
+about 6 mV remains after the rising slew at tt (see the open entry on the
+decompressed response).
+
+Converter switch kicks the output
+---------------------------------
+
+The converter's transmission gate starts to turn off about 0.1 ns before
+``phi2e`` crosses mid-rail and kicks ``vout`` as it does. Held values read at the
+crossing carried part of that kick. The testbenches now read the held value
+0.3 ns before ``phi2e`` falls through mid-rail, which is the converter's own
+sampling instant.
+
+Series trim switches
+--------------------
+
+A chain of series segments shorted by transmission gates needed switches too
+large for the compensation node. At ss_cold the gates sit near threshold at the
+1 V level of n1, and the widths put about 1 pF along the resistor. ``rtrim`` now
+switches binary-weighted ``res_high_po`` branches in parallel with a fixed
+branch, with switches of a few kohm.
+
+Noise bench ran on a railed amplifier
+-------------------------------------
+
+The hold ``.noise`` gave X its DC level through a resistor to ``xdut.vout``. That
+name is a new, floating node, because a port takes the name of the net outside
+the subcircuit. X had no DC path, the operating point railed the output at 1.8 V,
+and the hold noise read 46 uV instead of 239 uV. The resistor now goes to
+``vout``, is noiseless, and the post-processing refuses an operating point in
+which X is more than 50 mV from ``vcm``.
+
+Track offset read after S4 opened
+---------------------------------
+
+The offset testbench first read X minus ``vcm`` 1 ns before the hold, after S4
+had opened and kicked X by about 40 mV. It now reads 5 ns before the hold.
+
+Comment syntax in cells
+-----------------------
+
+Inline ``$`` comments on device lines broke netgen's reading of the cells.
+Reasons now sit on ``*`` lines above each device.
+
+Loop-gain probe on the wrong side
+---------------------------------
+
+The first Tian probe injected its current on the amplifier side of the break
+and read a loop gain that did not match the open-loop response. The current
+source now injects at the probe's far node, as the method requires, and a test
+deck with a known two-pole loop (``tests/cases/tian_two_pole.sp``) checks it.
+
+Fatal-line match on the deck title
+----------------------------------
+
+The check for ngspice errors matched the word "error" in a deck title and
+failed good runs. It now matches only lines that begin with an error.
+
+First-stage headroom at 125 C (open)
+------------------------------------
+
+With ``vcm`` at 0.6 V the tail sits at 0.6 V plus the pair's VSG, and n1 sits at
+the VGS of M6. At 125 C the pair keeps only 0.25 to 0.29 V of VSD, the first
+stage gain falls to 4 to 6 and the DC gain to 107 (ff_hot) to 155 (tt at
+125 C), against 700 at tt and 27 C. The gain error reaches 0.7% and the
+endpoint INL misses 0.4 mV at ss_hot (0.42 mV) and ff_hot (0.90 mV). A pair of
+120/1 um with the mirror and M6 at L = 1 um raised the DC gain to about 2000 at
+tt and ff_hot, both at 125 C, in operating-point runs. It is not yet in the
+cells, because gm6 doubles and the compensation has to be sized again with it.
+
+Output noise (open)
+-------------------
+
+The held output noise at 125 C is 313 uV at tt against 150 uV. Track and hold
+contribute 201 and 239 uV. The largest terms are the mirror and the second stage
+(``nfet_01v8_lvt``, whose channel noise in the kit's model is about three times
+4kTgm at 10 MHz), M7 and the bias chain through ``vbp``. The input pair itself
+contributes about 65 uV. Attempts so far, with the track term before the hold
+operating point was mended:
+
+#. Cc from 2.0 to 3.0 pF: track 201 to 195 uV. Most of the track noise lies
+   between 30 and 300 MHz, above the loop's crossover, so Cc barely acts.
+#. 10 pF of MIM on ``vbp``: track 201 to 185 uV.
+#. Pair and mirror at L = 1 um with a wider output device: track 201 to 213 uV.
+
+A second stage and mirror on quieter devices, a filtered bias line and a larger
+Cc with more first-stage current are the next steps.
+
+Decompressed response not at the bounds (open)
+----------------------------------------------
+
+At tt the full-scale rising step slews, dips about 6 mV below the settled value
+as the second stage recovers, and then settles with one small overshoot
+(+0.35 mV at code 8). Code 7 rings to +3.9 and -4.3 mV, outside the 0.8 mV band,
+so the optimum lies between the two codes. Lowering Cc by 1 to 3% at code 8 moves
+the first extremum from +0.35 to +1.6 mV while the slew-recovery dip stays near
+-8 mV. The step's shape is set by the slew recovery more than by the small-signal
+doublet, and the trim reads it as it is.

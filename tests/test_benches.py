@@ -1,0 +1,305 @@
+import math
+
+import numpy as np
+import pytest
+
+from censettle import stimulus
+from censettle.benches import held, noise, twopole
+from censettle.benches.step import BAND, analyse
+from censettle.tolerance import periods, tighten
+from censettle.waves import column, read_table, report
+
+VDD = 1.8
+
+
+# STIMULUS
+
+
+def test_schedule_timing():
+    samples = stimulus.schedule([0.5, 1.3, 1.3], stretched=(1,))
+    first, second, third = samples
+    assert first.track_start == pytest.approx(stimulus.START)
+    assert first.hold_start - first.track_start == pytest.approx(stimulus.TRACK)
+    assert first.hold_end - first.hold_start == pytest.approx(stimulus.PERIOD - stimulus.TRACK)
+    assert second.hold_end - second.hold_start == pytest.approx(
+        stimulus.PERIOD - stimulus.TRACK + stimulus.STRETCH)
+    assert third.track_start == pytest.approx(second.hold_end)
+    assert [s.stretched for s in samples] == [False, True, False]
+
+
+def test_clock_rises_at_track_and_falls_at_hold():
+    samples = stimulus.schedule([0.9, 0.9])
+    points = stimulus.clock_pwl(samples, vdd="v")
+    rising = [t for (t, v), (t_next, v_next) in zip(points, points[1:]) if v == "0" and v_next == "{v}"]
+    falling = [t for (t, v), (t_next, v_next) in zip(points, points[1:]) if v == "{v}" and v_next == "0"]
+    assert rising[:2] == pytest.approx([s.track_start for s in samples])
+    assert falling == pytest.approx([s.hold_start for s in samples])
+    # one last rise ends the final hold
+    assert rising[-1] == pytest.approx(samples[-1].hold_end)
+
+
+def test_input_moves_inside_the_hold_of_the_sample_before():
+    samples = stimulus.schedule([0.5, 1.3, 1.3])
+    points = stimulus.input_pwl(samples)
+    assert points[0] == (0.0, "0.5")
+    (t_leave, leave), (t_arrive, arrive) = points[1], points[2]
+    assert (leave, arrive) == ("0.5", "1.3")
+    assert samples[0].hold_start < t_leave < t_arrive < samples[1].track_start
+    assert len(points) == 3
+
+
+def test_schedule_round_trip(tmp_path):
+    samples = stimulus.schedule(stimulus.STEP_LEVELS, stimulus.STEP_STRETCHED)
+    stimulus.write_schedule(tmp_path / "s.csv", samples)
+    back = stimulus.read_schedule(tmp_path / "s.csv")
+    assert [s.level for s in back] == stimulus.STEP_LEVELS
+    assert [s.stretched for s in back] == [s.stretched for s in samples]
+    assert back[-1].hold_end == pytest.approx(samples[-1].hold_end, rel=1e-4)
+
+
+@pytest.mark.parametrize("text", ["", "time,level\n1,2\n", "index,level,track_start,hold_start,hold_end,stretched\n",
+                                  "index,level,track_start,hold_start,hold_end,stretched\n0,0.5,1e-7\n"])
+def test_garbled_schedule_fails(tmp_path, text):
+    path = tmp_path / "s.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        stimulus.read_schedule(path)
+
+
+def test_step_pairs_are_a_step_and_its_later_reference():
+    for step, reference in stimulus.STEP_PAIRS + stimulus.TRIM_PAIRS:
+        levels = stimulus.STEP_LEVELS if (step, reference) in stimulus.STEP_PAIRS else stimulus.TRIM_LEVELS
+        assert levels[step] != levels[step - 1]
+        assert levels[reference] == levels[step]
+        assert reference - step >= 2
+    assert {stimulus.STEP_LEVELS[2], stimulus.STEP_LEVELS[6]} == {1.3, 0.5}
+
+
+# WAVEFORM FILES
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_table(tmp_path):
+    write_table(tmp_path / "w.txt", ["time", "v(vout)"], [[0, 1], [1e-9, 2], [2e-9, 3]])
+    table = read_table(tmp_path / "w.txt")
+    assert column(table, "v(vout)") == pytest.approx([1, 2, 3])
+    with pytest.raises(ValueError):
+        column(table, "v(x)")
+
+
+@pytest.mark.parametrize("text", ["time v(vout)\n", "time v(vout)\n0 1\n1 x\n", "time v(vout)\n0 1\n1 2 3\n",
+                                  "time v(vout)\n0 1\n1 nan\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_table(tmp_path / "none.txt")
+
+
+def test_report_prints_never_settled_far_past_the_limit(capsys):
+    report("a", math.inf)
+    report("b", -math.inf)
+    report("c", 1.23456)
+    assert capsys.readouterr().out.split("\n")[:3] == ["a = 1e+30", "b = -1e+30", "c = 1.235"]
+    with pytest.raises(ValueError):
+        report("d", math.nan)
+
+
+# HELD VALUES AND SETTLING
+
+
+def clocked_table(samples, values, settle_tau=2e-9, ring=0.0, step=0.05e-9):
+    """phi2 high in hold, phi2e falling at the hold end, vout settling to each value in hold."""
+    end = samples[-1].hold_end + 5e-9
+    time = np.arange(0, end, step)
+    phi2 = np.zeros_like(time)
+    phi2e = np.zeros_like(time)
+    vout = np.full_like(time, 0.6)
+    for sample, value in zip(samples, values):
+        inside = (time >= sample.hold_start) & (time < sample.hold_end)
+        phi2[inside] = VDD
+        phi2e[(time >= sample.hold_start - 1e-9) & (time < sample.hold_end)] = VDD
+        elapsed = time[inside] - sample.hold_start
+        decay = np.exp(-elapsed / settle_tau)
+        vout[inside] = value + (0.6 - value) * decay * np.cos(ring * elapsed)
+    return {"time": time, "v(vout)": vout, "v(xdut.phi2)": phi2, "v(phi2e)": phi2e}
+
+
+def test_held_values_are_read_before_phi2e_falls(tmp_path):
+    samples = stimulus.schedule([0.5, 0.7, 1.1])
+    stimulus.write_schedule(tmp_path / "s.csv", samples)
+    table = clocked_table(samples, [0.5, 0.7, 1.1])
+    values = held.held_values(table, tmp_path / "s.csv", VDD)
+    assert [item.value for item in values] == pytest.approx([0.5, 0.7, 1.1], abs=1e-6)
+    for item, sample in zip(values, samples):
+        assert item.hold_end == pytest.approx(sample.hold_end - held.READ_LEAD, abs=0.1e-9)
+        assert item.hold_start == pytest.approx(sample.hold_start, abs=0.1e-9)
+
+
+def test_held_values_fail_without_an_edge(tmp_path):
+    samples = stimulus.schedule([0.5, 0.7])
+    stimulus.write_schedule(tmp_path / "s.csv", samples)
+    table = clocked_table(samples, [0.5, 0.7])
+    table["v(phi2e)"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError):
+        held.held_values(table, tmp_path / "s.csv", VDD)
+
+
+@pytest.mark.parametrize("errors,expected", [((0.0, 2e-3, -5e-3), -5e-3), ((0.0, -5e-3, 2e-3), -5e-3),
+                                             ((0.0, 5e-3, -2e-3), 5e-3), ((9.0, 1e-3, 0.0), 1e-3)])
+def test_worst_error_in_both_orders(errors, expected):
+    samples = stimulus.schedule([0.5, 0.6, 0.7])
+    items = [held.Held(s, s.hold_start, s.hold_end, s.level + e) for s, e in zip(samples, errors)]
+    assert held.worst_error(items) == pytest.approx(expected)
+
+
+def test_settling_of_a_known_exponential(tmp_path):
+    # up step 0.5 -> 1.3 at sample 2 settles as exp(-t/tau) from 0.6 V, so it
+    # leaves the 0.8 mV band at tau ln(0.7 / 0.8e-3)
+    levels = stimulus.TRIM_LEVELS
+    samples = stimulus.schedule(levels, stimulus.TRIM_STRETCHED)
+    stimulus.write_schedule(tmp_path / "s.csv", samples)
+    tau = 2e-9
+    table = clocked_table(samples, levels, settle_tau=tau, step=0.02e-9)
+    run = analyse(table, VDD, ".", str(tmp_path / "s.csv"), stimulus.TRIM_PAIRS)
+    expected = tau * math.log(0.7 / BAND)
+    assert run.settling["up"] == pytest.approx(expected, abs=0.05e-9)
+    assert run.margin["up"] == pytest.approx(samples[2].hold_end - held.READ_LEAD - samples[2].hold_start
+                                             - expected, abs=0.1e-9)
+
+
+def test_settling_is_against_the_later_reference(tmp_path):
+    # the step sample settles 5 mV away from where the later samples hold, so it never settles
+    levels = stimulus.TRIM_LEVELS
+    samples = stimulus.schedule(levels, stimulus.TRIM_STRETCHED)
+    stimulus.write_schedule(tmp_path / "s.csv", samples)
+    values = list(levels)
+    values[2] += 5e-3
+    table = clocked_table(samples, values)
+    run = analyse(table, VDD, ".", str(tmp_path / "s.csv"), stimulus.TRIM_PAIRS)
+    assert math.isinf(run.settling["up"])
+
+
+# NOISE
+
+
+def write_op(path, x, vcm):
+    path.write_text(f" 1.8 {x:.6e} 1.8 {vcm:.6e}\n")
+
+
+def test_linear_operating_point_passes(tmp_path):
+    write_op(tmp_path / "op.txt", 0.602, 0.6)
+    noise.check_linear(tmp_path / "op.txt")
+
+
+@pytest.mark.parametrize("x", [0.19, 1.79, 0.66])
+def test_railed_operating_point_fails(tmp_path, x):
+    write_op(tmp_path / "op.txt", x, 0.6)
+    with pytest.raises(ValueError):
+        noise.check_linear(tmp_path / "op.txt")
+
+
+def test_garbled_or_missing_operating_point_fails(tmp_path):
+    (tmp_path / "op.txt").write_text("1.8 0.6\n")
+    with pytest.raises(ValueError):
+        noise.check_linear(tmp_path / "op.txt")
+    with pytest.raises(ValueError):
+        noise.check_linear(tmp_path / "none.txt")
+    with pytest.raises(ValueError):
+        noise.spectrum(tmp_path / "none.txt")
+
+
+# TWO-POLE SIZING
+
+
+def test_damping_of_the_band():
+    # 1% overshoot at zeta 0.826, 0.1% at 0.910
+    assert twopole.damping(0.01) == pytest.approx(0.826, abs=1e-3)
+    assert twopole.damping(0.001) == pytest.approx(0.910, abs=1e-3)
+    with pytest.raises(ValueError):
+        twopole.damping(0)
+
+
+def amplifier():
+    return twopole.SmallSignal(gm1=1.35e-3, gm6=2.68e-3, c1=0.7e-12, cx=0.15e-12, cl=1.4e-12)
+
+
+def test_two_pole_sizing_meets_both_conditions():
+    values, beta = amplifier(), 0.93
+    rz, cc = twopole.two_pole_sizing(values, 1e-3, beta)
+    zero = 1 / (cc * (rz - 1 / values.gm6))
+    assert zero == pytest.approx(twopole.output_pole(values, cc), rel=1e-9)
+    unity = beta * values.gm1 / cc
+    assert (1 / (rz * values.c1)) / unity == pytest.approx(4 * twopole.damping(1e-3) ** 2, rel=1e-6)
+    # worked by hand: about 2.3 pF and 820 ohm
+    assert cc == pytest.approx(2.3e-12, rel=0.1)
+    assert rz == pytest.approx(820, rel=0.1)
+
+
+def test_tighter_band_needs_more_damping():
+    loose = twopole.two_pole_sizing(amplifier(), 1e-2, 0.93)
+    tight = twopole.two_pole_sizing(amplifier(), 1e-3, 0.93)
+    assert tight[1] > loose[1]
+    assert tight[0] < loose[0]
+
+
+def test_two_pole_sizing_rejects_bad_values():
+    bad = twopole.SmallSignal(gm1=-1e-3, gm6=2e-3, c1=1e-12, cx=0.1e-12, cl=1e-12)
+    with pytest.raises(ValueError):
+        twopole.two_pole_sizing(bad, 1e-3, 0.9)
+    with pytest.raises(ValueError):
+        twopole.two_pole_sizing(amplifier(), 1e-3, 1.5)
+
+
+def test_resistor_and_plate_sizes():
+    # R = 277 + 230.3 l, as read at tt
+    short, long = (9.72, 277 + 230.3 * 9.72), (29.16, 277 + 230.3 * 29.16)
+    assert twopole.resistor_length(1000, short, long) == pytest.approx((1000 - 277) / 230.3, rel=1e-6)
+    assert twopole.resistor_length(1000, long, short) == pytest.approx((1000 - 277) / 230.3, rel=1e-6)
+    with pytest.raises(ValueError):
+        twopole.resistor_length(200, short, long)
+    side = twopole.plate_side(2e-12)
+    assert 4 * 2e-15 * (side + 0.3) ** 2 == pytest.approx(2e-12)
+    with pytest.raises(ValueError):
+        twopole.plate_side(40e-12)
+
+
+def test_operating_point_log_is_read_and_checked():
+    names = {"m1": "pfet_01v8_lvt", "m2": "pfet_01v8_lvt", "m4": "nfet_01v8_lvt",
+             "m6": "nfet_01v8_lvt", "m7": "pfet_01v8"}
+    lines = []
+    for name, model in names.items():
+        for item, value in (("gm", 1e-3), ("cgg", 1e-13), ("cdd", 1e-16), ("capbd", 1e-14)):
+            lines.append(f"@m.xdut.xota.x{name}.msky130_fd_pr__{model}[{item}] = {value}")
+    lines += ["i(vcal0) = 4e-05", "i(vcal1) = 1e-05", "v(xdut.x) = 0.601", "v(vcm) = 0.6"]
+    small, calibration = twopole.read_op("\n".join(lines))
+    assert small.gm6 == pytest.approx(1e-3)
+    assert small.c1 == pytest.approx(1e-13 + 2 * (1e-16 + 1e-14) + twopole.WIRE_N1)
+    assert calibration == [(9.72, pytest.approx(2500)), (29.16, pytest.approx(10000))]
+    without_gm2 = [line for line in lines if "xm2" not in line or "[gm]" not in line]
+    with pytest.raises(ValueError):
+        twopole.read_op("\n".join(without_gm2))
+    with pytest.raises(ValueError):
+        twopole.read_op("\n".join(lines).replace("v(xdut.x) = 0.601", "v(xdut.x) = 1.79"))
+
+
+# TOLERANCE RERUN
+
+
+def test_tighten_the_tolerance():
+    deck = "* t\n.options reltol=1e-5 vntol=1e-8 method=gear\n.param tstop=2005.0n\n"
+    assert ".options reltol=1e-6 vntol=1e-8 method=gear" in tighten(deck)
+    assert periods(deck) == pytest.approx(20.05)
+    with pytest.raises(ValueError):
+        tighten("* t\n.tran 1n 10n\n")
+    with pytest.raises(ValueError):
+        periods("* t\n")
