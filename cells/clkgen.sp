@@ -1,146 +1,89 @@
 .subckt clkgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd vss
 
 * INPUT BUFFER
+* PMOS are 2.4 to 2.5 times the NMOS width for equal edges, and series pairs 4 times.
 * 1 um keeps the load on the clock pin small
 xclkinn clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.5 times n for equal edges
 xclkinp clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * fans out to the latch and the hold-end delay
 xclkbufn clk_p clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.5 times n for equal edges
 xclkbufp clk_p clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * HOLD-END DELAY
 * track_off rises about 1.5 ns after clk falls and falls as soon as clk rises. Starting
 * hold late keeps the hold window under 48 ns at the fast corner.
-* one of six long-channel stages
 xhold1n hold_delay1 clk_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xhold1p hold_delay1 clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of six long-channel stages
 xhold2n hold_delay2 hold_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xhold2p hold_delay2 hold_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of six long-channel stages
 xhold3n hold_delay3 hold_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xhold3p hold_delay3 hold_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of six long-channel stages
 xhold4n hold_delay4 hold_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xhold4p hold_delay4 hold_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of six long-channel stages
 xhold5n hold_delay5 hold_delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xhold5p hold_delay5 hold_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of six long-channel stages
 xhold6n clk_late hold_delay5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xhold6p clk_late hold_delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum-size gate, light fanout
 xholdendna track_off clk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same as the other input
 xholdendnb track_off clk_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* series pair, four times n
 xholdendpa holdend_mid clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* series pair, four times n
 xholdendpb track_off clk_late holdend_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NON-OVERLAP LATCH
 * Each side waits for the other phase's driven output, seen through two slow stages
 * that set the gap to about 1 ns.
-* one of two long-channel stages that widen the gap
 xsense1_1n sense1_delay1 phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xsense1_1p sense1_delay1 phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of two long-channel stages that widen the gap
 xsense1_2n phi1_sense sense1_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xsense1_2p phi1_sense sense1_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of two long-channel stages that widen the gap
 xsense2_1n sense2_delay1 phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xsense2_1p sense2_delay1 phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of two long-channel stages that widen the gap
 xsense2_2n phi2_sense sense2_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xsense2_2p phi2_sense sense2_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum-size gate, light fanout
 xlatch1na latch1 track_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same as the other input
 xlatch1nb latch1 phi2_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* series pair, four times n
 xlatch1pa latch1_mid track_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* series pair, four times n
 xlatch1pb latch1 phi2_sense latch1_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum-size gate, light fanout
 xlatch2na latch2 clk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same as the other input
 xlatch2nb latch2 phi1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* series pair, four times n
 xlatch2pa latch2_mid clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* series pair, four times n
 xlatch2pb latch2 phi1_sense latch2_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PHASE 1 EARLY LEAD
-* one of four long-channel stages that set the lead
 xlead1_1n lead1_delay1 latch1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xlead1_1p lead1_delay1 latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of four long-channel stages that set the lead
 xlead1_2n lead1_delay2 lead1_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xlead1_2p lead1_delay2 lead1_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of four long-channel stages that set the lead
 xlead1_3n lead1_delay3 lead1_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xlead1_3p lead1_delay3 lead1_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of four long-channel stages that set the lead
 xlead1_4n latch1_late lead1_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xlead1_4p latch1_late lead1_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-down matches the late gate, so both phases rise together
 xearly1n phi1e_n latch1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.5 times n for equal edges
 xearly1p phi1e_n latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * rises with the latch, falls after the lead
 xlate1na phi1_n latch1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same as the other input
 xlate1nb phi1_n latch1_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* series pair, four times n
 xlate1pa late1_mid latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* series pair, four times n
 xlate1pb phi1_n latch1_late late1_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PHASE 2 EARLY LEAD
 * Slightly longer stages than phase 1 make up for the faster phi2 drivers.
-* one of four long-channel stages that set the lead
 xlead2_1n lead2_delay1 latch2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xlead2_1p lead2_delay1 latch2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of four long-channel stages that set the lead
 xlead2_2n lead2_delay2 lead2_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xlead2_2p lead2_delay2 lead2_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of four long-channel stages that set the lead
 xlead2_3n lead2_delay3 lead2_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xlead2_3p lead2_delay3 lead2_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one of four long-channel stages that set the lead
 xlead2_4n latch2_late lead2_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 times n for equal edges
 xlead2_4p latch2_late lead2_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-down matches the late gate, so both phases rise together
 xearly2n phi2e_n latch2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.5 times n for equal edges
 xearly2p phi2e_n latch2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * rises with the latch, falls after the lead
 xlate2na phi2_n latch2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same as the other input
 xlate2nb phi2_n latch2_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* series pair, four times n
 xlate2pa late2_mid latch2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* series pair, four times n
 xlate2pb phi2_n latch2_late late2_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPLEMENT DRIVERS
@@ -148,171 +91,106 @@ xlate2pb phi2_n latch2_late late2_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=
 * first inverter, and weak cross-coupled pairs tie the two paths together.
 
 * PHI1 DRIVERS
-* minimum width
 xphi1_firstn phi1_first phi1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1_firstp phi1_first phi1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * always-on gate in place of one inverter
 xphi1_passn phi1_pass vdd phi1_n vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
-* 2.5 times n
 xphi1_passp phi1_pass vss phi1_n vdd sky130_fd_pr__pfet_01v8 w=1.675 l=0.15 ad=0.4857 as=0.4857 pd=3.93 ps=3.93
 * true predriver, a quarter of the driver
 xphi1_pren phi1_pre phi1_first vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* 2.5 times n for equal edges
 xphi1_prep phi1_pre phi1_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.875 l=0.15 ad=0.5437 as=0.5437 pd=4.33 ps=4.33
 * complement predriver, a quarter of the driver
 xphi1_prebn phi1_preb phi1_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2.5 times n for equal edges
 xphi1_prebp phi1_preb phi1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* weak, loses to the path it ties
 xphi1_tiefirstn phi1_pass phi1_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1_tiefirstp phi1_pass phi1_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi1_tiepassn phi1_first phi1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1_tiepassp phi1_first phi1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi1_tiepren phi1_preb phi1_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1_tieprep phi1_preb phi1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi1_tieprebn phi1_pre phi1_preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1_tieprebp phi1_pre phi1_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* drives S1 n gates (0.18 pF)
+* drives S1 n gates
 xphi1_driven phi1 phi1_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 2.5 times n for equal edges
 xphi1_drivep phi1 phi1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* drives S1 p gates (0.49 pF)
+* drives S1 p gates
 xphi1_drivebn phi1b phi1_preb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 2.5 times n for equal edges
 xphi1_drivebp phi1b phi1_preb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
 
 * PHI1E DRIVERS
-* minimum width
 xphi1e_firstn phi1e_first phi1e_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1e_firstp phi1e_first phi1e_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* minimum width
 xphi1e_passn phi1e_pass vdd phi1e_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n
 xphi1e_passp phi1e_pass vss phi1e_n vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* minimum width
 xphi1e_pren phi1e_pre phi1e_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1e_prep phi1e_pre phi1e_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* minimum width
 xphi1e_prebn phi1e_preb phi1e_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1e_prebp phi1e_preb phi1e_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi1e_tiefirstn phi1e_pass phi1e_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1e_tiefirstp phi1e_pass phi1e_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi1e_tiepassn phi1e_first phi1e_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1e_tiepassp phi1e_first phi1e_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi1e_tiepren phi1e_preb phi1e_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1e_tieprep phi1e_preb phi1e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi1e_tieprebn phi1e_pre phi1e_preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi1e_tieprebp phi1e_pre phi1e_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * drives S4 gate, a few fF
 xphi1e_driven phi1e phi1e_pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 2.5 times n for equal edges
 xphi1e_drivep phi1e phi1e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * drives no load in the sampler
 xphi1e_drivebn phi1eb phi1e_preb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 2.5 times n for equal edges
 xphi1e_drivebp phi1eb phi1e_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * PHI2 DRIVERS
-* minimum width
 xphi2_firstn phi2_first phi2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2_firstp phi2_first phi2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* minimum width
 xphi2_passn phi2_pass vdd phi2_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n
 xphi2_passp phi2_pass vss phi2_n vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * true predriver, a quarter of the driver
 xphi2_pren phi2_pre phi2_first vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 2.5 times n for equal edges
 xphi2_prep phi2_pre phi2_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * complement predriver, a quarter of the driver
 xphi2_prebn phi2_preb phi2_pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.5 times n for equal edges
 xphi2_prebp phi2_preb phi2_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* weak, loses to the path it ties
 xphi2_tiefirstn phi2_pass phi2_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2_tiefirstp phi2_pass phi2_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi2_tiepassn phi2_first phi2_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2_tiepassp phi2_first phi2_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi2_tiepren phi2_preb phi2_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2_tieprep phi2_preb phi2_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi2_tieprebn phi2_pre phi2_preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2_tieprebp phi2_pre phi2_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* drives S3 n gates (0.07 pF)
+* drives S3 n gates
 xphi2_driven phi2 phi2_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2.5 times n for equal edges
 xphi2_drivep phi2 phi2_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* drives S3 p gates (0.2 pF)
+* drives S3 p gates
 xphi2_drivebn phi2b phi2_preb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2.5 times n for equal edges
 xphi2_drivebp phi2b phi2_preb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PHI2E DRIVERS
-* minimum width
 xphi2e_firstn phi2e_first phi2e_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2e_firstp phi2e_first phi2e_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* minimum width
 xphi2e_passn phi2e_pass vdd phi2e_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n
 xphi2e_passp phi2e_pass vss phi2e_n vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * true predriver, a quarter of the driver
 xphi2e_pren phi2e_pre phi2e_first vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 2.5 times n for equal edges
 xphi2e_prep phi2e_pre phi2e_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * complement predriver, a quarter of the driver
 xphi2e_prebn phi2e_preb phi2e_pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.5 times n for equal edges
 xphi2e_prebp phi2e_preb phi2e_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* weak, loses to the path it ties
 xphi2e_tiefirstn phi2e_pass phi2e_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2e_tiefirstp phi2e_pass phi2e_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi2e_tiepassn phi2e_first phi2e_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2e_tiepassp phi2e_first phi2e_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi2e_tiepren phi2e_preb phi2e_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2e_tieprep phi2e_preb phi2e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* weak, loses to the path it ties
 xphi2e_tieprebn phi2e_pre phi2e_preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 times n for equal edges
 xphi2e_tieprebp phi2e_pre phi2e_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * drives the converter switch and its wire
 xphi2e_driven phi2e phi2e_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2.5 times n for equal edges
 xphi2e_drivep phi2e phi2e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * drives the converter switch and its wire
 xphi2e_drivebn phi2eb phi2e_preb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2.5 times n for equal edges
 xphi2e_drivebp phi2eb phi2e_preb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends clkgen
