@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/censettle.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all gmid stimulus typical test signoff check twopole tolerance cells clean
+.PHONY: all gmid stimulus typical test signoff check twopole tolerance cells plots clean
 
 all: stimulus
 
@@ -32,6 +32,10 @@ check: test signoff
 # two-pole (doublet-cancelled) sizing of the same amplifier, for the speed comparison
 twopole: stimulus
 	signoff sim $(CONFIG) twopole --corner tt
+
+# README plot from the twopole run; needs matplotlib
+plots:
+	$(PYTHON) -m censettle.plots
 
 # step and inl once more at reltol 1e-6
 tolerance: stimulus

@@ -30,6 +30,8 @@ MIM_DENSITY, MIM_GROWTH = 2e-15, 0.3    # F/um2, um added to each side by the ki
 PLATES = 4
 UNIT_WIDTH = 1.41
 CALIBRATION_LENGTHS = (9.72, 29.16)
+DEVICES = {"m1": "pfet_01v8_lvt", "m2": "pfet_01v8_lvt", "m4": "nfet_01v8_lvt",
+           "m6": "nfet_01v8_lvt", "m7": "pfet_01v8"}
 
 
 @dataclass
@@ -94,11 +96,12 @@ def plate_side(capacitance, plates=PLATES):
     return side
 
 
+def device_value(name, item):
+    return f"@m.xdut.xota.x{name}.msky130_fd_pr__{DEVICES[name]}[{item}]"
+
+
 def op_deck(header, netlist):
-    devices = {"m1": "pfet_01v8_lvt", "m2": "pfet_01v8_lvt", "m4": "nfet_01v8_lvt",
-               "m6": "nfet_01v8_lvt", "m7": "pfet_01v8"}
-    prints = [f"@m.xdut.xota.x{name}.msky130_fd_pr__{model}[{item}]"
-              for name, model in devices.items() for item in ("gm", "cgg", "cdd", "capbd")]
+    prints = [device_value(name, item) for name in DEVICES for item in ("gm", "cgg", "cdd", "capbd")]
     lines = ["censettle two-pole: small-signal values in hold",
              f".include {header}", f".include {netlist}",
              f".include {deck.WIRES}", f".include {deck.TOP}",
@@ -120,9 +123,7 @@ def read_op(log):
               re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)$", log)}
 
     def get(name, item):
-        models = {"m1": "pfet_01v8_lvt", "m2": "pfet_01v8_lvt", "m4": "nfet_01v8_lvt",
-                  "m6": "nfet_01v8_lvt", "m7": "pfet_01v8"}
-        key = f"@m.xdut.xota.x{name}.msky130_fd_pr__{models[name]}[{item}]"
+        key = device_value(name, item)
         if key not in values:
             raise ValueError(f"operating point lacks {key}")
         return values[key]

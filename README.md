@@ -43,6 +43,10 @@ More figures at tt (same runs):
 
 - Step at code 8: settling 15.14 ns up and 12.33 ns down, 31.3 ns of margin. The up step shows one extremum of +0.35 mV inside the band; the down step rings at -58 and +30 mV during the slew recovery. Code 7 rings to +3.9 and -4.3 mV, so the decompressed optimum lies between codes 7 and 8.
 - Two-pole comparison (`make twopole`): the same amplifier with its zero on the output pole and damped for the band (Rz 787 ohm, Cc 2.14 pF, computed from the transistors' gm and capacitances) settles in 17.7 ns with a 44 mV overshoot, against 15.14 ns at code 8 with the same stimulus. The decompressed sizing is 1.17 times faster on the transistors.
+![Rising step at tt](doc/step_tt.png)
+
+The plot (`make plots`, from the `make twopole` run at tt, schematic) shows the output against its settled value after the rising full-scale step. Both sizings share the slew and a slow tail of about 0.3 mV.
+
 - Offset: the amplifier's own offset at X in track spreads by 3.15 mV (sigma, 20 samples); the held output's offset spreads by 0.013 mV around a 2.8 mV mean, which is the charge of S4.
 - Noise terms at tt, 125 C: 201 uV sampled across Cs in track, 239 uV at the output in hold, of which 52 uV is the kT/C of Cs.
 
@@ -71,6 +75,7 @@ Other targets:
 | `make twopole` | The two-pole comparison at tt |
 | `make tolerance` | `step` and `inl` at tt, then again at reltol 1e-6, with the CPU time of a clock period |
 | `make cells` | The block testbenches in `benches/cells/` at tt |
+| `make plots` | The README's plot from the `make twopole` run; needs matplotlib |
 | `make test` | The Python tests alone |
 
 Python 3 with numpy and scipy runs the scripts, and pytest runs the tests. `.ci/run` installs them from PyPI.
