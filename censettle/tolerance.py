@@ -55,6 +55,10 @@ def tighten(deck):
     text, count = re.subn(r"(?m)^(\.options .*?)reltol=\S+", rf"\1reltol={TIGHT}", deck)
     if count != 1:
         raise ValueError("deck has no single .options line with reltol")
+    # one thread, as signoff's own start-up file sets it
+    text, count = re.subn(r"(?m)^\.control$", ".control\nset num_threads=1", text)
+    if count != 1:
+        raise ValueError("deck has no single .control line")
     return text
 
 
@@ -65,7 +69,8 @@ def rerun(bench, source, out):
     shutil.copytree(source, folder)
     (folder / "run.sp").write_text(tighten((folder / "run.sp").read_text()))
     cpu = child_cpu()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
     cpu = child_cpu() - cpu
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?m)^\s*(Error|.*[Aa]borted|.*[Tt]imestep too small)", result.stdout):

@@ -296,8 +296,10 @@ def test_operating_point_log_is_read_and_checked():
 
 
 def test_tighten_the_tolerance():
-    deck = "* t\n.options reltol=1e-5 vntol=1e-8 method=gear\n.param tstop=2005.0n\n"
-    assert ".options reltol=1e-6 vntol=1e-8 method=gear" in tighten(deck)
+    deck = "* t\n.options reltol=1e-5 vntol=1e-8 method=gear\n.param tstop=2005.0n\n.control\nrun\n.endc\n"
+    tight = tighten(deck)
+    assert ".options reltol=1e-6 vntol=1e-8 method=gear" in tight
+    assert ".control\nset num_threads=1\nrun" in tight
     assert periods(deck) == pytest.approx(20.05)
     with pytest.raises(ValueError):
         tighten("* t\n.tran 1n 10n\n")
