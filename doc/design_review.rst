@@ -29,9 +29,10 @@ Findings
        kohm at code 8). Rz was set by the practical procedure of the thesis's
        "Discussion" section on the transistor step, not by the solver, which is not
        built yet. The zero sits at about 77 MHz, below the 133 MHz hold crossover.
-     - ``step`` and ``twopole`` at tt; ``trim`` at every corner. Open: the
-       up step at code 8 shows one extremum of +0.35 mV, not both bounds
-       (``doc/failures.rst``).
+     - ``step`` and ``twopole`` at tt; ``trim`` at every corner. At tt the
+       trimmed code 7 shows +3.88 then -4.33 mV, past both bounds, and code 8
+       one extremum of +0.35 mV; the optimum lies between codes. Open and
+       listed (``doc/failures.rst``).
    * - R2
      - The noise budget did not add up, left out the second stage and the vcm
        source, and used a single-pole bandwidth.
@@ -117,7 +118,8 @@ Cases from the second reading
      - The ``trim`` bench searches once at 27 C and 1.8 V with the corner's
        process and passives, then freezes that code at the corner's own supply and
        temperature.
-     - ``trim`` at every corner.
+     - ``trim`` at every corner. The frozen code 10 settles 0.23 ns slower
+       than code 8 at ff_cold, a miss of ``trim_vs_mid`` that is listed.
    * - C2
      - Settling measured against the same sample's stretched hold passes a
        wrongly sampled value.

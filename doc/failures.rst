@@ -126,3 +126,16 @@ so the optimum lies between the two codes. Lowering Cc by 1 to 3% at code 8 move
 the first extremum from +0.35 to +1.6 mV while the slew-recovery dip stays near
 -8 mV. The step's shape is set by the slew recovery more than by the small-signal
 doublet, and the trim reads it as it is.
+
+Frozen trim code slower than mid code at ff_cold (open)
+-------------------------------------------------------
+
+The trim searches at 27 C and 1.8 V with the corner's process and passives and
+freezes the code it finds. With fast transistors and low passives it keeps code
+10. At -40 C and 1.9 V that code settles in 13.78 ns against 13.55 ns at code 8,
+so ``trim_vs_mid`` misses by 0.23 ns at ff_cold (full ``signoff run``,
+schematic). At 27 C the same process and passives settle in 13.40 ns at code
+10 and 19.63 ns at code 8; cold, code 8 speeds up to 13.55 ns and code 10 does
+not. The rule sees one temperature only. Not mended yet, and the cause is not
+analysed: a code that is never slower than code 8 over temperature needs the
+search to weigh the cold and hot ends, or a zero that tracks 1/gm6.

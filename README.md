@@ -22,17 +22,17 @@ In track, S1 connects the bottom plate B to the input and S4 closes the amplifie
 
 ## Results
 
-Figures from the schematic with estimated wire loads, through `signoff sim signoff/censettle.toml BENCH --corner CORNER` in the session that built this circuit. The noise row is at 125 C at every corner.
+Figures from the schematic with estimated wire loads, all from one `signoff run signoff/censettle.toml` (every bench at every corner, 26 minutes on 8 cores, 2026-12-25). The specification asks for settling, INL and phase margin on extracted transistors; no cell is drawn yet, so these are schematic figures. The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | Held error (hold_tt, hold) | 10 mV | 3.34 | 3.33 | 2.43 | 4.23 | 5.83 | `step`, code 8 |
-| Settling margin, trimmed | 0 ns or more | TT_MARGIN | 23.95 | SS_COLD_MARGIN | FF_COLD_MARGIN | FF_HOT_MARGIN | `trim` |
-| Trimmed code | | TT_CODE | 4 | SS_COLD_CODE | FF_COLD_CODE | FF_HOT_CODE | `trim` |
-| Gain over code 8 | 0 ns or more | TT_GAIN | 8.75 | SS_COLD_GAIN | FF_COLD_GAIN | FF_HOT_GAIN | `trim` |
-| Hold phase margin, trimmed | 40 deg | TT_PM | 79.8 | SS_COLD_PM | FF_COLD_PM | FF_HOT_PM | `trim` |
-| Track phase margin, trimmed | 40 deg | TT_PMT | 72.7 | SS_COLD_PMT | FF_COLD_PMT | FF_HOT_PMT | `trim` |
-| Endpoint INL | 0.4 mV | INL_TT | **0.424** | 0.032 | 0.026 | **0.896** | `inl`, code 8 |
+| Settling margin, trimmed | 0 ns or more | 32.57 | 23.95 | 23.51 | 33.54 | 24.94 | `trim` |
+| Trimmed code (frozen at 27 C, 1.8 V) | | 7 | 4 | 4 | 10 | 10 | `trim` |
+| Gain over code 8 | 0 ns or more | 1.25 | 8.75 | 6.98 | **-0.23** | 6.30 | `trim` |
+| Hold phase margin, trimmed | 40 deg | 68.9 | 79.8 | 60.9 | 50.1 | 80.2 | `trim` |
+| Track phase margin, trimmed | 40 deg | 69.2 | 72.7 | 74.9 | 58.5 | 77.1 | `trim` |
+| Endpoint INL | 0.4 mV | 0.057 | **0.424** | 0.032 | 0.026 | **0.896** | `inl`, code 8 |
 | Output noise at 125 C | 150 uV | **313** | **306** | **306** | **327** | **327** | `noise`, code 8 |
 | Supply power | 2.7 mW | 1.85 | | | | | `step` |
 | Offset sigma, untrimmed (stretch) | 3 mV | 0.013 | | | | | `offset`, 20 samples |
@@ -41,8 +41,9 @@ Misses are in bold. The settling row reads the time left in the hold window afte
 
 More figures at tt (same runs):
 
-- Step at code 8: settling 15.14 ns up and 12.33 ns down, 31.3 ns of margin. The up step shows one extremum of +0.35 mV inside the band; the down step rings at -58 and +30 mV during the slew recovery. Code 7 rings to +3.9 and -4.3 mV, so the decompressed optimum lies between codes 7 and 8.
-- Two-pole comparison (`make twopole`): the same amplifier with its zero on the output pole and damped for the band (Rz 787 ohm, Cc 2.14 pF, computed from the transistors' gm and capacitances) settles in 17.7 ns with a 44 mV overshoot, against 15.14 ns at code 8 with the same stimulus. The decompressed sizing is 1.17 times faster on the transistors.
+- Step at code 8 (`step`): settling 15.14 ns up and 12.33 ns down, 31.3 ns of margin. The up step shows one extremum of +0.35 mV inside the band; the down step rings at -58 and +30 mV during the slew recovery.
+- Trim (`trim`, rising step): code 8 settles in 15.14 ns with one extremum of +0.35 mV; code 7 in 13.89 ns with +3.88 then -4.33 mV, the decompressed shape with both extrema past the 0.8 mV bounds; code 6 in 20.10 ns with +8.79 and -0.58 mV. The trim keeps code 7. The optimum that touches both bounds lies between codes 7 and 8.
+- Two-pole comparison (`make twopole`): the same amplifier with its zero on the output pole and damped for the band (Rz 787 ohm, Cc 2.14 pF, computed from the transistors' gm and capacitances) settles in 17.7 ns with a 44 mV overshoot, against 15.14 ns at code 8 and 13.89 ns at the trimmed code 7 with the same stimulus. The decompressed sizing is 1.17 times faster at code 8 and 1.27 times faster trimmed, on the transistors (`twopole` from `make twopole` at tt, `trim` from the full run).
 ![Rising step at tt](doc/step_tt.png)
 
 The plot (`make plots`, from the `make twopole` run at tt, schematic) shows the output against its settled value after the rising full-scale step. Both sizings share the slew and a slow tail of about 0.3 mV.
@@ -52,7 +53,11 @@ The plot (`make plots`, from the `make twopole` run at tt, schematic) shows the 
 
 ## Recorded runs
 
-TOLERANCE_AND_CPU
+All at tt, schematic, 2026-12-25.
+
+- Tolerance (`make tolerance`): `step` and `inl` rerun with reltol 1e-6 instead of 1e-5. Settling (15.14 ns up, 12.33 ns down), margin and held error did not move in the printed digits; the extrema moved by at most 0.03 mV (the -58.21 mV slew-recovery peak); INL moved from 0.05727 to 0.05735 mV and the gain error by 0.0001%.
+- CPU time of one simulated clock period of the whole circuit, one ngspice thread: 8.6 s in `step` and 11.0 s in `inl` through signoff (21 periods each; the figure includes loading the kit's models), 10.4 and 11.5 s at reltol 1e-6.
+- Whole `signoff run signoff/censettle.toml`: 26 minutes (1571 s for the benches) on 8 cores. The wall time of the whole CI run is printed at its end.
 
 ## Use
 
