@@ -57,7 +57,7 @@ All at tt, schematic, 2026-12-25.
 
 - Tolerance (`make tolerance`): `step` and `inl` rerun with reltol 1e-6 instead of 1e-5. Settling (15.14 ns up, 12.33 ns down), margin and held error did not move in the printed digits; the extrema moved by at most 0.03 mV (the -58.21 mV slew-recovery peak); INL moved from 0.05727 to 0.05735 mV and the gain error by 0.0001%.
 - CPU time of one simulated clock period of the whole circuit, one ngspice thread: 8.6 s in `step` and 11.0 s in `inl` through signoff (21 periods each; the figure includes loading the kit's models), 10.4 and 11.5 s at reltol 1e-6.
-- Whole `signoff run signoff/censettle.toml`: 26 minutes (1571 s for the benches) on 8 cores. The wall time of the whole CI run is printed at its end.
+- Whole `signoff run signoff/censettle.toml`: 26 minutes (1571 s for the benches) on 8 cores. The whole CI run (`.ci/run` in a clean clone, empty HOME, tests and then `signoff run`) took 1786 s on 8 cores, against the 30 minutes aimed at; it prints its wall time at its end.
 
 ## Use
 
