@@ -36,15 +36,14 @@ class Bench:
 
     def step_deck(self, header, code, stimulus):
         title, body = STEP_DECK.read_text().split("\n", 1)
-        for old, new in ((".param code=8", f".param code={code}"),
-                         ("$ROOT/benches/stimulus/step.sp", f"$ROOT/benches/stimulus/{stimulus}.sp")):
+        swaps = [(".param code=8", f".param code={code}"),
+                 ("$ROOT/benches/stimulus/step.sp", f"$ROOT/benches/stimulus/{stimulus}.sp")]
+        if self.top is not None:
+            swaps.append((".include $ROOT/netlist/censettle.sp", f".include {self.top}"))
+        for old, new in swaps:
             if old not in body:
                 raise ValueError(f"step deck lacks {old}")
             body = body.replace(old, new)
-        if self.top is not None:
-            if ".include $ROOT/netlist/censettle.sp" not in body:
-                raise ValueError("step deck lacks the top-level include")
-            body = body.replace(".include $ROOT/netlist/censettle.sp", f".include {self.top}")
         body = body.replace("$ROOT", str(deck.ROOT))
         return f"{title}\n.include {header}\n.include {self.netlist}\n{body}"
 
