@@ -12,7 +12,7 @@ START = 300e-9          # first clock rise, after the bias has settled
 CLOCK_EDGE = 0.2e-9
 INPUT_EDGE = 1e-9
 INPUT_MOVE = 20e-9      # input moves this long after the hold starts, with S1 open
-STRETCH = 4 * PERIOD    # hold of a reference sample, clock paused
+STRETCH = 2 * PERIOD    # hold of a reference sample, clock paused
 
 
 @dataclass
@@ -26,7 +26,7 @@ class Sample:
 
 
 def schedule(levels, stretched=()):
-    """One sample per level; stretched indices hold for four periods more."""
+    """One sample per level; stretched indices hold for two periods more."""
     samples = []
     time = START
     for index, level in enumerate(levels):

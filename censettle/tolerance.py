@@ -1,8 +1,8 @@
-"""Rerun of the step and inl testbenches at tt with reltol 1e-6.
+"""Rerun of the step and inl testbenches at tt with another tolerance or maximum step.
 
-Each bench is run once through signoff at its own tolerance, then its deck (the
-same header, cells and stimulus) is run again with reltol tightened to 1e-6, and
-the same post-processing prints the figures of both runs.
+Each bench is run once through signoff with its own settings, then its deck (the
+same header, cells and stimulus) is run again with reltol or the maximum time step
+changed, and the same post-processing prints the figures of both runs.
 """
 
 import argparse
@@ -19,7 +19,6 @@ from censettle.stimulus import PERIOD
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/censettle.toml"
 CORNER = "tt"
-TIGHT = "1e-6"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
@@ -51,10 +50,16 @@ def signoff_run(bench):
     return folder
 
 
-def tighten(deck):
-    text, count = re.subn(r"(?m)^(\.options .*?)reltol=\S+", rf"\1reltol={TIGHT}", deck)
-    if count != 1:
-        raise ValueError("deck has no single .options line with reltol")
+def retune(deck, reltol=None, maxstep=None):
+    text = deck
+    if reltol is not None:
+        text, count = re.subn(r"(?m)^(\.options .*?)reltol=\S+", rf"\g<1>reltol={reltol}", text)
+        if count != 1:
+            raise ValueError("deck has no single .options line with reltol")
+    if maxstep is not None:
+        text, count = re.subn(r"(?m)^(\.tran \S+ \S+ \S+ )\S+$", rf"\g<1>{maxstep}", text)
+        if count != 1:
+            raise ValueError("deck has no single .tran line with a maximum step")
     # one thread, as signoff's own start-up file sets it
     text, count = re.subn(r"(?m)^\.control$", ".control\nset num_threads=1", text)
     if count != 1:
@@ -62,25 +67,25 @@ def tighten(deck):
     return text
 
 
-def rerun(bench, source, out):
+def rerun(bench, source, out, reltol, maxstep):
     folder = out / bench
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(source, folder)
-    (folder / "run.sp").write_text(tighten((folder / "run.sp").read_text()))
+    (folder / "run.sp").write_text(retune((folder / "run.sp").read_text(), reltol, maxstep))
     cpu = child_cpu()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     cpu = child_cpu() - cpu
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?m)^\s*(Error|.*[Aa]borted|.*[Tt]imestep too small)", result.stdout):
-        raise RuntimeError(f"ngspice failed on the tight {bench} deck, see {folder / 'run.log'}")
+        raise RuntimeError(f"ngspice failed on the retuned {bench} deck, see {folder / 'run.log'}")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27",
                        SIGNOFF_CORNER=CORNER)
     post = subprocess.run([sys.executable, "-m", f"censettle.benches.{bench}"], cwd=ROOT,
                           capture_output=True, text=True, env=environment)
     if post.returncode != 0:
-        raise RuntimeError(f"post of the tight {bench} run failed: {post.stderr.strip()[-300:]}")
+        raise RuntimeError(f"post of the retuned {bench} run failed: {post.stderr.strip()[-300:]}")
     return figures(post.stdout), cpu
 
 
@@ -88,7 +93,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build/tolerance"))
     parser.add_argument("--benches", nargs="+", default=["step", "inl"])
+    parser.add_argument("--reltol", help="reltol of the rerun, for example 1e-6")
+    parser.add_argument("--maxstep", help="maximum time step of the rerun, for example 50p")
     args = parser.parse_args()
+    if args.reltol is None and args.maxstep is None:
+        parser.error("give --reltol, --maxstep or both")
+    change = " ".join(f"{name} {value}" for name, value in (("reltol", args.reltol), ("maxstep", args.maxstep))
+                      if value is not None)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -97,13 +108,13 @@ def main():
         source = signoff_run(bench)
         cpu = child_cpu() - cpu
         loose = figures((source / "post.log").read_text())
-        tight, tight_cpu = rerun(bench, source, out)
+        changed, changed_cpu = rerun(bench, source, out, args.reltol, args.maxstep)
         count = periods((source / "run.sp").read_text())
         print(f"{bench} at {CORNER}: {count:.0f} clock periods, CPU {cpu / count:.1f} s a period "
-              f"through signoff, {tight_cpu / count:.1f} s a period at reltol {TIGHT}")
+              f"through signoff, {changed_cpu / count:.1f} s a period at {change}")
         for name in sorted(loose):
-            if name in tight:
-                print(f"  {name:22s} {loose[name]:12.5g} {tight[name]:12.5g}  moved {tight[name] - loose[name]:+.4g}")
+            if name in changed:
+                print(f"  {name:22s} {loose[name]:12.5g} {changed[name]:12.5g}  moved {changed[name] - loose[name]:+.4g}")
     return 0
 
 

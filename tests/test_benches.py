@@ -6,7 +6,7 @@ import pytest
 from censettle import stimulus
 from censettle.benches import held, noise, twopole
 from censettle.benches.step import BAND, analyse
-from censettle.tolerance import periods, tighten
+from censettle.tolerance import periods, retune
 from censettle.waves import column, read_table, report
 
 VDD = 1.8
@@ -295,13 +295,27 @@ def test_operating_point_log_is_read_and_checked():
 # TOLERANCE RERUN
 
 
-def test_tighten_the_tolerance():
-    deck = "* t\n.options reltol=1e-5 vntol=1e-8 method=gear\n.param tstop=2005.0n\n.control\nrun\n.endc\n"
-    tight = tighten(deck)
+def test_retune_the_tolerance():
+    deck = ("* t\n.options reltol=1e-5 vntol=1e-8 method=gear\n.param tstop=2005.0n\n"
+            ".tran 0.1n {tstop} 0 20p\n.control\nrun\n.endc\n")
+    tight = retune(deck, reltol="1e-6")
     assert ".options reltol=1e-6 vntol=1e-8 method=gear" in tight
+    assert ".tran 0.1n {tstop} 0 20p\n" in tight
     assert ".control\nset num_threads=1\nrun" in tight
     assert periods(deck) == pytest.approx(20.05)
     with pytest.raises(ValueError):
-        tighten("* t\n.tran 1n 10n\n")
+        retune("* t\n.tran 1n 10n\n.control\n", reltol="1e-6")
     with pytest.raises(ValueError):
         periods("* t\n")
+
+
+def test_retune_the_maximum_step():
+    deck = "* t\n.options reltol=1e-5\n.tran 0.1n {tstop} 0 20p\n.control\nrun\n.endc\n"
+    coarse = retune(deck, maxstep="50p")
+    assert ".tran 0.1n {tstop} 0 50p\n" in coarse
+    assert ".options reltol=1e-5\n" in coarse
+    # a deck without a maximum step, or with two transients, is refused
+    with pytest.raises(ValueError):
+        retune("* t\n.tran 0.1n {tstop}\n.control\n", maxstep="50p")
+    with pytest.raises(ValueError):
+        retune(deck + ".tran 0.1n 1u 0 20p\n", maxstep="50p")

@@ -1,18 +1,12 @@
-clkgen: phase gaps, early leads, complement skew, hold window and supply current at tt
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/clkgen.sp
-.include ../../cells/sampler.sp
-.temp 27
-.param supply=1.8
+clkgen: phase gaps, early leads, complement skew, hold window and supply current
 
 * SUPPLY
 * The supply ramps so that the latch starts from a transient, not from a forced operating point.
-vsupply vdd_source 0 dc {supply} pwl(0 0 5n {supply})
+vsupply vdd_source 0 dc {vdd} pwl(0 0 5n {vdd})
 rsupply vdd_source vdd 0.2
 
 * CLOCK
-vclk clk_source 0 pulse(0 {supply} 10n 0.2n 0.2n 49.8n 100n)
+vclk clk_source 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)
 rclk clk_source clk 100
 
 xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 clkgen
@@ -34,7 +28,6 @@ cwire_phi2e phi2e 0 50f
 cwire_phi2eb phi2eb 0 50f
 
 .control
-set num_threads=1
 save v(clk) v(vdd) v(phi1) v(phi1b) v(phi1e) v(phi1eb) v(phi2) v(phi2b) v(phi2e) v(phi2eb) i(vsupply)
 tran 5p 330n 0 20p
 let half = v(vdd)[length(v(vdd)) - 1] / 2

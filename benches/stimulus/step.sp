@@ -1,5 +1,5 @@
 * step clock and input
 * written by censettle/stimulus.py; do not edit
-vclk clk_source 0 pwl(0.0000n 0 300.0000n 0 300.2000n {vdd} 350.0000n {vdd} 350.2000n 0 400.0000n 0 400.2000n {vdd} 450.0000n {vdd} 450.2000n 0 500.0000n 0 500.2000n {vdd} 550.0000n {vdd} 550.2000n 0 600.0000n 0 600.2000n {vdd} 650.0000n {vdd} 650.2000n 0 700.0000n 0 700.2000n {vdd} 750.0000n {vdd} 750.2000n 0 800.0000n 0 800.2000n {vdd} 850.0000n {vdd} 850.2000n 0 1300.0000n 0 1300.2000n {vdd} 1350.0000n {vdd} 1350.2000n 0 1400.0000n 0 1400.2000n {vdd} 1450.0000n {vdd} 1450.2000n 0 1500.0000n 0 1500.2000n {vdd} 1550.0000n {vdd} 1550.2000n 0 1600.0000n 0 1600.2000n {vdd} 1650.0000n {vdd} 1650.2000n 0 2100.0000n 0 2100.2000n {vdd})
+vclk clk_source 0 pwl(0.0000n 0 300.0000n 0 300.2000n {vdd} 350.0000n {vdd} 350.2000n 0 400.0000n 0 400.2000n {vdd} 450.0000n {vdd} 450.2000n 0 500.0000n 0 500.2000n {vdd} 550.0000n {vdd} 550.2000n 0 600.0000n 0 600.2000n {vdd} 650.0000n {vdd} 650.2000n 0 700.0000n 0 700.2000n {vdd} 750.0000n {vdd} 750.2000n 0 800.0000n 0 800.2000n {vdd} 850.0000n {vdd} 850.2000n 0 1100.0000n 0 1100.2000n {vdd} 1150.0000n {vdd} 1150.2000n 0 1200.0000n 0 1200.2000n {vdd} 1250.0000n {vdd} 1250.2000n 0 1300.0000n 0 1300.2000n {vdd} 1350.0000n {vdd} 1350.2000n 0 1400.0000n 0 1400.2000n {vdd} 1450.0000n {vdd} 1450.2000n 0 1700.0000n 0 1700.2000n {vdd})
 vinput vin_source 0 pwl(0.0000n 0.9 370.0000n 0.9 371.0000n 0.5 470.0000n 0.5 471.0000n 1.3 870.0000n 1.3 871.0000n 0.5)
-.param tstop=2105.0n
+.param tstop=1705.0n

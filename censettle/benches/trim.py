@@ -6,6 +6,7 @@ supply and temperature.
 """
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -109,16 +110,21 @@ def main():
     def simulate(code):
         return bench.step(production, "trim", code, TRIM_VDD, stimulus="trim").responses["up"]
 
-    result = trim.search(simulate, start=MID_CODE)
-    for trial in result.tried:
-        print(f"trim code {trial.code}: settling {trial.settling * 1e9:.2f} ns, "
-              f"extrema {[round(value * 1e3, 3) for _, value in trial.extrema]} mV")
-
-    trimmed = bench.step(corner, "corner", result.code, vdd)
-    mid = trimmed if result.code == MID_CODE else bench.step(corner, "corner", MID_CODE, vdd)
+    # The mid code at the corner does not depend on the search, so it runs beside
+    # it; the trimmed code and the loop run side by side once the search ends.
+    # Each transient has its own folder and one ngspice thread.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        mid_run = pool.submit(bench.step, corner, "corner", MID_CODE, vdd)
+        result = trim.search(simulate, start=MID_CODE)
+        for trial in result.tried:
+            print(f"trim code {trial.code}: settling {trial.settling * 1e9:.2f} ns, "
+                  f"extrema {[round(value * 1e3, 3) for _, value in trial.extrema]} mV")
+        loop_run = pool.submit(bench.loops, corner, result.code)
+        trimmed = mid_run.result() if result.code == MID_CODE else bench.step(corner, "corner", result.code, vdd)
+        mid = mid_run.result()
+        margins = loop_run.result()
     worst = max(trimmed.settling.values())
     worst_mid = max(mid.settling.values())
-    margins = bench.loops(corner, result.code)
 
     report("code", result.code)
     report("settle_ns", worst * 1e9)
