@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/censettle.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all gmid stimulus typical test signoff check twopole tolerance cells plots clean
+.PHONY: all gmid stimulus typical test signoff check twopole tolerance convergence cells crossings plots clean
 
 all: stimulus
 
@@ -39,11 +39,24 @@ plots:
 
 # step and inl once more at reltol 1e-6
 tolerance: stimulus
-	$(PYTHON) -m censettle.tolerance
+	$(PYTHON) -m censettle.tolerance --reltol 1e-6 --out build/tolerance
 
-# block benches of the cells at tt, one after another
+# step and inl at coarser maximum steps, against the benches' own 20 ps
+convergence: stimulus
+	$(PYTHON) -m censettle.tolerance --maxstep 50p 100p --out build/convergence
+
+# block benches of the cells at tt
+BLOCKS := $(basename $(notdir $(wildcard benches/cells/*.sp)))
+CROSSINGS := ss_cold,ff_hot_1v7,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+
 cells:
-	cd benches/cells && for deck in *.sp; do ngspice -b $$deck || exit 1; done
+	signoff sim benches/crossings.toml $(BLOCKS) --corner tt --out build/cells
+
+# every block bench, step, inl, op and noise once at the crossings of the ranges
+crossings: stimulus
+	mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(BLOCKS) step inl op noise --corner $(CROSSINGS) \
+	  --out build/crossings/run | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build

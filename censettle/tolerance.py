@@ -12,6 +12,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from censettle.stimulus import PERIOD
@@ -73,12 +74,15 @@ def rerun(bench, source, out, reltol, maxstep):
         shutil.rmtree(folder)
     shutil.copytree(source, folder)
     (folder / "run.sp").write_text(retune((folder / "run.sp").read_text(), reltol, maxstep))
-    cpu = child_cpu()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    cpu = child_cpu() - cpu
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?m)^\s*(Error|.*[Aa]borted|.*[Tt]imestep too small)", result.stdout):
+    # wait4 gives this child's own CPU time while other reruns go on beside it
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    output = (folder / "run.log").read_text()
+    if process.returncode != 0 or re.search(r"(?m)^\s*(Error|.*[Aa]borted|.*[Tt]imestep too small)", output):
         raise RuntimeError(f"ngspice failed on the retuned {bench} deck, see {folder / 'run.log'}")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27",
                        SIGNOFF_CORNER=CORNER)
@@ -94,12 +98,11 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build/tolerance"))
     parser.add_argument("--benches", nargs="+", default=["step", "inl"])
     parser.add_argument("--reltol", help="reltol of the rerun, for example 1e-6")
-    parser.add_argument("--maxstep", help="maximum time step of the rerun, for example 50p")
+    parser.add_argument("--maxstep", nargs="+", default=[None],
+                        help="maximum time steps of the reruns, for example 50p 100p")
     args = parser.parse_args()
-    if args.reltol is None and args.maxstep is None:
+    if args.reltol is None and args.maxstep == [None]:
         parser.error("give --reltol, --maxstep or both")
-    change = " ".join(f"{name} {value}" for name, value in (("reltol", args.reltol), ("maxstep", args.maxstep))
-                      if value is not None)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -108,13 +111,20 @@ def main():
         source = signoff_run(bench)
         cpu = child_cpu() - cpu
         loose = figures((source / "post.log").read_text())
-        changed, changed_cpu = rerun(bench, source, out, args.reltol, args.maxstep)
         count = periods((source / "run.sp").read_text())
-        print(f"{bench} at {CORNER}: {count:.0f} clock periods, CPU {cpu / count:.1f} s a period "
-              f"through signoff, {changed_cpu / count:.1f} s a period at {change}")
-        for name in sorted(loose):
-            if name in changed:
-                print(f"  {name:22s} {loose[name]:12.5g} {changed[name]:12.5g}  moved {changed[name] - loose[name]:+.4g}")
+        print(f"{bench} at {CORNER}: {count:.0f} clock periods, CPU {cpu / count:.1f} s a period through signoff")
+        with ThreadPoolExecutor(max_workers=len(args.maxstep)) as pool:
+            runs = [pool.submit(rerun, bench, source, out / (maxstep or "reltol"), args.reltol, maxstep)
+                    for maxstep in args.maxstep]
+            results = [run.result() for run in runs]
+        for maxstep, (changed, changed_cpu) in zip(args.maxstep, results):
+            change = " ".join(f"{name} {value}" for name, value in (("reltol", args.reltol), ("maxstep", maxstep))
+                              if value is not None)
+            print(f"  at {change}: {changed_cpu / count:.1f} s a period")
+            for name in sorted(loose):
+                if name in changed:
+                    print(f"    {name:22s} {loose[name]:12.5g} {changed[name]:12.5g}  "
+                          f"moved {changed[name] - loose[name]:+.4g}")
     return 0
 
 
