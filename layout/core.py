@@ -1,16 +1,31 @@
 import argparse
-import math
 import pathlib
 
 import gdstk
 
 # DEVICE TABLE
-# Sizes as in cells/*.sp: w is the total width, nf the number of fingers.
+# Sizes as in cells/*.sp: w is the total width and nf the finger count of the drawing.
 CCOMP = {
     "xc1": dict(w=31.5, l=31.5),
 }
 
-# ACCESS
+RTRIM = {
+    "unit": dict(w=1.41, l=9.72),                      # res_high_po unit of every branch
+    "units": {"f": 1, "3": 1, "2": 2, "1": 4, "0": 8},  # units in series per branch
+    "switch_n": {                                       # nfet_01v8_lvt, l 0.15
+        "f": dict(w=24, nf=8), "3": dict(w=24, nf=8), "2": dict(w=12, nf=4),
+        "1": dict(w=6, nf=2), "0": dict(w=3, nf=1),
+    },
+    "switch_p": {                                       # pfet_01v8, l 0.15
+        "f": dict(w=12, nf=8), "3": dict(w=12, nf=8), "2": dict(w=6, nf=4),
+        "1": dict(w=3, nf=2), "0": dict(w=1.5, nf=1),
+    },
+    "inverter_n": dict(w=0.5, nf=1),                    # nfet_01v8, l 0.15
+    "inverter_p": dict(w=1, nf=1),                      # pfet_01v8, l 0.15
+    "switch_l": 0.15,
+}
+
+# LAYERS
 GRID = 0.005
 
 LAYERS = {
@@ -24,6 +39,19 @@ LAYERS = {
 }
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
+MODELS = {
+    "nfet_01v8": dict(implant="nsdm", lvt=False, well=False),
+    "nfet_01v8_lvt": dict(implant="nsdm", lvt=True, well=False),
+    "pfet_01v8": dict(implant="psdm", lvt=False, well=True),
+    "pfet_01v8_lvt": dict(implant="psdm", lvt=True, well=True),
+}
+
+SD = 0.29        # contacted source or drain
+BAR = 0.35       # diffusion to gate bar
+BUS = 0.48       # metal-2 strap width
+LINE = 0.4       # metal-3 line width
+PAD = 0.6        # diffusion edge to gate pad centre
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -31,7 +59,9 @@ def snap(value):
 
 def box(cell, layer, x0, y0, x1, y1):
     number, datatype = LAYERS[layer]
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
 
 def pin(cell, layer, name, x0, y0, x1, y1):
@@ -42,22 +72,177 @@ def pin(cell, layer, name, x0, y0, x1, y1):
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space, margin):
-    """Fill a box with a centred array of square cuts, keeping margin to its edges."""
     pitch = size + space
-    columns = max(1, int((x1 - x0 - 2 * margin + space) // pitch + 1e-9))
-    rows = max(1, int((y1 - y0 - 2 * margin + space) // pitch + 1e-9))
-    left = snap((x0 + x1 - columns * pitch + space) / 2)
-    bottom = snap((y0 + y1 - rows * pitch + space) / 2)
+    columns = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
+    left = (x0 + x1 - columns * pitch + space) / 2
+    bottom = (y0 + y1 - rows * pitch + space) / 2
     for column in range(columns):
         for row in range(rows):
-            x = left + column * pitch
-            y = bottom + row * pitch
+            x = snap(left + column * pitch)
+            y = snap(bottom + row * pitch)
             box(cell, layer, x, y, x + size, y + size)
+
+
+# VIA STACK
+def via(cell, x, y, bottom="met1", top="met3"):
+    order = ["li", "met1", "met2", "met3", "met4"]
+    cut = {"li": ("mcon", 0.17, 0.32), "met1": ("via1", 0.15, 0.32),
+           "met2": ("via2", 0.2, LINE), "met3": ("via3", 0.2, 0.5)}
+    x, y = snap(x), snap(y)
+    for lower, upper in zip(order[order.index(bottom):order.index(top)], order[order.index(bottom) + 1:]):
+        name, size, pad = cut[lower]
+        box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        below = {"li": 0.17, "met1": 0.32, "met2": 0.37, "met3": 0.38}[lower]
+        box(cell, lower, x - below / 2, y - below / 2, x + below / 2, y + below / 2)
+        box(cell, upper, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def hline(cell, y, x0, x1, layer="met2", width=BUS):
+    box(cell, layer, min(x0, x1) - 0.25, y - width / 2, max(x0, x1) + 0.25, y + width / 2)
+
+
+def vline(cell, x, y0, y1, layer="met3", width=LINE):
+    box(cell, layer, x - width / 2, min(y0, y1) - 0.25, x + width / 2, max(y0, y1) + 0.25)
+
+
+def jog(cell, x0, y0, x1, y1):
+    """Metal-3 from (x0, y0) to height y1, metal-2 across to x1."""
+    vline(cell, x0, y0, y1)
+    via(cell, x0, y1, "met2", "met3")
+    hline(cell, y1, x0, x1)
+    via(cell, x1, y1, "met2", "met3")
+
+
+# MOS FINGER ROW
+class Row:
+    pass
+
+
+def mos(cell, model, x0, y0, w, l, nets, gates, sides):
+    """One diffusion with len(gates) fingers; nets are the source and drain columns.
+
+    A gate net sits on a poly bar above ("top") or below ("bottom") the diffusion. A gate
+    given as None is a dummy tied to the outer column next to it.
+    """
+    kind = MODELS[model]
+    pitch = l + SD
+    count = len(gates)
+    x1 = x0 + count * pitch + SD
+    y1 = y0 + w
+    row = Row()
+    row.model, row.x0, row.y0, row.x1, row.y1 = model, x0, y0, x1, y1
+    row.columns = [(x0 + SD / 2 + index * pitch, net) for index, net in enumerate(nets)]
+    row.pads = {}
+
+    # diffusion and implants
+    box(cell, "diff", x0, y0, x1, y1)
+    box(cell, kind["implant"], x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind["lvt"]:
+        box(cell, "lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    if kind["well"]:
+        box(cell, "nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
+    # source and drain columns
+    contacts = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    first = y0 + (w - (contacts - 1) * 0.34 - 0.17) / 2
+    for x, _ in row.columns:
+        for index in range(contacts):
+            y = first + index * 0.34
+            box(cell, "licon", x - 0.085, y, x + 0.085, y + 0.17)
+        box(cell, "li", x - 0.085, min(y0, first - 0.08), x + 0.085, max(y1, first + (contacts - 1) * 0.34 + 0.25))
+        cuts(cell, "mcon", x - 0.085, y0, x + 0.085, y1, 0.17, 0.19, 0.07)
+        box(cell, "met1", x - 0.13, y0, x + 0.13, y1)
+
+    # gates
+    half = max(l / 2, 0.135)
+    levels = {"top": (y1 + BAR, y1 + BAR + 0.37), "bottom": (y0 - BAR - 0.37, y0 - BAR)}
+    fingers = [x0 + SD + index * pitch + l / 2 for index in range(count)]
+    for index, (centre, net) in enumerate(zip(fingers, gates)):
+        if net is None:
+            side = "bottom" if index == 0 else "top"
+        else:
+            side = sides[net]
+        low, high = levels[side]
+        if side == "top":
+            box(cell, "poly", centre - l / 2, y0 - 0.13, centre + l / 2, high)
+        else:
+            box(cell, "poly", centre - l / 2, low, centre + l / 2, y1 + 0.13)
+        box(cell, "licon", centre - 0.085, low + 0.1, centre + 0.085, low + 0.27)
+        if net is None:
+            column, _ = row.columns[0] if index == 0 else row.columns[-1]
+            box(cell, "poly", centre - half, low, centre + half, high)
+            box(cell, "li", min(column, centre) - 0.085, low + 0.1, max(column, centre) + 0.085, low + 0.27)
+            box(cell, "li", column - 0.085, min(low + 0.1, y0), column + 0.085, max(low + 0.27, y1))
+    for side, (low, high) in levels.items():
+        box_x = [centre for centre, net in zip(fingers, gates) if net is not None and sides[net] == side]
+        dummies = [index for index, net in enumerate(gates) if net is None]
+        used = box_x or [index for index in dummies if (index == 0) == (side == "bottom")]
+        if used:
+            box(cell, "npc", x0 - 0.05, low, x1 + 0.05, high)
+        for net in sorted({net for net in gates if net is not None and sides[net] == side}):
+            centres = [centre for centre, name in zip(fingers, gates) if name == net]
+            box(cell, "poly", centres[0] - half, low, centres[-1] + half, high)
+            pad = x0 - PAD if side == "top" else x1 + PAD
+            box(cell, "li", min(pad, centres[0]) - 0.165, low + 0.1, max(pad, centres[-1]) + 0.165, low + 0.27)
+            middle = low + 0.185
+            box(cell, "mcon", pad - 0.085, middle - 0.085, pad + 0.085, middle + 0.085)
+            box(cell, "met1", pad - 0.16, middle - 0.16, pad + 0.16, middle + 0.16)
+            row.pads[net] = (pad, middle)
+    return row
+
+
+def strap(cell, row, net, y, reach=()):
+    """Metal-2 strap at height y on every column of net, reaching out to the x in reach."""
+    xs = [x for x, name in row.columns if name == net]
+    for x in xs:
+        if y > row.y1:
+            box(cell, "met1", x - 0.13, row.y1 - 0.1, x + 0.13, y + 0.16)
+        else:
+            box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, row.y0 + 0.1)
+        box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    xs = xs + list(reach)
+    hline(cell, y, min(xs), max(xs))
+    return xs
+
+
+# TAP ROW
+def tap(cell, kind, x0, x1, y):
+    """Substrate ("ptap") or well ("ntap") tap centred at height y, with a metal-1 rail."""
+    box(cell, "tap", x0, y - 0.205, x1, y + 0.205)
+    box(cell, "psdm" if kind == "ptap" else "nsdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    cuts(cell, "licon", x0, y - 0.205, x1, y + 0.205, 0.17, 0.17, 0.12)
+    box(cell, "li", x0, y - 0.085, x1, y + 0.085)
+    cuts(cell, "mcon", x0, y - 0.085, x1, y + 0.085, 0.17, 0.19, 0.0)
+    box(cell, "met1", x0, y - 0.16, x1, y + 0.16)
+
+
+# RES_HIGH_PO UNIT
+def resistor(cell, x, y0, w, l):
+    """Unit with its body centred on x; returns the bottom and top head centres."""
+    head = 2.08
+    y1 = y0 + l + 2 * head
+    box(cell, "poly", x - w / 2, y0, x + w / 2, y1)
+    box(cell, "polyres", x - w / 2, y0 + head, x + w / 2, y1 - head)
+    box(cell, "npc", x - w / 2 - 0.095, y0 - 0.095, x + w / 2 + 0.095, y1 + 0.095)
+    heads = []
+    for bottom in (True, False):
+        if bottom:
+            slot, li, metal = (y0 + 0.08, y0 + 2.08), (y0, y0 + 2.16), (y0 + 0.03, y0 + 2.135)
+        else:
+            slot, li, metal = (y1 - 2.08, y1 - 0.08), (y1 - 2.16, y1), (y1 - 2.135, y1 - 0.03)
+        for side in (-1, 1):
+            centre = x + side * (w / 2 - 0.35)
+            box(cell, "licon", centre - 0.095, slot[0], centre + 0.095, slot[1])
+        box(cell, "li", x - w / 2, li[0], x + w / 2, li[1])
+        cuts(cell, "mcon", x - w / 2, li[0], x + w / 2, li[1], 0.17, 0.19, 0.08)
+        box(cell, "met1", x - w / 2 + 0.05, metal[0], x + w / 2 - 0.05, metal[1])
+        heads.append((x, snap((metal[0] + metal[1]) / 2)))
+    return heads
 
 
 # MIM PLATE
 def mim(cell, x0, y0, w, l):
-    """cap_mim_m3_1 with its capm corner at (x0, y0); returns the plate box."""
     box(cell, "capm", x0, y0, x0 + w, y0 + l)
     box(cell, "met3", x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14)
     box(cell, "met4", x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
@@ -78,13 +263,179 @@ def draw_ccomp():
     return cell
 
 
+# RTRIM
+def draw_rtrim():
+    cell = gdstk.Cell("rtrim")
+    l = RTRIM["switch_l"]
+    branches = ["f", "3", "2", "1", "0"]
+    bits = ["3", "2", "1", "0"]
+
+    # heights, bottom up
+    y_ntap = 0.5
+    y_code = {bit: 1.4 + 0.9 * index for index, bit in enumerate(bits)}
+    y_pm = y_code["0"] + 1.1
+    y_p = y_pm + 0.24 + 0.5 + BAR + 0.37
+    y_vdd = y_p + 1.5 + 0.8
+    y_b = y_vdd + 0.9
+    y_n = y_b + 0.8
+    y_nm = y_n + 3.0 + BAR + 0.37 + 0.6
+    y_on = {bit: y_nm + 0.9 * (index + 1) for index, bit in enumerate(bits)}
+    y_ptap = y_on["0"] + 1.0
+    y_track = {branch: y_ptap + 1.0 + 0.9 * index for index, branch in enumerate(branches)}
+    y_res = y_track["0"] + 1.2
+
+    # INVERTERS
+    x = 2.0
+    inverters = {}
+    for bit in bits:
+        size_n, size_p = RTRIM["inverter_n"], RTRIM["inverter_p"]
+        x0 = x + 1.0
+        n = mos(cell, "nfet_01v8", x0, y_n, size_n["w"], l, ["vss", "on" + bit], ["code" + bit], {"code" + bit: "top"})
+        p = mos(cell, "pfet_01v8", x0, y_p, size_p["w"], l, ["vdd", "on" + bit], ["code" + bit], {"code" + bit: "bottom"})
+        strap(cell, n, "vss", y_b)
+        strap(cell, p, "vdd", y_vdd)
+        out = strap(cell, n, "on" + bit, y_nm)[0]
+        strap(cell, p, "on" + bit, y_pm)
+        inverters[bit] = (n, p, out)
+        x = n.x1 + 1.0
+    x_inverters = x
+    hline(cell, y_b, 1.7, x_inverters - 0.5)
+    hline(cell, y_vdd, 0.9, x_inverters + 0.5)
+
+    # SWITCHES
+    switches = {}
+    x = x_inverters + 0.5
+    for branch in branches:
+        size_n, size_p = RTRIM["switch_n"][branch], RTRIM["switch_p"][branch]
+        x0 = x + 1.0
+        nets = ["b" if index % 2 == 0 else "m" + branch for index in range(size_n["nf"] + 1)]
+        gate_n = "vdd" if branch == "f" else "on" + branch
+        gate_p = "vss" if branch == "f" else "code" + branch
+        n = mos(cell, "nfet_01v8_lvt", x0, y_n, size_n["w"] / size_n["nf"], l, nets, [gate_n] * size_n["nf"], {gate_n: "top"})
+        p = mos(cell, "pfet_01v8", x0, y_p, size_p["w"] / size_p["nf"], l, nets, [gate_p] * size_p["nf"], {gate_p: "bottom"})
+        strap(cell, n, "b", y_b)
+        strap(cell, p, "b", y_b)
+        strap(cell, n, "m" + branch, y_nm)
+        strap(cell, p, "m" + branch, y_pm)
+        switches[branch] = (n, p)
+        x = n.x1 + 1.0
+    x_end = x + 1.0
+    hline(cell, y_b, x_inverters + 1.5, x_end - 1.5)
+    box(cell, "nwell", 0.2, y_ntap - 0.6, x_end - 0.2, y_p + 1.5 + 0.4)
+
+    # TAPS AND SUPPLIES
+    tap(cell, "ntap", 0.5, x_end - 0.5, y_ntap)
+    tap(cell, "ptap", 0.5, x_end - 0.5, y_ptap)
+    x_vdd, x_vss = 0.9, 1.7
+    via(cell, x_vdd, y_ntap)
+    via(cell, x_vdd, y_vdd, "met2", "met3")
+    vline(cell, x_vdd, y_ntap, y_vdd)
+    via(cell, x_vss, y_ptap)
+    via(cell, x_vss, y_b, "met2", "met3")
+    vline(cell, x_vss, y_b, y_ptap)
+
+    # CODE AND INVERTER OUTPUTS
+    for bit in bits:
+        n, p, out = inverters[bit]
+        via(cell, out, y_nm, "met2", "met3")
+        via(cell, out, y_pm, "met2", "met3")
+        vline(cell, out, y_pm, y_on[bit])
+        via(cell, out, y_on[bit], "met2", "met3")
+        gate_x, gate_y = switches[bit][0].pads["on" + bit]
+        via(cell, gate_x, gate_y)
+        jog(cell, gate_x, gate_y, out, y_on[bit])
+        for pad_x, pad_y in (n.pads["code" + bit], p.pads["code" + bit], switches[bit][1].pads["code" + bit]):
+            via(cell, pad_x, pad_y)
+            vline(cell, pad_x, pad_y, y_code[bit])
+            via(cell, pad_x, y_code[bit], "met2", "met3")
+        hline(cell, y_code[bit], 0.5, switches[bit][1].pads["code" + bit][0])
+        pin(cell, "met2", "code" + bit, 0.3, y_code[bit] - BUS / 2, 1.3, y_code[bit] + BUS / 2)
+
+    # FIXED BRANCH GATES
+    n, p = switches["f"]
+    gate_x, gate_y = n.pads["vdd"]
+    via(cell, gate_x, gate_y)
+    hline(cell, y_vdd, x_inverters, gate_x)
+    via(cell, gate_x, y_vdd, "met2", "met3")
+    vline(cell, gate_x, y_vdd, gate_y)
+    gate_x, gate_y = p.pads["vss"]
+    via(cell, gate_x, gate_y)
+    via(cell, gate_x, y_ptap)
+    vline(cell, gate_x, gate_y, y_ptap)
+
+    # RESISTOR ARRAY
+    unit = RTRIM["unit"]
+    pitch = unit["w"] + 0.48
+    order = ["dummy"] + [branch for branch in branches for _ in range(RTRIM["units"][branch])] + ["dummy"]
+    x_first = 3.0
+    heads = [resistor(cell, x_first + index * pitch, y_res, unit["w"], unit["l"]) for index in range(len(order))]
+    x_last = x_first + (len(order) - 1) * pitch
+    y_top = y_res + unit["l"] + 4.16
+    box(cell, "psdm", x_first - unit["w"] / 2 - 0.11, y_res - 0.11, x_last + unit["w"] / 2 + 0.11, y_top + 0.11)
+    box(cell, "rpm", x_first - unit["w"] / 2 - 0.2, y_res - 0.2, x_last + unit["w"] / 2 + 0.2, y_top + 0.2)
+    y_a = y_top + 0.9
+    y_ptap_top = y_a + 1.1
+    tap(cell, "ptap", 0.5, x_end - 0.5, y_ptap_top)
+    via(cell, x_vss, y_ptap_top)
+    vline(cell, x_vss, y_ptap, y_ptap_top)
+
+    # chains, a at the top of the first unit of each branch
+    a_heads = []
+    nodes = {}
+    for branch in branches:
+        indices = [index for index, name in enumerate(order) if name == branch]
+        a_heads.append(heads[indices[0]][1][0])
+        for step, (left, right) in enumerate(zip(indices, indices[1:])):
+            end = 0 if step % 2 == 0 else 1
+            (xa, ya), (xb, _) = heads[left][end], heads[right][end]
+            box(cell, "met1", xa, ya - 0.8, xb, ya + 0.8)
+        end = 0 if len(indices) % 2 == 1 else 1
+        nodes[branch] = heads[indices[-1]][end]
+    for x_head in a_heads:
+        box(cell, "met1", x_head - 0.3, heads[0][1][1], x_head + 0.3, y_a + 0.16)
+        box(cell, "via1", x_head - 0.075, y_a - 0.075, x_head + 0.075, y_a + 0.075)
+    hline(cell, y_a, a_heads[0], a_heads[-1])
+    pin(cell, "met2", "a", a_heads[0] - 0.2, y_a - BUS / 2, a_heads[0] + 0.8, y_a + BUS / 2)
+
+    # dummies tied to the substrate rail
+    for index in (0, len(order) - 1):
+        (x_dummy, y_bottom), (_, y_head) = heads[index]
+        side = -1 if index == 0 else 1
+        edge = x_dummy + side * (unit["w"] / 2 - 0.05)
+        box(cell, "met1", edge, y_bottom - 1.0, edge + side * 0.5, y_ptap_top)
+        box(cell, "met1", x_dummy - 0.3, y_head, x_dummy + 0.3, y_ptap_top)
+
+    # branch ends down to the switches
+    for branch in branches:
+        x_node, y_node = nodes[branch]
+        n, p = switches[branch]
+        x_switch = [x for x, net in n.columns if net == "m" + branch][-1]
+        if abs(x_switch - x_node) < 0.8:
+            box(cell, "met3", min(x_switch, x_node) - LINE / 2, y_track[branch] - 0.25,
+                max(x_switch, x_node) + LINE / 2, y_track[branch] + 0.25)
+        via(cell, x_node, y_node, "met1", "met3")
+        vline(cell, x_node, y_node, y_track[branch])
+        via(cell, x_node, y_track[branch], "met2", "met3")
+        hline(cell, y_track[branch], x_node, x_switch)
+        via(cell, x_switch, y_track[branch], "met2", "met3")
+        via(cell, x_switch, y_nm, "met2", "met3")
+        via(cell, x_switch, y_pm, "met2", "met3")
+        vline(cell, x_switch, y_pm, y_track[branch])
+
+    # PORTS
+    pin(cell, "met2", "b", x_end - 3.0, y_b - BUS / 2, x_end - 2.0, y_b + BUS / 2)
+    pin(cell, "met1", "vdd", 0.6, y_ntap - 0.16, 1.6, y_ntap + 0.16)
+    pin(cell, "met1", "vss", 2.2, y_ptap - 0.16, 3.2, y_ptap + 0.16)
+    return cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
     arguments = parser.parse_args()
     out = pathlib.Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_ccomp,):
+    for draw in (draw_ccomp, draw_rtrim):
         cell = draw()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
