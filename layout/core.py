@@ -25,6 +25,16 @@ RTRIM = {
     "switch_l": 0.15,
 }
 
+OTA = {
+    "xm1": dict(model="pfet_01v8_lvt", w=60, l=0.5, nf=8),   # input pair
+    "xm2": dict(model="pfet_01v8_lvt", w=60, l=0.5, nf=8),
+    "xm3": dict(model="nfet_01v8_lvt", w=13.5, l=2, nf=2),   # mirror
+    "xm4": dict(model="nfet_01v8_lvt", w=13.5, l=2, nf=2),
+    "xm5": dict(model="pfet_01v8", w=300, l=1, nf=10),       # tail
+    "xm6": dict(model="nfet_01v8_lvt", w=54, l=2, nf=6),     # second stage
+    "xm7": dict(model="pfet_01v8", w=600, l=1, nf=12),       # second-stage load
+}
+
 # LAYERS
 GRID = 0.005
 
@@ -111,7 +121,6 @@ def jog(cell, x0, y0, x1, y1):
     vline(cell, x0, y0, y1)
     via(cell, x0, y1, "met2", "met3")
     hline(cell, y1, x0, x1)
-    via(cell, x1, y1, "met2", "met3")
 
 
 # MOS FINGER ROW
@@ -172,7 +181,7 @@ def mos(cell, model, x0, y0, w, l, nets, gates, sides):
         if net is None:
             column, _ = row.columns[0] if index == 0 else row.columns[-1]
             box(cell, "poly", centre - half, low, centre + half, high)
-            box(cell, "li", min(column, centre) - 0.085, low + 0.1, max(column, centre) + 0.085, low + 0.27)
+            box(cell, "li", min(column - 0.085, centre - 0.165), low + 0.1, max(column + 0.085, centre + 0.165), low + 0.27)
             box(cell, "li", column - 0.085, min(low + 0.1, y0), column + 0.085, max(low + 0.27, y1))
     for side, (low, high) in levels.items():
         box_x = [centre for centre, net in zip(fingers, gates) if net is not None and sides[net] == side]
@@ -192,17 +201,22 @@ def mos(cell, model, x0, y0, w, l, nets, gates, sides):
     return row
 
 
-def strap(cell, row, net, y, reach=()):
-    """Metal-2 strap at height y on every column of net, reaching out to the x in reach."""
+def strap(cell, row, net, y, reach=(), rail=False):
+    """Metal-2 strap at height y on every column of net, reaching out to the x in reach.
+
+    With rail, the columns only run on in metal 1 to a tap rail at y.
+    """
     xs = [x for x, name in row.columns if name == net]
     for x in xs:
         if y > row.y1:
             box(cell, "met1", x - 0.13, row.y1 - 0.1, x + 0.13, y + 0.16)
         else:
             box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, row.y0 + 0.1)
-        box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        if not rail:
+            box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     xs = xs + list(reach)
-    hline(cell, y, min(xs), max(xs))
+    if not rail:
+        hline(cell, y, min(xs), max(xs))
     return xs
 
 
@@ -215,6 +229,15 @@ def tap(cell, kind, x0, x1, y):
     box(cell, "li", x0, y - 0.085, x1, y + 0.085)
     cuts(cell, "mcon", x0, y - 0.085, x1, y + 0.085, 0.17, 0.19, 0.0)
     box(cell, "met1", x0, y - 0.16, x1, y + 0.16)
+
+
+def tap_column(cell, kind, x, y0, y1):
+    box(cell, "tap", x - 0.205, y0, x + 0.205, y1)
+    box(cell, "psdm" if kind == "ptap" else "nsdm", x - 0.33, y0 - 0.125, x + 0.33, y1 + 0.125)
+    cuts(cell, "licon", x - 0.205, y0, x + 0.205, y1, 0.17, 0.17, 0.12)
+    box(cell, "li", x - 0.085, y0, x + 0.085, y1)
+    cuts(cell, "mcon", x - 0.085, y0, x + 0.085, y1, 0.17, 0.19, 0.0)
+    box(cell, "met1", x - 0.16, y0, x + 0.16, y1)
 
 
 # RES_HIGH_PO UNIT
@@ -428,6 +451,118 @@ def draw_rtrim():
     pin(cell, "met1", "vss", 2.2, y_ptap - 0.16, 3.2, y_ptap + 0.16)
     return cell
 
+# OTA
+def fingers(name):
+    size = OTA[name]
+    return size["model"], size["w"] / size["nf"], size["l"], size["nf"]
+
+
+def draw_ota():
+    cell = gdstk.Cell("ota")
+    x0 = 2.0
+
+    # MIRROR, common centroid with dummies tied to d2
+    model, w_mirror, l_mirror, nf = fingers("xm3")
+    order = ["xm3", "xm4", "xm4", "xm3"] * (nf // 2)
+    drains = {"xm3": "d2", "xm4": "n1"}
+    nets = ["d2", "d2"]
+    for index, name in enumerate(order):
+        nets.append("vss" if index % 2 == 0 else drains[name])
+    nets.append("d2")
+    y_vss = 1.0
+    y_n = y_vss + 1.4
+    mirror = mos(cell, model, x0, y_n, w_mirror, l_mirror, nets, [None] + ["d2"] * len(order) + [None], {"d2": "top"})
+
+    # SECOND STAGE
+    model, w_stage, l_stage, nf = fingers("xm6")
+    nets = ["vss" if index % 2 == 0 else "vout" for index in range(nf + 1)]
+    x_right = x0 + 17.5
+    stage = mos(cell, model, x_right, y_n, w_stage, l_stage, nets, ["n1"] * nf, {"n1": "top"})
+
+    # INPUT PAIR, interdigitated in pairs of fingers with dummies tied to the tail
+    model, w_pair, l_pair, nf = fingers("xm1")
+    units = ["xm1", "xm2", "xm2", "xm1"] * (nf // 4)
+    drains = {"xm1": "n1", "xm2": "d2"}
+    gates = {"xm1": "vinp", "xm2": "vinn"}
+    nets, gate_nets = ["tail", "tail"], [None]
+    for name in units:
+        nets += [drains[name], "tail"]
+        gate_nets += [gates[name], gates[name]]
+    nets.append("tail")
+    y_n1 = y_n + w_mirror + BAR + 0.37 + 0.5
+    y_d2 = y_n1 + 0.9
+    y_n1_pair = y_d2 + 0.9
+    y_d2_pair = y_n1_pair + 0.9
+    y_pair = y_d2_pair + 0.24 + 0.4 + BAR + 0.37
+    pair = mos(cell, model, x0, y_pair, w_pair, l_pair, nets, gate_nets + [None], {"vinp": "top", "vinn": "bottom"})
+
+    # TAIL AND LOAD
+    model, w_tail, l_tail, nf = fingers("xm5")
+    y_tail = pair.y1 + BAR + 0.37 + 0.6
+    y_5 = y_tail + 0.9 + 0.24 + 0.4 + BAR + 0.37
+    nets = ["vdd" if index % 2 == 0 else "tail" for index in range(nf + 1)]
+    tail = mos(cell, model, x0, y_5, w_tail, l_tail, nets, ["vbp"] * nf, {"vbp": "bottom"})
+    model, w_load, l_load, nf = fingers("xm7")
+    y_vout = stage.y1 + BAR + 0.37 + 0.6
+    y_7 = y_vout + 0.9 + 0.24 + 0.4 + BAR + 0.37
+    nets = ["vdd" if index % 2 == 0 else "vout" for index in range(nf + 1)]
+    load = mos(cell, model, x_right, y_7, w_load, l_load, nets, ["vbp"] * nf, {"vbp": "bottom"})
+
+    # STRAPS
+    x_end = max(stage.x1, load.x1) + 2.0
+    y_vdd = max(tail.y1, load.y1) + 1.0
+    tap(cell, "ptap", 0.5, x_end, y_vss)
+    tap(cell, "ntap", 0.5, x_end, y_vdd)
+    strap(cell, mirror, "vss", y_vss, rail=True)
+    strap(cell, stage, "vss", y_vss, rail=True)
+    strap(cell, tail, "vdd", y_vdd, rail=True)
+    strap(cell, load, "vdd", y_vdd, rail=True)
+    x_n1, x_d2 = stage.pads["n1"][0], mirror.pads["d2"][0]
+    strap(cell, mirror, "n1", y_n1, reach=[x_n1])
+    strap(cell, pair, "n1", y_n1_pair, reach=[x_n1])
+    strap(cell, mirror, "d2", y_d2, reach=[x_d2])
+    strap(cell, pair, "d2", y_d2_pair, reach=[x_d2])
+
+    # The two rows meeting on one net are strapped 0.9 apart and joined by a plate, so their columns never meet.
+    for upper, lower, net, y in ((tail, pair, "tail", y_tail), (load, stage, "vout", y_vout)):
+        xs = strap(cell, lower, net, y) + strap(cell, upper, net, y + 0.9)
+        box(cell, "met2", min(xs) - 0.25, y, max(xs) + 0.25, y + 0.9)
+
+    # WELL AND WELL TAPS
+    box(cell, "nwell", 0.2, y_pair - 0.6, load.x0 - 0.5, y_vdd + 0.6)
+    box(cell, "nwell", load.x0 - 0.6, y_7 - 0.6, x_end + 0.3, y_vdd + 0.6)
+    for x, y in ((0.75, y_pair), (load.x0 - 1.2, y_pair), (load.x1 + 1.2, y_7)):
+        tap_column(cell, "ntap", x, y, y_vdd - 0.7)
+        box(cell, "met1", x - 0.16, y_vdd - 0.8, x + 0.16, y_vdd)
+        box(cell, "nsdm", x - 0.33, y_vdd - 0.8, x + 0.33, y_vdd)
+
+    # GATES
+    for pad, levels in ((mirror.pads["d2"], (y_d2, y_d2_pair)), (stage.pads["n1"], (y_n1, y_n1_pair))):
+        via(cell, *pad)
+        for y in levels:
+            if abs(y - pad[1]) < 0.7:
+                box(cell, "met2", pad[0] - 0.2, min(y, pad[1]), pad[0] + 0.2, max(y, pad[1]))
+            else:
+                via(cell, pad[0], y, "met2", "met3")
+        vline(cell, pad[0], min(pad[1], *levels), max(pad[1], *levels))
+    tail_x, tail_y = tail.pads["vbp"]
+    load_x, load_y = load.pads["vbp"]
+    via(cell, tail_x, tail_y, "met1", "met2")
+    via(cell, load_x, load_y)
+    jog(cell, load_x, load_y, tail_x, tail_y)
+
+    # PORTS
+    for net in ("vinp", "vinn"):
+        pad_x, pad_y = pair.pads[net]
+        via(cell, pad_x, pad_y, "met1", "met2")
+        pin(cell, "met2", net, pad_x - 0.25, pad_y - 0.25, pad_x + 0.25, pad_y + 0.25)
+    pin(cell, "met2", "n1", stage.pads["n1"][0] - 0.5, y_n1 - BUS / 2, stage.pads["n1"][0] + 0.25, y_n1 + BUS / 2)
+    pin(cell, "met2", "vout", stage.x1 - 0.8, y_vout - BUS / 2, stage.x1, y_vout + BUS / 2)
+    pin(cell, "met2", "vbp", tail_x - 0.25, tail_y - BUS / 2, tail_x + 0.8, tail_y + BUS / 2)
+    pin(cell, "met1", "vdd", 0.6, y_vdd - 0.16, 1.6, y_vdd + 0.16)
+    pin(cell, "met1", "vss", 0.6, y_vss - 0.16, 1.6, y_vss + 0.16)
+    return cell
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -435,7 +570,7 @@ def main():
     arguments = parser.parse_args()
     out = pathlib.Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_ccomp, draw_rtrim):
+    for draw in (draw_ccomp, draw_rtrim, draw_ota):
         cell = draw()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
