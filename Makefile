@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/censettle.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all gmid stimulus typical test signoff check twopole tolerance cells plots clean
+.PHONY: all gmid stimulus typical test signoff check twopole tolerance cells plots layout clean
 
 all: stimulus
 
@@ -44,6 +44,10 @@ tolerance: stimulus
 # block benches of the cells at tt, one after another
 cells:
 	cd benches/cells && for deck in *.sp; do ngspice -b $$deck || exit 1; done
+
+# GDS of the drawn core cells ota, rtrim and ccomp
+layout:
+	$(PYTHON) layout/core.py --out build/gds
 
 clean:
 	rm -rf build
