@@ -1,5 +1,6 @@
 import argparse
 import pathlib
+import types
 
 import gdstk
 
@@ -124,10 +125,6 @@ def jog(cell, x0, y0, x1, y1):
 
 
 # MOS FINGER ROW
-class Row:
-    pass
-
-
 def mos(cell, model, x0, y0, w, l, nets, gates, sides):
     """One diffusion with len(gates) fingers; nets are the source and drain columns.
 
@@ -139,8 +136,7 @@ def mos(cell, model, x0, y0, w, l, nets, gates, sides):
     count = len(gates)
     x1 = x0 + count * pitch + SD
     y1 = y0 + w
-    row = Row()
-    row.model, row.x0, row.y0, row.x1, row.y1 = model, x0, y0, x1, y1
+    row = types.SimpleNamespace(model=model, x0=x0, y0=y0, x1=x1, y1=y1)
     row.columns = [(x0 + SD / 2 + index * pitch, net) for index, net in enumerate(nets)]
     row.pads = {}
 
@@ -184,10 +180,9 @@ def mos(cell, model, x0, y0, w, l, nets, gates, sides):
             box(cell, "li", min(column - 0.085, centre - 0.165), low + 0.1, max(column + 0.085, centre + 0.165), low + 0.27)
             box(cell, "li", column - 0.085, min(low + 0.1, y0), column + 0.085, max(low + 0.27, y1))
     for side, (low, high) in levels.items():
-        box_x = [centre for centre, net in zip(fingers, gates) if net is not None and sides[net] == side]
-        dummies = [index for index, net in enumerate(gates) if net is None]
-        used = box_x or [index for index in dummies if (index == 0) == (side == "bottom")]
-        if used:
+        real = [net for net in gates if net is not None and sides[net] == side]
+        dummy = [index for index, net in enumerate(gates) if net is None and (index == 0) == (side == "bottom")]
+        if real or dummy:
             box(cell, "npc", x0 - 0.05, low, x1 + 0.05, high)
         for net in sorted({net for net in gates if net is not None and sides[net] == side}):
             centres = [centre for centre, name in zip(fingers, gates) if name == net]
