@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/censettle.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all gmid stimulus typical test signoff check twopole tolerance convergence cells crossings plots clean
+.PHONY: all gmid stimulus typical test signoff check twopole tolerance convergence cells crossings plots layout clean
 
 all: stimulus
 
@@ -22,7 +22,7 @@ test: stimulus
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the locked limits aside
-signoff: stimulus
+signoff: stimulus layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
@@ -57,6 +57,10 @@ crossings: stimulus
 	mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(BLOCKS) step inl op noise --corner $(CROSSINGS) \
 	  --out build/crossings/run | tee build/crossings/summary.txt
+
+# GDS of the drawn core cells ota, rtrim and ccomp
+layout:
+	$(PYTHON) layout/core.py --out build/gds
 
 clean:
 	rm -rf build
