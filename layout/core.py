@@ -7,7 +7,8 @@ import gdstk
 # DEVICE TABLE
 # Sizes as in cells/*.sp: w is the total width and nf the finger count of the drawing.
 CCOMP = {
-    "xc1": dict(w=31.5, l=31.5),
+    "plate": dict(w=27.09, l=27.09),
+    "plates": 4,
 }
 
 RTRIM = {
@@ -27,13 +28,17 @@ RTRIM = {
 }
 
 OTA = {
-    "xm1": dict(model="pfet_01v8_lvt", w=60, l=0.5, nf=8),   # input pair
-    "xm2": dict(model="pfet_01v8_lvt", w=60, l=0.5, nf=8),
-    "xm3": dict(model="nfet_01v8_lvt", w=13.5, l=2, nf=2),   # mirror
-    "xm4": dict(model="nfet_01v8_lvt", w=13.5, l=2, nf=2),
-    "xm5": dict(model="pfet_01v8", w=300, l=1, nf=10),       # tail
-    "xm6": dict(model="nfet_01v8_lvt", w=54, l=2, nf=6),     # second stage
-    "xm7": dict(model="pfet_01v8", w=600, l=1, nf=12),       # second-stage load
+    "xm1": dict(model="pfet_01v8_lvt", w=300, l=0.8, nf=20),  # input pair
+    "xm2": dict(model="pfet_01v8_lvt", w=300, l=0.8, nf=20),
+    "xm3": dict(model="nfet_01v8", w=60, l=1, nf=4),          # mirror, two-finger units
+    "xm4": dict(model="nfet_01v8", w=60, l=1, nf=4),
+    "xr3": dict(w=5.73, l=7.53),                              # mirror degeneration
+    "xr4": dict(w=5.73, l=7.53),
+    "xm5": dict(model="pfet_01v8", w=300, l=1, nf=16),        # tail
+    "xm6": dict(model="nfet_01v8", w=192, l=0.8, nf=16),      # second stage
+    "xm7": dict(model="pfet_01v8", w=600, l=1, nf=30),        # second-stage load
+    "xcl0": dict(w=22.06, l=22.06),                           # output load, MIM on vss
+    "xcl1": dict(w=22.06, l=22.06),
 }
 
 # LAYERS
@@ -48,6 +53,7 @@ LAYERS = {
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "rpm": (86, 20), "lvtn": (125, 44), "boundary": (235, 4),
 }
+LABELS = {"met2": (69, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 MODELS = {
@@ -231,8 +237,16 @@ def tap_column(cell, kind, x, y0, y1):
     box(cell, "psdm" if kind == "ptap" else "nsdm", x - 0.33, y0 - 0.125, x + 0.33, y1 + 0.125)
     cuts(cell, "licon", x - 0.205, y0, x + 0.205, y1, 0.17, 0.17, 0.12)
     box(cell, "li", x - 0.085, y0, x + 0.085, y1)
-    cuts(cell, "mcon", x - 0.085, y0, x + 0.085, y1, 0.17, 0.19, 0.0)
+    cuts(cell, "mcon", x - 0.085, y0, x + 0.085, y1, 0.17, 0.19, 0.06)
     box(cell, "met1", x - 0.16, y0, x + 0.16, y1)
+
+
+def tap_strip(cell, x0, x1, y):
+    """Well tap in local interconnect only, so metal-1 columns may cross it; tied at its ends."""
+    box(cell, "tap", x0, y - 0.205, x1, y + 0.205)
+    box(cell, "nsdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    cuts(cell, "licon", x0, y - 0.205, x1, y + 0.205, 0.17, 0.17, 0.12)
+    box(cell, "li", x0, y - 0.085, x1, y + 0.085)
 
 
 # RES_HIGH_PO UNIT
@@ -270,14 +284,26 @@ def mim(cell, x0, y0, w, l):
 
 # CCOMP
 def draw_ccomp():
+    """Plates in a square array on one metal-3 sheet, their metal-4 tops joined by bars."""
     cell = gdstk.Cell("ccomp")
-    size = CCOMP["xc1"]
-    x0, y0, x1, y1 = mim(cell, 0, 0, size["w"], size["l"])
+    size = CCOMP["plate"]
+    side = int(round(CCOMP["plates"] ** 0.5))
+    gap = 1.5
+    plates = [mim(cell, column * (size["w"] + gap), row * (size["l"] + gap), size["w"], size["l"])
+              for row in range(side) for column in range(side)]
+    x1 = max(plate[2] for plate in plates)
+    y1 = max(plate[3] for plate in plates)
 
     # The metal-3 plate is c1 of the kit's device, the bot port, which goes to vout.
-    box(cell, "met3", x1, y0 - 0.14, x1 + 2.0, y1 + 0.14)
-    pin(cell, "met3", "bot", x1 + 0.5, y0 + 1, x1 + 1.8, y1 - 1)
-    pin(cell, "met4", "top", x0 + 1, y0 + 1, x0 + 3, y1 - 1)
+    box(cell, "met3", -0.14, -0.14, x1 + 2.0, y1 + 0.14)
+    for plate in plates:
+        px0, py0, px1, py1 = plate
+        if px1 < x1:
+            box(cell, "met4", px1 - 2.0, py0 + 1.0, px1 + gap + 2.0, py0 + 3.0)
+        if py1 < y1:
+            box(cell, "met4", px0 + 1.0, py1 - 2.0, px0 + 3.0, py1 + gap + 2.0)
+    pin(cell, "met3", "bot", x1 + 0.5, 1.0, x1 + 1.8, y1 - 1.0)
+    pin(cell, "met4", "top", 1.0, 1.0, 3.0, size["l"] - 1.0)
     return cell
 
 
@@ -452,71 +478,129 @@ def fingers(name):
     return size["model"], size["w"] / size["nf"], size["l"], size["nf"]
 
 
+def mirror_units(cell, x0, y0):
+    """Mirror in units of two fingers, ABBA, each on its own diffusion around its source.
+
+    The sources are apart (s3, s4, each to its own resistor), so no column can be shared
+    between the halves. The outer units carry a dummy finger tied to d2.
+    """
+    model, w, l, nf = fingers("xm3")
+    drains = {"xm3": "d2", "xm4": "n1"}
+    sources = {"xm3": "s3", "xm4": "s4"}
+    order = ["xm3", "xm4", "xm4", "xm3"] * (nf // 4)
+    units = []
+    x = x0
+    for index, name in enumerate(order):
+        drain, source = drains[name], sources[name]
+        nets, gates = [drain, source, drain], ["d2", "d2"]
+        if index == 0:
+            nets, gates = ["d2"] + nets, [None] + gates
+        if index == len(order) - 1:
+            nets, gates = nets + ["d2"], gates + [None]
+        unit = mos(cell, model, x, y0, w, l, nets, gates, {"d2": "top"})
+        units.append(unit)
+        x = unit.x1 + 1.2
+    return units
+
+
 def draw_ota():
     cell = gdstk.Cell("ota")
     x0 = 2.0
-
-    # MIRROR, common centroid with dummies tied to d2
-    model, w_mirror, l_mirror, nf = fingers("xm3")
-    order = ["xm3", "xm4", "xm4", "xm3"] * (nf // 2)
-    drains = {"xm3": "d2", "xm4": "n1"}
-    nets = ["d2", "d2"]
-    for index, name in enumerate(order):
-        nets.append("vss" if index % 2 == 0 else drains[name])
-    nets.append("d2")
     y_vss = 1.0
-    y_n = y_vss + 1.4
-    mirror = mos(cell, model, x0, y_n, w_mirror, l_mirror, nets, [None] + ["d2"] * len(order) + [None], {"d2": "top"})
 
-    # SECOND STAGE
-    model, w_stage, l_stage, nf = fingers("xm6")
-    nets = ["vss" if index % 2 == 0 else "vout" for index in range(nf + 1)]
-    x_right = x0 + 17.5
-    stage = mos(cell, model, x_right, y_n, w_stage, l_stage, nets, ["n1"] * nf, {"n1": "top"})
+    # DEGENERATION RESISTORS, one row with end dummies
+    unit = OTA["xr3"]
+    pitch = unit["w"] + 0.6
+    order = ["dummy", "xr3", "xr4", "dummy"]
+    y_res = y_vss + 1.3
+    heads = [resistor(cell, x0 + unit["w"] / 2 + index * pitch, y_res, unit["w"], unit["l"]) for index in range(len(order))]
+    y_res_top = y_res + unit["l"] + 4.16
+    x_res_right = x0 + unit["w"] + (len(order) - 1) * pitch
+    box(cell, "psdm", x0 - 0.11, y_res - 0.11, x_res_right + 0.11, y_res_top + 0.11)
+    box(cell, "rpm", x0 - 0.2, y_res - 0.2, x_res_right + 0.2, y_res_top + 0.2)
+
+    # MIRROR
+    y_s4 = y_res_top + 0.9
+    y_s3 = y_s4 + 0.9
+    model, w_mirror, l_mirror, nf = fingers("xm3")
+    y_m = y_s3 + 0.24 + 0.6
+    units = mirror_units(cell, x0, y_m)
 
     # INPUT PAIR, interdigitated in pairs of fingers with dummies tied to the tail
     model, w_pair, l_pair, nf = fingers("xm1")
-    units = ["xm1", "xm2", "xm2", "xm1"] * (nf // 4)
+    names = ["xm1", "xm2", "xm2", "xm1"] * (nf // 4)
     drains = {"xm1": "n1", "xm2": "d2"}
     gates = {"xm1": "vinp", "xm2": "vinn"}
-    nets, gate_nets = ["tail", "tail"], [None]
-    for name in units:
-        nets += [drains[name], "tail"]
+    pair_nets, gate_nets = ["tail", "tail"], [None]
+    for name in names:
+        pair_nets += [drains[name], "tail"]
         gate_nets += [gates[name], gates[name]]
-    nets.append("tail")
-    y_n1 = y_n + w_mirror + BAR + 0.37 + 0.5
+    pair_nets.append("tail")
+    y_n1 = y_m + w_mirror + BAR + 0.37 + 0.5
     y_d2 = y_n1 + 0.9
     y_n1_pair = y_d2 + 0.9
     y_d2_pair = y_n1_pair + 0.9
-    y_pair = y_d2_pair + 0.24 + 0.4 + BAR + 0.37
-    pair = mos(cell, model, x0, y_pair, w_pair, l_pair, nets, gate_nets + [None], {"vinp": "top", "vinn": "bottom"})
+    y_pair = y_d2_pair + 0.24 + 0.4 + BAR + 0.37 + 1.0
+    pair = mos(cell, model, x0, y_pair, w_pair, l_pair, pair_nets, gate_nets + [None], {"vinp": "top", "vinn": "bottom"})
 
-    # TAIL AND LOAD
+    # TAIL
     model, w_tail, l_tail, nf = fingers("xm5")
     y_tail = pair.y1 + BAR + 0.37 + 0.6
     y_5 = y_tail + 0.9 + 0.24 + 0.4 + BAR + 0.37
-    nets = ["vdd" if index % 2 == 0 else "tail" for index in range(nf + 1)]
-    tail = mos(cell, model, x0, y_5, w_tail, l_tail, nets, ["vbp"] * nf, {"vbp": "bottom"})
+    tail_nets = ["vdd" if index % 2 == 0 else "tail" for index in range(nf + 1)]
+    tail = mos(cell, model, x0, y_5, w_tail, l_tail, tail_nets, ["vbp"] * nf, {"vbp": "bottom"})
+
+    # SECOND STAGE AND LOAD, right of the left column
+    x_right = max(pair.x1, tail.x1, units[-1].x1, x_res_right) + 2.5
+    model, w_stage, l_stage, nf = fingers("xm6")
+    nets = ["vss" if index % 2 == 0 else "vout" for index in range(nf + 1)]
+    stage = mos(cell, model, x_right, y_res, w_stage, l_stage, nets, ["n1"] * nf, {"n1": "top"})
     model, w_load, l_load, nf = fingers("xm7")
     y_vout = stage.y1 + BAR + 0.37 + 0.6
     y_7 = y_vout + 0.9 + 0.24 + 0.4 + BAR + 0.37
     nets = ["vdd" if index % 2 == 0 else "vout" for index in range(nf + 1)]
     load = mos(cell, model, x_right, y_7, w_load, l_load, nets, ["vbp"] * nf, {"vbp": "bottom"})
 
-    # STRAPS
+    # RAILS
     x_end = max(stage.x1, load.x1) + 2.0
     y_vdd = max(tail.y1, load.y1) + 1.0
     tap(cell, "ptap", 0.5, x_end, y_vss)
     tap(cell, "ntap", 0.5, x_end, y_vdd)
-    strap(cell, mirror, "vss", y_vss, rail=True)
     strap(cell, stage, "vss", y_vss, rail=True)
     strap(cell, tail, "vdd", y_vdd, rail=True)
     strap(cell, load, "vdd", y_vdd, rail=True)
-    x_n1, x_d2 = stage.pads["n1"][0], mirror.pads["d2"][0]
-    strap(cell, mirror, "n1", y_n1, reach=[x_n1])
+
+    # MIRROR STRAPS, gate line and the diode
+    pads = [row.pads["d2"] for row in units]
+    for pad in pads:
+        via(cell, *pad, "met1", "met2")
+    hline(cell, pads[0][1], pads[0][0], pads[-1][0])
+    x_n1, x_d2 = stage.pads["n1"][0], pads[0][0]
+    for row in units:
+        if any(net == "n1" for _, net in row.columns):
+            strap(cell, row, "n1", y_n1, reach=[x_n1])
+        if any(net == "d2" for _, net in row.columns):
+            strap(cell, row, "d2", y_d2, reach=[x_d2])
+        for net, y in (("s3", y_s3), ("s4", y_s4)):
+            if any(name == net for _, name in row.columns):
+                strap(cell, row, net, y)
     strap(cell, pair, "n1", y_n1_pair, reach=[x_n1])
-    strap(cell, mirror, "d2", y_d2, reach=[x_d2])
     strap(cell, pair, "d2", y_d2_pair, reach=[x_d2])
+
+    # RESISTOR ENDS
+    for index, name in enumerate(order):
+        (x_head, y_bottom), (_, y_top) = heads[index]
+        box(cell, "met1", x_head - 0.3, y_vss, x_head + 0.3, y_bottom)
+        if name == "dummy":
+            side = -1 if index == 0 else 1
+            edge = x_head + side * (unit["w"] / 2 - 0.05)
+            box(cell, "met1", edge, y_vss, edge + side * 0.5, y_top)
+            continue
+        level = y_s3 if name == "xr3" else y_s4
+        box(cell, "met1", x_head - 0.3, y_top, x_head + 0.3, level + 0.16)
+        via(cell, x_head, level, "met1", "met2")
+        xs = [x for row in units for x, net in row.columns if net == ("s3" if name == "xr3" else "s4")]
+        hline(cell, level, min(xs + [x_head]), max(xs + [x_head]))
 
     # The two rows meeting on one net are strapped 0.9 apart and joined by a plate, so their columns never meet.
     for upper, lower, net, y in ((tail, pair, "tail", y_tail), (load, stage, "vout", y_vout)):
@@ -524,15 +608,28 @@ def draw_ota():
         box(cell, "met2", min(xs) - 0.25, y, max(xs) + 0.25, y + 0.9)
 
     # WELL AND WELL TAPS
-    box(cell, "nwell", 0.2, y_pair - 0.6, load.x0 - 0.5, y_vdd + 0.6)
-    box(cell, "nwell", load.x0 - 0.6, y_7 - 0.6, x_end + 0.3, y_vdd + 0.6)
-    for x, y in ((0.75, y_pair), (load.x0 - 1.2, y_pair), (load.x1 + 1.2, y_7)):
+    # Strips under the pair, between the pair and the tail and under the load keep every
+    # p-diffusion within the latch-up distance of a tap.
+    y_pair_tap = y_pair - BAR - 0.37 - 0.6
+    y_load_tap = y_vout + 0.45
+    box(cell, "nwell", 0.2, y_pair_tap - 0.4, load.x0 - 0.5, y_vdd + 0.6)
+    box(cell, "nwell", load.x0 - 0.6, y_vout - 0.1, x_end + 0.3, y_vdd + 0.6)
+    for x, y in ((0.75, y_pair_tap - 0.2), (load.x0 - 1.2, y_pair_tap - 0.2), (load.x1 + 1.2, y_load_tap - 0.2)):
         tap_column(cell, "ntap", x, y, y_vdd - 0.7)
         box(cell, "met1", x - 0.16, y_vdd - 0.8, x + 0.16, y_vdd)
         box(cell, "nsdm", x - 0.33, y_vdd - 0.8, x + 0.33, y_vdd)
+    tap_strip(cell, 0.75, load.x0 - 1.2, y_pair_tap)
+    tap_strip(cell, 0.75, load.x0 - 1.2, y_tail + 0.45)
+    tap_strip(cell, load.x0 - 0.3, load.x1 + 1.2, y_load_tap)
+    tap_strip(cell, load.x0 - 0.3, load.x1 + 1.2, load.y1 + 0.6)
+
+    # SUBSTRATE TAPS beside the mirror
+    for x in (0.75, max(units[-1].x1, x_res_right) + 0.8):
+        tap_column(cell, "ptap", x, y_m, y_m + w_mirror)
+        box(cell, "met1", x - 0.16, y_vss, x + 0.16, y_m)
 
     # GATES
-    for pad, levels in ((mirror.pads["d2"], (y_d2, y_d2_pair)), (stage.pads["n1"], (y_n1, y_n1_pair))):
+    for pad, levels in ((pads[0], (y_d2, y_d2_pair)), (stage.pads["n1"], (y_n1, y_n1_pair))):
         via(cell, *pad)
         for y in levels:
             if abs(y - pad[1]) < 0.7:
@@ -546,6 +643,28 @@ def draw_ota():
     via(cell, load_x, load_y)
     jog(cell, load_x, load_y, tail_x, tail_y)
 
+    # OUTPUT LOAD, MIM plates right of the stage, metal-3 plates on vss
+    plates = [name for name in OTA if name.startswith("xcl")]
+    x_mim = x_end + 1.5
+    y_plate = y_vss + 1.5
+    tops = []
+    for name in plates:
+        size = OTA[name]
+        px0, py0, px1, py1 = mim(cell, x_mim, y_plate, size["w"], size["l"])
+        tops.append((px0, py0, px1, py1))
+        y_plate = py1 + 1.5
+    box(cell, "met3", x_mim - 0.14, y_vss - 0.3, x_mim + 2.0, tops[-1][3] + 0.14)
+    x_stack = x_end - 1.0
+    via(cell, x_stack, y_vss, "met1", "met3")
+    box(cell, "met3", x_stack - 0.2, y_vss - 0.3, x_mim, y_vss + 0.3)
+    x_top = tops[0][2] - 2.0
+    box(cell, "met4", x_top - 0.5, tops[0][1] + 1.0, x_top + 0.5, tops[-1][3] - 1.0)
+    x_out = max(stage.x1, load.x1) + 0.8
+    hline(cell, y_vout, stage.x1 - 0.5, x_out)
+    via(cell, x_out, y_vout, "met2", "met4")
+    box(cell, "met3", x_out - 0.3, y_vout - 0.3, x_out + 0.3, y_vout + 0.3)
+    box(cell, "met4", x_out - 0.25, y_vout - 0.5, x_top, y_vout + 0.5)
+
     # PORTS
     for net in ("vinp", "vinn"):
         pad_x, pad_y = pair.pads[net]
@@ -556,6 +675,12 @@ def draw_ota():
     pin(cell, "met2", "vbp", tail_x - 0.25, tail_y - BUS / 2, tail_x + 0.8, tail_y + BUS / 2)
     pin(cell, "met1", "vdd", 0.6, y_vdd - 0.16, 1.6, y_vdd + 0.16)
     pin(cell, "met1", "vss", 0.6, y_vss - 0.16, 1.6, y_vss + 0.16)
+
+    # INNER NETS named for the benches' probes
+    for net, x, y in (("tail", pair.x0 + 1.0, y_tail + 0.45), ("d2", x_d2 + 1.0, y_d2),
+                      ("s3", units[0].x0 + 1.0, y_s3), ("s4", units[1].x0 + 1.0, y_s4)):
+        number, datatype = LABELS["met2"]
+        cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=datatype))
     return cell
 
 
