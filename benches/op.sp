@@ -1,0 +1,62 @@
+censettle op: hold operating point at 0.9 V and 1.3 V out, and the amplifier's open-loop DC gain, code 8
+.include $ROOT/netlist/wires.sp
+.include $ROOT/netlist/censettle.sp
+.param code=8
+.param level=0.9
+.include $ROOT/benches/fixture.sp
+vclk clk_source 0 dc 0
+vinput vin_source 0 dc {level}
+
+* HELD LEVEL
+* X has no DC path in hold. A 100 Mohm path from the output through a shift of the level
+* minus vcm stands in for the charge on Cs, so X sits at vcm and the output at the level.
+* Its AC drives the loop for the gain, which is vout over vcm minus X whatever closes
+* the loop around the amplifier.
+vhold_shift vout hold_level dc {level - 0.6} ac 1
+rhold_level hold_level xdut.x 1e8
+
+* VDSSAT PROBES
+* Copies of M1, M2, M5 and M7 at the amplifier's own node voltages, read for VDSsat only.
+* The controlled sources draw nothing from the macro, and the copies keep the probes
+* valid when the amplifier is simulated from its extraction, whose devices are renumbered.
+ep_vdd p_vdd 0 vdd 0 1
+ep_tail p_tail 0 xdut.xota.tail 0 1
+ep_n1 p_n1 0 xdut.n1 0 1
+ep_d2 p_d2 0 xdut.xota.d2 0 1
+ep_vcm p_vcm 0 vcm 0 1
+ep_x p_x 0 xdut.x 0 1
+ep_vbp p_vbp 0 xdut.vbp 0 1
+ep_vout p_vout 0 vout 0 1
+xp1 p_n1 p_vcm p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.8 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
+xp2 p_d2 p_x p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.8 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
+xp5 p_tail p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=16 ad=43.5 as=48.94 pd=304.6 ps=342.7
+xp7 p_vout p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
+
+.control
+foreach level 0.9 1.3
+  alterparam level=$level
+  reset
+  op
+  let m1_vsd = v(xdut.xota.tail) - v(xdut.n1)
+  let m2_vsd = v(xdut.xota.tail) - v(xdut.xota.d2)
+  let m5_vsd = v(vdd) - v(xdut.xota.tail)
+  let m7_vsd = v(vdd) - v(vout)
+  let m1_vdsat = abs(@m.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let m2_vdsat = abs(@m.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let m5_vdsat = abs(@m.xp5.msky130_fd_pr__pfet_01v8[vdsat])
+  let m7_vdsat = abs(@m.xp7.msky130_fd_pr__pfet_01v8[vdsat])
+  let out_v = v(vout)
+  let x_v = v(xdut.x)
+  let vcm_v = v(vcm)
+  let n1_v = v(xdut.n1)
+  let d2_v = v(xdut.xota.d2)
+  let tail_v = v(xdut.xota.tail)
+  let vbp_v = v(xdut.vbp)
+  let supply_a = -i(vsupply)
+  print out_v x_v vcm_v n1_v d2_v tail_v vbp_v m1_vsd m1_vdsat m2_vsd m2_vdsat m5_vsd m5_vdsat m7_vsd m7_vdsat supply_a > op_$level
+  ac lin 1 1 1
+  let gain = mag(v(vout) / (v(vcm) - v(xdut.x)))
+  print gain >> op_$level
+end
+.endc
+.end
