@@ -1,34 +1,40 @@
 .subckt ota vinp vinn vout n1 vbp vdd vss
 
 * INPUT PAIR
-* gm/ID about 12 at 200 uA each, gm1 about 2.4 mS against Cc of 6 pF. L 0.8 for the
-* first-stage gain at 125 C. lvt with the well on the tail keeps the tail low enough
-* for M5 at ss, 1.7 V, -40 C.
+* gm/ID about 12.5 at 195 uA each, gm1 2.4 mS against 8 pF of Cc. L 0.8 for the
+* first-stage gain at 125 C; lvt with the well on the tail leaves M5 its headroom at
+* ss, 1.7 V and -40 C.
 xm1 n1 vinp tail vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.8 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
 xm2 d2 vinn tail vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.8 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
 
 * MIRROR LOAD
-* nfet_01v8 at gm/ID about 12; 500 ohm in each source lowers the mirror's noise
-* current by about 2 and costs 0.1 V, all that the pair's drain can give at ff_hot
-xm3 d2 d2 s3 vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm4 n1 d2 s4 vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xr3 s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=7.53
-xr4 s4 vss vss sky130_fd_pr__res_high_po w=5.73 l=7.53
+* lvt at gm/ID about 14.5 keeps d2 and n1 low for the pair's headroom. 1.2 kohm in each
+* source (gm3 R about 3.4) divides the mirror's noise current by about 4.4 at a cost
+* of 0.23 V.
+xm3 d2 d2 s3 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=5 ad=14.5 as=17.4 pd=101.2 ps=121.4
+xm4 n1 d2 s4 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=5 ad=14.5 as=17.4 pd=101.2 ps=121.4
+xr3 s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=19.9
+xr4 s4 vss vss sky130_fd_pr__res_high_po w=5.73 l=19.9
 
 * TAIL
-* 400 uA, ten times the vbp diode
+* 390 uA, ten times the vbp diode, gm/ID about 9.5
 xm5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=16 ad=43.5 as=48.94 pd=304.6 ps=342.7
 
 * SECOND STAGE
-* 800 uA, enough for the rising slew with 6 pF of Cc and the hold load. M6 sits at
-* gm/ID about 11, so n1 stays low and gm7 is about 0.6 gm6.
-xm6 vout n1 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.8 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9
-* twenty times the vbp diode
+* 790 uA for the rising slew into Cc and the hold load. M6 at gm/ID about 12; 115 ohm in
+* its source (gm6 R about 1.05) brings its excess noise from about 2.7 to 1.9 times
+* 4kT gm at the cost of half its transconductance. M7, twenty times the vbp diode,
+* at gm/ID 9.5 gives gm7 of 7.5 mS, below the 9.3 mS of M6.
+xm6 vout n1 s6 vss sky130_fd_pr__nfet_01v8 w=192 l=0.8 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9
+xrs6_0 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
+xrs6_1 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xm7 vout vbp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
 
 * OUTPUT LOAD
-* 2 pF lowers the second stage's noise, kT/C on the output node
-xcl0 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.06 l=22.06
-xcl1 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.06 l=22.06
+* 4.9 pF raises the second stage's effective load and so lowers its kT/C noise in hold
+xcl0 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
+xcl1 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
+xcl2 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
+xcl3 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 
 .ends ota

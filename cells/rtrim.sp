@@ -14,38 +14,38 @@ xi3p on3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * Every branch ends in a switch scaled to its conductance, the fixed one too, so a switch
 * resistance that moves with corner scales every code alike. A branch is switched in when
 * its code bit is 0, so the resistance rises with code (8 units over 23 minus code).
-xrf a mf vss sky130_fd_pr__res_high_po w=1.41 l=9.72 $ unit, 2.52 kohm with its head
+xrf a mf vss sky130_fd_pr__res_high_po w=1.41 l=2.9 $ unit; one length for every unit, Rz scales with it
 xsfn mf vdd b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ always on, matches the branch 3 switch
 xsfp mf vss b vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ always on, matches the branch 3 switch
 
 * BRANCH 3
-xr3_0 a m3 vss sky130_fd_pr__res_high_po w=1.41 l=9.72 $ unit, 2.52 kohm
+xr3_0 a m3 vss sky130_fd_pr__res_high_po w=1.41 l=2.9 $ unit
 xs3n m3 on3 b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 104 ohm at tt, about 4% of the branch
 xs3p m3 code3 b vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ conducts only when n1 rises in slew
 
 * BRANCH 2
-xr2_0 a r2_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.72 $ 2 units in series, 5.04 kohm
-xr2_1 r2_1 m2 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
+xr2_0 a r2_1 vss sky130_fd_pr__res_high_po w=1.41 l=2.9 $ 2 units in series
+xr2_1 r2_1 m2 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
 xs2n m2 on2 b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 208 ohm at tt, about 4% of the branch
 xs2p m2 code2 b vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ conducts only when n1 rises in slew
 
 * BRANCH 1
-xr1_0 a r1_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.72 $ 4 units in series, 10.08 kohm
-xr1_1 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
-xr1_2 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
-xr1_3 r1_3 m1 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
+xr1_0 a r1_1 vss sky130_fd_pr__res_high_po w=1.41 l=2.9 $ 4 units in series
+xr1_1 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
+xr1_2 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
+xr1_3 r1_3 m1 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
 xs1n m1 on1 b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 417 ohm at tt, about 4% of the branch
 xs1p m1 code1 b vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ conducts only when n1 rises in slew
 
 * BRANCH 0
-xr0_0 a r0_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.72 $ 8 units in series, 20.16 kohm
-xr0_1 r0_1 r0_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
-xr0_2 r0_2 r0_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
-xr0_3 r0_3 r0_4 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
-xr0_4 r0_4 r0_5 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
-xr0_5 r0_5 r0_6 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
-xr0_6 r0_6 r0_7 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
-xr0_7 r0_7 m0 vss sky130_fd_pr__res_high_po w=1.41 l=9.72
+xr0_0 a r0_1 vss sky130_fd_pr__res_high_po w=1.41 l=2.9 $ 8 units in series
+xr0_1 r0_1 r0_2 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
+xr0_2 r0_2 r0_3 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
+xr0_3 r0_3 r0_4 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
+xr0_4 r0_4 r0_5 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
+xr0_5 r0_5 r0_6 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
+xr0_6 r0_6 r0_7 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
+xr0_7 r0_7 m0 vss sky130_fd_pr__res_high_po w=1.41 l=2.9
 xs0n m0 on0 b vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 833 ohm at tt, about 4% of the branch
 xs0p m0 code0 b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ conducts only when n1 rises in slew
 
