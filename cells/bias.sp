@@ -4,21 +4,28 @@
 * gm/ID 10 at 10 uA, 2.5 uA/um; long L for matching
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NMOS MIRROR, FOUR UNITS OF THE DIODE
+* NMOS MIRROR, TEN UNITS OF THE DIODE
+* 100 uA, so that the diode can pull vbp down from vdd within the supply ramp's first 250 ns
 xsink0 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink1 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink2 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink3 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink4 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink5 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink6 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink7 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink8 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink9 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS DIODE
-* 40 uA at 1.33 uA/um, gm/ID about 9.5, the density that M5 and M7 mirror
-xpdiode vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+* 100 uA at 1.33 uA/um, gm/ID about 9.5, the density that M5 and M7 mirror
+xpdiode vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 nf=5 ad=10.88 as=13.05 pd=76.45 ps=91.74
 
 * VBP FILTER
-* 10 kohm with 5.1 pF to vdd, a pole near 3 MHz. The reference and the diodes reach M7
-* with a current gain of 20, so their noise is filtered before the amplifier sees it.
-* The time constant of 52 ns lets vbp settle within 1 mV before the first held sample.
-xfilter vbp_diode vbp vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+* 2 kohm and the diode's 1 kohm with 5.1 pF of MIM and the 4.7 pF of the M5 and M7 gates,
+* a pole near 5 MHz, well below the hold loop's crossover. Its 30 ns time constant lets vbp
+* recover from the supply ramp, and from the kick of M7's Cgd at each step, within a period.
+xfilter vbp_diode vbp vss sky130_fd_pr__res_high_po w=1.41 l=8.8
 xfilter_cap0 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xfilter_cap1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xfilter_cap2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25

@@ -17,13 +17,13 @@ xr3 s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=19.9
 xr4 s4 vss vss sky130_fd_pr__res_high_po w=5.73 l=19.9
 
 * TAIL
-* 390 uA, ten times the vbp diode, gm/ID about 9.5
+* 390 uA, four times the vbp diode, gm/ID about 9.5
 xm5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=16 ad=43.5 as=48.94 pd=304.6 ps=342.7
 
 * SECOND STAGE
 * 790 uA for the rising slew into Cc and the hold load. M6 at gm/ID about 12; 115 ohm in
 * its source (gm6 R about 1.05) brings its excess noise from about 2.7 to 1.9 times
-* 4kT gm at the cost of half its transconductance. M7, twenty times the vbp diode,
+* 4kT gm at the cost of half its transconductance. M7, eight times the vbp diode,
 * at gm/ID 9.5 gives gm7 of 7.5 mS, below the 9.3 mS of M6.
 xm6 vout n1 s6 vss sky130_fd_pr__nfet_01v8 w=192 l=0.8 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9
 xrs6_0 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74

@@ -114,12 +114,17 @@ TRIM_STRETCHED = (4,)
 TRIM_PAIRS = ((2, 4),)
 INL_LEVELS = [0.9] + [round(0.5 + 0.05 * k, 3) for k in range(17)]
 OFFSET_LEVELS = [0.9, 0.9, 0.9, 0.9]
+STARTUP_LEVELS = [0.9] * 12
+# Every bench starts its clock at START and reads from sample 1 on, so no row reads a
+# held value before the end of the second hold.
+FIRST_READ = START + 2 * PERIOD
 
 SEQUENCES = {
     "step": (STEP_LEVELS, STEP_STRETCHED),
     "trim": (TRIM_LEVELS, TRIM_STRETCHED),
     "inl": (INL_LEVELS, ()),
     "offset": (OFFSET_LEVELS, ()),
+    "startup": (STARTUP_LEVELS, ()),
 }
 
 
