@@ -27,10 +27,10 @@ ep_vcm p_vcm 0 vcm 0 1
 ep_x p_x 0 xdut.x 0 1
 ep_vbp p_vbp 0 xdut.vbp 0 1
 ep_vout p_vout 0 vout 0 1
-xp1 p_n1 p_vcm p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.8 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
-xp2 p_d2 p_x p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.8 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
-xp5 p_tail p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=16 ad=43.5 as=48.94 pd=304.6 ps=342.7
-xp7 p_vout p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
+xp1 p_n1 p_vcm p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=0.8 nf=80 ad=174 as=178.3 pd=1223 ps=1254
+xp2 p_d2 p_x p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=0.8 nf=80 ad=174 as=178.3 pd=1223 ps=1254
+xp5 p_tail p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=450 l=1 nf=24 ad=65.25 as=70.69 pd=457 ps=495
+xp7 p_vout p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=900 l=1 nf=45 ad=130.5 as=133.4 pd=913 ps=933.3
 
 .control
 foreach level 0.9 1.3

@@ -18,11 +18,12 @@ xsink8 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 xsink9 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS DIODE
-* 100 uA at 1.33 uA/um, gm/ID about 9.5, the density that M5 and M7 mirror
-xpdiode vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 nf=5 ad=10.88 as=13.05 pd=76.45 ps=91.74
+* 100 uA at 0.89 uA/um, the density that M5 and M7 mirror; low enough for M5 to keep
+* its headroom at ss, 1.7 V and -40 C
+xpdiode vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=112.5 l=1 nf=5 ad=16.31 as=19.57 pd=113.9 ps=136.7
 
 * VBP FILTER
-* 2 kohm and the diode's 1 kohm with 5.1 pF of MIM and the 4.7 pF of the M5 and M7 gates,
+* 2 kohm and the diode's 1 kohm with 5.1 pF of MIM and the about 7 pF of the M5 and M7 gates,
 * a pole near 5 MHz, well below the hold loop's crossover. Its 30 ns time constant lets vbp
 * recover from the supply ramp, and from the kick of M7's Cgd at each step, within a period.
 xfilter vbp_diode vbp vss sky130_fd_pr__res_high_po w=1.41 l=8.8
