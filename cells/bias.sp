@@ -23,9 +23,10 @@ xsink9 vbp_diode ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 xpdiode vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=112.5 l=1 nf=5 ad=16.31 as=19.57 pd=113.9 ps=136.7
 
 * VBP FILTER
-* 2 kohm and the diode's 1 kohm with 5.1 pF of MIM and the about 7 pF of the M5 and M7 gates,
-* a pole near 5 MHz, well below the hold loop's crossover. Its 30 ns time constant lets vbp
-* recover from the supply ramp, and from the kick of M7's Cgd at each step, within a period.
+* 2 kohm and the diode's 0.9 kohm with 5.1 pF of MIM and the 6.8 pF of the M5 and M7
+* gates, a pole near 4.5 MHz, a tenth of the hold loop's crossover. Its 35 ns time
+* constant lets vbp recover from the supply ramp, and from the kick of M7's Cgd at each
+* step, within a period.
 xfilter vbp_diode vbp vss sky130_fd_pr__res_high_po w=1.41 l=8.8
 xfilter_cap0 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xfilter_cap1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
