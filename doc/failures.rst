@@ -139,3 +139,30 @@ schematic). At 27 C the same process and passives settle in 13.40 ns at code
 not. The rule sees one temperature only. Not mended yet, and the cause is not
 analysed: a code that is never slower than code 8 over temperature needs the
 search to weigh the cold and hot ends, or a zero that tracks 1/gm6.
+
+Bias line too slow to start (fixed)
+-----------------------------------
+
+The first filtered bias line (10 kohm, four MIM plates to vdd, a 40 uA diode)
+was sized for a 52 ns time constant from its MIM alone. The gates of M5 and M7
+add about 5 pF, and the MIM on vdd carries vbp up with the supply ramp, so vbp
+starts near vdd and the diode's 40 uA can only slew it down at 4 V/us. In a
+step run at tt vbp was still 45 mV high at 500 ns, the first held value that a
+row reads, and M7 ran at 590 uA instead of 790 uA (schematic, a step run with
+vbp saved). Every whole-circuit figure of that variant was taken with a bias
+that had not settled. The diode now runs at 100 uA through 2 kohm, and the
+``startup`` bench reads vbp and the held output at every period from the supply
+ramp and fails a corner where either is still moving at the first read.
+
+Headroom window missed at the corners (fixed)
+---------------------------------------------
+
+The quieter amplifier (degenerated lvt mirror and M6) met its hold operating
+point at tt, but at ss, 1.7 V and -40 C the tail source kept only 0.114 V over
+VDSsat, and at ff and 125 C the DC gain fell to 1393 (``op`` at ss_cold and
+ff_hot, schematic). The pair's VSG moves by 0.34 V between those two corners
+while n1 and d2 move by about 0.1 V, so no single pair size fits both ends with
+n1 at 0.8 V. Five variants were run through ``op`` at ss_cold, ff_hot and tt. A
+pair of L 0.5 cost half the gain. The fix lowers n1 and d2 by 0.1 V (a wider M6
+and mirror, less degeneration) and the VSG of the pair (1200/0.8) and of M5
+(the bias diode and its mirrors at 0.89 uA/um).
