@@ -1,55 +1,72 @@
-bias block: operating point and supply-ramp start-up at tt
+bias: vbp, diode, M5 and M7 currents and the vbp filter's settling after a supply ramp, in the macro in track
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/bias.sp
-.temp 27
-.param supply=1.8
+.include $ROOT/netlist/wires.sp
+.include $ROOT/netlist/censettle.sp
+.param code=8
+.include $ROOT/benches/fixture.sp
 
-* SUPPLY RAMP
-vsupply vdd_source 0 dc {supply} pwl(0 0 1u {supply})
-rsupply vdd_source vdd 1
-
-* REFERENCE CURRENT
-* The source ramps with the supply, as an on-chip reference would.
-iref 0 iref_node dc 10u pwl(0 0 1u 10u)
-rref_shunt iref_node 0 100meg
-cref_pin iref_node 0 1p
-rref_series iref_node ibias 1k
-
-* COMMON MODE
-vcm_source vcm_drive 0 0.6
-rcm vcm_drive vcm 1k
-
-xdut ibias vcm vbp vdd 0 bias
-
-* AMPLIFIER MIRRORS
-* One 500 um gate stands for every vbp mirror in the amplifier (1 uA/um, about 500 uA).
-* It is split into 20 um fingers because a single 500 um finger lies outside the
-* width bins of the kit and mirrors 2.5% low.
-xload load_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=1 nf=25 ad=145 as=145 pd=1014.5 ps=1014.5
-vload_meter load_drain load_node 0
-rload load_node 0 1k
+* TRACK AT 0.9 V
+* With the clock held high the amplifier follows vcm through S4, loaded by Cc and Rz at
+* code 8, Cs, the wires and the converter's capacitor, as in track.
+vclk clk_source 0 dc {vdd} pwl(0 0 100n {vdd})
+vinput vin_source 0 dc 0.9 pwl(0 0 100n 0.9)
 
 .control
 set num_threads=1
-save v(vbp) v(ibias) v(vcm) v(vdd) i(vload_meter) i(vsupply) @m.xdut.xpdiode.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(xdut.vbp) v(vcm) v(ibias) v(vout) @m.xdut.xbias.xpdiode.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8[id]
+tran 2n 20u 0 20n
 
-* OPERATING POINT
-op
-print v(vbp) v(ibias) v(vcm) i(vload_meter) i(vsupply) @m.xdut.xpdiode.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.msky130_fd_pr__nfet_01v8[id]
+* SETTLED VALUES AT 20 US
+let last = length(v(vdd)) - 1
+let diode_current = abs(@m.xdut.xbias.xpdiode.msky130_fd_pr__pfet_01v8[id])
+let m5_current = abs(@m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8[id])
+let m7_current = abs(@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8[id])
+let vdd_final = v(vdd)[last]
+let vbp_v = v(xdut.vbp)[last]
+let vsg_diode_v = vdd_final - vbp_v
+let vcm_v = v(vcm)[last]
+let ibias_pin_v = v(ibias)[last]
+let out_v = v(vout)[last]
+let reference_ua = (vdd_final - ibias_pin_v) / 10meg * 1e6 + 10
+let diode_ua = diode_current[last] * 1e6
+let m5_ua = m5_current[last] * 1e6
+let m7_ua = m7_current[last] * 1e6
+let ota_ua = m5_ua + m7_ua
+let diode_gain = diode_ua / reference_ua
+let m5_gain = m5_ua / diode_ua
+let m7_gain = m7_ua / diode_ua
+let ota_gain = ota_ua / diode_ua
+echo vbp_v = $&vbp_v
+echo vsg_diode_v = $&vsg_diode_v
+echo vcm_v = $&vcm_v
+echo ibias_pin_v = $&ibias_pin_v
+echo out_v = $&out_v
+echo reference_ua = $&reference_ua
+echo diode_ua = $&diode_ua
+echo m5_ua = $&m5_ua
+echo m7_ua = $&m7_ua
+echo ota_ua = $&ota_ua
+echo diode_gain = $&diode_gain
+echo m5_gain = $&m5_gain
+echo m7_gain = $&m7_gain
+echo ota_gain = $&ota_gain
 
-* START-UP FROM A SUPPLY RAMP
-tran 2n 10u 0 5n
-let diode_current = @m.xdut.xpdiode.msky130_fd_pr__pfet_01v8[id]
-let load_current = i(vload_meter)
-meas tran vbp_final find v(vbp) at=10u
-meas tran diode_final find diode_current at=10u
-meas tran load_final find load_current at=10u
-meas tran load_early find load_current at=2u
-meas tran vcm_final find v(vcm) at=10u
-let load_error = abs(load_current / load_final - 1)
-meas tran load_settled when load_error=0.01 fall=last
-print vbp_final diode_final load_final load_early vcm_final load_settled
+* START-UP
+* Times from the start of the ramp: vsg of the diode side (vdd minus vbp) last within
+* 1 mV of its final value, and M7's current last within 1% of its final value.
+let vsg = v(vdd) - v(xdut.vbp)
+let vsg_error = abs(vsg - vsg_diode_v)
+let m7_error = abs(m7_current / m7_current[last] - 1)
+meas tran vbp_settle_time when vsg_error=1m cross=last
+meas tran startup_time when m7_error=0.01 cross=last
+meas tran m7_current_18us find m7_current at=18u
+let vbp_settle_ns = vbp_settle_time * 1e9
+let startup_us = startup_time * 1e6
+let m7_drift_pct = 100 * abs(m7_current[last] / m7_current_18us - 1)
+echo vbp_settle_ns = $&vbp_settle_ns
+echo startup_us = $&startup_us
+echo m7_drift_pct = $&m7_drift_pct
 .endc
 
 .end

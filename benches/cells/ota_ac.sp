@@ -1,131 +1,131 @@
-ota loop gain in hold and track at code 8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.include ../../cells/ota.sp
-.include ../../cells/rtrim.sp
-.include ../../cells/ccomp.sp
+ota operating point, open-loop gain and loop gain in hold from 0.5 to 1.3 V and in track, code 8, the macro's own cells around it
+.include $ROOT/netlist/wires.sp
+.param track=0 tian_v=1 tian_i=0 held=0.3
 
-vdd vdd 0 1.8
-vss vss 0 0
+* SUPPLY
+vsupply vdd_source 0 dc {vdd}
+rsupply vdd_source vdd 0.2
+
+* REFERENCES
+ibias_source vdd ibias dc 10u
+rbias_source vdd ibias 10meg
+cbias_source ibias 0 0.5p
+vvcm vcm_source 0 dc 0.6
+rvcm vcm_source vcm 1k
+
+* INPUT AND CLOCK LEVELS
+* clk high selects track
+vinput vin_source 0 dc 0.9
+rinput vin_source vin 100
+vclk clk_source 0 dc {vdd * track}
+rclk clk_source clk 100
 
 * CODE 8
-vc3 code3 0 1.8
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
+vcode3 code3_source 0 dc {vdd}
+vcode2 code2_source 0 dc 0
+vcode1 code1_source 0 dc 0
+vcode0 code0_source 0 dc 0
+rcode3 code3_source code3 1k
+rcode2 code2_source code2 1k
+rcode1 code1_source code1 1k
+rcode0 code0_source code0 1k
 
-* HOLD BIAS AND VCM
-ibh vdd nrefh 10u
-xbh1 nrefh nrefh vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbh2 vbph nrefh vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbh3 vbph vbph vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vcmh vcmsh 0 0.6
-rcmh vcmsh vcmh 1k
-xcmh vcmh vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+* MACRO
+* As in the top level, except that the amplifier and Cc drive amp, not vout.
+xbias ibias vcm vbp vdd 0 bias
+xclkgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 clkgen
+xsampler vin b x vout phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 sampler
+xota vcm x amp n1 vbp vdd 0 ota
+xrtrim n1 nz code3 code2 code1 code0 vdd 0 rtrim
+xccomp nz amp ccomp
+xwires vin vcm ibias clk code3 code2 code1 code0 vout phi2e phi2eb
++ vbp phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz 0 censettle_wires
 
-* HOLD LOOP
-xh vcmh xh outh n1h vbph vdd vss ota
-xrzh n1h czh code3 code2 code1 code0 vdd vss rtrim
-xcch czh outh ccomp
-vih fbh outh dc 0 ac 1
-iih 0 fbh dc 0 ac 0
-xs3hn fbh vdd bh vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs3hp fbh vss bh vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcsh xh bh sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xs1hn bh vss inh vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xs1hp bh vdd inh vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-vinh insh 0 0.9
-rinh insh inh 100
-xadn fbh vdd adc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xadp fbh vss adc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcadc adc vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* LOOP BREAK
+* Test-only Tian probe, a measuring device that is not part of the macro.
+vbreak amp vout dc 0 ac {tian_v}
+ibreak 0 amp dc 0 ac {tian_i}
 
-* The held level is set by a 1 Tohm path from out to X through a level shift, which stands in for the charge on Cs.
-* S4 is left out in hold, since its off leakage is far below 1 Tohm and would set X instead.
-vsh fbh xsh dc 0.3
-rdc xsh xh 1e12
+* HELD LEVEL
+* X has no DC path in hold. 10 Mohm from vout through a level, standing in for the charge
+* on Cs, holds vout at vcm plus that level (0.3 V for 0.9 V out). Its pole with Cs lies
+* near 4 kHz, far below the loop's crossover. The off S4 leaks about 0.2 nA at 125 C on the fast corner, which
+* lifted vout to 1.07 V through 1 Gohm. In track the path is shunted by S4.
+vheld_charge vout held dc {held}
+rheld held x 10meg
 
-* TRACK BIAS AND VCM
-ibt vdd nreft 10u
-xbt1 nreft nreft vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbt2 vbpt nreft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbt3 vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vcmt vcmst 0 0.6
-rcmt vcmst vcmt 1k
-xcmt vcmt vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-
-* TRACK LOOP
-xt vcmt xt outt n1t vbpt vdd vss ota
-xrzt n1t czt code3 code2 code1 code0 vdd vss rtrim
-xcct czt outt ccomp
-vit fbt outt dc 0 ac 1
-iit 0 fbt dc 0 ac 0
-xs4tn xt vdd fbt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4tp xt vss fbt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcst xt bt sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xs3tn fbt vss bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs3tp fbt vdd bt vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xs1tn bt vdd int vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xs1tp bt vss int vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-vint inst 0 0.9
-rint inst int 100
+* CONVERTER SWITCH AND CAPACITOR
+xadc_n vout phi2e adc_top 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xadc_p vout phi2eb adc_top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xadc_cap adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 .control
 set num_threads=1
-let shifts = vector(3)
-let shifts[0] = -0.1
-let shifts[1] = 0.3
-let shifts[2] = 0.7
-let index = 0
-while index < 3
-  let shift = shifts[index]
-  alter vsh dc = shift
-  alter vih ac = 1
-  alter vit ac = 1
-  alter iih ac = 0
-  alter iit ac = 0
-  op
 
-  * OPERATING POINT
-  let gm1 = @m.xh.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let gm6 = @m.xh.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let cn1 = @m.xh.xm6.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xh.xm1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xh.xm1.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.xh.xm4.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xh.xm4.msky130_fd_pr__nfet_01v8_lvt[capbd]
-  let cout = @m.xh.xm6.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xh.xm6.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xh.xm7.msky130_fd_pr__pfet_01v8[cdd] + @m.xh.xm7.msky130_fd_pr__pfet_01v8[capbd]
-  let supply = @m.xh.xm5.msky130_fd_pr__pfet_01v8[id] + @m.xh.xm7.msky130_fd_pr__pfet_01v8[id]
-  let vout = v(outh)
-  let vn1 = v(n1h)
-  echo out_V $&vout n1_V $&vn1 gm1_S $&gm1 gm6_S $&gm6 c_n1_F $&cn1 c_out_F $&cout supply_A $&supply
+* HOLD AT 0.5, 0.9, 1.0 AND 1.3 V, TRACK
+* S3's resistance peaks near 1.0 V, so the hold loop is also taken there.
+set phases = ( hold_0v5 hold hold_1v0 hold_1v3 track )
+set clock_levels = ( 0 0 0 0 1 )
+set held_levels = ( -0.1 0.3 0.4 0.7 0.3 )
+foreach index 1 2 3 4 5
+  set phase = $phases[$index]
+  alterparam track=$clock_levels[$index]
+  alterparam held=$held_levels[$index]
 
   * VOLTAGE INJECTION
-  ac dec 40 10 10G
-  set voltage = $curplot
-  let tvh = -v(outh)/v(fbh)
-  let tvt = -v(outt)/v(fbt)
-  let adb = db(-v(outh)/v(xh))
-  meas ac a0_dB find adb at=10
+  alterparam tian_v=1
+  alterparam tian_i=0
+  reset
+  op
+  let level = v(vout)
+  let phi1_level = v(phi1)
+  let phi2_level = v(phi2)
+  echo {$phase}_vout_v = $&level
+  echo {$phase}_phi1_v = $&phi1_level
+  echo {$phase}_phi2_v = $&phi2_level
+
+  * OPERATING POINT
+  let n1_level = v(n1)
+  let gm1_ms = @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e3
+  let gm6_ms = @m.xota.xm6.msky130_fd_pr__nfet_01v8[gm] * 1e3
+  let c_n1_ff = (@m.xota.xm6.msky130_fd_pr__nfet_01v8[cgg] + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.xota.xm4.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xota.xm4.msky130_fd_pr__nfet_01v8_lvt[capbd]) * 1e15
+  let c_out_ff = (@m.xota.xm6.msky130_fd_pr__nfet_01v8[cdd] + @m.xota.xm6.msky130_fd_pr__nfet_01v8[capbd] + @m.xota.xm7.msky130_fd_pr__pfet_01v8[cdd] + @m.xota.xm7.msky130_fd_pr__pfet_01v8[capbd]) * 1e15
+  let supply_ua = abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[id] + @m.xota.xm7.msky130_fd_pr__pfet_01v8[id]) * 1e6
+  echo {$phase}_n1_v = $&n1_level
+  echo {$phase}_gm1_ms = $&gm1_ms
+  echo {$phase}_gm6_ms = $&gm6_ms
+  echo {$phase}_c_n1_ff = $&c_n1_ff
+  echo {$phase}_c_out_ff = $&c_out_ff
+  echo {$phase}_supply_ua = $&supply_ua
+  ac dec 40 1 10g
+  let v_run = v(amp)
+  let i_run = i(vbreak)
+
+  * OPEN-LOOP GAIN AT 1 HZ
+  * read at the amplifier's pins, whatever closes the loop
+  let open_gain = abs(v(amp)[0] / (v(vcm)[0] - v(x)[0]))
+  echo {$phase}_dc_gain = $&open_gain
+  set voltage_plot = $curplot
 
   * CURRENT INJECTION
-  alter vih ac = 0
-  alter vit ac = 0
-  alter iih ac = 1
-  alter iit ac = 1
-  ac dec 40 10 10G
-  let tih = i(vih)/(1 - i(vih))
-  let tit = i(vit)/(1 - i(vit))
+  alterparam tian_v=0
+  alterparam tian_i=1
+  reset
+  ac dec 40 1 10g
 
-  * LOOP GAIN
-  let th = (tih*{$voltage}.tvh - 1)/(tih + {$voltage}.tvh + 2)
-  let tt = (tit*{$voltage}.tvt - 1)/(tit + {$voltage}.tvt + 2)
-  let thdb = db(th)
-  let thph = 180 + 180/pi*cph(th)
-  let ttdb = db(tt)
-  let ttph = 180 + 180/pi*cph(tt)
-  meas ac hold_t0_dB find thdb at=10
-  meas ac hold_ugf_Hz when thdb=0
-  meas ac hold_pm_deg find thph at=hold_ugf_Hz
-  meas ac track_ugf_Hz when ttdb=0
-  meas ac track_pm_deg find ttph at=track_ugf_Hz
-  let index = index + 1
+  * TIAN'S LOOP GAIN
+  * T is positive at low frequency for a negative feedback loop.
+  let cross = 2 * ({$voltage_plot}.i_run * v(amp) - {$voltage_plot}.v_run * i(vbreak))
+  let loop = -1 / (1 - 1 / (cross + {$voltage_plot}.v_run + i(vbreak)))
+  let loop_db = db(loop)
+  let loop_phase = 180 + cph(loop) * 180 / pi
+  meas ac {$phase}_ugf_hz when loop_db=0 fall=1
+  meas ac {$phase}_pm_deg find loop_phase at={$phase}_ugf_hz
+
+  * A loop that starts negative is positive feedback or a swapped probe, so its gain
+  * is printed negative and fails any lower bound.
+  let gain_db = loop_db[0] * real(loop[0]) / abs(real(loop[0]))
+  echo {$phase}_gain_db = $&gain_db
 end
 .endc
 .end

@@ -1,70 +1,154 @@
-sampler: S1, S3 and S4 on-resistance against signal level, and the charge S4 leaves on x at tt
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/sampler.sp
-.include ../../cells/clkgen.sp
-.temp 27
-.param supply=1.8
+sampler switch on-resistance against signal level, and the charge that S4 leaves on x in the macro
 
 * SUPPLY
-vsupply vdd_source 0 dc {supply} pwl(0 0 5n {supply})
+vsupply vdd_source 0 dc {vdd}
 rsupply vdd_source vdd 0.2
 
-* SIGNAL LEVEL AND PROBES
-* Each probe source puts 1 mV across one closed switch, and its current gives the resistance.
-vlevel level 0 0.9
-vcm cm 0 0.6
-vhigh high 0 {supply}
+* PHASES FROM THE CLOCK GENERATOR
+* One generator sits at each clock level (high selects track) and drives its own sampler.
+vclk_track clk_track_source 0 dc {vdd}
+rclk_track clk_track_source clk_track 100
+xgen_track clk_track phi1_t phi1b_t phi1e_t phi1eb_t phi2_t phi2b_t phi2e_t phi2eb_t vdd 0 clkgen
+vclk_hold clk_hold_source 0 dc 0
+rclk_hold clk_hold_source clk_hold 100
+xgen_hold clk_hold phi1_h phi1b_h phi1e_h phi1eb_h phi2_h phi2b_h phi2e_h phi2eb_h vdd 0 clkgen
 
-* S1 AND S4 CLOSED (TRACK)
+* SIGNAL LEVEL AND VCM
+* Every switch terminal is reached through 100 ohm, and each resistance is taken from
+* the voltage across the switch itself, so the source resistance does not enter it.
+vlevel level 0 dc 0.9
+vvcm cm 0 dc 0.6
+
+* SWITCH PROBES
+* Test-only sources, measuring devices that are not part of the macro. Each drives about
+* 1 mV across one closed switch and its source resistance.
 vprobe_s1 b_track level 1m
 vprobe_s4 x_track cm 1m
-xtrack level b_track x_track cm high 0 high 0 0 high vdd 0 sampler
-
-* S3 CLOSED (HOLD)
 vprobe_s3 out_hold level 1m
-vfixed fixed 0 0.9
-xhold fixed level x_hold out_hold 0 high 0 high high 0 vdd 0 sampler
 
-* S4 CHARGE, DRIVEN BY THE CLOCK GENERATOR
-* vout is held at vcm, as the amplifier holds it in track, so the figure is the charge that
-* S4 leaves on x when it opens.
-vclk clk_source 0 pulse(0 {supply} 10n 0.2n 0.2n 49.8n 100n)
-rclk clk_source clk 100
-xgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 clkgen
-vinput input_source 0 0.9
+* TRACK: S1 FROM VIN TO B, S4 FROM VOUT TO X
+rinput_track level vin_track 100
+rout_track cm vout_track 100
+xtrack vin_track b_track x_track vout_track phi1_t phi1b_t phi1e_t phi1eb_t phi2_t phi2b_t vdd 0 sampler
+
+* HOLD: S3 FROM B TO VOUT
+* S1 is open, so B is reached from the level through 100 ohm. X has no DC path in hold
+* and is tied to vcm through 1 Gohm.
+vfixed fixed_source 0 dc 0.9
+rfixed fixed_source vin_hold 100
+rplate_hold level b_hold 100
+rx_hold x_hold cm 1g
+xhold vin_hold b_hold x_hold out_hold phi1_h phi1b_h phi1e_h phi1eb_h phi2_h phi2b_h vdd 0 sampler
+
+* S4 CHARGE IN THE MACRO
+* The macro's own cells at code 8, in track until the clock falls at 10 ns, so that the
+* amplifier holds vout at vcm as it does in use. The charge is read across Cs when S4
+* opens. Starting in track also gives x its DC path in the sweep.
+.include $ROOT/netlist/wires.sp
+ibias_source vdd ibias dc 10u
+rbias_source vdd ibias 10meg
+cbias_source ibias 0 0.5p
+rvcm_macro cm vcm 1k
+vinput input_source 0 dc 0.9
 rinput input_source vin 100
-xopen vin b x cm phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 sampler
+vclk clk_source 0 pulse({vdd} 0 10n 0.2n 0.2n 49.8n 100n)
+rclk clk_source clk 100
+vcode3 code3_source 0 dc {vdd}
+rcode3 code3_source code3 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+xbias ibias vcm vbp vdd 0 bias
+xclkgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 clkgen
+xsampler vin b x vout phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 sampler
+xota vcm x vout n1 vbp vdd 0 ota
+xrtrim n1 nz code3 code2 code1 code0 vdd 0 rtrim
+xccomp nz vout ccomp
+xwires vin vcm ibias clk code3 code2 code1 code0 vout phi2e phi2eb
++ vbp phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz 0 censettle_wires
+xadc_n vout phi2e adc_top 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xadc_p vout phi2eb adc_top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xadc_cap adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 .control
 set num_threads=1
 
-* ON-RESISTANCE SWEEP
-dc vlevel 0.5 1.3 0.01
-let r_s1 = 1m / abs(i(vprobe_s1))
-let r_s3 = 1m / abs(i(vprobe_s3))
-let r_s4 = 1m / abs(i(vprobe_s4))
-let s1_min = vecmin(r_s1)
-let s1_max = vecmax(r_s1)
-let s1_change = s1_max - s1_min
-let s3_min = vecmin(r_s3)
-let s3_max = vecmax(r_s3)
-let s4_at_vcm = r_s4[0]
-print s1_min s1_max s1_change s3_min s3_max s4_at_vcm
+* PHASE LEVELS
+op
+let track_phi1_v = v(phi1_t)
+let track_phi1b_v = v(phi1b_t)
+let hold_phi2_v = v(phi2_h)
+let hold_phi1_v = v(phi1_h)
+echo track_phi1_v = $&track_phi1_v
+echo track_phi1b_v = $&track_phi1b_v
+echo hold_phi2_v = $&hold_phi2_v
+echo hold_phi1_v = $&hold_phi1_v
 
-* S4 CHARGE AT TWO SIGNAL LEVELS
-foreach level 0.5 1.3
-  alter vinput dc=$level
-  tran 5p 64n 0 20p
+dc vlevel 0.5 1.3 0.02
+let r_s1 = abs((v(b_track) - v(vin_track)) / i(vprobe_s1))
+let r_s3 = abs((v(out_hold) - v(b_hold)) / i(vprobe_s3))
+let r_s4 = abs((v(x_track) - v(vout_track)) / i(vprobe_s4))
+
+* FIGURES IN OHM, OVER 0.5 TO 1.3 V IN 20 MV STEPS
+let s1_min_ohm = vecmin(r_s1)
+let s1_max_ohm = vecmax(r_s1)
+let s1_change_ohm = s1_max_ohm - s1_min_ohm
+let s1_mid_ohm = r_s1[20]
+let s3_min_ohm = vecmin(r_s3)
+let s3_max_ohm = vecmax(r_s3)
+let s4_ohm = r_s4[0]
+let s3_mid_ohm = r_s3[20]
+
+* LEVELS OF THE HIGHEST RESISTANCE
+let level_sweep = v(level)
+let index = 0
+let s1_peak_v = level_sweep[0]
+let s3_peak_v = level_sweep[0]
+while index < length(level_sweep)
+  if r_s1[index] ge s1_max_ohm
+    let s1_peak_v = level_sweep[index]
+  end
+  if r_s3[index] ge s3_max_ohm
+    let s3_peak_v = level_sweep[index]
+  end
+  let index = index + 1
+end
+echo s1_min_ohm = $&s1_min_ohm
+echo s1_max_ohm = $&s1_max_ohm
+echo s1_change_ohm = $&s1_change_ohm
+echo s1_mid_ohm = $&s1_mid_ohm
+echo s3_min_ohm = $&s3_min_ohm
+echo s3_max_ohm = $&s3_max_ohm
+echo s3_mid_ohm = $&s3_mid_ohm
+echo s1_peak_v = $&s1_peak_v
+echo s3_peak_v = $&s3_peak_v
+echo s4_ohm = $&s4_ohm
+
+* S4 CHARGE AT BOTH ENDS OF THE SIGNAL RANGE
+* Cs is taken as its 4.0 pF at tt.
+set ends = ( low high )
+set inputs = ( 0.5 1.3 )
+foreach index 1 2
+  alter vinput dc = $inputs[$index]
+  tran 5p 16n 0 20p
   let half = v(vdd)[length(v(vdd)) - 1] / 2
-  meas tran opening when v(phi1e)=$&half fall=1 td=55n
+  let phi1_high = v(vdd)[length(v(vdd)) - 1] * 0.9
+  meas tran opening when v(phi1e)=$&half fall=1 td=5n
+  meas tran s1_opening when v(phi1)=$&phi1_high fall=1 td=5n
   let before = opening - 2n
   let after = opening + 0.6n
+  * The read ends before phi1 starts to fall, since S1 would add its own charge. At the
+  * fast corner and -40 C phi1e leads phi1 by only 0.66 ns.
+  if s1_opening < after
+    let after = s1_opening
+  end
+  let s4_read_ps = (after - opening) * 1e12
+  echo s4_read_{$ends[$index]}_ps = $&s4_read_ps
   let across = v(x) - v(b)
   meas tran across_before find across at=$&before
   meas tran across_after find across at=$&after
-  let charge_fc = (across_after - across_before) * 2e-12 * 1e15
-  echo "vin $level V: S4 leaves $&charge_fc fC on x"
+  let charge_fc = (across_after - across_before) * 4e-12 * 1e15
+  echo s4_charge_{$ends[$index]}_fc = $&charge_fc
 end
 .endc
 
