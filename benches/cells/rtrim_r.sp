@@ -4,8 +4,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * TERMINALS AT THE N1 LEVEL
-va a 0 0.87
-vb b 0 0.86
+va a 0 0.75
+vb b 0 0.74
 
 * CODE PINS
 vc3 code3 0 0

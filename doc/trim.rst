@@ -1,0 +1,154 @@
+Nulling resistor trim law
+=========================
+
+The nulling resistor ``rtrim`` is a reciprocal law built from 22 identical
+``res_high_po`` units (w=1.41 um, l=4.74 um). Four binary branches of 8, 4, 2
+and 1 units in series are placed in parallel with a fixed branch made of strings
+of 1, 2 and 4 units. A branch is switched in when its code bit is 0, so the
+conductance falls by one eighth of a unit's for every code and the resistance is
+
+    R(code) = 8 Ru / (29 - code)
+
+where Ru is one unit together with its share of switch. Code 8 gives 8/21 of
+Ru, code 0 gives 0.724 of code 8 and code 15 gives 1.50 of code 8.
+
+Every branch, the fixed one too, ends in a transmission gate whose width is
+scaled to the branch conductance (24 um of ``nfet_01v8_lvt`` and 12 um of
+``pfet_01v8`` for one unit). A switch then takes the same share of every branch,
+so a corner that moves the switches moves every code alike. The code inverters
+are static and sit inside the cell.
+
+Length and the optimum
+----------------------
+
+The typical optimum of the amplifier is 560.2 ohm, read as code 8 of the previous
+law at tt (``/tmp/trim_r0``, schematic). Code 8 of the new law follows the unit
+length almost linearly:
+
+    R(8) = 145 ohm + 87.8 ohm/um x l
+
+from runs at l=4.90 um (575.5 ohm, ``/tmp/trim_c1``) and l=4.74 um (561.4 ohm,
+``/tmp/trim_final``), both at tt on the schematic. The 145 ohm covers the
+contact heads and the switches. A change of the optimum is followed by the one
+length, and the ratios stay as they are.
+
+Law at tt
+---------
+
+From ``signoff sim signoff/rtrim.toml rtrim_codes --corner tt --schematic``
+in ``/tmp/trim_final`` (schematic, 10 mV across at the n1 level, 1.8 V, 27 C):
+
+====  ==========  =============
+Code  R (ohm)     Step (%)
+====  ==========  =============
+0     406.5
+1     420.9       3.55
+2     436.6       3.72
+3     453.3       3.82
+4     471.6       4.03
+5     491.1       4.14
+6     512.6       4.37
+7     535.7       4.52
+8     561.4       4.80
+9     589.3       4.97
+10    620.5       5.29
+11    654.8       5.52
+12    693.6       5.93
+13    736.7       6.21
+14    786.0       6.70
+15    841.8       7.10
+====  ==========  =============
+
+The steps run from 3.5 to 7.1%. At ss_hot and ff_cold every step stays within
+0.03 points of these, while code 8 reads 720.9 and 457.9 ohm (same run folder).
+
+Equal ratios centred on code 8 would need 5.8% a step, because code 15 must
+reach 1.48 of code 8 in seven steps. A law whose bits switch only parallel
+branches has steps that grow with code, and its top step cannot fall below
+6.9% while the law spans 0.73 to 1.48. Series segments switched by the same
+bits could flatten the steps to about 5.6 to 6.5%, but they must be 2 to 8% of
+code 8 while the lightest parallel branch is about 25 times code 8. That needs
+a range of about 1000 to 1 in units of one length, far past a hand-drawn array,
+and series switches large enough for such small segments were already found to
+load the compensation node.
+
+Mismatch
+--------
+
+``censettle/rtrim_mismatch.py`` runs the resistance-against-code testbench with
+the kit's device mismatch switched on (``MC_MM_SWITCH=1``) for seeds 1 to 20.
+The seed is set with ``.option seed`` in the deck. ``set rndseed`` in a start-up
+file did not repeat its draw in ngspice 45 with this kit.
+
+=======  ==============  ==============  ============
+Corner   Min step (%)    Max step (%)    R(8) sigma
+=======  ==============  ==============  ============
+tt       3.50            7.20            0.52%
+ss_hot   3.49            7.22            0.47%
+ff_cold  3.51            7.21            0.56%
+=======  ==============  ==============  ============
+
+From ``/tmp/trim_final``, schematic. The law stays monotonic with every seed,
+and at every corner the smallest step is that from code 0 to code 1.
+
+Temperature
+-----------
+
+The amplifier's gm6 falls about 20% from 27 to 125 C and rises about 23% from
+27 to -40 C, so an Rz that tracks 1/gm6 would rise 25% hot and fall 19% cold.
+Code 8 moves much less (``signoff sim ... rtrim_r --at temp=-40,27,125`` in
+``/tmp/trim_t1``, schematic):
+
+=======  ==========  ==========  ===========  ==================
+Corner   -40 C       27 C        125 C        R(125) / R(-40)
+=======  ==========  ==========  ===========  ==================
+tt       542.6       561.4       596.8        1.100
+ss_hot   711.1       700.6       720.9        1.014
+ff_cold  457.9       473.6       503.7        1.100
+=======  ==========  ==========  ===========  ==================
+
+At tt the move is -3.4% cold and +6.3% hot, against the ideal ratio of about
+1.54. At ss with 1.7 V the switches lose gate drive when cold, which cancels
+the units' own coefficient.
+
+We looked at a fixed series part of another material with a larger
+coefficient. Each element was simulated alone at the n1 level over the same
+temperatures (``/tmp/trim_tc``, schematic, tt, 1.8 V):
+
+=============================================  =========  =========  ==========================
+Element                                        -40 C      125 C      Share of R(8) for half way
+=============================================  =========  =========  ==========================
+``rtrim`` code 8                               -3.4%      +6.3%
+``res_high_po`` unit                           -2.4%      +5.2%
+``res_generic_nd``                             -9.2%      +14.6%     more than all of it
+``res_generic_pd``                             -0.5%      +21.5%     erratic, not usable
+``res_generic_m1`` (w=0.14 um)                 -21.2%     +31.5%     33%
+always-on ``nfet_01v8_lvt``, gate at vdd       -16.8%     +27.9%     44%
+=============================================  =========  =========  ==========================
+
+Half way means -9.3% cold and +12.5% hot. The costs are:
+
+- ``res_generic_nd`` cannot get there even as the whole resistor, because its
+  coefficient is about half of what is needed.
+- Metal 1 would need about 190 ohm of fixed series resistance, some 1100
+  squares. A fixed part of 33% of code 8 spreads the law's steps to 2.2 to
+  10.9%, and metal 1 moves by +53 and -32% over the resistor corners, which the
+  trim range would have to cover as well.
+- An always-on MOS part tracks M6 over process, but it moves 79% between 1.8
+  and 1.7 V at the n1 level, so a 44% share would move Rz by about 35% with
+  supply.
+
+None of these brings the 27 to 125 C and 27 to -40 C moves half way without
+hurting the law, so ``rtrim`` stays pure ``res_high_po``. Temperature must then
+be taken by the bias, with currents whose temperature dependence offsets the
+mobility of M6.
+
+Supply
+------
+
+The switches are near threshold at the n1 level. At tt, code 8 reads 592.3,
+561.4 and 550.1 ohm at 1.7, 1.8 and 1.9 V, and at ss_hot's models and 27 C it
+reads 700.6 and 640.7 ohm at 1.7 and 1.8 V (``/tmp/trim_tc``, schematic). The
+ratios hold, but a code frozen at 1.8 V sees Rz move with supply by up to 9%.
+Wider switches would reduce this at the cost of capacitance on the compensation
+path.
