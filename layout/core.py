@@ -7,12 +7,12 @@ import gdstk
 # DEVICE TABLE
 # Sizes as in cells/*.sp: w is the total width and nf the finger count of the drawing.
 CCOMP = {
-    "plate": dict(w=27.09, l=27.09),
-    "plates": 4,
+    "plate": dict(w=27.98, l=27.98),
+    "plates": 5,
 }
 
 RTRIM = {
-    "unit": dict(w=1.41, l=9.72),                      # res_high_po unit of every branch
+    "unit": dict(w=1.41, l=2.9),                       # res_high_po unit of every branch
     "units": {"f": 1, "3": 1, "2": 2, "1": 4, "0": 8},  # units in series per branch
     "switch_n": {                                       # nfet_01v8_lvt, l 0.15
         "f": dict(w=24, nf=8), "3": dict(w=24, nf=8), "2": dict(w=12, nf=4),
@@ -68,6 +68,7 @@ BAR = 0.35       # diffusion to gate bar
 BUS = 0.48       # metal-2 strap width
 LINE = 0.4       # metal-3 line width
 PAD = 0.6        # diffusion edge to gate pad centre
+SPINE = 3.0      # metal-4 spine over a MIM plate
 
 
 def snap(value):
@@ -274,36 +275,41 @@ def resistor(cell, x, y0, w, l):
 
 
 # MIM PLATE
-def mim(cell, x0, y0, w, l):
+def mim(cell, x0, y0, w, l, spine="x"):
+    """Plate whose top is reached by one metal-4 spine along x or y through its middle.
+
+    Magic counts metal 4 over the plate as overlap to metal 3 (84 aF/um2) on top of the
+    kit's own MIM area, so the top plate is contacted by a spine instead of a full sheet.
+    """
     box(cell, "capm", x0, y0, x0 + w, y0 + l)
     box(cell, "met3", x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14)
-    box(cell, "met4", x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
-    cuts(cell, "via3", x0, y0, x0 + w, y0 + l, 0.2, 0.2, 0.3)
+    if spine == "x":
+        middle = y0 + l / 2
+        edges = (x0 + 0.195, middle - SPINE / 2, x0 + w - 0.195, middle + SPINE / 2)
+    else:
+        middle = x0 + w / 2
+        edges = (middle - SPINE / 2, y0 + 0.195, middle + SPINE / 2, y0 + l - 0.195)
+    box(cell, "met4", *edges)
+    cuts(cell, "via3", edges[0] - 0.195, edges[1] - 0.195, edges[2] + 0.195, edges[3] + 0.195, 0.2, 0.2, 0.3)
     return (x0, y0, x0 + w, y0 + l)
 
 
 # CCOMP
 def draw_ccomp():
-    """Plates in a square array on one metal-3 sheet, their metal-4 tops joined by bars."""
+    """Plates in one row on a shared metal-3 sheet, their tops on one metal-4 spine."""
     cell = gdstk.Cell("ccomp")
     size = CCOMP["plate"]
-    side = int(round(CCOMP["plates"] ** 0.5))
     gap = 1.5
-    plates = [mim(cell, column * (size["w"] + gap), row * (size["l"] + gap), size["w"], size["l"])
-              for row in range(side) for column in range(side)]
-    x1 = max(plate[2] for plate in plates)
-    y1 = max(plate[3] for plate in plates)
+    plates = [mim(cell, index * (size["w"] + gap), 0, size["w"], size["l"]) for index in range(CCOMP["plates"])]
+    x1 = plates[-1][2]
+    y1 = plates[-1][3]
 
-    # The metal-3 plate is c1 of the kit's device, the bot port, which goes to vout.
+    # The metal-3 sheet is c1 of the kit's device, the bot port, which goes to vout. Its
+    # substrate capacitance so lands on the low-impedance output and not on nz.
     box(cell, "met3", -0.14, -0.14, x1 + 2.0, y1 + 0.14)
-    for plate in plates:
-        px0, py0, px1, py1 = plate
-        if px1 < x1:
-            box(cell, "met4", px1 - 2.0, py0 + 1.0, px1 + gap + 2.0, py0 + 3.0)
-        if py1 < y1:
-            box(cell, "met4", px0 + 1.0, py1 - 2.0, px0 + 3.0, py1 + gap + 2.0)
+    box(cell, "met4", 0.195, (y1 - SPINE) / 2, x1 - 0.195, (y1 + SPINE) / 2)
     pin(cell, "met3", "bot", x1 + 0.5, 1.0, x1 + 1.8, y1 - 1.0)
-    pin(cell, "met4", "top", 1.0, 1.0, 3.0, size["l"] - 1.0)
+    pin(cell, "met4", "top", 1.0, (y1 - SPINE) / 2 + 0.5, 3.0, (y1 + SPINE) / 2 - 0.5)
     return cell
 
 
