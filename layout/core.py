@@ -30,16 +30,21 @@ RTRIM = {
 OTA = {
     "xm1": dict(model="pfet_01v8_lvt", w=300, l=0.8, nf=20),  # input pair
     "xm2": dict(model="pfet_01v8_lvt", w=300, l=0.8, nf=20),
-    "xm3": dict(model="nfet_01v8", w=60, l=1, nf=4),          # mirror, two-finger units
-    "xm4": dict(model="nfet_01v8", w=60, l=1, nf=4),
-    "xr3": dict(w=5.73, l=7.53),                              # mirror degeneration
-    "xr4": dict(w=5.73, l=7.53),
+    "xm3": dict(model="nfet_01v8_lvt", w=100, l=1, nf=5),      # mirror
+    "xm4": dict(model="nfet_01v8_lvt", w=100, l=1, nf=5),
+    "xr3": dict(w=5.73, l=19.9),                              # mirror degeneration
+    "xr4": dict(w=5.73, l=19.9),
     "xm5": dict(model="pfet_01v8", w=300, l=1, nf=16),        # tail
-    "xm6": dict(model="nfet_01v8", w=192, l=0.8, nf=16),      # second stage
+    "xm6": dict(model="nfet_01v8", w=192, l=0.8, nf=8),       # second stage
+    "xrs6_0": dict(w=5.73, l=2.74),                           # second-stage degeneration
+    "xrs6_1": dict(w=5.73, l=2.74),
     "xm7": dict(model="pfet_01v8", w=600, l=1, nf=30),        # second-stage load
-    "xcl0": dict(w=22.06, l=22.06),                           # output load, MIM on vss
-    "xcl1": dict(w=22.06, l=22.06),
+    "xcl0": dict(w=24.7, l=24.7),                             # output load, MIM on vss
+    "xcl1": dict(w=24.7, l=24.7),
+    "xcl2": dict(w=24.7, l=24.7),
+    "xcl3": dict(w=24.7, l=24.7),
 }
+MIRROR_ORDER = "ABBAABABBA"                                   # A xm3, B xm4, one finger each
 
 # LAYERS
 GRID = 0.005
@@ -243,10 +248,13 @@ def tap_column(cell, kind, x, y0, y1):
 
 
 def tap_strip(cell, x0, x1, y):
-    """Well tap in local interconnect only, so metal-1 columns may cross it; tied at its ends."""
+    """Well tap in local interconnect only, so metal-1 columns may cross it; tied at its ends.
+
+    Its contacts stop short of the ends, where a tap column with contacts of its own may cross.
+    """
     box(cell, "tap", x0, y - 0.205, x1, y + 0.205)
     box(cell, "nsdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
-    cuts(cell, "licon", x0, y - 0.205, x1, y + 0.205, 0.17, 0.17, 0.12)
+    cuts(cell, "licon", x0 + 0.35, y - 0.205, x1 - 0.35, y + 0.205, 0.17, 0.17, 0.12)
     box(cell, "li", x0, y - 0.085, x1, y + 0.085)
 
 
@@ -485,28 +493,69 @@ def fingers(name):
 
 
 def mirror_units(cell, x0, y0):
-    """Mirror in units of two fingers, ABBA, each on its own diffusion around its source.
+    """Mirror fingers in MIRROR_ORDER, neighbours of one device sharing a diffusion.
 
-    The sources are apart (s3, s4, each to its own resistor), so no column can be shared
-    between the halves. The outer units carry a dummy finger tied to d2.
+    The sources are apart (s3, s4, each to its own resistor), so the halves share no
+    column. Five fingers a side allow no exact common centroid, and this order leaves the
+    centroids 0.2 pitch apart with three of each device's fingers facing one way. The
+    end fingers are dummies shorted to d2.
     """
     model, w, l, nf = fingers("xm3")
+    names = {"A": "xm3", "B": "xm4"}
     drains = {"xm3": "d2", "xm4": "n1"}
     sources = {"xm3": "s3", "xm4": "s4"}
-    order = ["xm3", "xm4", "xm4", "xm3"] * (nf // 4)
+    groups = []
+    for letter in MIRROR_ORDER:
+        if groups and groups[-1][0] == letter and groups[-1][1] == 1:
+            groups[-1][1] = 2
+        else:
+            groups.append([letter, 1])
     units = []
     x = x0
-    for index, name in enumerate(order):
+    for index, (letter, count) in enumerate(groups):
+        name = names[letter]
         drain, source = drains[name], sources[name]
-        nets, gates = [drain, source, drain], ["d2", "d2"]
+        if count == 2:
+            nets, gates = [drain, source, drain], ["d2", "d2"]
+        elif index == len(groups) - 1:
+            nets, gates = [source, drain], ["d2"]
+        else:
+            nets, gates = [drain, source], ["d2"]
         if index == 0:
-            nets, gates = ["d2"] + nets, [None] + gates
-        if index == len(order) - 1:
-            nets, gates = nets + ["d2"], gates + [None]
+            nets, gates = [nets[0]] + nets, [None] + gates
+        if index == len(groups) - 1:
+            nets, gates = nets + [nets[-1]], gates + [None]
         unit = mos(cell, model, x, y0, w, l, nets, gates, {"d2": "top"})
         units.append(unit)
         x = unit.x1 + 1.2
     return units
+
+
+def resistor_row(cell, x0, y0, y_rail, names):
+    """Units of one size side by side, a dummy at each end tied to the vss rail at y_rail.
+
+    Every bottom head goes down to the rail. Returns the top heads of the named units and
+    the row's right edge.
+    """
+    unit = OTA[names[0]]
+    pitch = unit["w"] + 0.6
+    order = ["dummy"] + list(names) + ["dummy"]
+    heads = [resistor(cell, x0 + unit["w"] / 2 + index * pitch, y0, unit["w"], unit["l"]) for index in range(len(order))]
+    y1 = y0 + unit["l"] + 4.16
+    x1 = x0 + unit["w"] + (len(order) - 1) * pitch
+    box(cell, "psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    box(cell, "rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    tops = {}
+    for index, name in enumerate(order):
+        (x_head, y_bottom), (_, y_top) = heads[index]
+        box(cell, "met1", x_head - 0.3, y_rail, x_head + 0.3, y_bottom)
+        if name == "dummy":
+            side = -1 if index == 0 else 1
+            edge = x_head + side * (unit["w"] / 2 - 0.05)
+            box(cell, "met1", edge, y_rail, edge + side * 0.5, y_top)
+        else:
+            tops[name] = (x_head, y_top)
+    return tops, x1, y1
 
 
 def draw_ota():
@@ -514,16 +563,9 @@ def draw_ota():
     x0 = 2.0
     y_vss = 1.0
 
-    # DEGENERATION RESISTORS, one row with end dummies
-    unit = OTA["xr3"]
-    pitch = unit["w"] + 0.6
-    order = ["dummy", "xr3", "xr4", "dummy"]
+    # MIRROR DEGENERATION
     y_res = y_vss + 1.3
-    heads = [resistor(cell, x0 + unit["w"] / 2 + index * pitch, y_res, unit["w"], unit["l"]) for index in range(len(order))]
-    y_res_top = y_res + unit["l"] + 4.16
-    x_res_right = x0 + unit["w"] + (len(order) - 1) * pitch
-    box(cell, "psdm", x0 - 0.11, y_res - 0.11, x_res_right + 0.11, y_res_top + 0.11)
-    box(cell, "rpm", x0 - 0.2, y_res - 0.2, x_res_right + 0.2, y_res_top + 0.2)
+    mirror_heads, x_res_right, y_res_top = resistor_row(cell, x0, y_res, y_vss, ["xr3", "xr4"])
 
     # MIRROR
     y_s4 = y_res_top + 0.9
@@ -556,11 +598,14 @@ def draw_ota():
     tail_nets = ["vdd" if index % 2 == 0 else "tail" for index in range(nf + 1)]
     tail = mos(cell, model, x0, y_5, w_tail, l_tail, tail_nets, ["vbp"] * nf, {"vbp": "bottom"})
 
-    # SECOND STAGE AND LOAD, right of the left column
-    x_right = max(pair.x1, tail.x1, units[-1].x1, x_res_right) + 2.5
+    # SECOND STAGE over its degeneration, right of the left column
+    x_right = max(pair.x1, tail.x1, units[-1].x1, x_res_right) + 3.5
+    stage_heads, x_stage_res, y_stage_res = resistor_row(cell, x_right, y_res, y_vss, ["xrs6_0", "xrs6_1"])
+    y_s6 = y_stage_res + 0.9
     model, w_stage, l_stage, nf = fingers("xm6")
-    nets = ["vss" if index % 2 == 0 else "vout" for index in range(nf + 1)]
-    stage = mos(cell, model, x_right, y_res, w_stage, l_stage, nets, ["n1"] * nf, {"n1": "top"})
+    y_6 = y_s6 + 0.24 + 0.6
+    nets = ["s6" if index % 2 == 0 else "vout" for index in range(nf + 1)]
+    stage = mos(cell, model, x_right, y_6, w_stage, l_stage, nets, ["n1"] * nf, {"n1": "top"})
     model, w_load, l_load, nf = fingers("xm7")
     y_vout = stage.y1 + BAR + 0.37 + 0.6
     y_7 = y_vout + 0.9 + 0.24 + 0.4 + BAR + 0.37
@@ -568,11 +613,10 @@ def draw_ota():
     load = mos(cell, model, x_right, y_7, w_load, l_load, nets, ["vbp"] * nf, {"vbp": "bottom"})
 
     # RAILS
-    x_end = max(stage.x1, load.x1) + 2.0
+    x_end = max(stage.x1, load.x1, x_stage_res) + 2.0
     y_vdd = max(tail.y1, load.y1) + 1.0
     tap(cell, "ptap", 0.5, x_end, y_vss)
     tap(cell, "ntap", 0.5, x_end, y_vdd)
-    strap(cell, stage, "vss", y_vss, rail=True)
     strap(cell, tail, "vdd", y_vdd, rail=True)
     strap(cell, load, "vdd", y_vdd, rail=True)
 
@@ -593,20 +637,14 @@ def draw_ota():
     strap(cell, pair, "n1", y_n1_pair, reach=[x_n1])
     strap(cell, pair, "d2", y_d2_pair, reach=[x_d2])
 
-    # RESISTOR ENDS
-    for index, name in enumerate(order):
-        (x_head, y_bottom), (_, y_top) = heads[index]
-        box(cell, "met1", x_head - 0.3, y_vss, x_head + 0.3, y_bottom)
-        if name == "dummy":
-            side = -1 if index == 0 else 1
-            edge = x_head + side * (unit["w"] / 2 - 0.05)
-            box(cell, "met1", edge, y_vss, edge + side * 0.5, y_top)
-            continue
-        level = y_s3 if name == "xr3" else y_s4
+    # RESISTOR TOPS to the sources
+    columns = {net: [x for row in units + [stage] for x, name in row.columns if name == net] for net in ("s3", "s4", "s6")}
+    for name, (x_head, y_top), net, level in (("xr3", mirror_heads["xr3"], "s3", y_s3), ("xr4", mirror_heads["xr4"], "s4", y_s4),
+                                              ("xrs6_0", stage_heads["xrs6_0"], "s6", y_s6), ("xrs6_1", stage_heads["xrs6_1"], "s6", y_s6)):
         box(cell, "met1", x_head - 0.3, y_top, x_head + 0.3, level + 0.16)
         via(cell, x_head, level, "met1", "met2")
-        xs = [x for row in units for x, net in row.columns if net == ("s3" if name == "xr3" else "s4")]
-        hline(cell, level, min(xs + [x_head]), max(xs + [x_head]))
+        hline(cell, level, min(columns[net] + [x_head]), max(columns[net] + [x_head]))
+    strap(cell, stage, "s6", y_s6)
 
     # The two rows meeting on one net are strapped 0.9 apart and joined by a plate, so their columns never meet.
     for upper, lower, net, y in ((tail, pair, "tail", y_tail), (load, stage, "vout", y_vout)):
@@ -629,10 +667,11 @@ def draw_ota():
     tap_strip(cell, load.x0 - 0.3, load.x1 + 1.2, y_load_tap)
     tap_strip(cell, load.x0 - 0.3, load.x1 + 1.2, load.y1 + 0.6)
 
-    # SUBSTRATE TAPS beside the mirror
-    for x in (0.75, max(units[-1].x1, x_res_right) + 0.8):
-        tap_column(cell, "ptap", x, y_m, y_m + w_mirror)
-        box(cell, "met1", x - 0.16, y_vss, x + 0.16, y_m)
+    # SUBSTRATE TAPS beside the mirror and the second stage
+    for x, row in ((0.75, units[0]), (max(units[-1].x1, x_res_right) + 0.8, units[-1]),
+                   (x_right - 1.2, stage), (max(stage.x1, x_stage_res) + 1.0, stage)):
+        tap_column(cell, "ptap", x, row.y0, row.y1)
+        box(cell, "met1", x - 0.16, y_vss, x + 0.16, row.y0)
 
     # GATES
     for pad, levels in ((pads[0], (y_d2, y_d2_pair)), (stage.pads["n1"], (y_n1, y_n1_pair))):
@@ -649,27 +688,27 @@ def draw_ota():
     via(cell, load_x, load_y)
     jog(cell, load_x, load_y, tail_x, tail_y)
 
-    # OUTPUT LOAD, MIM plates right of the stage, metal-3 plates on vss
+    # OUTPUT LOAD
+    # MIM plates stacked right of the stage, metal-3 plates on vss, tops on one metal-4 spine
     plates = [name for name in OTA if name.startswith("xcl")]
     x_mim = x_end + 1.5
     y_plate = y_vss + 1.5
     tops = []
     for name in plates:
         size = OTA[name]
-        px0, py0, px1, py1 = mim(cell, x_mim, y_plate, size["w"], size["l"])
-        tops.append((px0, py0, px1, py1))
-        y_plate = py1 + 1.5
+        tops.append(mim(cell, x_mim, y_plate, size["w"], size["l"], spine="y"))
+        y_plate = tops[-1][3] + 1.5
     box(cell, "met3", x_mim - 0.14, y_vss - 0.3, x_mim + 2.0, tops[-1][3] + 0.14)
     x_stack = x_end - 1.0
     via(cell, x_stack, y_vss, "met1", "met3")
     box(cell, "met3", x_stack - 0.2, y_vss - 0.3, x_mim, y_vss + 0.3)
-    x_top = tops[0][2] - 2.0
-    box(cell, "met4", x_top - 0.5, tops[0][1] + 1.0, x_top + 0.5, tops[-1][3] - 1.0)
+    x_spine = (tops[0][0] + tops[0][2]) / 2
+    box(cell, "met4", x_spine - SPINE / 2, tops[0][1] + 0.195, x_spine + SPINE / 2, tops[-1][3] - 0.195)
     x_out = max(stage.x1, load.x1) + 0.8
     hline(cell, y_vout, stage.x1 - 0.5, x_out)
     via(cell, x_out, y_vout, "met2", "met4")
     box(cell, "met3", x_out - 0.3, y_vout - 0.3, x_out + 0.3, y_vout + 0.3)
-    box(cell, "met4", x_out - 0.25, y_vout - 0.5, x_top, y_vout + 0.5)
+    box(cell, "met4", x_out - 0.25, y_vout - 0.5, x_spine, y_vout + 0.5)
 
     # PORTS
     for net in ("vinp", "vinn"):
@@ -684,7 +723,8 @@ def draw_ota():
 
     # INNER NETS named for the benches' probes
     for net, x, y in (("tail", pair.x0 + 1.0, y_tail + 0.45), ("d2", x_d2 + 1.0, y_d2),
-                      ("s3", units[0].x0 + 1.0, y_s3), ("s4", units[1].x0 + 1.0, y_s4)):
+                      ("s3", units[0].x0 + 1.0, y_s3), ("s4", units[1].x0 + 1.0, y_s4),
+                      ("s6", stage.x0 + 0.5, y_s6)):
         number, datatype = LABELS["met2"]
         cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=datatype))
     return cell
