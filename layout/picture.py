@@ -29,9 +29,9 @@ def main():
     parser.add_argument("--out", default="doc/layout.png")
     arguments = parser.parse_args()
 
-    cells = ["ota", "rtrim", "ccomp"]
-    figure, axes = plt.subplots(1, len(cells), figsize=(10, 5.2))
-    for axis, name in zip(axes, cells):
+    figure, axes = plt.subplot_mosaic([["ota", "rtrim"], ["ccomp", "ccomp"]], figsize=(9, 7.4),
+                                      gridspec_kw=dict(height_ratios=[3.2, 1], width_ratios=[1.5, 1]))
+    for name, axis in axes.items():
         cell = gdstk.read_gds(pathlib.Path(arguments.gds) / f"{name}.gds").top_level()[0]
         (x0, y0), (x1, y1) = cell.bounding_box()
         for (layer, datatype), label, colour in STYLE:
@@ -42,10 +42,9 @@ def main():
         axis.set_aspect("equal")
         axis.set_title(f"{name}, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=9)
         axis.tick_params(labelsize=7)
-    axes[0].legend(loc="upper left", bbox_to_anchor=(0, -0.06), ncol=5, fontsize=7, frameon=False)
+    axes["rtrim"].legend(loc="upper left", bbox_to_anchor=(0, -0.08), ncol=3, fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=110)
-
 
 if __name__ == "__main__":
     main()
