@@ -1,4 +1,5 @@
 import argparse
+import math
 import pathlib
 import types
 
@@ -28,23 +29,27 @@ RTRIM = {
 }
 
 OTA = {
-    "xm1": dict(model="pfet_01v8_lvt", w=300, l=0.8, nf=20),  # input pair
-    "xm2": dict(model="pfet_01v8_lvt", w=300, l=0.8, nf=20),
-    "xm3": dict(model="nfet_01v8_lvt", w=100, l=1, nf=5),      # mirror
-    "xm4": dict(model="nfet_01v8_lvt", w=100, l=1, nf=5),
-    "xr3": dict(w=5.73, l=19.9),                              # mirror degeneration
-    "xr4": dict(w=5.73, l=19.9),
-    "xm5": dict(model="pfet_01v8", w=300, l=1, nf=16),        # tail
-    "xm6": dict(model="nfet_01v8", w=192, l=0.8, nf=8),       # second stage
-    "xrs6_0": dict(w=5.73, l=2.74),                           # second-stage degeneration
+    "xm1": dict(model="pfet_01v8_lvt", w=1200, l=0.8, nf=80),  # input pair
+    "xm2": dict(model="pfet_01v8_lvt", w=1200, l=0.8, nf=80),
+    "xm3": dict(model="nfet_01v8_lvt", w=200, l=1, nf=10),      # mirror
+    "xm4": dict(model="nfet_01v8_lvt", w=200, l=1, nf=10),
+    "xr3": dict(w=5.73, l=12),                                  # mirror degeneration
+    "xr4": dict(w=5.73, l=12),
+    "xm5": dict(model="pfet_01v8", w=450, l=1, nf=24),          # tail
+    "xm6": dict(model="nfet_01v8", w=384, l=0.8, nf=16),        # second stage
+    "xrs6_0": dict(w=5.73, l=2.74),                             # second-stage degeneration
     "xrs6_1": dict(w=5.73, l=2.74),
-    "xm7": dict(model="pfet_01v8", w=600, l=1, nf=30),        # second-stage load
-    "xcl0": dict(w=24.7, l=24.7),                             # output load, MIM on vss
+    "xrs6_2": dict(w=5.73, l=2.74),
+    "xrs6_3": dict(w=5.73, l=2.74),
+    "xm7": dict(model="pfet_01v8", w=900, l=1, nf=45),          # second-stage load
+    "xcl0": dict(w=24.7, l=24.7),                               # output load, MIM on vss
     "xcl1": dict(w=24.7, l=24.7),
     "xcl2": dict(w=24.7, l=24.7),
     "xcl3": dict(w=24.7, l=24.7),
 }
-MIRROR_ORDER = "ABBAABABBA"                                   # A xm3, B xm4, one finger each
+MIRROR_ORDER = "ABBAABBAAB|BAABBAABBA"                          # A xm3, B xm4, one finger each
+PAIR_ROWS = ("ABBA", "BAAB", "ABBA", "BAAB")                    # A xm1, B xm2, two fingers each
+DEGENERATION = {"xr3": "s3", "xr4": "s4", "xrs6_0": "s6", "xrs6_1": "s6", "xrs6_2": "s6", "xrs6_3": "s6"}
 
 # LAYERS
 GRID = 0.005
@@ -134,6 +139,13 @@ def jog(cell, x0, y0, x1, y1):
     vline(cell, x0, y0, y1)
     via(cell, x0, y1, "met2", "met3")
     hline(cell, y1, x0, x1)
+
+
+def riser(cell, x, ys):
+    """Metal-3 line at x with a landing on the metal-2 at every y in ys."""
+    for y in ys:
+        via(cell, x, y, "met2", "met3")
+    vline(cell, x, min(ys), max(ys))
 
 
 # MOS FINGER ROW
@@ -496,9 +508,10 @@ def mirror_units(cell, x0, y0):
     """Mirror fingers in MIRROR_ORDER, neighbours of one device sharing a diffusion.
 
     The sources are apart (s3, s4, each to its own resistor), so the halves share no
-    column. Five fingers a side allow no exact common centroid, and this order leaves the
-    centroids 0.2 pitch apart with three of each device's fingers facing one way. The
-    end fingers are dummies shorted to d2.
+    column. The order reads the same both ways, so both centroids sit on the substrate
+    tap ("|") in the middle, and single fingers face outwards so that each device has as
+    many fingers facing left as right. The end fingers are dummies shorted to d2.
+    Returns the diffusions and the x of the tap.
     """
     model, w, l, nf = fingers("xm3")
     names = {"A": "xm3", "B": "xm4"}
@@ -506,18 +519,22 @@ def mirror_units(cell, x0, y0):
     sources = {"xm3": "s3", "xm4": "s4"}
     groups = []
     for letter in MIRROR_ORDER:
-        if groups and groups[-1][0] == letter and groups[-1][1] == 1:
+        if groups and groups[-1][0] == letter != "|" and groups[-1][1] == 1:
             groups[-1][1] = 2
         else:
             groups.append([letter, 1])
     units = []
     x = x0
     for index, (letter, count) in enumerate(groups):
+        if letter == "|":
+            x_tap = x - 1.2 + 0.8
+            x = x_tap + 0.8
+            continue
         name = names[letter]
         drain, source = drains[name], sources[name]
         if count == 2:
             nets, gates = [drain, source, drain], ["d2", "d2"]
-        elif index == len(groups) - 1:
+        elif index > len(groups) / 2:
             nets, gates = [source, drain], ["d2"]
         else:
             nets, gates = [drain, source], ["d2"]
@@ -528,7 +545,7 @@ def mirror_units(cell, x0, y0):
         unit = mos(cell, model, x, y0, w, l, nets, gates, {"d2": "top"})
         units.append(unit)
         x = unit.x1 + 1.2
-    return units
+    return units, x_tap
 
 
 def resistor_row(cell, x0, y0, y_rail, names):
@@ -558,49 +575,68 @@ def resistor_row(cell, x0, y0, y_rail, names):
     return tops, x1, y1
 
 
+def pair_row(cell, x0, y0, pattern):
+    """One row of two-finger pair units on a shared tail, an end dummy on each side tied to it."""
+    model, w, l, nf = fingers("xm1")
+    names = {"A": "xm1", "B": "xm2"}
+    drains = {"xm1": "n1", "xm2": "d2"}
+    gates = {"xm1": "vinp", "xm2": "vinn"}
+    repeats = nf // (2 * pattern.count("A") * len(PAIR_ROWS))
+    nets, gate_nets = ["tail", "tail"], [None]
+    for letter in pattern * repeats:
+        nets += [drains[names[letter]], "tail"]
+        gate_nets += [gates[names[letter]]] * 2
+    nets.append("tail")
+    return mos(cell, model, x0, y0, w, l, nets, gate_nets + [None], {"vinp": "top", "vinn": "bottom"})
+
+
 def draw_ota():
     cell = gdstk.Cell("ota")
     x0 = 2.0
     y_vss = 1.0
 
-    # MIRROR DEGENERATION
-    y_res = y_vss + 1.3
-    mirror_heads, x_res_right, y_res_top = resistor_row(cell, x0, y_res, y_vss, ["xr3", "xr4"])
-
     # MIRROR
-    y_s4 = y_res_top + 0.9
+    y_res = y_vss + 1.3
+    y_s4 = y_res + OTA["xr3"]["l"] + 4.16 + 0.9
     y_s3 = y_s4 + 0.9
     model, w_mirror, l_mirror, nf = fingers("xm3")
     y_m = y_s3 + 0.24 + 0.6
-    units = mirror_units(cell, x0, y_m)
+    units, x_tap = mirror_units(cell, x0, y_m)
 
-    # INPUT PAIR, interdigitated in pairs of fingers with dummies tied to the tail
-    model, w_pair, l_pair, nf = fingers("xm1")
-    names = ["xm1", "xm2", "xm2", "xm1"] * (nf // 4)
-    drains = {"xm1": "n1", "xm2": "d2"}
-    gates = {"xm1": "vinp", "xm2": "vinn"}
-    pair_nets, gate_nets = ["tail", "tail"], [None]
-    for name in names:
-        pair_nets += [drains[name], "tail"]
-        gate_nets += [gates[name], gates[name]]
-    pair_nets.append("tail")
+    # MIRROR DEGENERATION centred under the mirror, its tap column down the middle gap
+    pitch = OTA["xr3"]["w"] + 0.6
+    x_res = x_tap - 2 * pitch + 0.3
+    mirror_heads, x_res_right, y_res_top = resistor_row(cell, x_res, y_res, y_vss, ["xr3", "xr4"])
     y_n1 = y_m + w_mirror + BAR + 0.37 + 0.5
     y_d2 = y_n1 + 0.9
-    y_n1_pair = y_d2 + 0.9
-    y_d2_pair = y_n1_pair + 0.9
-    y_pair = y_d2_pair + 0.24 + 0.4 + BAR + 0.37 + 1.0
-    pair = mos(cell, model, x0, y_pair, w_pair, l_pair, pair_nets, gate_nets + [None], {"vinp": "top", "vinn": "bottom"})
+
+    # INPUT PAIR
+    # Rows bottom up, each with its n1 and d2 straps below it and its tail strap above.
+    # Every row holds the same number of fingers of each device in mirrored order, so
+    # both centroids fall on the middle of the array.
+    pairs, levels = [], []
+    y = y_d2
+    for pattern in PAIR_ROWS:
+        level = dict(n1=y + 0.9, d2=y + 1.8)
+        row = pair_row(cell, x0, level["d2"] + 0.24 + 0.4 + BAR + 0.37 + 1.0, pattern)
+        level["tail"] = y = row.y1 + BAR + 0.37 + 0.6
+        pairs.append(row)
+        levels.append(level)
 
     # TAIL
     model, w_tail, l_tail, nf = fingers("xm5")
-    y_tail = pair.y1 + BAR + 0.37 + 0.6
+    y_tail = levels[-1]["tail"]
     y_5 = y_tail + 0.9 + 0.24 + 0.4 + BAR + 0.37
     tail_nets = ["vdd" if index % 2 == 0 else "tail" for index in range(nf + 1)]
     tail = mos(cell, model, x0, y_5, w_tail, l_tail, tail_nets, ["vbp"] * nf, {"vbp": "bottom"})
 
     # SECOND STAGE over its degeneration, right of the left column
-    x_right = max(pair.x1, tail.x1, units[-1].x1, x_res_right) + 3.5
-    stage_heads, x_stage_res, y_stage_res = resistor_row(cell, x_right, y_res, y_vss, ["xrs6_0", "xrs6_1"])
+    x_left = max([row.x1 for row in pairs + units + [tail]] + [x_res_right])
+    x_well = x_left + 1.4                                     # well tap column of the pair
+    x_vbp = x_left + 2.9
+    x_right = x_left + 5.0
+    stage_names = [name for name in OTA if name.startswith("xrs6")]
+    stage_heads, x_stage_res, y_stage_res = resistor_row(cell, x_right, y_res, y_vss, stage_names)
     y_s6 = y_stage_res + 0.9
     model, w_stage, l_stage, nf = fingers("xm6")
     y_6 = y_s6 + 0.24 + 0.6
@@ -613,19 +649,23 @@ def draw_ota():
     load = mos(cell, model, x_right, y_7, w_load, l_load, nets, ["vbp"] * nf, {"vbp": "bottom"})
 
     # RAILS
-    x_end = max(stage.x1, load.x1, x_stage_res) + 2.0
-    y_vdd = max(tail.y1, load.y1) + 1.0
+    # The load has its own well and rail, joined in metal 1 to the pair's well tap column.
+    x_end = max(stage.x1, load.x1, x_stage_res) + 3.5
+    y_vdd = tail.y1 + 1.0
+    y_vdd_load = load.y1 + 1.0
     tap(cell, "ptap", 0.5, x_end, y_vss)
-    tap(cell, "ntap", 0.5, x_end, y_vdd)
+    tap(cell, "ntap", 0.5, x_well + 0.3, y_vdd)
+    tap(cell, "ntap", x_right - 0.3, x_end, y_vdd_load)
+    box(cell, "met1", x_well, y_vdd_load - 0.16, x_end + 0.1, y_vdd_load + 0.16)
     strap(cell, tail, "vdd", y_vdd, rail=True)
-    strap(cell, load, "vdd", y_vdd, rail=True)
+    strap(cell, load, "vdd", y_vdd_load, rail=True)
 
     # MIRROR STRAPS, gate line and the diode
     pads = [row.pads["d2"] for row in units]
     for pad in pads:
         via(cell, *pad, "met1", "met2")
     hline(cell, pads[0][1], pads[0][0], pads[-1][0])
-    x_n1, x_d2 = stage.pads["n1"][0], pads[0][0]
+    x_n1, x_d2 = stage.pads["n1"][0], x0 - 1.5
     for row in units:
         if any(net == "n1" for _, net in row.columns):
             strap(cell, row, "n1", y_n1, reach=[x_n1])
@@ -634,95 +674,112 @@ def draw_ota():
         for net, y in (("s3", y_s3), ("s4", y_s4)):
             if any(name == net for _, name in row.columns):
                 strap(cell, row, net, y)
-    strap(cell, pair, "n1", y_n1_pair, reach=[x_n1])
-    strap(cell, pair, "d2", y_d2_pair, reach=[x_d2])
+
+    # PAIR STRAPS, with the tail joined over the array in metal 3
+    for row, level in zip(pairs, levels):
+        strap(cell, row, "n1", level["n1"], reach=[x_n1])
+        strap(cell, row, "d2", level["d2"], reach=[x_d2])
+        strap(cell, row, "tail", level["tail"])
+    columns = [x for x, net in pairs[0].columns if net == "tail"]
+    for x in columns[::len(columns) // 4]:
+        riser(cell, x, [level["tail"] for level in levels])
 
     # RESISTOR TOPS to the sources
-    columns = {net: [x for row in units + [stage] for x, name in row.columns if name == net] for net in ("s3", "s4", "s6")}
-    for name, (x_head, y_top), net, level in (("xr3", mirror_heads["xr3"], "s3", y_s3), ("xr4", mirror_heads["xr4"], "s4", y_s4),
-                                              ("xrs6_0", stage_heads["xrs6_0"], "s6", y_s6), ("xrs6_1", stage_heads["xrs6_1"], "s6", y_s6)):
-        box(cell, "met1", x_head - 0.3, y_top, x_head + 0.3, level + 0.16)
-        via(cell, x_head, level, "met1", "met2")
-        hline(cell, level, min(columns[net] + [x_head]), max(columns[net] + [x_head]))
+    heads = {**mirror_heads, **stage_heads}
+    sources = {"s3": y_s3, "s4": y_s4, "s6": y_s6}
+    columns = {net: [x for row in units + [stage] for x, name in row.columns if name == net] for net in sources}
+    for name, net in DEGENERATION.items():
+        x_head, y_top = heads[name]
+        box(cell, "met1", x_head - 0.3, y_top, x_head + 0.3, sources[net] + 0.16)
+        if all(abs(x - x_head) > 0.45 for x in columns[net]):
+            via(cell, x_head, sources[net], "met1", "met2")
+        hline(cell, sources[net], min(columns[net] + [x_head]), max(columns[net] + [x_head]))
     strap(cell, stage, "s6", y_s6)
 
     # The two rows meeting on one net are strapped 0.9 apart and joined by a plate, so their columns never meet.
-    for upper, lower, net, y in ((tail, pair, "tail", y_tail), (load, stage, "vout", y_vout)):
+    for upper, lower, net, y in ((tail, pairs[-1], "tail", y_tail), (load, stage, "vout", y_vout)):
         xs = strap(cell, lower, net, y) + strap(cell, upper, net, y + 0.9)
         box(cell, "met2", min(xs) - 0.25, y, max(xs) + 0.25, y + 0.9)
 
-    # WELL AND WELL TAPS
-    # Strips under the pair, between the pair and the tail and under the load keep every
-    # p-diffusion within the latch-up distance of a tap.
-    y_pair_tap = y_pair - BAR - 0.37 - 0.6
+    # WELLS AND WELL TAPS
+    # Strips under every pair row, between the pair and the tail and under the load keep
+    # every p-diffusion within the latch-up distance of a tap.
+    y_strips = [row.y0 - BAR - 0.37 - 0.6 for row in pairs] + [y_tail + 0.45]
     y_load_tap = y_vout + 0.45
-    box(cell, "nwell", 0.2, y_pair_tap - 0.4, load.x0 - 0.5, y_vdd + 0.6)
-    box(cell, "nwell", load.x0 - 0.6, y_vout - 0.1, x_end + 0.3, y_vdd + 0.6)
-    for x, y in ((0.75, y_pair_tap - 0.2), (load.x0 - 1.2, y_pair_tap - 0.2), (load.x1 + 1.2, y_load_tap - 0.2)):
-        tap_column(cell, "ntap", x, y, y_vdd - 0.7)
-        box(cell, "met1", x - 0.16, y_vdd - 0.8, x + 0.16, y_vdd)
-        box(cell, "nsdm", x - 0.33, y_vdd - 0.8, x + 0.33, y_vdd)
-    tap_strip(cell, 0.75, load.x0 - 1.2, y_pair_tap)
-    tap_strip(cell, 0.75, load.x0 - 1.2, y_tail + 0.45)
+    box(cell, "nwell", 0.2, y_strips[0] - 0.4, x_well + 0.6, y_vdd + 0.6)
+    box(cell, "nwell", x_right - 0.6, y_vout - 0.1, x_end + 0.3, y_vdd_load + 0.6)
+    for x, y_low, y_rail in ((0.75, y_strips[0], y_vdd), (x_well, y_strips[0], y_vdd), (load.x1 + 1.2, y_load_tap, y_vdd_load)):
+        tap_column(cell, "ntap", x, y_low - 0.2, y_rail - 0.7)
+        box(cell, "met1", x - 0.16, y_rail - 0.8, x + 0.16, y_rail)
+        box(cell, "nsdm", x - 0.33, y_rail - 0.8, x + 0.33, y_rail)
+    for y in y_strips:
+        tap_strip(cell, 0.75, x_well, y)
     tap_strip(cell, load.x0 - 0.3, load.x1 + 1.2, y_load_tap)
-    tap_strip(cell, load.x0 - 0.3, load.x1 + 1.2, load.y1 + 0.6)
 
     # SUBSTRATE TAPS beside the mirror and the second stage
-    for x, row in ((0.75, units[0]), (max(units[-1].x1, x_res_right) + 0.8, units[-1]),
-                   (x_right - 1.2, stage), (max(stage.x1, x_stage_res) + 1.0, stage)):
+    # The column right of the stage drops through a gap of its resistor row.
+    pitch = OTA["xrs6_0"]["w"] + 0.6
+    x_gap = x_right + math.ceil((stage.x1 - x_right + 0.8) / pitch) * pitch - 0.3
+    for x, row in ((0.75, units[0]), (x_tap, units[0]), (max(units[-1].x1, x_res_right) + 0.8, units[-1]),
+                   (x_right - 1.2, stage), (x_gap, stage)):
         tap_column(cell, "ptap", x, row.y0, row.y1)
         box(cell, "met1", x - 0.16, y_vss, x + 0.16, row.y0)
 
-    # GATES
-    for pad, levels in ((pads[0], (y_d2, y_d2_pair)), (stage.pads["n1"], (y_n1, y_n1_pair))):
-        via(cell, *pad)
-        for y in levels:
-            if abs(y - pad[1]) < 0.7:
-                box(cell, "met2", pad[0] - 0.2, min(y, pad[1]), pad[0] + 0.2, max(y, pad[1]))
-            else:
-                via(cell, pad[0], y, "met2", "met3")
-        vline(cell, pad[0], min(pad[1], *levels), max(pad[1], *levels))
+    # GATES AND DRAIN LINES
+    # d2 runs up the left edge, the pair's gates up both sides of the array and n1 up the
+    # gap to the second stage.
+    via(cell, *pads[0])
+    via(cell, *stage.pads["n1"])
+    risers = [(pads[0][0], [pads[0][1], y_d2]), (x_d2, [y_d2] + [level["d2"] for level in levels]),
+              (x_n1, [stage.pads["n1"][1], y_n1] + [level["n1"] for level in levels])]
+    risers += [(pairs[0].pads[net][0], [row.pads[net][1] for row in pairs]) for net in ("vinp", "vinn")]
+    for x, ys in risers:
+        riser(cell, x, ys)
+    for net in ("vinp", "vinn"):
+        for row in pairs:
+            via(cell, *row.pads[net], "met1", "met2")
     tail_x, tail_y = tail.pads["vbp"]
     load_x, load_y = load.pads["vbp"]
     via(cell, tail_x, tail_y, "met1", "met2")
-    via(cell, load_x, load_y)
-    jog(cell, load_x, load_y, tail_x, tail_y)
+    via(cell, load_x, load_y, "met1", "met2")
+    hline(cell, load_y, x_vbp, load_x)
+    via(cell, x_vbp, load_y, "met2", "met3")
+    jog(cell, x_vbp, load_y, tail_x, tail_y)
 
     # OUTPUT LOAD
-    # MIM plates stacked right of the stage, metal-3 plates on vss, tops on one metal-4 spine
-    plates = [name for name in OTA if name.startswith("xcl")]
-    x_mim = x_end + 1.5
-    y_plate = y_vss + 1.5
-    tops = []
-    for name in plates:
-        size = OTA[name]
-        tops.append(mim(cell, x_mim, y_plate, size["w"], size["l"], spine="y"))
-        y_plate = tops[-1][3] + 1.5
-    box(cell, "met3", x_mim - 0.14, y_vss - 0.3, x_mim + 2.0, tops[-1][3] + 0.14)
-    x_stack = x_end - 1.0
-    via(cell, x_stack, y_vss, "met1", "met3")
-    box(cell, "met3", x_stack - 0.2, y_vss - 0.3, x_mim, y_vss + 0.3)
-    x_spine = (tops[0][0] + tops[0][2]) / 2
-    box(cell, "met4", x_spine - SPINE / 2, tops[0][1] + 0.195, x_spine + SPINE / 2, tops[-1][3] - 0.195)
-    x_out = max(stage.x1, load.x1) + 0.8
+    # Plates two by two above the load on one vss metal-3 sheet, each column's tops on a
+    # metal-4 spine; the spines meet below the plates and drop to vout right of the load.
+    size = OTA["xcl0"]
+    y_mim = y_vdd_load + 2.5
+    plates = [mim(cell, x_right + 1.5 + (index % 2) * (size["w"] + 1.5), y_mim + (index // 2) * (size["l"] + 1.5),
+                  size["w"], size["l"], spine="y") for index, name in enumerate(name for name in OTA if name.startswith("xcl"))]
+    y_top = max(plate[3] for plate in plates)
+    box(cell, "met3", plates[0][0] - 0.14, y_mim - 0.14, x_end, y_top + 0.14)
+    box(cell, "met3", x_end - 1.0, y_vss - 0.3, x_end, y_top + 0.14)
+    via(cell, x_end - 0.5, y_vss, "met1", "met3")
+    x_out = load.x1 + 0.8
+    y_bar = y_mim - 1.2
+    for plate in plates[:2]:
+        x_spine = (plate[0] + plate[2]) / 2
+        box(cell, "met4", x_spine - SPINE / 2, y_bar - 0.4, x_spine + SPINE / 2, y_top - 0.195)
+    box(cell, "met4", plates[0][0], y_bar - 0.4, x_out + 0.4, y_bar + 0.4)
     hline(cell, y_vout, stage.x1 - 0.5, x_out)
     via(cell, x_out, y_vout, "met2", "met4")
     box(cell, "met3", x_out - 0.3, y_vout - 0.3, x_out + 0.3, y_vout + 0.3)
-    box(cell, "met4", x_out - 0.25, y_vout - 0.5, x_spine, y_vout + 0.5)
+    box(cell, "met4", x_out - 0.4, y_vout - 0.5, x_out + 0.4, y_bar)
 
     # PORTS
     for net in ("vinp", "vinn"):
-        pad_x, pad_y = pair.pads[net]
-        via(cell, pad_x, pad_y, "met1", "met2")
+        pad_x, pad_y = pairs[0].pads[net]
         pin(cell, "met2", net, pad_x - 0.25, pad_y - 0.25, pad_x + 0.25, pad_y + 0.25)
-    pin(cell, "met2", "n1", stage.pads["n1"][0] - 0.5, y_n1 - BUS / 2, stage.pads["n1"][0] + 0.25, y_n1 + BUS / 2)
+    pin(cell, "met2", "n1", x_n1 - 0.5, y_n1 - BUS / 2, x_n1 + 0.25, y_n1 + BUS / 2)
     pin(cell, "met2", "vout", stage.x1 - 0.8, y_vout - BUS / 2, stage.x1, y_vout + BUS / 2)
     pin(cell, "met2", "vbp", tail_x - 0.25, tail_y - BUS / 2, tail_x + 0.8, tail_y + BUS / 2)
     pin(cell, "met1", "vdd", 0.6, y_vdd - 0.16, 1.6, y_vdd + 0.16)
     pin(cell, "met1", "vss", 0.6, y_vss - 0.16, 1.6, y_vss + 0.16)
 
     # INNER NETS named for the benches' probes
-    for net, x, y in (("tail", pair.x0 + 1.0, y_tail + 0.45), ("d2", x_d2 + 1.0, y_d2),
+    for net, x, y in (("tail", pairs[-1].x0 + 1.0, y_tail + 0.45), ("d2", x0, y_d2),
                       ("s3", units[0].x0 + 1.0, y_s3), ("s4", units[1].x0 + 1.0, y_s4),
                       ("s6", stage.x0 + 0.5, y_s6)):
         number, datatype = LABELS["met2"]
