@@ -29,8 +29,8 @@ def main():
     parser.add_argument("--out", default="doc/layout.png")
     arguments = parser.parse_args()
 
-    figure, axes = plt.subplot_mosaic([["ota", "rtrim"], ["ccomp", "ccomp"]], figsize=(9, 7.4),
-                                      gridspec_kw=dict(height_ratios=[3.2, 1], width_ratios=[1.5, 1]))
+    figure, axes = plt.subplot_mosaic([["ota", "rtrim"], ["ccomp", "ccomp"]], figsize=(9, 8.6),
+                                      gridspec_kw=dict(height_ratios=[4, 1], width_ratios=[1.4, 1]))
     for name, axis in axes.items():
         cell = gdstk.read_gds(pathlib.Path(arguments.gds) / f"{name}.gds").top_level()[0]
         (x0, y0), (x1, y1) = cell.bounding_box()
@@ -45,6 +45,7 @@ def main():
     axes["rtrim"].legend(loc="upper left", bbox_to_anchor=(0, -0.08), ncol=3, fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=110)
+
 
 if __name__ == "__main__":
     main()
