@@ -602,13 +602,13 @@ def draw_ota():
     model, w_mirror, l_mirror, nf = fingers("xm3")
     y_m = y_s3 + 0.24 + 0.6
     units, x_tap = mirror_units(cell, x0, y_m)
+    y_n1 = y_m + w_mirror + BAR + 0.37 + 0.5
+    y_d2 = y_n1 + 0.9
 
     # MIRROR DEGENERATION centred under the mirror, its tap column down the middle gap
     pitch = OTA["xr3"]["w"] + 0.6
     x_res = x_tap - 2 * pitch + 0.3
     mirror_heads, x_res_right, y_res_top = resistor_row(cell, x_res, y_res, y_vss, ["xr3", "xr4"])
-    y_n1 = y_m + w_mirror + BAR + 0.37 + 0.5
-    y_d2 = y_n1 + 0.9
 
     # INPUT PAIR
     # Rows bottom up, each with its n1 and d2 straps below it and its tail strap above.
