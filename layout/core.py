@@ -13,14 +13,16 @@ CCOMP = {
 }
 
 RTRIM = {
-    "unit": dict(w=1.41, l=2.9),                       # res_high_po unit of every branch
-    "units": {"f": 1, "3": 1, "2": 2, "1": 4, "0": 8},  # units in series per branch
+    "unit": dict(w=1.41, l=4.74),                      # res_high_po unit of every branch
+    "strings": {                                        # units in series, one entry a string in parallel
+        "f": (1, 2, 4), "3": (1,), "2": (2,), "1": (4,), "0": (8,),
+    },
     "switch_n": {                                       # nfet_01v8_lvt, l 0.15
-        "f": dict(w=24, nf=8), "3": dict(w=24, nf=8), "2": dict(w=12, nf=4),
+        "f": dict(w=42, nf=14), "3": dict(w=24, nf=8), "2": dict(w=12, nf=4),
         "1": dict(w=6, nf=2), "0": dict(w=3, nf=1),
     },
     "switch_p": {                                       # pfet_01v8, l 0.15
-        "f": dict(w=12, nf=8), "3": dict(w=12, nf=8), "2": dict(w=6, nf=4),
+        "f": dict(w=21, nf=14), "3": dict(w=12, nf=8), "2": dict(w=6, nf=4),
         "1": dict(w=3, nf=2), "0": dict(w=1.5, nf=1),
     },
     "inverter_n": dict(w=0.5, nf=1),                    # nfet_01v8, l 0.15
@@ -103,8 +105,8 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space, margin):
     pitch = size + space
     columns = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
     rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
-    left = (x0 + x1 - columns * pitch + space) / 2
-    bottom = (y0 + y1 - rows * pitch + space) / 2
+    left = snap((x0 + x1 - columns * pitch + space) / 2)
+    bottom = snap((y0 + y1 - rows * pitch + space) / 2)
     for column in range(columns):
         for row in range(rows):
             x = snap(left + column * pitch)
@@ -246,7 +248,7 @@ def tap(cell, kind, x0, x1, y):
     box(cell, "psdm" if kind == "ptap" else "nsdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
     cuts(cell, "licon", x0, y - 0.205, x1, y + 0.205, 0.17, 0.17, 0.12)
     box(cell, "li", x0, y - 0.085, x1, y + 0.085)
-    cuts(cell, "mcon", x0, y - 0.085, x1, y + 0.085, 0.17, 0.19, 0.0)
+    cuts(cell, "mcon", x0, y - 0.085, x1, y + 0.085, 0.17, 0.19, 0.06)
     box(cell, "met1", x0, y - 0.16, x1, y + 0.16)
 
 
@@ -354,6 +356,13 @@ def draw_rtrim():
     y_track = {branch: y_ptap + 1.0 + 0.9 * index for index, branch in enumerate(branches)}
     y_res = y_track["0"] + 1.2
 
+    # resistor units, a dummy at each end
+    unit = RTRIM["unit"]
+    pitch = unit["w"] + 0.48
+    x_first = 3.0
+    strings = [(branch, index) for branch in branches for index in range(len(RTRIM["strings"][branch]))]
+    order = ["dummy"] + [string for string in strings for _ in range(RTRIM["strings"][string[0]][string[1]])] + ["dummy"]
+
     # INVERTERS
     x = 2.0
     inverters = {}
@@ -389,7 +398,7 @@ def draw_rtrim():
         strap(cell, p, "m" + branch, y_pm)
         switches[branch] = (n, p)
         x = n.x1 + 1.0
-    x_end = x + 1.0
+    x_end = max(x + 1.0, x_first + (len(order) - 1) * pitch + unit["w"] / 2 + 1.5)
     hline(cell, y_b, x_inverters + 1.5, x_end - 1.5)
     box(cell, "nwell", 0.2, y_ntap - 0.6, x_end - 0.2, y_p + 1.5 + 0.4)
 
@@ -434,10 +443,6 @@ def draw_rtrim():
     vline(cell, gate_x, gate_y, y_ptap)
 
     # RESISTOR ARRAY
-    unit = RTRIM["unit"]
-    pitch = unit["w"] + 0.48
-    order = ["dummy"] + [branch for branch in branches for _ in range(RTRIM["units"][branch])] + ["dummy"]
-    x_first = 3.0
     heads = [resistor(cell, x_first + index * pitch, y_res, unit["w"], unit["l"]) for index in range(len(order))]
     x_last = x_first + (len(order) - 1) * pitch
     y_top = y_res + unit["l"] + 4.16
@@ -449,18 +454,18 @@ def draw_rtrim():
     via(cell, x_vss, y_ptap_top)
     vline(cell, x_vss, y_ptap, y_ptap_top)
 
-    # chains, a at the top of the first unit of each branch
+    # chains, a at the top of the first unit of each string
     a_heads = []
-    nodes = {}
-    for branch in branches:
-        indices = [index for index, name in enumerate(order) if name == branch]
+    nodes = {branch: [] for branch in branches}
+    for string in strings:
+        indices = [index for index, name in enumerate(order) if name == string]
         a_heads.append(heads[indices[0]][1][0])
         for step, (left, right) in enumerate(zip(indices, indices[1:])):
             end = 0 if step % 2 == 0 else 1
             (xa, ya), (xb, _) = heads[left][end], heads[right][end]
             box(cell, "met1", xa, ya - 0.8, xb, ya + 0.8)
         end = 0 if len(indices) % 2 == 1 else 1
-        nodes[branch] = heads[indices[-1]][end]
+        nodes[string[0]].append(heads[indices[-1]][end])
     for x_head in a_heads:
         box(cell, "met1", x_head - 0.3, heads[0][1][1], x_head + 0.3, y_a + 0.16)
         box(cell, "via1", x_head - 0.075, y_a - 0.075, x_head + 0.075, y_a + 0.075)
@@ -475,18 +480,18 @@ def draw_rtrim():
         box(cell, "met1", edge, y_bottom - 1.0, edge + side * 0.5, y_ptap_top)
         box(cell, "met1", x_dummy - 0.3, y_head, x_dummy + 0.3, y_ptap_top)
 
-    # branch ends down to the switches
+    # string ends down to the switches
     for branch in branches:
-        x_node, y_node = nodes[branch]
         n, p = switches[branch]
         x_switch = [x for x, net in n.columns if net == "m" + branch][-1]
-        if abs(x_switch - x_node) < 0.8:
-            box(cell, "met3", min(x_switch, x_node) - LINE / 2, y_track[branch] - 0.25,
-                max(x_switch, x_node) + LINE / 2, y_track[branch] + 0.25)
-        via(cell, x_node, y_node, "met1", "met3")
-        vline(cell, x_node, y_node, y_track[branch])
-        via(cell, x_node, y_track[branch], "met2", "met3")
-        hline(cell, y_track[branch], x_node, x_switch)
+        for x_node, y_node in nodes[branch]:
+            if abs(x_switch - x_node) < 0.8:
+                box(cell, "met3", min(x_switch, x_node) - LINE / 2, y_track[branch] - 0.25,
+                    max(x_switch, x_node) + LINE / 2, y_track[branch] + 0.25)
+            via(cell, x_node, y_node, "met1", "met3")
+            vline(cell, x_node, y_node, y_track[branch])
+            via(cell, x_node, y_track[branch], "met2", "met3")
+        hline(cell, y_track[branch], min(x for x, _ in nodes[branch] + [(x_switch, 0)]), max(x for x, _ in nodes[branch] + [(x_switch, 0)]))
         via(cell, x_switch, y_track[branch], "met2", "met3")
         via(cell, x_switch, y_nm, "met2", "met3")
         via(cell, x_switch, y_pm, "met2", "met3")
