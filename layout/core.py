@@ -1,4 +1,5 @@
 import argparse
+import math
 import pathlib
 import types
 
@@ -7,19 +8,21 @@ import gdstk
 # DEVICE TABLE
 # Sizes as in cells/*.sp: w is the total width and nf the finger count of the drawing.
 CCOMP = {
-    "plate": dict(w=27.09, l=27.09),
-    "plates": 4,
+    "plate": dict(w=27.98, l=27.98),
+    "plates": 5,
 }
 
 RTRIM = {
-    "unit": dict(w=1.41, l=9.72),                      # res_high_po unit of every branch
-    "units": {"f": 1, "3": 1, "2": 2, "1": 4, "0": 8},  # units in series per branch
+    "unit": dict(w=1.41, l=4.74),                      # res_high_po unit of every branch
+    "strings": {                                        # units in series, one entry a string in parallel
+        "f": (1, 2, 4), "3": (1,), "2": (2,), "1": (4,), "0": (8,),
+    },
     "switch_n": {                                       # nfet_01v8_lvt, l 0.15
-        "f": dict(w=24, nf=8), "3": dict(w=24, nf=8), "2": dict(w=12, nf=4),
+        "f": dict(w=42, nf=14), "3": dict(w=24, nf=8), "2": dict(w=12, nf=4),
         "1": dict(w=6, nf=2), "0": dict(w=3, nf=1),
     },
     "switch_p": {                                       # pfet_01v8, l 0.15
-        "f": dict(w=12, nf=8), "3": dict(w=12, nf=8), "2": dict(w=6, nf=4),
+        "f": dict(w=21, nf=14), "3": dict(w=12, nf=8), "2": dict(w=6, nf=4),
         "1": dict(w=3, nf=2), "0": dict(w=1.5, nf=1),
     },
     "inverter_n": dict(w=0.5, nf=1),                    # nfet_01v8, l 0.15
@@ -28,18 +31,27 @@ RTRIM = {
 }
 
 OTA = {
-    "xm1": dict(model="pfet_01v8_lvt", w=300, l=0.8, nf=20),  # input pair
-    "xm2": dict(model="pfet_01v8_lvt", w=300, l=0.8, nf=20),
-    "xm3": dict(model="nfet_01v8", w=60, l=1, nf=4),          # mirror, two-finger units
-    "xm4": dict(model="nfet_01v8", w=60, l=1, nf=4),
-    "xr3": dict(w=5.73, l=7.53),                              # mirror degeneration
-    "xr4": dict(w=5.73, l=7.53),
-    "xm5": dict(model="pfet_01v8", w=300, l=1, nf=16),        # tail
-    "xm6": dict(model="nfet_01v8", w=192, l=0.8, nf=16),      # second stage
-    "xm7": dict(model="pfet_01v8", w=600, l=1, nf=30),        # second-stage load
-    "xcl0": dict(w=22.06, l=22.06),                           # output load, MIM on vss
-    "xcl1": dict(w=22.06, l=22.06),
+    "xm1": dict(model="pfet_01v8_lvt", w=1200, l=0.8, nf=80),  # input pair
+    "xm2": dict(model="pfet_01v8_lvt", w=1200, l=0.8, nf=80),
+    "xm3": dict(model="nfet_01v8_lvt", w=200, l=1, nf=10),      # mirror
+    "xm4": dict(model="nfet_01v8_lvt", w=200, l=1, nf=10),
+    "xr3": dict(w=5.73, l=12),                                  # mirror degeneration
+    "xr4": dict(w=5.73, l=12),
+    "xm5": dict(model="pfet_01v8", w=450, l=1, nf=24),          # tail
+    "xm6": dict(model="nfet_01v8", w=384, l=0.8, nf=16),        # second stage
+    "xrs6_0": dict(w=5.73, l=2.74),                             # second-stage degeneration
+    "xrs6_1": dict(w=5.73, l=2.74),
+    "xrs6_2": dict(w=5.73, l=2.74),
+    "xrs6_3": dict(w=5.73, l=2.74),
+    "xm7": dict(model="pfet_01v8", w=900, l=1, nf=45),          # second-stage load
+    "xcl0": dict(w=24.7, l=24.7),                               # output load, MIM on vss
+    "xcl1": dict(w=24.7, l=24.7),
+    "xcl2": dict(w=24.7, l=24.7),
+    "xcl3": dict(w=24.7, l=24.7),
 }
+MIRROR_ORDER = "ABBAABBAAB|BAABBAABBA"                          # A xm3, B xm4, one finger each
+PAIR_ROWS = ("ABBA", "BAAB", "ABBA", "BAAB")                    # A xm1, B xm2, two fingers each
+DEGENERATION = {"xr3": "s3", "xr4": "s4", "xrs6_0": "s6", "xrs6_1": "s6", "xrs6_2": "s6", "xrs6_3": "s6"}
 
 # LAYERS
 GRID = 0.005
@@ -68,6 +80,7 @@ BAR = 0.35       # diffusion to gate bar
 BUS = 0.48       # metal-2 strap width
 LINE = 0.4       # metal-3 line width
 PAD = 0.6        # diffusion edge to gate pad centre
+SPINE = 3.0      # metal-4 spine over a MIM plate
 
 
 def snap(value):
@@ -92,8 +105,8 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space, margin):
     pitch = size + space
     columns = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
     rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
-    left = (x0 + x1 - columns * pitch + space) / 2
-    bottom = (y0 + y1 - rows * pitch + space) / 2
+    left = snap((x0 + x1 - columns * pitch + space) / 2)
+    bottom = snap((y0 + y1 - rows * pitch + space) / 2)
     for column in range(columns):
         for row in range(rows):
             x = snap(left + column * pitch)
@@ -128,6 +141,13 @@ def jog(cell, x0, y0, x1, y1):
     vline(cell, x0, y0, y1)
     via(cell, x0, y1, "met2", "met3")
     hline(cell, y1, x0, x1)
+
+
+def riser(cell, x, ys):
+    """Metal-3 line at x with a landing on the metal-2 at every y in ys."""
+    for y in ys:
+        via(cell, x, y, "met2", "met3")
+    vline(cell, x, min(ys), max(ys))
 
 
 # MOS FINGER ROW
@@ -228,7 +248,7 @@ def tap(cell, kind, x0, x1, y):
     box(cell, "psdm" if kind == "ptap" else "nsdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
     cuts(cell, "licon", x0, y - 0.205, x1, y + 0.205, 0.17, 0.17, 0.12)
     box(cell, "li", x0, y - 0.085, x1, y + 0.085)
-    cuts(cell, "mcon", x0, y - 0.085, x1, y + 0.085, 0.17, 0.19, 0.0)
+    cuts(cell, "mcon", x0, y - 0.085, x1, y + 0.085, 0.17, 0.19, 0.06)
     box(cell, "met1", x0, y - 0.16, x1, y + 0.16)
 
 
@@ -242,10 +262,13 @@ def tap_column(cell, kind, x, y0, y1):
 
 
 def tap_strip(cell, x0, x1, y):
-    """Well tap in local interconnect only, so metal-1 columns may cross it; tied at its ends."""
+    """Well tap in local interconnect only, so metal-1 columns may cross it; tied at its ends.
+
+    Its contacts stop short of the ends, where a tap column with contacts of its own may cross.
+    """
     box(cell, "tap", x0, y - 0.205, x1, y + 0.205)
     box(cell, "nsdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
-    cuts(cell, "licon", x0, y - 0.205, x1, y + 0.205, 0.17, 0.17, 0.12)
+    cuts(cell, "licon", x0 + 0.35, y - 0.205, x1 - 0.35, y + 0.205, 0.17, 0.17, 0.12)
     box(cell, "li", x0, y - 0.085, x1, y + 0.085)
 
 
@@ -274,36 +297,41 @@ def resistor(cell, x, y0, w, l):
 
 
 # MIM PLATE
-def mim(cell, x0, y0, w, l):
+def mim(cell, x0, y0, w, l, spine="x"):
+    """Plate whose top is reached by one metal-4 spine along x or y through its middle.
+
+    Magic counts metal 4 over the plate as overlap to metal 3 (84 aF/um2) on top of the
+    kit's own MIM area, so the top plate is contacted by a spine instead of a full sheet.
+    """
     box(cell, "capm", x0, y0, x0 + w, y0 + l)
     box(cell, "met3", x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14)
-    box(cell, "met4", x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
-    cuts(cell, "via3", x0, y0, x0 + w, y0 + l, 0.2, 0.2, 0.3)
+    if spine == "x":
+        middle = y0 + l / 2
+        edges = (x0 + 0.195, middle - SPINE / 2, x0 + w - 0.195, middle + SPINE / 2)
+    else:
+        middle = x0 + w / 2
+        edges = (middle - SPINE / 2, y0 + 0.195, middle + SPINE / 2, y0 + l - 0.195)
+    box(cell, "met4", *edges)
+    cuts(cell, "via3", edges[0] - 0.195, edges[1] - 0.195, edges[2] + 0.195, edges[3] + 0.195, 0.2, 0.2, 0.3)
     return (x0, y0, x0 + w, y0 + l)
 
 
 # CCOMP
 def draw_ccomp():
-    """Plates in a square array on one metal-3 sheet, their metal-4 tops joined by bars."""
+    """Plates in one row on a shared metal-3 sheet, their tops on one metal-4 spine."""
     cell = gdstk.Cell("ccomp")
     size = CCOMP["plate"]
-    side = int(round(CCOMP["plates"] ** 0.5))
     gap = 1.5
-    plates = [mim(cell, column * (size["w"] + gap), row * (size["l"] + gap), size["w"], size["l"])
-              for row in range(side) for column in range(side)]
-    x1 = max(plate[2] for plate in plates)
-    y1 = max(plate[3] for plate in plates)
+    plates = [mim(cell, index * (size["w"] + gap), 0, size["w"], size["l"]) for index in range(CCOMP["plates"])]
+    x1 = plates[-1][2]
+    y1 = plates[-1][3]
 
-    # The metal-3 plate is c1 of the kit's device, the bot port, which goes to vout.
+    # The metal-3 sheet is c1 of the kit's device, the bot port, which goes to vout. Its
+    # substrate capacitance so lands on the low-impedance output and not on nz.
     box(cell, "met3", -0.14, -0.14, x1 + 2.0, y1 + 0.14)
-    for plate in plates:
-        px0, py0, px1, py1 = plate
-        if px1 < x1:
-            box(cell, "met4", px1 - 2.0, py0 + 1.0, px1 + gap + 2.0, py0 + 3.0)
-        if py1 < y1:
-            box(cell, "met4", px0 + 1.0, py1 - 2.0, px0 + 3.0, py1 + gap + 2.0)
+    box(cell, "met4", 0.195, (y1 - SPINE) / 2, x1 - 0.195, (y1 + SPINE) / 2)
     pin(cell, "met3", "bot", x1 + 0.5, 1.0, x1 + 1.8, y1 - 1.0)
-    pin(cell, "met4", "top", 1.0, 1.0, 3.0, size["l"] - 1.0)
+    pin(cell, "met4", "top", 1.0, (y1 - SPINE) / 2 + 0.5, 3.0, (y1 + SPINE) / 2 - 0.5)
     return cell
 
 
@@ -327,6 +355,13 @@ def draw_rtrim():
     y_ptap = y_on["0"] + 1.0
     y_track = {branch: y_ptap + 1.0 + 0.9 * index for index, branch in enumerate(branches)}
     y_res = y_track["0"] + 1.2
+
+    # resistor units, a dummy at each end
+    unit = RTRIM["unit"]
+    pitch = unit["w"] + 0.48
+    x_first = 3.0
+    strings = [(branch, index) for branch in branches for index in range(len(RTRIM["strings"][branch]))]
+    order = ["dummy"] + [string for string in strings for _ in range(RTRIM["strings"][string[0]][string[1]])] + ["dummy"]
 
     # INVERTERS
     x = 2.0
@@ -363,7 +398,7 @@ def draw_rtrim():
         strap(cell, p, "m" + branch, y_pm)
         switches[branch] = (n, p)
         x = n.x1 + 1.0
-    x_end = x + 1.0
+    x_end = max(x + 1.0, x_first + (len(order) - 1) * pitch + unit["w"] / 2 + 1.5)
     hline(cell, y_b, x_inverters + 1.5, x_end - 1.5)
     box(cell, "nwell", 0.2, y_ntap - 0.6, x_end - 0.2, y_p + 1.5 + 0.4)
 
@@ -408,10 +443,6 @@ def draw_rtrim():
     vline(cell, gate_x, gate_y, y_ptap)
 
     # RESISTOR ARRAY
-    unit = RTRIM["unit"]
-    pitch = unit["w"] + 0.48
-    order = ["dummy"] + [branch for branch in branches for _ in range(RTRIM["units"][branch])] + ["dummy"]
-    x_first = 3.0
     heads = [resistor(cell, x_first + index * pitch, y_res, unit["w"], unit["l"]) for index in range(len(order))]
     x_last = x_first + (len(order) - 1) * pitch
     y_top = y_res + unit["l"] + 4.16
@@ -423,18 +454,18 @@ def draw_rtrim():
     via(cell, x_vss, y_ptap_top)
     vline(cell, x_vss, y_ptap, y_ptap_top)
 
-    # chains, a at the top of the first unit of each branch
+    # chains, a at the top of the first unit of each string
     a_heads = []
-    nodes = {}
-    for branch in branches:
-        indices = [index for index, name in enumerate(order) if name == branch]
+    nodes = {branch: [] for branch in branches}
+    for string in strings:
+        indices = [index for index, name in enumerate(order) if name == string]
         a_heads.append(heads[indices[0]][1][0])
         for step, (left, right) in enumerate(zip(indices, indices[1:])):
             end = 0 if step % 2 == 0 else 1
             (xa, ya), (xb, _) = heads[left][end], heads[right][end]
             box(cell, "met1", xa, ya - 0.8, xb, ya + 0.8)
         end = 0 if len(indices) % 2 == 1 else 1
-        nodes[branch] = heads[indices[-1]][end]
+        nodes[string[0]].append(heads[indices[-1]][end])
     for x_head in a_heads:
         box(cell, "met1", x_head - 0.3, heads[0][1][1], x_head + 0.3, y_a + 0.16)
         box(cell, "via1", x_head - 0.075, y_a - 0.075, x_head + 0.075, y_a + 0.075)
@@ -449,18 +480,18 @@ def draw_rtrim():
         box(cell, "met1", edge, y_bottom - 1.0, edge + side * 0.5, y_ptap_top)
         box(cell, "met1", x_dummy - 0.3, y_head, x_dummy + 0.3, y_ptap_top)
 
-    # branch ends down to the switches
+    # string ends down to the switches
     for branch in branches:
-        x_node, y_node = nodes[branch]
         n, p = switches[branch]
         x_switch = [x for x, net in n.columns if net == "m" + branch][-1]
-        if abs(x_switch - x_node) < 0.8:
-            box(cell, "met3", min(x_switch, x_node) - LINE / 2, y_track[branch] - 0.25,
-                max(x_switch, x_node) + LINE / 2, y_track[branch] + 0.25)
-        via(cell, x_node, y_node, "met1", "met3")
-        vline(cell, x_node, y_node, y_track[branch])
-        via(cell, x_node, y_track[branch], "met2", "met3")
-        hline(cell, y_track[branch], x_node, x_switch)
+        for x_node, y_node in nodes[branch]:
+            if abs(x_switch - x_node) < 0.8:
+                box(cell, "met3", min(x_switch, x_node) - LINE / 2, y_track[branch] - 0.25,
+                    max(x_switch, x_node) + LINE / 2, y_track[branch] + 0.25)
+            via(cell, x_node, y_node, "met1", "met3")
+            vline(cell, x_node, y_node, y_track[branch])
+            via(cell, x_node, y_track[branch], "met2", "met3")
+        hline(cell, y_track[branch], min(x for x, _ in nodes[branch] + [(x_switch, 0)]), max(x for x, _ in nodes[branch] + [(x_switch, 0)]))
         via(cell, x_switch, y_track[branch], "met2", "met3")
         via(cell, x_switch, y_nm, "met2", "met3")
         via(cell, x_switch, y_pm, "met2", "met3")
@@ -479,28 +510,89 @@ def fingers(name):
 
 
 def mirror_units(cell, x0, y0):
-    """Mirror in units of two fingers, ABBA, each on its own diffusion around its source.
+    """Mirror fingers in MIRROR_ORDER, neighbours of one device sharing a diffusion.
 
-    The sources are apart (s3, s4, each to its own resistor), so no column can be shared
-    between the halves. The outer units carry a dummy finger tied to d2.
+    The sources are apart (s3, s4, each to its own resistor), so the halves share no
+    column. The order reads the same both ways, so both centroids sit on the substrate
+    tap ("|") in the middle, and single fingers face outwards so that each device has as
+    many fingers facing left as right. The end fingers are dummies shorted to d2.
+    Returns the diffusions and the x of the tap.
     """
     model, w, l, nf = fingers("xm3")
+    names = {"A": "xm3", "B": "xm4"}
     drains = {"xm3": "d2", "xm4": "n1"}
     sources = {"xm3": "s3", "xm4": "s4"}
-    order = ["xm3", "xm4", "xm4", "xm3"] * (nf // 4)
+    groups = []
+    for letter in MIRROR_ORDER:
+        if groups and groups[-1][0] == letter != "|" and groups[-1][1] == 1:
+            groups[-1][1] = 2
+        else:
+            groups.append([letter, 1])
     units = []
     x = x0
-    for index, name in enumerate(order):
+    for index, (letter, count) in enumerate(groups):
+        if letter == "|":
+            x_tap = x - 1.2 + 0.8
+            x = x_tap + 0.8
+            continue
+        name = names[letter]
         drain, source = drains[name], sources[name]
-        nets, gates = [drain, source, drain], ["d2", "d2"]
+        if count == 2:
+            nets, gates = [drain, source, drain], ["d2", "d2"]
+        elif index > len(groups) / 2:
+            nets, gates = [source, drain], ["d2"]
+        else:
+            nets, gates = [drain, source], ["d2"]
         if index == 0:
-            nets, gates = ["d2"] + nets, [None] + gates
-        if index == len(order) - 1:
-            nets, gates = nets + ["d2"], gates + [None]
+            nets, gates = [nets[0]] + nets, [None] + gates
+        if index == len(groups) - 1:
+            nets, gates = nets + [nets[-1]], gates + [None]
         unit = mos(cell, model, x, y0, w, l, nets, gates, {"d2": "top"})
         units.append(unit)
         x = unit.x1 + 1.2
-    return units
+    return units, x_tap
+
+
+def resistor_row(cell, x0, y0, y_rail, names):
+    """Units of one size side by side, a dummy at each end tied to the vss rail at y_rail.
+
+    Every bottom head goes down to the rail. Returns the top heads of the named units and
+    the row's right edge.
+    """
+    unit = OTA[names[0]]
+    pitch = unit["w"] + 0.6
+    order = ["dummy"] + list(names) + ["dummy"]
+    heads = [resistor(cell, x0 + unit["w"] / 2 + index * pitch, y0, unit["w"], unit["l"]) for index in range(len(order))]
+    y1 = y0 + unit["l"] + 4.16
+    x1 = x0 + unit["w"] + (len(order) - 1) * pitch
+    box(cell, "psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    box(cell, "rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    tops = {}
+    for index, name in enumerate(order):
+        (x_head, y_bottom), (_, y_top) = heads[index]
+        box(cell, "met1", x_head - 0.3, y_rail, x_head + 0.3, y_bottom)
+        if name == "dummy":
+            side = -1 if index == 0 else 1
+            edge = x_head + side * (unit["w"] / 2 - 0.05)
+            box(cell, "met1", edge, y_rail, edge + side * 0.5, y_top)
+        else:
+            tops[name] = (x_head, y_top)
+    return tops, x1, y1
+
+
+def pair_row(cell, x0, y0, pattern):
+    """One row of two-finger pair units on a shared tail, an end dummy on each side tied to it."""
+    model, w, l, nf = fingers("xm1")
+    names = {"A": "xm1", "B": "xm2"}
+    drains = {"xm1": "n1", "xm2": "d2"}
+    gates = {"xm1": "vinp", "xm2": "vinn"}
+    repeats = nf // (2 * pattern.count("A") * len(PAIR_ROWS))
+    nets, gate_nets = ["tail", "tail"], [None]
+    for letter in pattern * repeats:
+        nets += [drains[names[letter]], "tail"]
+        gate_nets += [gates[names[letter]]] * 2
+    nets.append("tail")
+    return mos(cell, model, x0, y0, w, l, nets, gate_nets + [None], {"vinp": "top", "vinn": "bottom"})
 
 
 def draw_ota():
@@ -508,53 +600,53 @@ def draw_ota():
     x0 = 2.0
     y_vss = 1.0
 
-    # DEGENERATION RESISTORS, one row with end dummies
-    unit = OTA["xr3"]
-    pitch = unit["w"] + 0.6
-    order = ["dummy", "xr3", "xr4", "dummy"]
-    y_res = y_vss + 1.3
-    heads = [resistor(cell, x0 + unit["w"] / 2 + index * pitch, y_res, unit["w"], unit["l"]) for index in range(len(order))]
-    y_res_top = y_res + unit["l"] + 4.16
-    x_res_right = x0 + unit["w"] + (len(order) - 1) * pitch
-    box(cell, "psdm", x0 - 0.11, y_res - 0.11, x_res_right + 0.11, y_res_top + 0.11)
-    box(cell, "rpm", x0 - 0.2, y_res - 0.2, x_res_right + 0.2, y_res_top + 0.2)
-
     # MIRROR
-    y_s4 = y_res_top + 0.9
+    y_res = y_vss + 1.3
+    y_s4 = y_res + OTA["xr3"]["l"] + 4.16 + 0.9
     y_s3 = y_s4 + 0.9
     model, w_mirror, l_mirror, nf = fingers("xm3")
     y_m = y_s3 + 0.24 + 0.6
-    units = mirror_units(cell, x0, y_m)
-
-    # INPUT PAIR, interdigitated in pairs of fingers with dummies tied to the tail
-    model, w_pair, l_pair, nf = fingers("xm1")
-    names = ["xm1", "xm2", "xm2", "xm1"] * (nf // 4)
-    drains = {"xm1": "n1", "xm2": "d2"}
-    gates = {"xm1": "vinp", "xm2": "vinn"}
-    pair_nets, gate_nets = ["tail", "tail"], [None]
-    for name in names:
-        pair_nets += [drains[name], "tail"]
-        gate_nets += [gates[name], gates[name]]
-    pair_nets.append("tail")
+    units, x_tap = mirror_units(cell, x0, y_m)
     y_n1 = y_m + w_mirror + BAR + 0.37 + 0.5
     y_d2 = y_n1 + 0.9
-    y_n1_pair = y_d2 + 0.9
-    y_d2_pair = y_n1_pair + 0.9
-    y_pair = y_d2_pair + 0.24 + 0.4 + BAR + 0.37 + 1.0
-    pair = mos(cell, model, x0, y_pair, w_pair, l_pair, pair_nets, gate_nets + [None], {"vinp": "top", "vinn": "bottom"})
+
+    # MIRROR DEGENERATION centred under the mirror, its tap column down the middle gap
+    pitch = OTA["xr3"]["w"] + 0.6
+    x_res = x_tap - 2 * pitch + 0.3
+    mirror_heads, x_res_right, y_res_top = resistor_row(cell, x_res, y_res, y_vss, ["xr3", "xr4"])
+
+    # INPUT PAIR
+    # Rows bottom up, each with its n1 and d2 straps below it and its tail strap above.
+    # Every row holds the same number of fingers of each device in mirrored order, so
+    # both centroids fall on the middle of the array.
+    pairs, levels = [], []
+    y = y_d2
+    for pattern in PAIR_ROWS:
+        level = dict(n1=y + 0.9, d2=y + 1.8)
+        row = pair_row(cell, x0, level["d2"] + 0.24 + 0.4 + BAR + 0.37 + 1.0, pattern)
+        level["tail"] = y = row.y1 + BAR + 0.37 + 0.6
+        pairs.append(row)
+        levels.append(level)
 
     # TAIL
     model, w_tail, l_tail, nf = fingers("xm5")
-    y_tail = pair.y1 + BAR + 0.37 + 0.6
+    y_tail = levels[-1]["tail"]
     y_5 = y_tail + 0.9 + 0.24 + 0.4 + BAR + 0.37
     tail_nets = ["vdd" if index % 2 == 0 else "tail" for index in range(nf + 1)]
     tail = mos(cell, model, x0, y_5, w_tail, l_tail, tail_nets, ["vbp"] * nf, {"vbp": "bottom"})
 
-    # SECOND STAGE AND LOAD, right of the left column
-    x_right = max(pair.x1, tail.x1, units[-1].x1, x_res_right) + 2.5
+    # SECOND STAGE over its degeneration, right of the left column
+    x_left = max([row.x1 for row in pairs + units + [tail]] + [x_res_right])
+    x_well = x_left + 1.4                                     # well tap column of the pair
+    x_vbp = x_left + 2.9
+    x_right = x_left + 5.0
+    stage_names = [name for name in OTA if name.startswith("xrs6")]
+    stage_heads, x_stage_res, y_stage_res = resistor_row(cell, x_right, y_res, y_vss, stage_names)
+    y_s6 = y_stage_res + 0.9
     model, w_stage, l_stage, nf = fingers("xm6")
-    nets = ["vss" if index % 2 == 0 else "vout" for index in range(nf + 1)]
-    stage = mos(cell, model, x_right, y_res, w_stage, l_stage, nets, ["n1"] * nf, {"n1": "top"})
+    y_6 = y_s6 + 0.24 + 0.6
+    nets = ["s6" if index % 2 == 0 else "vout" for index in range(nf + 1)]
+    stage = mos(cell, model, x_right, y_6, w_stage, l_stage, nets, ["n1"] * nf, {"n1": "top"})
     model, w_load, l_load, nf = fingers("xm7")
     y_vout = stage.y1 + BAR + 0.37 + 0.6
     y_7 = y_vout + 0.9 + 0.24 + 0.4 + BAR + 0.37
@@ -562,20 +654,23 @@ def draw_ota():
     load = mos(cell, model, x_right, y_7, w_load, l_load, nets, ["vbp"] * nf, {"vbp": "bottom"})
 
     # RAILS
-    x_end = max(stage.x1, load.x1) + 2.0
-    y_vdd = max(tail.y1, load.y1) + 1.0
+    # The load has its own well and rail, joined in metal 1 to the pair's well tap column.
+    x_end = max(stage.x1, load.x1, x_stage_res) + 3.5
+    y_vdd = tail.y1 + 1.0
+    y_vdd_load = load.y1 + 1.0
     tap(cell, "ptap", 0.5, x_end, y_vss)
-    tap(cell, "ntap", 0.5, x_end, y_vdd)
-    strap(cell, stage, "vss", y_vss, rail=True)
+    tap(cell, "ntap", 0.5, x_well + 0.3, y_vdd)
+    tap(cell, "ntap", x_right - 0.3, x_end, y_vdd_load)
+    box(cell, "met1", x_well, y_vdd_load - 0.16, x_end + 0.1, y_vdd_load + 0.16)
     strap(cell, tail, "vdd", y_vdd, rail=True)
-    strap(cell, load, "vdd", y_vdd, rail=True)
+    strap(cell, load, "vdd", y_vdd_load, rail=True)
 
     # MIRROR STRAPS, gate line and the diode
     pads = [row.pads["d2"] for row in units]
     for pad in pads:
         via(cell, *pad, "met1", "met2")
     hline(cell, pads[0][1], pads[0][0], pads[-1][0])
-    x_n1, x_d2 = stage.pads["n1"][0], pads[0][0]
+    x_n1, x_d2 = stage.pads["n1"][0], x0 - 1.5
     for row in units:
         if any(net == "n1" for _, net in row.columns):
             strap(cell, row, "n1", y_n1, reach=[x_n1])
@@ -584,101 +679,114 @@ def draw_ota():
         for net, y in (("s3", y_s3), ("s4", y_s4)):
             if any(name == net for _, name in row.columns):
                 strap(cell, row, net, y)
-    strap(cell, pair, "n1", y_n1_pair, reach=[x_n1])
-    strap(cell, pair, "d2", y_d2_pair, reach=[x_d2])
 
-    # RESISTOR ENDS
-    for index, name in enumerate(order):
-        (x_head, y_bottom), (_, y_top) = heads[index]
-        box(cell, "met1", x_head - 0.3, y_vss, x_head + 0.3, y_bottom)
-        if name == "dummy":
-            side = -1 if index == 0 else 1
-            edge = x_head + side * (unit["w"] / 2 - 0.05)
-            box(cell, "met1", edge, y_vss, edge + side * 0.5, y_top)
-            continue
-        level = y_s3 if name == "xr3" else y_s4
-        box(cell, "met1", x_head - 0.3, y_top, x_head + 0.3, level + 0.16)
-        via(cell, x_head, level, "met1", "met2")
-        xs = [x for row in units for x, net in row.columns if net == ("s3" if name == "xr3" else "s4")]
-        hline(cell, level, min(xs + [x_head]), max(xs + [x_head]))
+    # PAIR STRAPS, with the tail joined over the array in metal 3
+    for row, level in zip(pairs, levels):
+        strap(cell, row, "n1", level["n1"], reach=[x_n1])
+        strap(cell, row, "d2", level["d2"], reach=[x_d2])
+        strap(cell, row, "tail", level["tail"])
+    columns = [x for x, net in pairs[0].columns if net == "tail"]
+    for x in columns[::len(columns) // 4]:
+        riser(cell, x, [level["tail"] for level in levels])
+
+    # RESISTOR TOPS to the sources
+    heads = {**mirror_heads, **stage_heads}
+    sources = {"s3": y_s3, "s4": y_s4, "s6": y_s6}
+    columns = {net: [x for row in units + [stage] for x, name in row.columns if name == net] for net in sources}
+    for name, net in DEGENERATION.items():
+        x_head, y_top = heads[name]
+        box(cell, "met1", x_head - 0.3, y_top, x_head + 0.3, sources[net] + 0.16)
+        if all(abs(x - x_head) > 0.45 for x in columns[net]):
+            via(cell, x_head, sources[net], "met1", "met2")
+        hline(cell, sources[net], min(columns[net] + [x_head]), max(columns[net] + [x_head]))
+    strap(cell, stage, "s6", y_s6)
 
     # The two rows meeting on one net are strapped 0.9 apart and joined by a plate, so their columns never meet.
-    for upper, lower, net, y in ((tail, pair, "tail", y_tail), (load, stage, "vout", y_vout)):
+    for upper, lower, net, y in ((tail, pairs[-1], "tail", y_tail), (load, stage, "vout", y_vout)):
         xs = strap(cell, lower, net, y) + strap(cell, upper, net, y + 0.9)
         box(cell, "met2", min(xs) - 0.25, y, max(xs) + 0.25, y + 0.9)
 
-    # WELL AND WELL TAPS
-    # Strips under the pair, between the pair and the tail and under the load keep every
-    # p-diffusion within the latch-up distance of a tap.
-    y_pair_tap = y_pair - BAR - 0.37 - 0.6
+    # WELLS AND WELL TAPS
+    # Strips under every pair row, between the pair and the tail and under the load keep
+    # every p-diffusion within the latch-up distance of a tap.
+    y_strips = [row.y0 - BAR - 0.37 - 0.6 for row in pairs] + [y_tail + 0.45]
     y_load_tap = y_vout + 0.45
-    box(cell, "nwell", 0.2, y_pair_tap - 0.4, load.x0 - 0.5, y_vdd + 0.6)
-    box(cell, "nwell", load.x0 - 0.6, y_vout - 0.1, x_end + 0.3, y_vdd + 0.6)
-    for x, y in ((0.75, y_pair_tap - 0.2), (load.x0 - 1.2, y_pair_tap - 0.2), (load.x1 + 1.2, y_load_tap - 0.2)):
-        tap_column(cell, "ntap", x, y, y_vdd - 0.7)
-        box(cell, "met1", x - 0.16, y_vdd - 0.8, x + 0.16, y_vdd)
-        box(cell, "nsdm", x - 0.33, y_vdd - 0.8, x + 0.33, y_vdd)
-    tap_strip(cell, 0.75, load.x0 - 1.2, y_pair_tap)
-    tap_strip(cell, 0.75, load.x0 - 1.2, y_tail + 0.45)
+    box(cell, "nwell", 0.2, y_strips[0] - 0.4, x_well + 0.6, y_vdd + 0.6)
+    box(cell, "nwell", x_right - 0.6, y_vout - 0.1, x_end + 0.3, y_vdd_load + 0.6)
+    for x, y_low, y_rail in ((0.75, y_strips[0], y_vdd), (x_well, y_strips[0], y_vdd), (load.x1 + 1.2, y_load_tap, y_vdd_load)):
+        tap_column(cell, "ntap", x, y_low - 0.2, y_rail - 0.7)
+        box(cell, "met1", x - 0.16, y_rail - 0.8, x + 0.16, y_rail)
+        box(cell, "nsdm", x - 0.33, y_rail - 0.8, x + 0.33, y_rail)
+    for y in y_strips:
+        tap_strip(cell, 0.75, x_well, y)
     tap_strip(cell, load.x0 - 0.3, load.x1 + 1.2, y_load_tap)
-    tap_strip(cell, load.x0 - 0.3, load.x1 + 1.2, load.y1 + 0.6)
 
-    # SUBSTRATE TAPS beside the mirror
-    for x in (0.75, max(units[-1].x1, x_res_right) + 0.8):
-        tap_column(cell, "ptap", x, y_m, y_m + w_mirror)
-        box(cell, "met1", x - 0.16, y_vss, x + 0.16, y_m)
+    # SUBSTRATE TAPS beside the mirror and the second stage
+    # The column right of the stage drops through a gap of its resistor row.
+    pitch = OTA["xrs6_0"]["w"] + 0.6
+    x_gap = x_right + math.ceil((stage.x1 - x_right + 0.8) / pitch) * pitch - 0.3
+    for x, row in ((0.75, units[0]), (x_tap, units[0]), (max(units[-1].x1, x_res_right) + 0.8, units[-1]),
+                   (x_right - 1.2, stage), (x_gap, stage)):
+        tap_column(cell, "ptap", x, row.y0, row.y1)
+        box(cell, "met1", x - 0.16, y_vss, x + 0.16, row.y0)
 
-    # GATES
-    for pad, levels in ((pads[0], (y_d2, y_d2_pair)), (stage.pads["n1"], (y_n1, y_n1_pair))):
-        via(cell, *pad)
-        for y in levels:
-            if abs(y - pad[1]) < 0.7:
-                box(cell, "met2", pad[0] - 0.2, min(y, pad[1]), pad[0] + 0.2, max(y, pad[1]))
-            else:
-                via(cell, pad[0], y, "met2", "met3")
-        vline(cell, pad[0], min(pad[1], *levels), max(pad[1], *levels))
+    # GATES AND DRAIN LINES
+    # d2 runs up the left edge, the pair's gates up both sides of the array and n1 up the
+    # gap to the second stage.
+    via(cell, *pads[0])
+    via(cell, *stage.pads["n1"])
+    risers = [(pads[0][0], [pads[0][1], y_d2]), (x_d2, [y_d2] + [level["d2"] for level in levels]),
+              (x_n1, [stage.pads["n1"][1], y_n1] + [level["n1"] for level in levels])]
+    risers += [(pairs[0].pads[net][0], [row.pads[net][1] for row in pairs]) for net in ("vinp", "vinn")]
+    for x, ys in risers:
+        riser(cell, x, ys)
+    for net in ("vinp", "vinn"):
+        for row in pairs:
+            via(cell, *row.pads[net], "met1", "met2")
     tail_x, tail_y = tail.pads["vbp"]
     load_x, load_y = load.pads["vbp"]
     via(cell, tail_x, tail_y, "met1", "met2")
-    via(cell, load_x, load_y)
-    jog(cell, load_x, load_y, tail_x, tail_y)
+    via(cell, load_x, load_y, "met1", "met2")
+    hline(cell, load_y, x_vbp, load_x)
+    via(cell, x_vbp, load_y, "met2", "met3")
+    jog(cell, x_vbp, load_y, tail_x, tail_y)
 
-    # OUTPUT LOAD, MIM plates right of the stage, metal-3 plates on vss
-    plates = [name for name in OTA if name.startswith("xcl")]
-    x_mim = x_end + 1.5
-    y_plate = y_vss + 1.5
-    tops = []
-    for name in plates:
-        size = OTA[name]
-        px0, py0, px1, py1 = mim(cell, x_mim, y_plate, size["w"], size["l"])
-        tops.append((px0, py0, px1, py1))
-        y_plate = py1 + 1.5
-    box(cell, "met3", x_mim - 0.14, y_vss - 0.3, x_mim + 2.0, tops[-1][3] + 0.14)
-    x_stack = x_end - 1.0
-    via(cell, x_stack, y_vss, "met1", "met3")
-    box(cell, "met3", x_stack - 0.2, y_vss - 0.3, x_mim, y_vss + 0.3)
-    x_top = tops[0][2] - 2.0
-    box(cell, "met4", x_top - 0.5, tops[0][1] + 1.0, x_top + 0.5, tops[-1][3] - 1.0)
-    x_out = max(stage.x1, load.x1) + 0.8
+    # OUTPUT LOAD
+    # Plates two by two above the load on one vss metal-3 sheet, each column's tops on a
+    # metal-4 spine; the spines meet below the plates and drop to vout right of the load.
+    size = OTA["xcl0"]
+    y_mim = y_vdd_load + 2.5
+    plates = [mim(cell, x_right + 1.5 + (index % 2) * (size["w"] + 1.5), y_mim + (index // 2) * (size["l"] + 1.5),
+                  size["w"], size["l"], spine="y") for index, name in enumerate(name for name in OTA if name.startswith("xcl"))]
+    y_top = max(plate[3] for plate in plates)
+    box(cell, "met3", plates[0][0] - 0.14, y_mim - 0.14, x_end, y_top + 0.14)
+    box(cell, "met3", x_end - 1.0, y_vss - 0.3, x_end, y_top + 0.14)
+    via(cell, x_end - 0.5, y_vss, "met1", "met3")
+    x_out = load.x1 + 0.8
+    y_bar = y_mim - 1.2
+    for plate in plates[:2]:
+        x_spine = (plate[0] + plate[2]) / 2
+        box(cell, "met4", x_spine - SPINE / 2, y_bar - 0.4, x_spine + SPINE / 2, y_top - 0.195)
+    box(cell, "met4", plates[0][0], y_bar - 0.4, x_out + 0.4, y_bar + 0.4)
     hline(cell, y_vout, stage.x1 - 0.5, x_out)
     via(cell, x_out, y_vout, "met2", "met4")
     box(cell, "met3", x_out - 0.3, y_vout - 0.3, x_out + 0.3, y_vout + 0.3)
-    box(cell, "met4", x_out - 0.25, y_vout - 0.5, x_top, y_vout + 0.5)
+    box(cell, "met4", x_out - 0.4, y_vout - 0.5, x_out + 0.4, y_bar)
 
     # PORTS
     for net in ("vinp", "vinn"):
-        pad_x, pad_y = pair.pads[net]
-        via(cell, pad_x, pad_y, "met1", "met2")
+        pad_x, pad_y = pairs[0].pads[net]
         pin(cell, "met2", net, pad_x - 0.25, pad_y - 0.25, pad_x + 0.25, pad_y + 0.25)
-    pin(cell, "met2", "n1", stage.pads["n1"][0] - 0.5, y_n1 - BUS / 2, stage.pads["n1"][0] + 0.25, y_n1 + BUS / 2)
+    pin(cell, "met2", "n1", x_n1 - 0.5, y_n1 - BUS / 2, x_n1 + 0.25, y_n1 + BUS / 2)
     pin(cell, "met2", "vout", stage.x1 - 0.8, y_vout - BUS / 2, stage.x1, y_vout + BUS / 2)
     pin(cell, "met2", "vbp", tail_x - 0.25, tail_y - BUS / 2, tail_x + 0.8, tail_y + BUS / 2)
     pin(cell, "met1", "vdd", 0.6, y_vdd - 0.16, 1.6, y_vdd + 0.16)
     pin(cell, "met1", "vss", 0.6, y_vss - 0.16, 1.6, y_vss + 0.16)
 
     # INNER NETS named for the benches' probes
-    for net, x, y in (("tail", pair.x0 + 1.0, y_tail + 0.45), ("d2", x_d2 + 1.0, y_d2),
-                      ("s3", units[0].x0 + 1.0, y_s3), ("s4", units[1].x0 + 1.0, y_s4)):
+    for net, x, y in (("tail", pairs[-1].x0 + 1.0, y_tail + 0.45), ("d2", x0, y_d2),
+                      ("s3", units[0].x0 + 1.0, y_s3), ("s4", units[1].x0 + 1.0, y_s4),
+                      ("s6", stage.x0 + 0.5, y_s6)):
         number, datatype = LABELS["met2"]
         cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=datatype))
     return cell
