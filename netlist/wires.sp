@@ -18,7 +18,7 @@ cphi2e phi2e vss 14f        $ 120 um to the pin
 cphi2eb phi2eb vss 14f
 
 * SIGNAL PATH
-cvout vout vss 66.6f        $ 150 um, plus 49.6 fF plate of ccomp (4000 um2)
+cvout vout vss 17f          $ 150 um; ccomp's plate is in its extraction
 cb b vss 33.0f              $ 60 um, plus 25.0 fF plate of Cs (2020 um2)
 cx x vss 10f                $ 80 um
 cn1 n1 vss 6f               $ 40 um
