@@ -35,32 +35,35 @@ length, and the ratios stay as they are.
 Law at tt
 ---------
 
-From ``signoff sim signoff/rtrim.toml rtrim_codes --corner tt --schematic``
-in ``/tmp/trim_final`` (schematic, 10 mV across at the n1 level, 1.8 V, 27 C):
+From ``signoff sim signoff/rtrim.toml rtrim_codes --corner tt,ss_hot,ff_cold --schematic``
+in ``/tmp/me_rtrim`` (schematic, 10 mV across at 0.75 V, the n1 level of the present
+amplifier in hold, 1.8 V, 27 C):
 
 ====  ==========  =============
 Code  R (ohm)     Step (%)
 ====  ==========  =============
-0     406.5
-1     420.9       3.55
-2     436.6       3.72
-3     453.3       3.82
-4     471.6       4.03
-5     491.1       4.14
-6     512.6       4.37
-7     535.7       4.52
-8     561.4       4.80
-9     589.3       4.97
-10    620.5       5.29
-11    654.8       5.52
-12    693.6       5.93
-13    736.7       6.21
-14    786.0       6.70
-15    841.8       7.10
+0     397.0
+1     411.1       3.56
+2     426.4       3.71
+3     442.7       3.83
+4     460.5       4.01
+5     479.6       4.15
+6     500.5       4.36
+7     523.2       4.53
+8     548.2       4.78
+9     575.6       4.99
+10    606.0       5.28
+11    639.5       5.54
+12    677.2       5.90
+13    719.5       6.23
+14    767.5       6.68
+15    822.2       7.12
 ====  ==========  =============
 
-The steps run from 3.5 to 7.1%. At ss_hot and ff_cold every step stays within
-0.03 points of these, while code 8 reads 720.9 and 457.9 ohm (same run folder).
+The steps run from 3.6 to 7.1%. At ss_hot and ff_cold every step stays within
+0.01 points of these, while code 8 reads 674.2 and 453.8 ohm (same run folder).
+With the terminals at 0.87 V, the n1 level of the earlier amplifier, code 8 read
+561.4 ohm at tt (``/tmp/trim_final``): the switches conduct better at the lower level.
 
 Equal ratios centred on code 8 would need 5.8% a step, because code 15 must
 reach 1.48 of code 8 in seven steps. A law whose bits switch only parallel
