@@ -59,8 +59,12 @@ crossings: stimulus
 	  --out build/crossings/run | tee build/crossings/summary.txt
 
 # GDS of the drawn core cells ota, rtrim and ccomp
+# The amplifier's extraction has one device a finger, which slows every whole-circuit
+# run about twofold; its fingers are merged back into multi-finger devices.
 layout:
 	$(PYTHON) layout/core.py --out build/gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) layout/merge.py build/extracted/ota.spice build/extracted/ota_merged.spice
 
 clean:
 	rm -rf build
