@@ -13,8 +13,8 @@ stimulus:
 	$(PYTHON) -m censettle.stimulus --out benches/stimulus
 
 # whole track-and-hold at typical, one bench after another
-typical: stimulus
-	for bench in step inl noise offset trim twopole; do \
+typical: stimulus layout
+	for bench in step inl noise op startup offset trim; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
@@ -31,7 +31,7 @@ check: test signoff
 
 # two-pole (doublet-cancelled) sizing of the same amplifier, for the speed comparison
 twopole: stimulus
-	signoff sim $(CONFIG) twopole --corner tt
+	signoff sim benches/crossings.toml twopole --corner tt
 
 # README plot from the twopole run; needs matplotlib
 plots:
