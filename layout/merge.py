@@ -83,9 +83,22 @@ def merge(lines):
         model, drain, gate, source, bulk, width, length = key
         group = groups[key]
         count = group["count"]
-        devices.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={width * count:.6g} l={length:.6g} "
-                       f"nf={count} " + " ".join(f"{name}={group[name]:.6g}" for name in AREAS) + "\n")
-    return header + devices + body + footer
+        devices.append(f"{device_name(index, (drain, gate, source))} {drain} {gate} {source} {bulk} {model} "
+                       f"w={width * count:.6g} l={length:.6g} nf={count} "
+                       + " ".join(f"{name}={group[name]:.6g}" for name in AREAS) + "\n")
+    others = []
+    for index, line in enumerate(body, start=len(order)):
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X"):
+            nets = [field for field in fields[1:] if "=" not in field][:-1]
+            line = " ".join([device_name(index, nets)] + fields[1:]) + "\n"
+        others.append(line)
+    return header + devices + others + footer
+
+
+def device_name(index, nets):
+    """An instance name that carries the device's nets, so that a noise term can be traced to its stage."""
+    return "X" + "_".join(re.sub(r"\W", "", net) for net in nets) + f"_{index}"
 
 
 def main(argv=None):

@@ -22,7 +22,7 @@ C0 n t 4.5f
 
 
 def devices(lines):
-    return [line.split() for line in lines if line.startswith("XM")]
+    return [line.split() for line in lines if line.startswith("X") and "fet" in line]
 
 
 def test_parallel_fingers_in_either_order_become_one_device():
@@ -45,9 +45,15 @@ def test_other_gate_or_length_stays_apart():
 
 def test_resistors_and_capacitors_are_kept():
     text = "".join(merge(CELL.splitlines(keepends=True)))
-    assert "X5 n vdd vdd sky130_fd_pr__res_high_po_5p73 l=12" in text
+    assert "n vdd vdd sky130_fd_pr__res_high_po_5p73 l=12" in text
+    assert "Xn_vdd_vdd_3 " in text
     assert "C0 n t 4.5f" in text
     assert text.rstrip().endswith(".ends pair")
+
+
+def test_merged_names_carry_the_nets():
+    names = [fields[0] for fields in devices(merge(CELL.splitlines(keepends=True)))]
+    assert names == ["Xn_a_t_0", "Xp_b_t_1", "Xn_a_t_2"]
 
 
 def test_spice_suffixes():

@@ -27,6 +27,7 @@ TERM_AGREEMENT = 0.02    # the terms must add to the total within this, in power
 
 STAGES = ("first_stage", "second_stage", "bias", "trim", "switches", "sources")
 SECOND_STAGE = ("xm6", "xm7", "xrs6", "xcl")
+SECOND_STAGE_NETS = {"vout", "s6"}     # an extracted device is named after its nets (layout/merge.py)
 CELL_STAGES = {"xbias": "bias", "xrtrim": "trim", "xccomp": "trim",
                "xsampler": "switches", "xclkgen": "switches"}
 TERM = re.compile(r"^onoise_total(?P<name>\S*)\s*=\s*(?P<value>\S+)\s*$")
@@ -114,7 +115,8 @@ def stage_of(source):
         raise ValueError(f"noise source {source} sits at the top of the macro")
     cell, device = parts[1], parts[2]
     if cell == "xota":
-        return "second_stage" if device in SECOND_STAGE else "first_stage"
+        second = device.startswith(SECOND_STAGE) or bool(SECOND_STAGE_NETS & set(device[1:].split("_")[:-1]))
+        return "second_stage" if second else "first_stage"
     if cell in CELL_STAGES:
         return CELL_STAGES[cell]
     raise ValueError(f"noise source {source} is in no known cell")
