@@ -13,7 +13,7 @@ CCOMP = {
 }
 
 RTRIM = {
-    "unit": dict(w=1.41, l=4.74),                      # res_high_po unit of every branch
+    "unit": dict(w=1.41, l=5.78),                      # res_high_po unit of every branch
     "strings": {                                        # units in series, one entry a string in parallel
         "f": (1, 2, 4), "3": (1,), "2": (2,), "1": (4,), "0": (8,),
     },
