@@ -22,72 +22,69 @@ against a design target of 130 uV and the limit of 150 uV.
   about 6.5 pF in hold (4.9 pF of MIM on vout, the converter's 1 pF and the
   wiring), M6's source degeneration brings its excess factor from about 2.7 to
   1.9, and gm7 is kept below gm6. About 48 uV a phase, target 60 uV.
-- Bias line, target 25 uV. vbp is filtered to vdd by 2 kohm of ``res_high_po``,
-  the diode's 1 kohm and about 12 pF (MIM and the gates of M5 and M7), a pole
-  near 5 MHz, below the hold loop's crossover of about 47 MHz.
+- Bias line, target 25 uV. vbp was first filtered to vdd by 2 kohm of
+  ``res_high_po``, the diode's 0.9 kohm and about 12 pF (MIM and the gates of M5
+  and M7), a pole near 4.5 MHz.
 - Nulling resistor and its switches, target 40 uV.
 - Sampling switches and the converter's switch, target 30 uV.
 - The bench's sources (vcm through 1 kohm, the input through 100 ohm), target
-  32 uV. vcm is decoupled by 20.5 pF inside ``bias``.
+  32 uV, with vcm first decoupled by 20.5 pF inside ``bias``.
 - kT/C of Cs (4 pF), 37 uV at 125 C, fixed by the sampling capacitor.
 
 Against the run
 ---------------
 
-The run below is the schematic at tt and 125 C, code 8
+Two runs at tt and 125 C, code 8, are compared with the budget. The first is the
+schematic with the filtered bias line and 20.5 pF on vcm
 (``signoff sim signoff/censettle.toml noise --corner tt --schematic``, run
-``/tmp/me_g1``). Every term is the root sum of squares of its track and hold
-parts.
+``/tmp/me_g1``). The second is the circuit as it stands, with the amplifier
+extracted (``signoff sim signoff/censettle.toml noise --corner tt``, run
+``/tmp/me_t1``). Between the two, the series resistor of the vbp filter was
+removed and vcm's capacitor cut to 5.1 pF, because both nodes were kicked at every
+step and recovered too slowly for the 0.8 mV band (``doc/failures.rst``). That
+spends the budget's margin: the bias line and the sources now exceed their
+targets, and the total stays inside the 130 uV design target. Every term is the
+root sum of squares of its track and hold parts.
 
 .. list-table::
    :header-rows: 1
 
    * - Term
      - Target (uV)
-     - Track (uV)
-     - Hold (uV)
-     - Both (uV)
+     - Filtered bias, schematic (uV)
+     - As built, extracted amplifier (uV)
    * - First stage
      - 75
-     - 46.5
-     - 58.6
      - 74.8
+     - 71.7
    * - Second stage
      - 60
-     - 34.9
-     - 49.2
      - 60.3
+     - 65.9
    * - Bias line
      - 25
-     - 11.1
-     - 20.9
      - 23.6
+     - 50.5
    * - Nulling resistor and Cc
      - 40
-     - 26.6
-     - 33.6
      - 42.9
+     - 43.3
    * - Switches
      - 30
-     - 20.2
-     - 16.3
      - 26.0
+     - 25.8
    * - Sources
      - 32
-     - 24.7
-     - 19.8
      - 31.7
+     - 45.1
    * - kT/C of Cs
      - 37
-     -
-     -
+     - 36.8
      - 36.8
    * - Total
      - 121
-     - 72.5
-     - 90.0
      - 115.6
+     - 129.1
 
-The nulling resistor is 3 uV over its target and the sources 0.3 uV, and the
-total stays 14 uV inside the design target. The worst corner is in the table
-of the README, from the full sign-off run.
+The track and hold parts of the second run are 81.0 and 100.6 uV. The worst
+corner is in the README's table, from the full sign-off run.

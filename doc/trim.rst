@@ -2,7 +2,7 @@ Nulling resistor trim law
 =========================
 
 The nulling resistor ``rtrim`` is a reciprocal law built from 22 identical
-``res_high_po`` units (w=1.41 um, l=4.74 um). Four binary branches of 8, 4, 2
+``res_high_po`` units (w=1.41 um, l=5.78 um). Four binary branches of 8, 4, 2
 and 1 units in series are placed in parallel with a fixed branch made of strings
 of 1, 2 and 4 units. A branch is switched in when its code bit is 0, so the
 conductance falls by one eighth of a unit's for every code and the resistance is
@@ -21,16 +21,22 @@ are static and sit inside the cell.
 Length and the optimum
 ----------------------
 
-The typical optimum of the amplifier is 560.2 ohm, read as code 8 of the previous
-law at tt (``/tmp/trim_r0``, schematic). Code 8 of the new law follows the unit
-length almost linearly:
+Code 8 of the law follows the unit length almost linearly:
 
     R(8) = 145 ohm + 87.8 ohm/um x l
 
 from runs at l=4.90 um (575.5 ohm, ``/tmp/trim_c1``) and l=4.74 um (561.4 ohm,
-``/tmp/trim_final``), both at tt on the schematic. The 145 ohm covers the
-contact heads and the switches. A change of the optimum is followed by the one
-length, and the ratios stay as they are.
+``/tmp/trim_final``), both at tt on the schematic with the terminals at 0.87 V.
+The 145 ohm covers the contact heads and the switches. A change of the optimum
+is followed by the one length, and the ratios stay as they are.
+
+With the amplifier of the headroom window, drawn and extracted, the production
+trim at tt picked code 11 of the 4.74 um law (29.2 ns against 44.0 ns at code 8,
+``/tmp/me_t1``). The unit was lengthened to 5.78 um, so that code 8 now gives
+the resistance of that code 11: 641 ohm at tt on the extraction (``signoff run
+signoff/rtrim.toml``, 531 ohm at ff_cold and 786 ohm at ss_hot). The table below
+is of the 4.74 um law; every resistance scales by about 1.17 and the steps stay
+as they are.
 
 Law at tt
 ---------
