@@ -166,3 +166,18 @@ n1 at 0.8 V. Five variants were run through ``op`` at ss_cold, ff_hot and tt. A
 pair of L 0.5 cost half the gain. The fix lowers n1 and d2 by 0.1 V (a wider M6
 and mirror, less degeneration) and the VSG of the pair (1200/0.8) and of M5
 (the bias diode and its mirrors at 0.89 uA/um).
+
+Held output kept a slow tail from vbp and vcm (fixed)
+-----------------------------------------------------
+
+With the amplifier extracted, the step at tt never entered the 0.8 mV band: after
+the ringing the output stayed 1.0 to 1.2 mV off for the whole hold (``step`` on
+the extraction, run ``/tmp/me_x2``). A run at ff_hot with X, vbp and vcm saved
+(``/tmp/me_d5b``, schematic) showed where it went: every step kicks vbp through
+M7's Cgd and vcm through the input pair's Cgs, and the 2 kohm filter on vbp (35 ns)
+and the 20.5 pF on vcm with its 1 kohm source (20 ns) were still recovering when
+the hold ended. The stretched reference hold let both relax, so an unchanged
+level read 1.5 mV apart in a normal and a stretched hold. Two changes were run at
+tt on the extraction: vcm on 5.1 pF (tail 0.7 mV), and vcm on 5.1 pF with vbp on
+the diode alone (tail 0.3 mV, ``/tmp/var/run_V3``). The second was kept; it costs
+14 uV of noise at 125 C (129.1 uV in all).
