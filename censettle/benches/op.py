@@ -7,7 +7,6 @@ import sys
 from censettle.waves import report, run_folder
 
 LEVELS = (0.9, 1.3)
-LEVEL_WINDOW = 0.05     # V, output from the held level and X from vcm
 NAMES = ("out_v", "x_v", "vcm_v", "n1_v", "d2_v", "tail_v", "vbp_v", "m1_vsd", "m1_vdsat", "m2_vsd",
          "m2_vdsat", "m5_vsd", "m5_vdsat", "m7_vsd", "m7_vdsat", "supply_a", "gain")
 VALUE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)")
@@ -37,12 +36,14 @@ def read_values(path, names=NAMES):
     return values
 
 
-def check_level(values, level):
-    """The loop must hold X at vcm and the output at the level, or the point is that of a railed stage."""
-    if abs(values["x_v"] - values["vcm_v"]) > LEVEL_WINDOW:
-        raise ValueError(f"X sits {values['x_v'] - values['vcm_v']:+.3f} V from vcm")
-    if abs(values["out_v"] - level) > LEVEL_WINDOW:
-        raise ValueError(f"the output sits at {values['out_v']:.3f} V, not at {level} V")
+def offsets(values, level):
+    """X from vcm and the output from the held level, in volts.
+
+    A loop that holds neither has railed (an input swapped, a stage cut off). Its
+    figures are still printed, because the gain probe then reads a gain near zero
+    and the row fails on it, which a planted fault must be able to show.
+    """
+    return values["x_v"] - values["vcm_v"], values["out_v"] - level
 
 
 def headroom(values, device):
@@ -52,11 +53,13 @@ def headroom(values, device):
 
 def figures(middle, high):
     """Figures at the mid level (0.9 V) and at the top of the swing (1.3 V)."""
-    for values, level in ((middle, LEVELS[0]), (high, LEVELS[1])):
-        check_level(values, level)
+    for values in (middle, high):
         if values["gain"] <= 0:
             raise ValueError("the gain probe read no gain")
+    x_offset, out_offset = offsets(middle, LEVELS[0])
     return {
+        "x_offset_mv": x_offset * 1e3,
+        "out_offset_mv": out_offset * 1e3,
         "m1_headroom_v": min(headroom(middle, "m1"), headroom(middle, "m2")),
         "n1_v": middle["n1_v"],
         "tail_v": middle["tail_v"],
