@@ -18,7 +18,9 @@ from pathlib import Path
 from censettle.stimulus import PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/censettle.toml"
+# inl signs off as a command bench (trim search, then the sequence), so its deck
+# version at code 8 is taken from the crossings configuration, on the schematic
+CONFIGS = {"step": "signoff/censettle.toml", "inl": "benches/crossings.toml"}
 CORNER = "tt"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -43,9 +45,12 @@ def periods(deck):
 
 
 def signoff_run(bench):
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", CORNER], cwd=ROOT, check=False,
+    config = CONFIGS.get(bench)
+    if config is None:
+        raise ValueError(f"no configuration for bench {bench}")
+    subprocess.run(["signoff", "sim", config, bench, "--corner", CORNER], cwd=ROOT, check=False,
                    capture_output=True, text=True)
-    folder = ROOT / f"build/signoff/censettle.sim.{bench}/spec/{bench}/{CORNER}"
+    folder = ROOT / f"build/signoff/{Path(config).stem}.sim.{bench}/spec/{bench}/{CORNER}"
     if not (folder / "run.sp").is_file() or not (folder / "post.log").is_file():
         raise RuntimeError(f"signoff left no run of {bench} in {folder}")
     return folder
@@ -74,6 +79,11 @@ def rerun(bench, source, out, reltol, maxstep):
         shutil.rmtree(folder)
     shutil.copytree(source, folder)
     (folder / "run.sp").write_text(retune((folder / "run.sp").read_text(), reltol, maxstep))
+    # signoff's start-up file (compatibility mode, model checks) goes beside the rerun
+    start_up = source.parents[2] / "spice/.spiceinit"
+    if not start_up.is_file():
+        raise RuntimeError(f"signoff left no start-up file {start_up}")
+    shutil.copy(start_up, folder / ".spiceinit")
     # wait4 gives this child's own CPU time while other reruns go on beside it
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,

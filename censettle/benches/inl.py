@@ -1,22 +1,76 @@
-"""Figures of the INL testbench."""
+"""INL testbench: endpoint-fit INL of the held output.
 
+Run as a post-processor it reads the deck's own run at code 8. With --trimmed it is
+the sign-off bench: the production trim at 27 C and 1.8 V with the corner's process
+and passives picks the code, as the trim bench does, and the INL sequence then runs
+at the corner at that frozen code.
+"""
+
+import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from censettle import measure
+from censettle import deck, measure, trim
 from censettle.benches.held import held_values
+from censettle.benches.trim import MID_CODE, TRIM_TEMP, TRIM_VDD, Bench
 from censettle.waves import read_table, report, run_folder, supply
 
+INL_DECK = deck.ROOT / "benches/inl.sp"
+SCHEDULE = "benches/stimulus/inl.csv"
 
-def main():
-    table = read_table(run_folder() / "inl.txt")
-    held = held_values(table, "benches/stimulus/inl.csv", supply())[1:]
+
+def figures(table, vdd, root=Path(".")):
+    held = held_values(table, str(Path(root) / SCHEDULE), vdd)[1:]
     levels = np.array([item.sample.level for item in held])
     values = np.array([item.value for item in held])
-    report("inl_mv", measure.endpoint_inl(levels, values) * 1e3)
-    report("gain_error_pct", ((values[-1] - values[0]) / (levels[-1] - levels[0]) - 1) * 100)
-    report("offset_mv", (values[0] - levels[0]) * 1e3)
+    return {
+        "inl_mv": measure.endpoint_inl(levels, values) * 1e3,
+        "gain_error_pct": ((values[-1] - values[0]) / (levels[-1] - levels[0]) - 1) * 100,
+        "offset_mv": (values[0] - levels[0]) * 1e3,
+    }
+
+
+def inl_deck(header, netlist, code, root=deck.ROOT):
+    """The INL deck at another code, with the corner's header and the cells' netlist."""
+    title, body = INL_DECK.read_text().split("\n", 1)
+    if ".param code=8" not in body:
+        raise ValueError("INL deck lacks .param code=8")
+    body = body.replace(".param code=8", f".param code={int(code)}").replace("$ROOT", str(root))
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def trimmed():
+    env = deck.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header_text = Path(env["SIGNOFF_HEADER"]).read_text()
+    vdd = float(env["SIGNOFF_VDD"])
+    bench = Bench(folder, header_text, env["SIGNOFF_NETLIST"])
+    production = bench.header("trim", deck.retarget_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD))
+    corner = bench.header("corner", header_text)
+
+    def simulate(code):
+        return bench.step(production, "trim", code, TRIM_VDD, stimulus="trim").responses["up"]
+
+    result = trim.search(simulate, start=MID_CODE)
+    run = folder / f"inl_code{result.code}"
+    run.mkdir(exist_ok=True)
+    deck.run(inl_deck(corner, env["SIGNOFF_NETLIST"], result.code), run, "inl")
+    report("code", result.code)
+    for name, value in figures(read_table(run / "inl.txt"), vdd, deck.ROOT).items():
+        report(name, value)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--trimmed", action="store_true", help="search the production code first")
+    args = parser.parse_args(argv)
+    if args.trimmed:
+        return trimmed()
+    for name, value in figures(read_table(run_folder() / "inl.txt"), supply()).items():
+        report(name, value)
     return 0
 
 
