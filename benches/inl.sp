@@ -5,7 +5,7 @@ censettle inl: endpoint-fit INL of 17 held levels at code 8
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/stimulus/inl.sp
 .options reltol=1e-5 vntol=1e-8 method=gear
-.tran 0.1n {tstop} 0 20p
+.tran 0.1n {tstop} 0 100p
 
 .control
 save v(vout) v(xdut.phi2) v(phi2e)
