@@ -77,10 +77,9 @@ Findings
    * - R7
      - The default tolerance was coarser than the figures read.
      - Costs margin
-     - reltol 1e-5, vntol 1e-8, gear, and a 20 ps maximum step in ``step``,
-       ``trim`` and ``inl``.
-     - ``make tolerance``: one rerun of ``step`` and ``inl`` at reltol 1e-6
-       (README, "Recorded runs").
+     - reltol 1e-5, vntol 1e-8, gear, and a 100 ps maximum step in ``step``,
+       ``trim`` and ``inl``, chosen by ``make convergence`` (20, 50 and 100 ps).
+     - ``make tolerance`` and ``make convergence`` (README, "Recorded runs").
    * - Minor
      - The converter's capacitor keeps the previous sample, so slewing happens in
        both directions.

@@ -181,3 +181,34 @@ level read 1.5 mV apart in a normal and a stretched hold. Two changes were run a
 tt on the extraction: vcm on 5.1 pF (tail 0.7 mV), and vcm on 5.1 pF with vbp on
 the diode alone (tail 0.3 mV, ``/tmp/var/run_V3``). The second was kept; it costs
 14 uV of noise at 125 C (129.1 uV in all).
+
+INL at the slow corners (open)
+------------------------------
+
+The endpoint INL row is met at tt and at the fast corners and missed at one slow
+corner in every attempt so far (full ``signoff run``, amplifier, trim resistor and
+Cc extracted, the other cells schematic):
+
+#. First circuit: 0.42 mV at ss_hot and 0.90 mV at ff_hot. The input pair left
+   saturation at 125 C; mended by the headroom window.
+#. Headroom window, INL read at code 8: 0.138 mV at ss_hot but 0.956 mV at
+   ss_cold. The production trim picks code 4 at the slow corners, and code 8
+   never enters the 0.8 mV band there, so the bow (largest at 1.0 V, where S1 and
+   S3 are weakest at ss, -40 C and 1.7 V) is settling error.
+#. INL read at the code frozen by the production trim, as the part is used: 0.20
+   mV at ss_cold but 0.655 mV at ss_hot. Code 4 settles there with 1.07 ns left
+   in the hold, so the levels that follow the largest steps are read barely
+   settled.
+
+Both slow corners need more settling margin at their own codes: a faster slew
+(the tail current against the 2.7 mW limit, now 2.47 mW at tt) or a flatter
+settling against code (design review, D3 and D4).
+
+Load headroom at ss_hot (open)
+------------------------------
+
+M7 keeps 0.1991 V over VDSsat at ss_hot with the output at 1.3 V, against the
+0.2 V of the project's ``load_headroom`` row (``op``). Its VDSsat is that of the
+bias diode, which the headroom window set to 0.89 uA/um for M5. A lower density
+lowers the currents or needs wider devices, and a lower current slows the rising
+slew at ss_hot, where settling has 1.07 ns left.
