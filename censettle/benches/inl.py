@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from censettle import deck, measure, trim
+from censettle import deck, measure
 from censettle.benches.held import held_values
-from censettle.benches.trim import MID_CODE, TRIM_TEMP, TRIM_VDD, Bench
+from censettle.benches.trim import production_setup, production_trim
 from censettle.waves import read_table, report, run_folder, supply
 
 INL_DECK = deck.ROOT / "benches/inl.sp"
@@ -42,23 +42,13 @@ def inl_deck(header, netlist, code, root=deck.ROOT):
 
 
 def trimmed():
-    env = deck.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    header_text = Path(env["SIGNOFF_HEADER"]).read_text()
-    vdd = float(env["SIGNOFF_VDD"])
-    bench = Bench(folder, header_text, env["SIGNOFF_NETLIST"])
-    production = bench.header("trim", deck.retarget_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD))
-    corner = bench.header("corner", header_text)
-
-    def simulate(code):
-        return bench.step(production, "trim", code, TRIM_VDD, stimulus="trim").responses["up"]
-
-    result = trim.search(simulate, start=MID_CODE)
-    run = folder / f"inl_code{result.code}"
+    env, bench, production, corner = production_setup()
+    result = production_trim(bench, production)
+    run = Path(env["SIGNOFF_DIR"]) / f"inl_code{result.code}"
     run.mkdir(exist_ok=True)
     deck.run(inl_deck(corner, env["SIGNOFF_NETLIST"], result.code), run, "inl")
     report("code", result.code)
-    for name, value in figures(read_table(run / "inl.txt"), vdd, deck.ROOT).items():
+    for name, value in figures(read_table(run / "inl.txt"), float(env["SIGNOFF_VDD"]), deck.ROOT).items():
         report(name, value)
     return 0
 

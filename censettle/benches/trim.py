@@ -98,24 +98,33 @@ class Bench:
         return rows[:, 0], rows[:, 1] + 1j * rows[:, 2], rows[:, 4] + 1j * rows[:, 5]
 
 
-def main():
+def production_setup():
+    """The run's environment, a Bench in its folder, and the production and corner headers."""
     env = deck.environment()
-    folder = Path(env["SIGNOFF_DIR"])
     header_text = Path(env["SIGNOFF_HEADER"]).read_text()
-    vdd = float(env["SIGNOFF_VDD"])
-    bench = Bench(folder, header_text, env["SIGNOFF_NETLIST"])
+    bench = Bench(Path(env["SIGNOFF_DIR"]), header_text, env["SIGNOFF_NETLIST"])
     production = bench.header("trim", deck.retarget_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD))
     corner = bench.header("corner", header_text)
+    return env, bench, production, corner
 
+
+def production_trim(bench, production):
+    """The code that the production trim freezes: the search at 27 C and 1.8 V."""
     def simulate(code):
         return bench.step(production, "trim", code, TRIM_VDD, stimulus="trim").responses["up"]
+    return trim.search(simulate, start=MID_CODE)
+
+
+def main():
+    env, bench, production, corner = production_setup()
+    vdd = float(env["SIGNOFF_VDD"])
 
     # The mid code at the corner does not depend on the search, so it runs beside
     # it; the trimmed code and the loop run side by side once the search ends.
     # Each transient has its own folder and one ngspice thread.
     with ThreadPoolExecutor(max_workers=2) as pool:
         mid_run = pool.submit(bench.step, corner, "corner", MID_CODE, vdd)
-        result = trim.search(simulate, start=MID_CODE)
+        result = production_trim(bench, production)
         for trial in result.tried:
             print(f"trim code {trial.code}: settling {trial.settling * 1e9:.2f} ns, "
                   f"extrema {[round(value * 1e3, 3) for _, value in trial.extrema]} mV")
