@@ -1,4 +1,4 @@
-censettle inl: endpoint-fit INL of 17 held levels at code 8
+censettle inl: endpoint-fit INL of 17 held levels
 .include $ROOT/netlist/wires.sp
 .include $ROOT/netlist/censettle.sp
 .param code=8
