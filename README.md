@@ -101,7 +101,7 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 
 ## Layout
 
-`layout/core.py` draws the three core cells with gdstk; the GDS is build output. The input pair is four rows of 40 fingers in ABBA and BAAB order with end dummies, so both centroids sit on the middle of the array; the mirror is a symmetric row of ten units a side with dummies; every resistor is a row of identical units in one direction with end dummies; the MIM plates of the load and of Cc sit on their own metal-3 sheets. Each cell has its own configuration of kind analog (`signoff/ota.toml`, `rtrim.toml`, `ccomp.toml`) with zero DRC errors in Magic and KLayout, an LVS match in netgen and one row on that cell alone. The whole-circuit configuration simulates their extractions; the amplifier's has one device a finger and ran three times slower, so `layout/merge.py` merges parallel fingers back into multi-finger devices and keeps every extracted capacitor, and signoff checks that netlist against the schematic.
+`layout/core.py` draws the three core cells with gdstk; the GDS is build output. The input pair is four rows of 40 fingers in ABBA and BAAB order with end dummies, so both centroids sit on the middle of the array; the mirror is a symmetric row of ten units a side with dummies; every resistor is a row of identical units in one direction with end dummies; the MIM plates of the load and of Cc sit on their own metal-3 sheets. Each cell has its own configuration of kind analog (`signoff/ota.toml`, `rtrim.toml`, `ccomp.toml`) with zero DRC errors in Magic and KLayout, an LVS match in netgen and one row on that cell alone. The whole-circuit configuration simulates their extractions; the amplifier's has one device a finger and ran three times slower, so `layout/merge.py` merges parallel fingers back into multi-finger devices and keeps every extracted capacitor. The whole-circuit configuration and `signoff/ota.toml` simulate that merged netlist, which signoff checks against the schematic and against Magic's capacitance; LVS and DRC run on the GDS itself.
 
 ![Core cells](doc/layout.png)
 
