@@ -7,8 +7,7 @@ Rz at code 8 and the hold or track feedback network, the sampler with Cs and its
 phases from the clock generator, the clock generator with every switch gate and
 the converter's switch on its outputs. Signals, references and clocks come
 through 100 ohm to 1 kohm sources with real edges, and the supply through
-0.2 ohm. The kit and the cells come from signoff, never from a fixed path
-(``rtrim_codes`` aside).
+0.2 ohm. The kit and the cells come from signoff, never from a fixed path.
 
 We run these benches, and the whole-circuit ``step``, ``inl``, ``op`` and
 ``noise`` benches, at the crossings of the specification's ranges with
