@@ -88,3 +88,10 @@ root sum of squares of its track and hold parts.
 
 The track and hold parts of the second run are 81.0 and 100.6 uV. The worst
 corner is in the README's table, from the full sign-off run.
+
+The sign-off run (``signoff run signoff/censettle.toml``, amplifier, trim resistor
+and Cc extracted, trim unit of 5.78 um) gives 133.0 uV at tt and 139.8 uV at its
+worst corner, ff at 125 C. By stage at that corner: first stage 80.8 uV, second
+stage 71.5, bias line 51.0, nulling resistor and Cc 46.9, switches 26.3, sources
+48.3 and kT/C of Cs 36.8 uV. Every term grows by 5 to 10% from tt, the first and
+second stages most, and the total stays 10 uV inside the 150 uV limit.
