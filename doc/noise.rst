@@ -93,5 +93,5 @@ The sign-off run (``signoff run signoff/censettle.toml``, amplifier, trim resist
 and Cc extracted, trim unit of 5.78 um) gives 133.0 uV at tt and 139.8 uV at its
 worst corner, ff at 125 C. By stage at that corner: first stage 80.8 uV, second
 stage 71.5, bias line 51.0, nulling resistor and Cc 46.9, switches 26.3, sources
-48.3 and kT/C of Cs 36.8 uV. Every term grows by 2 to 7% from tt, the first and
-second stages most, and the total stays 10 uV inside the 150 uV limit.
+48.3 and kT/C of Cs 36.8 uV. Every term grows by 2 to 7% from tt, the sources and
+the second stage most, and the total stays 10 uV inside the 150 uV limit.
