@@ -63,7 +63,7 @@ crossings: stimulus
 # run about twofold; its fingers are merged back into multi-finger devices.
 layout:
 	$(PYTHON) layout/core.py --out build/gds
-	signoff extract signoff/ota.toml ota
+	signoff extract layout/extract.toml ota
 	$(PYTHON) layout/merge.py build/extracted/ota.spice build/extracted/ota_merged.spice
 
 clean:
