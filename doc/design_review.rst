@@ -132,10 +132,12 @@ Cases from the second reading
      - Rows required on extracted transistors run on the schematic, and nothing
        puts the extracted cells into the whole circuit.
      - Rows settling, INL, phase margin
-     - Not built yet. When ``ota``, ``rtrim`` and ``ccomp`` are drawn, CI must build
-       the top level from their fresh extractions for these rows, fail when one is
-       missing, and keep the wire estimates between the cells.
-     - Pending (``layout``).
+     - ``ota``, ``rtrim`` and ``ccomp`` are drawn by ``layout/core.py``; ``make
+       layout`` extracts them afresh for every run (the amplifier's fingers merged
+       by ``layout/merge.py``), signoff fails when one is missing, and the wire
+       estimates stay only between the cells.
+     - Every whole-circuit bench in ``signoff/censettle.toml`` (``[[cell]]``
+       layout keys).
    * - C4
      - Series trim segments need bypass switches too large for the compensation
        node.
