@@ -11,7 +11,7 @@ from censettle.stimulus import TRIM_PAIRS
 from censettle.waves import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-TWOPOLE_RUN = ROOT / "build/signoff/censettle.sim.twopole/spec/twopole/tt"
+TWOPOLE_RUN = ROOT / "build/signoff/crossings.sim.twopole/spec/twopole/tt"
 CURVES = (("product_code8", "code 8 (decompressed)"), ("twopole_code8", "two-pole sizing"))
 
 
