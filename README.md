@@ -57,6 +57,7 @@ More figures at tt (same run unless named):
 - Convergence (`make convergence`, tt, amplifier extracted): `step` and `inl` rerun at a 50 and a 100 ps maximum step against 20 ps. At 100 ps the settling margin moved by 0.01 ns (of 17 ns), the first extremum by 0.0012 mV and INL by 0.0003 mV (of a 0.13 mV margin), every figure by far less than a tenth of its margin, and a clock period took 5.5 s of CPU in `step` against 14.0 s. Both benches, and the trim through `step`'s deck, now run at 100 ps.
 - Crossings (`make crossings`, schematic): every block bench and `step`, `inl`, `op` and `noise` at the six crossings in 472 s on 8 cores; figures and findings in `doc/crossings.rst`.
 - Bench times in the sign-off run above, wall clock with eight runs sharing the cores: `step` about 250 s a corner, `trim` 390 s at tt and 670 to 800 s elsewhere, `inl` 560 to 790 s (both search the production code first), `startup` 80 s, `offset` about 40 s a sample (20 samples), `noise` 11 s, `op` 3 s. The whole run took 1328 s, against 2175 s at a 20 ps step.
+- CI: `.ci/run` in a clean clone with an empty HOME (tests, layout and extraction, then `signoff run` on the four configurations) took 1265 s on 8 cores, against the 30 minutes aimed at; it prints its wall time at its end. censettle ended SIGNOFF OPEN (every failure on the pending list), ota, rtrim and ccomp SIGNOFF PASS.
 
 ## Use
 
