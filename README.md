@@ -46,7 +46,7 @@ Misses are in bold; both are in `signoff/pending` with their analysis in `doc/fa
 
 More figures at tt (same run unless named):
 
-- Trim: code 8 settles in 29.2 ns, code 7 in 40.9 ns and code 9 in 31.2 ns. After the slew, code 8 undershoots to -1.7 and -6.9 mV before it settles; the first two extrema do not sit on the 0.8 mV bounds at any code tried, so the decompressed response of the specification is not shown yet (`signoff/pending`, `decompression`). Cc of 7 and 9 pF settled slower than 8 pF at their best codes (step runs at tt, schematic amplifier).
+- Trim: code 8 settles in 29.2 ns, code 7 in 40.9 ns and code 9 in 31.2 ns. After the slew, code 8 undershoots to -1.7 and -6.9 mV before it settles; the first two extrema do not sit on the 0.8 mV bounds at any code tried, so the decompressed response of the specification is not shown yet (`signoff/pending`, `decompression`). Cc of 7 and 9 pF, tried at codes 8 and 10 of the earlier law, settled in 38.5 to 43.0 ns against 28.4 ns for 8 pF at code 8 (trim-sequence step runs at tt, schematic amplifier).
 - Hold loop: 48.3 MHz crossover and 82.5 degrees at the trimmed code; track loop 65.4 MHz and 59.0 degrees.
 - Noise terms at tt and 125 C, from the `noise` bench with the amplifier extracted: in `doc/noise.rst` against the budget by stage (129.1 uV in that run, before the trim unit was lengthened; 133.0 uV here).
 - Operating point (`op`): n1 0.748 V, tail 1.206 V, supply 1.31 mA in hold.
