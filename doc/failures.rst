@@ -212,3 +212,12 @@ M7 keeps 0.1991 V over VDSsat at ss_hot with the output at 1.3 V, against the
 bias diode, which the headroom window set to 0.89 uA/um for M5. A lower density
 lowers the currents or needs wider devices, and a lower current slows the rising
 slew at ss_hot, where settling has 1.07 ns left.
+
+Planted fault not caught by the op bench (fixed)
+------------------------------------------------
+
+With the amplifier's inputs swapped, the ``op`` post-processor stopped on its
+check that X sits at vcm, so ``dc_gain`` gave no value at any corner and signoff
+could not count the fault as caught (first full run). The bench now prints X's
+and the output's offsets with the probe's gain, which reads 7e-5 for the railed
+loop, and the fault fails ``dc_gain`` as it should (``tests/test_op.py``).
