@@ -7,6 +7,7 @@ from pathlib import Path
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 AREAS = ("ad", "as", "pd", "ps")
+KNOWN = {"w", "l", "nf", "m", *AREAS}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 
@@ -60,6 +61,9 @@ def merge(lines):
         for name in ("w", "l"):
             if name not in params:
                 raise ValueError(f"{fields[0]} has no {name}")
+        unknown = sorted(set(params) - KNOWN)
+        if unknown:
+            raise ValueError(f"{fields[0]} has parameters the merge would drop: {', '.join(unknown)}")
         if params.get("nf", 1) != 1 or "m" in params:
             raise ValueError(f"{fields[0]} is already a multi-finger device")
         swapped = source < drain

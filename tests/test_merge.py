@@ -67,6 +67,7 @@ def test_spice_suffixes():
     CELL.replace("w=15 l=0.8\nX1", "w=1x5 l=0.8\nX1"),
     CELL.replace("ad=2 pd=10 as=2 ps=10 w=15 l=1", "ad=2 pd=10 as=2 ps=10 w=15 l=1 nf=2"),
     CELL.replace("ad=2 pd=10 as=2 ps=10 w=15 l=1", "ad=2 pd=10 as=2 ps=10 l=1"),
+    CELL.replace("ad=2 pd=10 as=2 ps=10 w=15 l=1", "ad=2 pd=10 as=2 ps=10 w=15 l=1 sa=0.3"),
 ])
 def test_garbled_extraction_fails(text):
     with pytest.raises(ValueError):
