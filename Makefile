@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/censettle.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all gmid stimulus typical test signoff check twopole tolerance convergence cells crossings plots layout clean
+.PHONY: all gmid stimulus typical test signoff check twopole tolerance convergence cells crossings plots datasheet layout clean
 
 all: stimulus
 
@@ -36,6 +36,10 @@ twopole: stimulus
 # README plot from the twopole run; needs matplotlib
 plots:
 	$(PYTHON) -m censettle.plots
+
+# datasheet plots from the last signoff run of the whole circuit; needs matplotlib
+datasheet:
+	$(PYTHON) doc/datasheet.py --spec build/signoff/censettle/spec --out doc
 
 # step and inl once more at reltol 1e-6
 tolerance: stimulus
