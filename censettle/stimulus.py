@@ -1,6 +1,7 @@
 """Clock and input waveforms of the whole-circuit testbenches."""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -78,6 +79,25 @@ def write(path, title, samples):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def write_sine(path, title, samples, frequency, offset, amplitude):
+    """The clock of `samples` with a sine on the input instead of held levels."""
+    lines = [f"* {title}",
+             "* written by censettle/stimulus.py; do not edit",
+             pwl_line("vclk", "clk_source", "0", clock_pwl(samples)),
+             f"vinput vin_source 0 dc {offset:g} sin({offset:g} {amplitude:g} {frequency:.9g})",
+             f".param tstop={end_time(samples) * 1e9:.1f}n"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sine_samples(count, cycles, offset, amplitude, lead=2):
+    """A coherent record: `count` held samples of a sine of `cycles` periods in the record,
+    after `lead` samples that no figure reads. Each level is the input at the hold start."""
+    frequency = cycles / (count * PERIOD)
+    times = [START + index * PERIOD + TRACK for index in range(count + lead)]
+    levels = [offset + amplitude * math.sin(2 * math.pi * frequency * time) for time in times]
+    return schedule(levels), frequency
+
+
 def write_schedule(path, samples):
     rows = ["index,level,track_start,hold_start,hold_end,stretched"]
     rows += [f"{s.index},{s.level:g},{s.track_start:.4e},{s.hold_start:.4e},{s.hold_end:.4e},{int(s.stretched)}"
@@ -119,6 +139,12 @@ STARTUP_LEVELS = [0.9] * 12
 # held value before the end of the second hold.
 FIRST_READ = START + 2 * PERIOD
 
+# transistor sine record: 64 samples, 31 cycles (a prime bin near Nyquist), full scale
+SINE_COUNT = 64
+SINE_CYCLES = 31
+SINE_OFFSET = 0.9
+SINE_AMPLITUDE = 0.4
+
 SEQUENCES = {
     "step": (STEP_LEVELS, STEP_STRETCHED),
     "trim": (TRIM_LEVELS, TRIM_STRETCHED),
@@ -138,6 +164,9 @@ def main(argv=None):
         samples = schedule(levels, stretched)
         write(folder / f"{name}.sp", f"{name} clock and input", samples)
         write_schedule(folder / f"{name}.csv", samples)
+    samples, frequency = sine_samples(SINE_COUNT, SINE_CYCLES, SINE_OFFSET, SINE_AMPLITUDE)
+    write_sine(folder / "sine.sp", "sine clock and input", samples, frequency, SINE_OFFSET, SINE_AMPLITUDE)
+    write_schedule(folder / "sine.csv", samples)
     return 0
 
 
