@@ -3,13 +3,15 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 from numpy.polynomial import polynomial as poly
-from scipy.optimize import brentq, root
+from scipy.optimize import brentq
 
 GRID_POINTS = 40001     # samples of the step response up to its horizon
-HORIZON_FLOOR = 1e-3    # extrema are searched until the envelope falls to this share of the band
+HORIZON_FLOOR = 1e-6    # extrema are searched until the envelope falls to this share of the band
 TOUCH = 1e-4            # a turning point this close to a bound, relative to the band, counts as inside
 RESIDUAL = 1e-6         # extremum conditions met to this share of the band
-MAX_EVALUATIONS = 400
+RZ_STEP = 1.02          # ratio between Rz trials along the peak contour
+RZ_RANGE = 10.0         # the contour is followed up to this multiple of the two-pole Rz
+MAX_EVALUATIONS = 20000
 
 
 class SizingError(RuntimeError):
@@ -145,14 +147,14 @@ class StepResponse:
     def error(self, t):
         """v(t) - 1 at t in seconds."""
         t = np.asarray(t, dtype=float)
-        return np.real(np.exp(np.multiply.outer(t, self.poles)) @ self.residues)
+        return np.real((np.exp(np.multiply.outer(t, self.poles)) * self.residues).sum(axis=-1))
 
     def value(self, t):
         return 1 + self.error(t)
 
     def slope(self, t):
         t = np.asarray(t, dtype=float)
-        return np.real(np.exp(np.multiply.outer(t, self.poles)) @ (self.residues * self.poles))
+        return np.real((np.exp(np.multiply.outer(t, self.poles)) * (self.residues * self.poles)).sum(axis=-1))
 
     def envelope_time(self, level):
         """First time after which |v - 1| stays below level, from the sum of |r_k| exp(Re p_k t)."""
@@ -283,38 +285,94 @@ def settle(amp, band):
     return StepResponse(amp).settling_time(band * (1 + TOUCH))
 
 
-def decompressed_sizing(amp, band):
-    """Rz and Cc whose first peak sits on 1 + band and whose next minimum sits on 1 - band.
+class _Search:
+    """Follows the contour on which the first peak sits on 1 + band, from the two-pole
+    sizing towards larger Rz, until the valley reaches 1 - band.
 
-    The search starts from the two-pole sizing and moves Rz and Cc in logarithm.
+    This is the practical procedure of the thesis (section "Discussion"), raising Rz
+    and lowering Cc, made exact: at each Rz, Cc is solved for the peak, so the two
+    conditions are met one after the other by one-dimensional root finding. A Newton
+    search on both at once stalls where the response has no overshoot at all, because
+    there both conditions read flat.
     """
+
+    def __init__(self, amp, band):
+        self.amp, self.band = amp, band
+        self.evaluations = 0
+
+    def values(self, rz, cc):
+        self.evaluations += 1
+        if self.evaluations > MAX_EVALUATIONS:
+            raise SizingError(f"the search did not converge within {MAX_EVALUATIONS} evaluations")
+        try:
+            return extremum_values(self.amp.sized(rz, cc), self.band)
+        except ValueError as error:
+            raise SizingError(f"Rz {rz:.4g} ohm, Cc {cc:.4g} F: {error}") from None
+
+    def peak_excess(self, rz, log_cc):
+        return (self.values(rz, math.exp(log_cc))[0] - 1 - self.band) / self.band
+
+    def peak_cc(self, rz, guess):
+        """Cc at which the first peak sits on the upper bound; overshoot falls as Cc grows."""
+        low = high = math.log(guess)
+        width = 0.01
+        for _ in range(60):
+            if self.peak_excess(rz, low) > 0:
+                break
+            low -= width
+            width *= 1.5
+        else:
+            raise SizingError(f"no Cc gives a {self.band:g} overshoot at Rz {rz:.4g} ohm")
+        width = 0.01
+        for _ in range(60):
+            if self.peak_excess(rz, high) < 0:
+                break
+            high += width
+            width *= 1.5
+        else:
+            raise SizingError(f"every Cc overshoots past {self.band:g} at Rz {rz:.4g} ohm")
+        return math.exp(brentq(lambda x: self.peak_excess(rz, x), low, high, xtol=1e-12))
+
+    def valley_excess(self, log_rz, guess):
+        rz = math.exp(log_rz)
+        cc = self.peak_cc(rz, guess)
+        return (self.values(rz, cc)[1] - 1 + self.band) / self.band, cc
+
+
+def decompressed_sizing(amp, band):
+    """Rz and Cc whose first peak sits on 1 + band and whose next minimum sits on 1 - band."""
     band = _band(band)
     start = two_pole_sizing(amp, band)
-    evaluations = 0
+    search = _Search(amp, band)
 
-    def residual(point):
-        nonlocal evaluations
-        evaluations += 1
-        rz, cc = start[0] * math.exp(point[0]), start[1] * math.exp(point[1])
-        try:
-            peak, valley = extremum_values(amp.sized(rz, cc), band)
-        except ValueError:
-            return [1e3, 1e3]
-        return [(peak - 1 - band) / band, (valley - 1 + band) / band]
+    log_rz, cc = math.log(start[0]), start[1]
+    excess, cc = search.valley_excess(log_rz, cc)
+    if excess <= 0:
+        raise SizingError("the two-pole sizing already undershoots past the lower bound")
+    for _ in range(int(math.log(RZ_RANGE) / math.log(RZ_STEP)) + 1):
+        previous, previous_cc = log_rz, cc
+        log_rz += math.log(RZ_STEP)
+        excess, cc = search.valley_excess(log_rz, cc)
+        if excess < 0:
+            break
+    else:
+        raise SizingError(f"no sizing puts the extrema on the {band:g} bounds: the valley stays above "
+                          f"1 - band up to {RZ_RANGE:g} times the two-pole Rz")
 
-    result = root(residual, [0.0, 0.0], method="hybr", options={"maxfev": MAX_EVALUATIONS, "xtol": 1e-12})
-    misses = np.abs(residual(result.x))
-    if not np.all(misses <= RESIDUAL):
-        raise SizingError(f"no sizing puts the extrema on the {band:g} bounds: "
-                          f"{result.message.strip()} (misses {misses[0]:.2g} and {misses[1]:.2g} of the band)")
+    log_rz = brentq(lambda x: search.valley_excess(x, previous_cc)[0], previous, log_rz, xtol=1e-12)
+    rz = math.exp(log_rz)
+    cc = search.peak_cc(rz, previous_cc)
 
-    rz, cc = start[0] * math.exp(result.x[0]), start[1] * math.exp(result.x[1])
     sized = amp.sized(rz, cc)
-    response = StepResponse(sized)
-    found = response.extrema(band, count=2)
+    peak, valley = search.values(rz, cc)
+    misses = abs(peak - 1 - band) / band, abs(valley - 1 + band) / band
+    if max(misses) > RESIDUAL:
+        raise SizingError(f"no sizing puts the extrema on the {band:g} bounds "
+                          f"(misses {misses[0]:.2g} and {misses[1]:.2g} of the band)")
+    found = StepResponse(sized).extrema(band, count=2)
     if len(found) < 2 or found[0][2] < 0 or not found[0][1] > 1 > found[1][1]:
         raise SizingError("the solution has no peak followed by a valley")
     if rz <= 1 / amp.gm2:
         raise SizingError(f"the solution puts the zero in the right half plane (Rz {rz:.4g} ohm)")
     return Sizing(rz=rz, cc=cc, peak=found[0][:2], valley=found[1][:2], settling=settle(sized, band),
-                  start=start, evaluations=evaluations)
+                  start=start, evaluations=search.evaluations)

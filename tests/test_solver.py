@@ -185,8 +185,9 @@ def test_band_with_no_two_pole_start_fails():
 
 
 def test_unreached_bounds_fail():
+    # with a 10 uS second stage the peak contour breaks off before the valley reaches 30%
     with pytest.raises(SizingError, match="no sizing puts the extrema"):
-        decompressed_sizing(replace(MACROMODEL, c1=20e-12), 0.01)
+        decompressed_sizing(replace(MACROMODEL, gm2=10e-6), 0.3)
 
 
 def test_evaluation_cap_fails(monkeypatch):
