@@ -5,7 +5,8 @@ import numpy as np
 from numpy.polynomial import polynomial as poly
 from scipy.optimize import brentq
 
-GRID_POINTS = 40001     # samples of the step response up to its horizon
+GRID_POINTS = (1001, 40001)    # fewest and most samples of the step response up to its horizon
+GRID_DENSITY = 20       # samples per time constant of the fastest pole
 HORIZON_FLOOR = 1e-6    # extrema are searched until the envelope falls to this share of the band
 TOUCH = 1e-4            # a turning point this close to a bound, relative to the band, counts as inside
 RESIDUAL = 1e-6         # extremum conditions met to this share of the band
@@ -172,7 +173,9 @@ class StepResponse:
         return brentq(excess, 0, late, xtol=1e-9 / self.scale, rtol=1e-12)
 
     def _grid(self, level):
-        return np.linspace(0, self.envelope_time(level), GRID_POINTS)
+        end = self.envelope_time(level)
+        count = end * np.abs(self.poles).max() * GRID_DENSITY
+        return np.linspace(0, end, int(np.clip(count, *GRID_POINTS)))
 
     def extrema(self, band, count=2):
         """First count turning points after v enters 1 +- band, as (time, value, +1 for a maximum or -1)."""
@@ -331,7 +334,13 @@ class _Search:
             width *= 1.5
         else:
             raise SizingError(f"every Cc overshoots past {self.band:g} at Rz {rz:.4g} ohm")
-        return math.exp(brentq(lambda x: self.peak_excess(rz, x), low, high, xtol=1e-12))
+        log_cc = brentq(lambda x: self.peak_excess(rz, x), low, high, xtol=1e-12)
+        miss = abs(self.peak_excess(rz, log_cc))
+        if miss > RESIDUAL:
+            # the first peak jumps from one turning point to another here
+            raise SizingError(f"no sizing puts the extrema on the {self.band:g} bounds: the peak contour "
+                              f"breaks off at Rz {rz:.4g} ohm (misses {miss:.2g} of the band)")
+        return math.exp(log_cc)
 
     def valley_excess(self, log_rz, guess):
         rz = math.exp(log_rz)
