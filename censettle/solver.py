@@ -98,7 +98,7 @@ def dc_gain(amp):
 
 
 def zero(amp):
-    """The zero of 1 / (Cc (1/gm2 - Rz)), in rad/s; left half plane when Rz > 1/gm2."""
+    """The zero at s = 1 / (Cc (1/gm2 - Rz)), in rad/s, negative (left half plane) when Rz > 1/gm2."""
     if amp.rz == 1 / amp.gm2:
         return -math.inf
     return 1 / (amp.cc * (1 / amp.gm2 - amp.rz))
