@@ -1,0 +1,330 @@
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+from scipy.constants import Boltzmann
+
+STEP = 5e-12            # integration step of the hold and track equations
+
+
+def _positive(name, value):
+    array = np.asarray(value, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise ValueError(f"{name} must be positive and finite")
+    return array
+
+
+# SMALL-SIGNAL AMPLIFIER
+
+
+@dataclass
+class Amplifier:
+    """Two-stage Miller amplifier with Rz in series with Cc, inside a loop of factor beta.
+
+    A field may be an array, so that one call covers many operating points at once.
+    """
+    gm1: float          # first stage, S
+    r1: float           # ohm at n1
+    c1: float           # F at n1
+    gm2: float          # second stage
+    r2: float           # ohm at the output
+    c2: float           # F, the amplifier's own output
+    rz: float
+    cc: float
+    beta: float = 1.0
+    load: float = 0.0   # what the loop adds on the output, F
+
+    def __post_init__(self):
+        for item in fields(self):
+            if item.name in ("beta", "load"):
+                continue
+            _positive(item.name, getattr(self, item.name))
+        beta = np.asarray(self.beta, dtype=float)
+        if beta.size == 0 or not np.all(np.isfinite(beta)) or np.any(beta <= 0) or np.any(beta > 1):
+            raise ValueError("beta must lie in (0, 1]")
+        load = np.asarray(self.load, dtype=float)
+        if load.size == 0 or not np.all(np.isfinite(load)) or np.any(load < 0):
+            raise ValueError("load must be zero or positive")
+
+    @property
+    def dc_gain(self):
+        return self.gm1 * self.r1 * self.gm2 * self.r2
+
+    def open_loop(self):
+        """Numerator and denominator of vout / vid, coefficients in ascending powers of s."""
+        gm1, r1, c1, gm2, r2, rz, cc = self.gm1, self.r1, self.c1, self.gm2, self.r2, self.rz, self.cc
+        c2 = self.c2 + self.load
+        numerator = [self.dc_gain, -self.dc_gain * cc * (1 / gm2 - rz)]
+        denominator = [
+            1.0,
+            r2 * (c2 + cc) + r1 * (c1 + cc) + gm2 * r1 * r2 * cc + rz * cc,
+            r1 * r2 * (c1 * c2 + c1 * cc + c2 * cc) + rz * cc * (r1 * c1 + r2 * c2),
+            r1 * r2 * rz * c1 * c2 * cc,
+        ]
+        return numerator, denominator
+
+    def gain(self, frequency):
+        """Open-loop vout / vid at frequency (Hz)."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        numerator, denominator = self.open_loop()
+        return np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+
+    def loop_gain(self, frequency):
+        return self.beta * self.gain(frequency)
+
+    def poles(self):
+        """Open-loop poles in rad/s, lowest magnitude first."""
+        _, denominator = self.open_loop()
+        roots = np.roots(denominator[::-1])
+        return roots[np.argsort(np.abs(roots))]
+
+    def zero(self):
+        """The zero in rad/s; negative in the left half plane (Rz above 1/gm2)."""
+        numerator, _ = self.open_loop()
+        return -numerator[0] / numerator[1]
+
+    def closed_loop_poles(self):
+        numerator, denominator = self.open_loop()
+        total = np.array(denominator, dtype=complex)
+        total[:2] += self.beta * np.array(numerator)
+        roots = np.roots(total[::-1])
+        return roots[np.argsort(np.abs(roots))]
+
+    def at(self, levels, level):
+        """Fields interpolated over output level; self holds one array a field, one entry a level."""
+        levels = np.asarray(levels, dtype=float)
+        values = {}
+        for item in fields(self):
+            table = np.broadcast_to(np.asarray(getattr(self, item.name), dtype=float), levels.shape)
+            values[item.name] = np.interp(level, levels, table)
+        return Amplifier(**values)
+
+
+# LARGE-SIGNAL HOLD
+
+
+@dataclass
+class Slew:
+    tail: float         # first-stage tail current, A
+    output: float       # current of the output stage's source (M7), A
+
+    def __post_init__(self):
+        _positive("tail", self.tail)
+        _positive("output", self.output)
+
+
+def hold_derivative(amplifier, slew, state):
+    """d/dt of (v1, vc, vo), deviations from the settled hold.
+
+    The error at X is beta times the output's deviation, because Cs and the
+    parasitic at X divide the output onto X once S3 has closed. The first stage
+    gives at most its tail current, and the output can rise no faster than M7
+    charges it once M6 has cut off.
+    """
+    v1, vc, vo = state
+    a = amplifier
+    through_rz = (v1 - vc - vo) / a.rz
+    first = slew.tail * np.tanh(a.gm1 * a.beta * vo / slew.tail)
+    second = np.minimum(-a.gm2 * v1 - vo / a.r2, slew.output)
+    return np.array([
+        (first - v1 / a.r1 - through_rz) / a.c1,
+        through_rz / a.cc,
+        (second + through_rz) / (a.c2 + a.load),
+    ])
+
+
+def rk4(derivative, state, duration, step=STEP):
+    """Fixed-step Runge-Kutta; returns the times and the state at each of them."""
+    _positive("duration", duration)
+    _positive("step", step)
+    count = int(math.ceil(duration / step))
+    step = duration / count
+    state = np.array(state, dtype=float)
+    history = np.empty((count + 1,) + state.shape)
+    history[0] = state
+    for index in range(count):
+        k1 = derivative(state)
+        k2 = derivative(state + 0.5 * step * k1)
+        k3 = derivative(state + 0.5 * step * k2)
+        k4 = derivative(state + step * k3)
+        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        history[index + 1] = state
+    return np.linspace(0.0, duration, count + 1), history
+
+
+@dataclass
+class HoldStart:
+    """The hold's start, just before S3 closes."""
+    sampled: float      # charge on Cs, as the input that it was sampled from
+    previous: float     # converter capacitor, the last held value
+    track: float        # amplifier output in track (vcm plus its error)
+    final: float        # where the hold will settle
+    c_converter: float  # part of the loop load held at previous
+
+
+def initial_state(amplifier, start):
+    """(v1, vc, vo) deviations just after S3 closes.
+
+    The output, the converter capacitor and the bottom plate share their charge at
+    once. Rz keeps n1 from following, so Cc carries its track voltage into the hold.
+    """
+    c_rest = amplifier.load - start.c_converter
+    if np.any(c_rest < 0):
+        raise ValueError("the converter capacitor exceeds the loop load")
+    total = amplifier.c2 + amplifier.load
+    output = (amplifier.c2 * start.track + start.c_converter * start.previous + c_rest * start.sampled) / total
+    v1 = -(start.track - start.final) / (amplifier.gm2 * amplifier.r2)
+    vc = v1 - (start.track - start.final)
+    return np.array([v1, vc, output - start.final], dtype=float)
+
+
+def hold_step(amplifier, slew, start, duration, step=STEP):
+    """Output waveform of one hold, time from S3 closing."""
+    time, history = rk4(lambda state: hold_derivative(amplifier, slew, state),
+                        initial_state(amplifier, start), duration, step)
+    return time, start.final + history[:, 2]
+
+
+# STATIC TRANSFER
+
+
+class StaticTransfer:
+    """Error at X against output level in the closed hold loop, from a DC sweep."""
+
+    def __init__(self, output, error):
+        output = np.asarray(output, dtype=float)
+        error = np.asarray(error, dtype=float)
+        if output.ndim != 1 or output.size < 3 or output.shape != error.shape:
+            raise ValueError("static transfer needs matching sweeps of three points or more")
+        if not (np.all(np.isfinite(output)) and np.all(np.isfinite(error))):
+            raise ValueError("static transfer holds a non-finite value")
+        if np.any(np.diff(output) <= 0):
+            raise ValueError("the output does not rise along the sweep")
+        self.output, self.error = output, error
+
+    def at(self, level):
+        level = np.asarray(level, dtype=float)
+        if np.any(level < self.output[0]) or np.any(level > self.output[-1]):
+            raise ValueError(f"{level} V lies outside the sweep {self.output[0]:.3f} to {self.output[-1]:.3f} V")
+        return np.interp(level, self.output, self.error)
+
+    def held(self, sampled, track, beta):
+        """Settled hold output: Cs keeps X at track error plus beta times (vout - sampled)."""
+        offset = self.at(track)
+        output = np.array(sampled, dtype=float)
+        for _ in range(20):
+            output = sampled + (self.at(output) - offset) / beta
+        return output
+
+
+# TRACK
+
+
+class Switch:
+    """On-resistance of S1 against signal level, from a DC sweep."""
+
+    def __init__(self, level, resistance):
+        level = np.asarray(level, dtype=float)
+        resistance = np.asarray(resistance, dtype=float)
+        if level.ndim != 1 or level.size < 2 or level.shape != resistance.shape:
+            raise ValueError("switch sweep needs matching level and resistance")
+        if not (np.all(np.isfinite(level)) and np.all(np.isfinite(resistance))):
+            raise ValueError("switch sweep holds a non-finite value")
+        if np.any(np.diff(level) <= 0) or np.any(resistance <= 0):
+            raise ValueError("switch sweep must rise in level with positive resistance")
+        self.level, self.resistance = level, resistance
+
+    def at(self, level):
+        return np.interp(level, self.level, self.resistance)
+
+    @property
+    def change(self):
+        return float(self.resistance.max() - self.resistance.min())
+
+
+def track(switch, source, capacitance, signal, times, window=20e-9, step=STEP):
+    """Bottom-plate voltage at times, tracking signal(t) through the source and S1.
+
+    Each sample starts window before its instant on the signal, which is many time
+    constants, so the start is forgotten.
+    """
+    _positive("capacitance", capacitance)
+    times = np.asarray(times, dtype=float)
+    start = times - window
+    state = np.asarray(signal(start), dtype=float)
+
+    def derivative(offset, voltage):
+        return (signal(start + offset) - voltage) / ((source + switch.at(voltage)) * capacitance)
+
+    count = int(math.ceil(window / step))
+    step = window / count
+    for index in range(count):
+        offset = index * step
+        k1 = derivative(offset, state)
+        k2 = derivative(offset + step / 2, state + step / 2 * k1)
+        k3 = derivative(offset + step / 2, state + step / 2 * k2)
+        k4 = derivative(offset + step, state + step * k3)
+        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return state
+
+
+def ktc_samples(temperature_c, capacitance, count, seed):
+    """Sampled kT/C noise of one capacitor, count samples, seeded."""
+    _positive("capacitance", capacitance)
+    sigma = math.sqrt(Boltzmann * (temperature_c + 273.15) / capacitance)
+    return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+# MEASUREMENTS
+
+
+def sfdr_db(samples, signal_bin):
+    """SFDR of a coherent record: fundamental over the largest other bin, DC left out.
+
+    No window: the record must hold a whole number of periods of the input.
+    """
+    if samples is None:
+        raise ValueError("no samples")
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8:
+        raise ValueError("SFDR needs a 1-D record of eight samples or more")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("the record holds a non-finite value")
+    if isinstance(signal_bin, bool) or not isinstance(signal_bin, (int, np.integer)):
+        raise ValueError("the signal bin must be an integer")
+    if not 0 < signal_bin < samples.size // 2:
+        raise ValueError(f"bin {signal_bin} is not between DC and Nyquist")
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    spurs = np.delete(power[1:], signal_bin - 1)
+    largest = spurs.max()
+    if power[signal_bin] <= 0:
+        raise ValueError("no power in the signal bin")
+    if largest <= 0:
+        return math.inf
+    return float(10 * np.log10(power[signal_bin] / largest))
+
+
+def settle_error_pct(model, transistor):
+    """Largest |model - transistor| / transistor over the steps, in percent.
+
+    Both are dicts of settling times by step. A step that never settles on either
+    side cannot be compared, so the figure is infinite.
+    """
+    if not model or not transistor:
+        raise ValueError("settling times missing")
+    if set(model) != set(transistor):
+        raise ValueError(f"model steps {sorted(model)} differ from transistor steps {sorted(transistor)}")
+    worst = 0.0
+    for name, reference in transistor.items():
+        value = model[name]
+        for label, number in (("model", value), ("transistor", reference)):
+            if number is None or isinstance(number, bool) or not isinstance(number, (int, float, np.floating)):
+                raise ValueError(f"{label} settling of {name} is not a number")
+            if math.isnan(number) or number < 0:
+                raise ValueError(f"{label} settling of {name} is {number}")
+        if math.isinf(value) or math.isinf(reference):
+            return math.inf
+        if reference == 0:
+            raise ValueError(f"transistor settling of {name} is zero")
+        worst = max(worst, abs(value - reference) / reference * 100)
+    return worst
