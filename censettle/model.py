@@ -133,22 +133,26 @@ def hold_derivative(amplifier, slew, state):
     ])
 
 
-def rk4(derivative, state, duration, step=STEP):
-    """Fixed-step Runge-Kutta; returns the times and the state at each of them."""
+def rk4(derivative, state, duration, step=STEP, keep=True):
+    """Fixed-step Runge-Kutta: the times and the state at each, or with keep False the last state."""
     _positive("duration", duration)
     _positive("step", step)
     count = int(math.ceil(duration / step))
     step = duration / count
     state = np.array(state, dtype=float)
-    history = np.empty((count + 1,) + state.shape)
-    history[0] = state
+    if keep:
+        history = np.empty((count + 1,) + state.shape)
+        history[0] = state
     for index in range(count):
         k1 = derivative(state)
         k2 = derivative(state + 0.5 * step * k1)
         k3 = derivative(state + 0.5 * step * k2)
         k4 = derivative(state + step * k3)
         state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-        history[index + 1] = state
+        if keep:
+            history[index + 1] = state
+    if not keep:
+        return state
     return np.linspace(0.0, duration, count + 1), history
 
 

@@ -1,0 +1,423 @@
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from censettle import deck, measure, stimulus
+from censettle.benches.op import read_values
+from censettle.benches.step import BAND, analyse
+from censettle.model import (Amplifier, HoldStart, Slew, StaticTransfer, Switch, hold_step,
+                             initial_state, hold_derivative, ktc_samples, rk4, settle_error_pct,
+                             sfdr_db, track)
+from censettle.waves import column, read_table, report
+
+CODE = 8
+LEVELS = (0.5, 0.9, 1.3)
+HOLD_DECK = deck.ROOT / "benches/model/hold.sp"
+SWITCH_DECK = deck.ROOT / "benches/model/switch.sp"
+STEP_DECK = deck.ROOT / "benches/step.sp"
+OTA = deck.ROOT / "cells/ota.sp"
+SOURCE = 100.0          # input source resistance of the fixture, ohm
+
+# SPECTRUM
+RATE = 10e6
+RECORD = 4096
+SIGNAL_BIN = 2003       # prime, 4.89 MHz
+MIDDLE, AMPLITUDE = 0.9, 0.4
+KTC_SEED = 1
+
+# STEPS
+# One full-scale step each way after the start-up, each read against its own
+# stretched hold, as the step bench reads them.
+STEPS = {
+    "up": ([0.5, 0.5, 1.3, 1.3], (3,)),
+    "down": ([1.3, 1.3, 0.5, 0.5], (3,)),
+}
+STEP_PAIRS = ((2, 3),)
+
+# AMPLIFIER PROBES
+# Copies of the amplifier's devices at its own node voltages, read for their small-
+# signal figures only. The controlled sources draw nothing from the macro, and the
+# copies stay valid on the extracted amplifier, whose devices are renumbered.
+DEVICES = ("xm1", "xm2", "xm4", "xm6", "xm7")
+NODES = {"n1": "xdut.n1", "vinp": "vcm", "vinn": "xdut.x", "tail": "xdut.xota.tail",
+         "d2": "xdut.xota.d2", "s4": "xdut.xota.s4", "s6": "xdut.xota.s6", "vout": "xdut.amp",
+         "vbp": "xdut.vbp", "vdd": "vdd"}
+DEVICE_FIGURES = ("gm", "gmbs", "gds", "cgg", "cdd", "capbd", "id")
+NODE_FIGURES = {"n1": "xdut.n1", "nz": "xdut.nz", "amp": "xdut.amp", "x": "xdut.x", "vcm": "vcm",
+                "s4": "xdut.xota.s4", "s6": "xdut.xota.s6"}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+CAPACITOR_GROUPS = ("own", "sampling", "converter")
+
+
+# NETLIST READING
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15, "a": 1e-18, None: 1.0}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def subcircuit(text, name):
+    """Element lines of one subcircuit, continuations joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?$(.*?)^\.ends\b", joined)
+    if not match:
+        raise ValueError(f"no subcircuit {name}")
+    return [line.strip() for line in match.group(1).splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def mim_instances(lines, nets):
+    """Parameters of the MIM capacitors between exactly the two nets given."""
+    found = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 4 and fields[3].lower() == MIM and {fields[1], fields[2]} == set(nets):
+            found.append(" ".join(field for field in fields[4:] if "=" in field))
+    return found
+
+
+def wire_capacitance(lines, net):
+    """Sum of the plain capacitors on a net, taken as grounded."""
+    total = 0.0
+    for line in lines:
+        fields = line.split()
+        if fields[0][0] in "cC" and len(fields) >= 4 and net in fields[1:3]:
+            total += spice_number(fields[3])
+    return total
+
+
+def device_lines(cell_text, names=DEVICES):
+    lines = {line.split()[0]: line.split() for line in subcircuit(cell_text, "ota")}
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise ValueError("ota lacks " + ", ".join(missing))
+    return {name: lines[name] for name in names}
+
+
+# HOLD DECK
+
+
+def hold_top():
+    """The top level with the amplifier broken from vout and Cc's current probed."""
+    text = deck.top_level(loop_break=True)
+    swaps = [("rhold_level x vout 1e9\n", ""),
+             ("xccomp nz amp ccomp\n", "vcc_probe nz nz_probe dc 0\nxccomp nz_probe amp ccomp\n")]
+    for old, new in swaps:
+        if old not in text:
+            raise ValueError(f"loop-broken top level lacks {old.strip()!r}")
+        text = text.replace(old, new)
+    return text
+
+
+def probes(netlist_text):
+    devices = device_lines(OTA.read_text())
+    lines = ["* DEVICE COPIES"]
+    for net, node in NODES.items():
+        lines.append(f"ecopy_{net} copy_{net} 0 {node} 0 1")
+    for name, fields in devices.items():
+        nets = ["0" if net == "vss" else f"copy_{net}" for net in fields[1:5]]
+        lines.append(f"xcopy_{name} {' '.join(nets)} {' '.join(fields[5:])}")
+
+    # Test-only sources, each driving copies of one group of MIM capacitors.
+    fixture = [line for line in deck.FIXTURE.read_text().splitlines() if line and line[0] != "*"]
+    groups = {
+        "own": mim_instances(subcircuit(netlist_text, "ota"), ("vout", "vss")),
+        "sampling": mim_instances(subcircuit(netlist_text, "sampler"), ("x", "b")),
+        "converter": mim_instances(fixture, ("adc_top", "0")),
+    }
+    lines.append("* MIM COPIES")
+    for group, instances in groups.items():
+        if not instances:
+            raise ValueError(f"no MIM capacitors found for {group}")
+        lines.append(f"vmim_{group} mim_{group} 0 dc 0 ac 1")
+        lines += [f"xmim_{group}{index} mim_{group} 0 {MIM} {parameters}"
+                  for index, parameters in enumerate(instances)]
+    return "\n".join(lines)
+
+
+def control_lines():
+    operating = []
+    names = []
+    for name, node in NODE_FIGURES.items():
+        operating.append(f"  let {name}_v = v({node})")
+        names.append(f"{name}_v")
+    models = device_lines(OTA.read_text())
+    for name, fields in models.items():
+        device = name[1:]
+        for figure in DEVICE_FIGURES:
+            operating.append(f"  let {device}_{figure} = @m.xcopy_{name}.m{fields[5]}[{figure}]")
+            names.append(f"{device}_{figure}")
+    operating.append(f"  print {' '.join(names)} > hold_$level")
+    capacitors = [f"  let mim_{group}_f = abs(imag(i(vmim_{group}))) / omega" for group in CAPACITOR_GROUPS]
+    loop_names = ["beta", "load_f", "rz_ohm", "cc_f"] + [f"mim_{group}_f" for group in CAPACITOR_GROUPS]
+    capacitors.append(f"  print {' '.join(loop_names)} >> hold_$level")
+    return "\n".join(operating), "\n".join(capacitors), names + ["dc_gain"] + loop_names
+
+
+def hold_deck(header, netlist, top):
+    netlist_text = Path(netlist).read_text()
+    title, body = HOLD_DECK.read_text().split("\n", 1)
+    operating, capacitors, _ = control_lines()
+    for marker, text in (("$PROBES", probes(netlist_text)), ("$OPERATING_POINT", operating),
+                         ("$CAPACITORS", capacitors)):
+        if marker not in body:
+            raise ValueError(f"hold deck lacks {marker}")
+        body = body.replace(marker, text)
+    body = body.replace(".param code=8", f".param code={CODE}").replace("$ROOT", str(deck.ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n.include {deck.WIRES}\n.include {top}\n{body}"
+
+
+@dataclass
+class Point:
+    """Model parameters at one held level, with the figures that they came from."""
+    level: float
+    amplifier: Amplifier
+    slew: Slew
+    values: dict
+    figures: dict
+
+
+def degenerated(values, device, source):
+    """Transconductance and output conductance of a device over its source resistor."""
+    resistor = values[f"{source}_v"] / values[f"{device}_id"]
+    if resistor <= 0:
+        raise ValueError(f"{device} source resistor reads {resistor} ohm")
+    factor = 1 + (values[f"{device}_gm"] + values[f"{device}_gmbs"] + values[f"{device}_gds"]) * resistor
+    return values[f"{device}_gm"] / factor, values[f"{device}_gds"] / factor
+
+
+def point(values, wires):
+    """Parameters of the three-pole one-zero model at one held level."""
+    for name in ("m1_gm", "m2_gm", "m6_gm", "m1_gds", "m7_gds", "dc_gain", "rz_ohm", "cc_f", "load_f"):
+        if values[name] <= 0:
+            raise ValueError(f"{name} reads {values[name]}, not a positive figure")
+    gm1 = (values["m1_gm"] + values["m2_gm"]) / 2
+    _, gds4 = degenerated(values, "m4", "s4")
+    gm2, gds6 = degenerated(values, "m6", "s6")
+    r2 = 1 / (gds6 + values["m7_gds"])
+    # R1 is taken from the gain measured at the pins; the devices' own sum is printed beside it
+    r1 = values["dc_gain"] / (gm1 * gm2 * r2)
+    c1 = (values["m6_cgg"] + values["m1_cdd"] + values["m1_capbd"] + values["m4_cdd"]
+          + values["m4_capbd"] + wires["n1"])
+    c2 = (values["m6_cdd"] + values["m6_capbd"] + values["m7_cdd"] + values["m7_capbd"]
+          + values["mim_own_f"] + wires["out"])
+    amplifier = Amplifier(gm1=gm1, r1=r1, c1=c1, gm2=gm2, r2=r2, c2=c2, rz=values["rz_ohm"],
+                          cc=values["cc_f"], beta=values["beta"], load=values["load_f"])
+    slew = Slew(tail=abs(values["m1_id"]) + abs(values["m2_id"]), output=abs(values["m7_id"]))
+    figures = {"r1_devices": 1 / (values["m1_gds"] + gds4)}
+    return Point(values["amp_v"], amplifier, slew, values, figures)
+
+
+def wire_loads(netlist):
+    text = Path(netlist).read_text()
+    wires = subcircuit(deck.WIRES.read_text(), "censettle_wires")
+    ota = subcircuit(text, "ota")
+    n1 = (wire_capacitance(ota, "n1") + wire_capacitance(subcircuit(text, "rtrim"), "a")
+          + wire_capacitance(wires, "n1"))
+    return {"n1": n1, "out": wire_capacitance(ota, "vout")}
+
+
+def read_hold(folder, netlist):
+    _, _, names = control_lines()
+    wires = wire_loads(netlist)
+    points = [point(read_values(Path(folder) / f"hold_{level}", names), wires) for level in LEVELS]
+    table = read_table(Path(folder) / "static.txt")
+    output = column(table, "v(vout)")
+    static = StaticTransfer(output, column(table, "v(xdut.x)") - column(table, "v(vcm)"))
+    return points, static
+
+
+def read_switch(folder):
+    table = read_table(Path(folder) / "switch.txt")
+    return Switch(column(table, "v(level)"), column(table, "resistance"))
+
+
+# THE MODEL AT THE CORNER
+
+
+class Corner:
+    def __init__(self, points, static, switch, temperature):
+        self.points = points
+        self.static = static
+        self.switch = switch
+        self.temperature = temperature
+        self.levels = np.array([item.level for item in points])
+        if np.any(np.diff(self.levels) <= 0):
+            raise ValueError(f"held levels {self.levels} do not rise")
+        middle = points[len(points) // 2]
+        self.beta = float(middle.amplifier.beta)
+        self.vcm = middle.values["vcm_v"]
+        self.sampling = middle.values["mim_sampling_f"]
+        self.converter = middle.values["mim_converter_f"]
+        self.track_level = self.vcm + float(static.at(self.vcm))
+
+    def amplifier(self, level):
+        stacked = {name: np.array([getattr(item.amplifier, name) for item in self.points])
+                   for name in ("gm1", "r1", "c1", "gm2", "r2", "c2", "rz", "cc", "beta", "load")}
+        return Amplifier(**stacked).at(self.levels, level)
+
+    def slew(self, level):
+        return Slew(tail=np.interp(level, self.levels, [item.slew.tail for item in self.points]),
+                    output=np.interp(level, self.levels, [item.slew.output for item in self.points]))
+
+    def start(self, sampled, previous):
+        final = self.static.held(sampled, self.track_level, self.beta)
+        return HoldStart(sampled=sampled, previous=previous, track=self.track_level, final=final,
+                         c_converter=self.converter)
+
+    def step(self, sampled, previous_sampled, duration):
+        previous = self.static.held(previous_sampled, self.track_level, self.beta)
+        start = self.start(sampled, previous)
+        time, voltage = hold_step(self.amplifier(start.final), self.slew(start.final), start, duration)
+        return time, voltage, start.final
+
+    def record(self, hold, count=RECORD, signal_bin=SIGNAL_BIN, rate=RATE, settle=True):
+        """Held values of a coherent sine record near Nyquist."""
+        frequency = signal_bin * rate / count
+        times = np.arange(count) / rate
+
+        def signal(t):
+            return MIDDLE + AMPLITUDE * np.sin(2 * np.pi * frequency * t)
+
+        sampled = track(self.switch, SOURCE, self.sampling, signal, times)
+        sampled = sampled + ktc_samples(self.temperature, self.sampling, count, KTC_SEED)
+        final = self.static.held(sampled, self.track_level, self.beta)
+        if not settle:
+            return final
+        start = HoldStart(sampled=sampled, previous=np.roll(final, 1), track=self.track_level,
+                          final=final, c_converter=self.converter)
+        amplifier, slew = self.amplifier(final), self.slew(final)
+        end = rk4(lambda state: hold_derivative(amplifier, slew, state), initial_state(amplifier, start),
+                  hold, keep=False)
+        return final + end[2]
+
+
+# TRANSISTOR STEPS
+
+
+def step_deck(header, netlist, stimulus_path):
+    title, body = STEP_DECK.read_text().split("\n", 1)
+    swaps = [(".param code=8", f".param code={CODE}"),
+             ("$ROOT/benches/stimulus/step.sp", str(stimulus_path))]
+    for old, new in swaps:
+        if old not in body:
+            raise ValueError(f"step deck lacks {old}")
+        body = body.replace(old, new)
+    body = body.replace("$ROOT", str(deck.ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def transistor_step(folder, header, netlist, vdd, direction):
+    folder = Path(folder) / f"step_{direction}"
+    folder.mkdir(exist_ok=True)
+    levels, stretched = STEPS[direction]
+    samples = stimulus.schedule(levels, stretched)
+    stimulus.write(folder / "stimulus.sp", f"model {direction} step clock and input", samples)
+    stimulus.write_schedule(folder / "schedule.csv", samples)
+    deck.run(step_deck(header, netlist, folder / "stimulus.sp"), folder, "step")
+    table = read_table(folder / "step.txt")
+    run = analyse(table, vdd, folder, "schedule.csv", STEP_PAIRS)
+    return run, levels
+
+
+def run_deck(text, folder, name):
+    folder.mkdir(exist_ok=True)
+    deck.run(text, folder, name)
+    return folder
+
+
+def run_hold(folder, header, netlist):
+    folder.mkdir(exist_ok=True)
+    top = folder / "censettle_hold.sp"
+    top.write_text(hold_top())
+    return run_deck(hold_deck(header, netlist, top), folder, "hold")
+
+
+# REPORT
+
+
+def report_model(corner):
+    for item in corner.points:
+        amplifier, tag = item.amplifier, f"{item.level:.1f}".replace(".", "v")
+        report(f"gm1_ms_{tag}", amplifier.gm1 * 1e3)
+        report(f"r1_kohm_{tag}", amplifier.r1 / 1e3)
+        report(f"r1_devices_kohm_{tag}", item.figures["r1_devices"] / 1e3)
+        report(f"c1_pf_{tag}", amplifier.c1 * 1e12)
+        report(f"gm2_ms_{tag}", amplifier.gm2 * 1e3)
+        report(f"r2_kohm_{tag}", amplifier.r2 / 1e3)
+        report(f"c2_pf_{tag}", amplifier.c2 * 1e12)
+        report(f"load_pf_{tag}", amplifier.load * 1e12)
+        report(f"rz_ohm_{tag}", amplifier.rz)
+        report(f"cc_pf_{tag}", amplifier.cc * 1e12)
+        report(f"beta_{tag}", amplifier.beta)
+        report(f"tail_ua_{tag}", item.slew.tail * 1e6)
+        report(f"output_ua_{tag}", item.slew.output * 1e6)
+        report(f"dc_gain_{tag}", amplifier.dc_gain)
+        poles = amplifier.poles()
+        report(f"pole1_khz_{tag}", abs(poles[0]) / (2 * np.pi) / 1e3)
+        for number, pole in enumerate(poles[1:], start=2):
+            report(f"pole{number}_mhz_{tag}", abs(pole) / (2 * np.pi) / 1e6)
+        report(f"zero_mhz_{tag}", amplifier.zero() / (2 * np.pi) / 1e6)
+        frequency = np.logspace(2, 10, 3201)
+        crossover, margin = measure.phase_margin(frequency, amplifier.loop_gain(frequency))
+        report(f"ugf_hold_mhz_{tag}", crossover / 1e6)
+        report(f"pm_hold_deg_{tag}", margin)
+    report("slew_rising_v_per_us", min(item.slew.tail / item.amplifier.cc for item in corner.points) / 1e6)
+    report("cs_pf", corner.sampling * 1e12)
+    report("converter_pf", corner.converter * 1e12)
+    report("s1_change_ohm", corner.switch.change)
+    report("s1_max_ohm", float(corner.switch.resistance.max()))
+
+
+def main():
+    env = deck.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    vdd, temperature = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+
+    # Two ngspice runs at once, one thread each: the block runs, then the two steps.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        hold_run = pool.submit(run_hold, folder / "hold", header, netlist)
+        switch_run = pool.submit(run_deck, SWITCH_DECK.read_text().replace(
+            "\n", f"\n.include {header}\n.include {netlist}\n", 1), folder / "switch", "switch")
+        steps = {direction: pool.submit(transistor_step, folder, header, netlist, vdd, direction)
+                 for direction in STEPS}
+        points, static = read_hold(hold_run.result(), netlist)
+        switch = read_switch(switch_run.result())
+        corner = Corner(points, static, switch, temperature)
+        report_model(corner)
+
+        model_settling, transistor_settling, windows = {}, {}, []
+        for direction, future in steps.items():
+            run, levels = future.result()
+            response = run.responses["up"]
+            duration = response.t_end - response.t_start
+            windows.append(duration)
+            time, voltage, final = corner.step(levels[2], levels[1], duration)
+            model_settling[direction] = measure.last_exit(time, voltage, final, BAND, 0.0, duration)
+            transistor_settling[direction] = run.settling["up"]
+            report(f"settle_{direction}_model_ns", model_settling[direction] * 1e9)
+            report(f"settle_{direction}_ns", transistor_settling[direction] * 1e9)
+            report(f"final_{direction}_model_mv", (final - levels[2]) * 1e3)
+            report(f"final_{direction}_mv", (response.final - levels[2]) * 1e3)
+
+    report("settle_error_pct", settle_error_pct(model_settling, transistor_settling))
+    hold = min(windows)
+    report("hold_window_ns", hold * 1e9)
+    report("sfdr_track_db", sfdr_db(corner.record(hold, settle=False), SIGNAL_BIN))
+    report("sfdr_db", sfdr_db(corner.record(hold), SIGNAL_BIN))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
