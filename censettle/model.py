@@ -107,29 +107,92 @@ class Amplifier:
 class Slew:
     tail: float         # first-stage tail current, A
     output: float       # current of the output stage's source (M7), A
+    degeneration: float = 0.0   # M6 source resistor, ohm
 
     def __post_init__(self):
         _positive("tail", self.tail)
         _positive("output", self.output)
+        degeneration = np.asarray(self.degeneration, dtype=float)
+        if degeneration.size == 0 or not np.all(np.isfinite(degeneration)) or np.any(degeneration < 0):
+            raise ValueError("degeneration must be zero or positive")
 
 
-def hold_derivative(amplifier, slew, state):
-    """d/dt of (v1, vc, vo), deviations from the settled hold.
+@dataclass
+class Reference:
+    """The vcm pin as the loop sees it: a capacitance behind the source resistance, kicked from X.
+
+    The input pair couples every move of X onto vcm, and vcm then returns through
+    its source. The kick arrives while the output lands, so it shapes the settling.
+    """
+    coupling: float     # from X onto vcm, F
+    capacitance: float  # on vcm in all, F
+    resistance: float   # of the vcm source, ohm
+
+    def __post_init__(self):
+        _positive("capacitance", self.capacitance)
+        _positive("resistance", self.resistance)
+        coupling = np.asarray(self.coupling, dtype=float)
+        if coupling.size == 0 or not np.all(np.isfinite(coupling)) or np.any(coupling < 0):
+            raise ValueError("coupling must be zero or positive")
+        if np.any(coupling >= self.capacitance):
+            raise ValueError("coupling must be less than the capacitance on vcm")
+
+    @classmethod
+    def from_ratio(cls, ratio, frequency, resistance):
+        """From v(vcm) / v(x) at one frequency: s R Ck / (1 + s R C)."""
+        omega_r = 2 * np.pi * frequency * resistance
+        ratio = complex(ratio)
+        if ratio.imag <= 0:
+            raise ValueError(f"v(vcm) / v(x) of {ratio} is no kick through a capacitance")
+        capacitance = ratio.real / (ratio.imag * omega_r)
+        coupling = (ratio.imag + ratio.real * omega_r * capacitance) / omega_r
+        return cls(coupling=coupling, capacitance=capacitance, resistance=resistance)
+
+    def factor(self, frequency):
+        """Loop gain with the kick over the loop gain without it."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        r = self.resistance
+        return (1 + s * r * (self.capacitance - self.coupling)) / (1 + s * r * self.capacitance)
+
+
+def second_stage(deviation, slew, gm2):
+    """Current of M6 at a deviation of n1, from its quiescent current.
+
+    M6 is taken in weak inversion over its source resistor, with its slope matched
+    to gm2, so that the output stage cuts off the way the transistor does.
+    """
+    quiescent, resistor = slew.output, slew.degeneration
+    thermal = quiescent * (1 / gm2 - resistor)
+    if np.any(thermal <= 0):
+        raise ValueError("1/gm2 must exceed the M6 source resistor")
+    exponent = deviation / (thermal + resistor * quiescent)
+    for _ in range(8):
+        grown = np.exp(exponent)
+        exponent = exponent - ((thermal * exponent + resistor * quiescent * (grown - 1) - deviation)
+                               / (thermal + resistor * quiescent * grown))
+    return quiescent * np.exp(exponent)
+
+
+def hold_derivative(amplifier, slew, reference, state):
+    """d/dt of (v1, vc, vo, vcm), deviations from the settled hold.
 
     The error at X is beta times the output's deviation, because Cs and the
-    parasitic at X divide the output onto X once S3 has closed. The first stage
-    gives at most its tail current, and the output can rise no faster than M7
-    charges it once M6 has cut off.
+    parasitic at X divide the output onto X once S3 has closed, less the kick on
+    vcm. The first stage gives at most its tail current, and the output rises no
+    faster than M7 charges it once M6 has cut off.
     """
-    v1, vc, vo = state
+    v1, vc, vo, vcm = state
     a = amplifier
     through_rz = (v1 - vc - vo) / a.rz
-    first = slew.tail * np.tanh(a.gm1 * a.beta * vo / slew.tail)
-    second = np.minimum(-a.gm2 * v1 - vo / a.r2, slew.output)
+    first = slew.tail * np.tanh(a.gm1 * (a.beta * vo - vcm) / slew.tail)
+    second = slew.output - second_stage(v1, slew, a.gm2) - vo / a.r2
+    output = (second + through_rz) / (a.c2 + a.load)
+    kick = (reference.coupling * a.beta * output - vcm / reference.resistance) / reference.capacitance
     return np.array([
         (first - v1 / a.r1 - through_rz) / a.c1,
         through_rz / a.cc,
-        (second + through_rz) / (a.c2 + a.load),
+        output,
+        kick,
     ])
 
 
@@ -166,11 +229,12 @@ class HoldStart:
     c_converter: float  # part of the loop load held at previous
 
 
-def initial_state(amplifier, start):
-    """(v1, vc, vo) deviations just after S3 closes.
+def initial_state(amplifier, reference, start):
+    """(v1, vc, vo, vcm) deviations just after S3 closes.
 
     The output, the converter capacitor and the bottom plate share their charge at
     once. Rz keeps n1 from following, so Cc carries its track voltage into the hold.
+    X jumps with the bottom plate and kicks vcm through the pair.
     """
     c_rest = amplifier.load - start.c_converter
     if np.any(c_rest < 0):
@@ -179,13 +243,15 @@ def initial_state(amplifier, start):
     output = (amplifier.c2 * start.track + start.c_converter * start.previous + c_rest * start.sampled) / total
     v1 = -(start.track - start.final) / (amplifier.gm2 * amplifier.r2)
     vc = v1 - (start.track - start.final)
-    return np.array([v1, vc, output - start.final], dtype=float)
+    jump = amplifier.beta * (output - start.sampled)
+    vcm = reference.coupling / reference.capacitance * jump
+    return np.array([v1, vc, output - start.final, vcm * np.ones_like(output)], dtype=float)
 
 
-def hold_step(amplifier, slew, start, duration, step=STEP):
+def hold_step(amplifier, slew, reference, start, duration, step=STEP):
     """Output waveform of one hold, time from S3 closing."""
-    time, history = rk4(lambda state: hold_derivative(amplifier, slew, state),
-                        initial_state(amplifier, start), duration, step)
+    time, history = rk4(lambda state: hold_derivative(amplifier, slew, reference, state),
+                        initial_state(amplifier, reference, start), duration, step)
     return time, start.final + history[:, 2]
 
 

@@ -35,6 +35,8 @@ $OPERATING_POINT
   let load_f = imag(i(v.xdut.vbreak) / v(vout)) / omega
   let rz_ohm = real((v(xdut.n1) - v(xdut.nz)) / i(v.xdut.vcc_probe))
   let cc_f = imag(i(v.xdut.vcc_probe) / (v(xdut.nz) - v(xdut.amp))) / omega
+  let vcm_x_re = real(v(vcm) / v(xdut.x))
+  let vcm_x_im = imag(v(vcm) / v(xdut.x))
 $CAPACITORS
 end
 

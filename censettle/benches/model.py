@@ -10,9 +10,9 @@ import numpy as np
 from censettle import deck, measure, stimulus
 from censettle.benches.op import read_values
 from censettle.benches.step import BAND, analyse
-from censettle.model import (Amplifier, HoldStart, Slew, StaticTransfer, Switch, hold_step,
-                             initial_state, hold_derivative, ktc_samples, rk4, settle_error_pct,
-                             sfdr_db, track)
+from censettle.model import (Amplifier, HoldStart, Reference, Slew, StaticTransfer, Switch,
+                             hold_derivative, hold_step, initial_state, ktc_samples, rk4,
+                             settle_error_pct, sfdr_db, track)
 from censettle.waves import column, read_table, report
 
 CODE = 8
@@ -21,7 +21,7 @@ HOLD_DECK = deck.ROOT / "benches/model/hold.sp"
 SWITCH_DECK = deck.ROOT / "benches/model/switch.sp"
 STEP_DECK = deck.ROOT / "benches/step.sp"
 OTA = deck.ROOT / "cells/ota.sp"
-SOURCE = 100.0          # input source resistance of the fixture, ohm
+PROBE_FREQUENCY = 10e6  # of the hold deck's loop figures
 
 # SPECTRUM
 RATE = 10e6
@@ -159,7 +159,7 @@ def control_lines():
             names.append(f"{device}_{figure}")
     operating.append(f"  print {' '.join(names)} > hold_$level")
     capacitors = [f"  let mim_{group}_f = abs(imag(i(vmim_{group}))) / omega" for group in CAPACITOR_GROUPS]
-    loop_names = ["beta", "load_f", "rz_ohm", "cc_f"] + [f"mim_{group}_f" for group in CAPACITOR_GROUPS]
+    loop_names = ["beta", "load_f", "rz_ohm", "cc_f", "vcm_x_re", "vcm_x_im"] + [f"mim_{group}_f" for group in CAPACITOR_GROUPS]
     capacitors.append(f"  print {' '.join(loop_names)} >> hold_$level")
     return "\n".join(operating), "\n".join(capacitors), names + ["dc_gain"] + loop_names
 
@@ -177,12 +177,22 @@ def hold_deck(header, netlist, top):
     return f"{title}\n.include {header}\n.include {netlist}\n.include {deck.WIRES}\n.include {top}\n{body}"
 
 
+def fixture_resistor(name):
+    """A source resistance of the bench fixture, ohm."""
+    for line in deck.FIXTURE.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            return spice_number(fields[3])
+    raise ValueError(f"fixture has no {name}")
+
+
 @dataclass
 class Point:
     """Model parameters at one held level, with the figures that they came from."""
     level: float
     amplifier: Amplifier
     slew: Slew
+    reference: Reference
     values: dict
     figures: dict
 
@@ -213,9 +223,12 @@ def point(values, wires):
           + values["mim_own_f"] + wires["out"])
     amplifier = Amplifier(gm1=gm1, r1=r1, c1=c1, gm2=gm2, r2=r2, c2=c2, rz=values["rz_ohm"],
                           cc=values["cc_f"], beta=values["beta"], load=values["load_f"])
-    slew = Slew(tail=abs(values["m1_id"]) + abs(values["m2_id"]), output=abs(values["m7_id"]))
+    slew = Slew(tail=abs(values["m1_id"]) + abs(values["m2_id"]), output=abs(values["m7_id"]),
+                degeneration=values["s6_v"] / values["m6_id"])
+    reference = Reference.from_ratio(complex(values["vcm_x_re"], values["vcm_x_im"]), PROBE_FREQUENCY,
+                                     fixture_resistor("rvcm"))
     figures = {"r1_devices": 1 / (values["m1_gds"] + gds4)}
-    return Point(values["amp_v"], amplifier, slew, values, figures)
+    return Point(values["amp_v"], amplifier, slew, reference, values, figures)
 
 
 def wire_loads(netlist):
@@ -261,14 +274,27 @@ class Corner:
         self.converter = middle.values["mim_converter_f"]
         self.track_level = self.vcm + float(static.at(self.vcm))
 
+        # The bottom plate tracks with Cs and its own switch junctions; what the loop
+        # load holds beyond the converter and Cs in series with X is taken as the latter.
+        series = self.sampling * (1 - self.beta)
+        plate = float(middle.amplifier.load) - self.converter - series
+        if plate < -0.1 * self.sampling:
+            raise ValueError(f"the loop load leaves {plate * 1e12:.2f} pF for the bottom plate")
+        self.bottom = self.sampling + max(plate, 0.0)
+
     def amplifier(self, level):
         stacked = {name: np.array([getattr(item.amplifier, name) for item in self.points])
                    for name in ("gm1", "r1", "c1", "gm2", "r2", "c2", "rz", "cc", "beta", "load")}
         return Amplifier(**stacked).at(self.levels, level)
 
     def slew(self, level):
-        return Slew(tail=np.interp(level, self.levels, [item.slew.tail for item in self.points]),
-                    output=np.interp(level, self.levels, [item.slew.output for item in self.points]))
+        return Slew(**{name: np.interp(level, self.levels, [getattr(item.slew, name) for item in self.points])
+                       for name in ("tail", "output", "degeneration")})
+
+    def reference(self, level):
+        return Reference(**{name: np.interp(level, self.levels, [getattr(item.reference, name)
+                                                                 for item in self.points])
+                            for name in ("coupling", "capacitance", "resistance")})
 
     def start(self, sampled, previous):
         final = self.static.held(sampled, self.track_level, self.beta)
@@ -278,7 +304,8 @@ class Corner:
     def step(self, sampled, previous_sampled, duration):
         previous = self.static.held(previous_sampled, self.track_level, self.beta)
         start = self.start(sampled, previous)
-        time, voltage = hold_step(self.amplifier(start.final), self.slew(start.final), start, duration)
+        time, voltage = hold_step(self.amplifier(start.final), self.slew(start.final),
+                                  self.reference(start.final), start, duration)
         return time, voltage, start.final
 
     def record(self, hold, count=RECORD, signal_bin=SIGNAL_BIN, rate=RATE, settle=True):
@@ -289,16 +316,16 @@ class Corner:
         def signal(t):
             return MIDDLE + AMPLITUDE * np.sin(2 * np.pi * frequency * t)
 
-        sampled = track(self.switch, SOURCE, self.sampling, signal, times)
+        sampled = track(self.switch, fixture_resistor("rinput"), self.bottom, signal, times)
         sampled = sampled + ktc_samples(self.temperature, self.sampling, count, KTC_SEED)
         final = self.static.held(sampled, self.track_level, self.beta)
         if not settle:
             return final
         start = HoldStart(sampled=sampled, previous=np.roll(final, 1), track=self.track_level,
                           final=final, c_converter=self.converter)
-        amplifier, slew = self.amplifier(final), self.slew(final)
-        end = rk4(lambda state: hold_derivative(amplifier, slew, state), initial_state(amplifier, start),
-                  hold, keep=False)
+        amplifier, slew, reference = self.amplifier(final), self.slew(final), self.reference(final)
+        end = rk4(lambda state: hold_derivative(amplifier, slew, reference, state),
+                  initial_state(amplifier, reference, start), hold, keep=False)
         return final + end[2]
 
 
@@ -372,8 +399,17 @@ def report_model(corner):
         crossover, margin = measure.phase_margin(frequency, amplifier.loop_gain(frequency))
         report(f"ugf_hold_mhz_{tag}", crossover / 1e6)
         report(f"pm_hold_deg_{tag}", margin)
+        reference = item.reference
+        report(f"vcm_coupling_pf_{tag}", reference.coupling * 1e12)
+        report(f"vcm_pf_{tag}", reference.capacitance * 1e12)
+        gain = amplifier.loop_gain(frequency) * reference.factor(frequency)
+        crossover, margin = measure.phase_margin(frequency, gain)
+        report(f"ugf_hold_vcm_mhz_{tag}", crossover / 1e6)
+        report(f"pm_hold_vcm_deg_{tag}", margin)
+    report("m6_source_ohm", corner.points[1].slew.degeneration)
     report("slew_rising_v_per_us", min(item.slew.tail / item.amplifier.cc for item in corner.points) / 1e6)
     report("cs_pf", corner.sampling * 1e12)
+    report("bottom_plate_pf", corner.bottom * 1e12)
     report("converter_pf", corner.converter * 1e12)
     report("s1_change_ohm", corner.switch.change)
     report("s1_max_ohm", float(corner.switch.resistance.max()))
