@@ -1,0 +1,431 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.constants import Boltzmann
+
+from censettle import deck
+from censettle.benches import model as bench
+from censettle.measure import last_exit
+from censettle.model import (Amplifier, HoldStart, Reference, Slew, StaticTransfer, Switch,
+                             hold_derivative, hold_step, initial_state, ktc_samples,
+                             second_stage, settle_error_pct, sfdr_db, track)
+
+RECORD, BIN, RATE = 4096, 2003, 10e6
+
+
+def amplifier(**changes):
+    values = dict(gm1=3.2e-3, r1=10e3, c1=2.2e-12, gm2=6.5e-3, r2=16e3, c2=5.5e-12, rz=640.0,
+                  cc=8e-12, beta=0.66, load=4.4e-12)
+    values.update(changes)
+    return Amplifier(**values)
+
+
+def quiet_reference():
+    return Reference(coupling=0.0, capacitance=8e-12, resistance=1e3)
+
+
+def nodal_gain(a, frequency):
+    """vout / vid from the three node equations at n1, the Rz-Cc joint and the output."""
+    s = 2j * np.pi * frequency
+    c2 = a.c2 + a.load
+    admittance = np.array([
+        [1 / a.r1 + s * a.c1 + 1 / a.rz, -1 / a.rz, 0],
+        [-1 / a.rz, 1 / a.rz + s * a.cc, -s * a.cc],
+        [a.gm2, -s * a.cc, 1 / a.r2 + s * c2 + s * a.cc],
+    ], dtype=complex)
+    drive = np.array([-a.gm1, 0, 0], dtype=complex)
+    return np.linalg.solve(admittance, drive)[2]
+
+
+# SMALL-SIGNAL AMPLIFIER
+
+
+@pytest.mark.parametrize("frequency", [1e2, 1e6, 3e7, 1e8, 1e9])
+def test_transfer_function_matches_the_node_equations(frequency):
+    a = amplifier()
+    assert a.gain(frequency) == pytest.approx(nodal_gain(a, frequency), rel=1e-9)
+
+
+def test_dc_gain_and_dominant_pole():
+    a = amplifier()
+    assert a.dc_gain == pytest.approx(3.2e-3 * 10e3 * 6.5e-3 * 16e3)
+    assert abs(a.gain(1e-3)) == pytest.approx(a.dc_gain, rel=1e-6)
+    # Miller approximation of the dominant pole
+    assert abs(a.poles()[0]) == pytest.approx(1 / (a.gm2 * a.r1 * a.r2 * a.cc), rel=0.05)
+
+
+@pytest.mark.parametrize("rz, half_plane", [(640.0, -1), (100.0, 1)])
+def test_zero_moves_to_the_left_half_plane_above_one_over_gm2(rz, half_plane):
+    a = amplifier(rz=rz)
+    assert np.sign(a.zero()) == half_plane
+    assert abs(a.zero()) == pytest.approx(1 / (a.cc * abs(1 / a.gm2 - rz)))
+
+
+def test_closed_loop_pole_of_a_single_pole_loop():
+    # far non-dominant poles: the loop closes at beta gm1 / Cc
+    a = amplifier(c1=1e-16, c2=1e-16, load=0.0, gm2=1.0, rz=1.0)
+    pole = a.closed_loop_poles()[0]
+    assert abs(pole.imag) < 1e-6 * abs(pole)
+    assert -pole.real == pytest.approx(a.beta * a.gm1 / a.cc, rel=0.01)
+
+
+def test_interpolated_fields_follow_the_level():
+    stacked = amplifier(gm1=np.array([3e-3, 4e-3]), beta=np.array([0.6, 0.7]))
+    middle = stacked.at([0.5, 1.3], 0.9)
+    assert middle.gm1 == pytest.approx(3.5e-3)
+    assert middle.beta == pytest.approx(0.65)
+    assert middle.rz == pytest.approx(640.0)
+
+
+@pytest.mark.parametrize("changes", [dict(gm1=0.0), dict(cc=-8e-12), dict(beta=1.5), dict(beta=0.0),
+                                     dict(load=-1e-12), dict(r2=math.nan), dict(rz=None)])
+def test_bad_amplifier_fails(changes):
+    with pytest.raises((ValueError, TypeError)):
+        amplifier(**changes)
+
+
+# LARGE-SIGNAL HOLD
+
+
+def test_linearised_hold_has_the_closed_loop_poles():
+    a = amplifier()
+    slew = Slew(tail=400e-6, output=800e-6, degeneration=57.0)
+    reference = quiet_reference()
+    jacobian = np.empty((4, 4))
+    for column in range(4):
+        delta = np.zeros(4)
+        delta[column] = 1e-9
+        jacobian[:, column] = (hold_derivative(a, slew, reference, delta)
+                               - hold_derivative(a, slew, reference, -delta)) / 2e-9
+    found = np.linalg.eigvals(jacobian)
+    expected = np.append(a.closed_loop_poles(), -1 / (1e3 * 8e-12))
+    assert found.size == expected.size
+    for pole in expected:
+        assert np.min(np.abs(found - pole)) < 1e-3 * abs(pole)
+
+
+def test_second_stage_slope_and_cut_off():
+    slew = Slew(tail=400e-6, output=800e-6, degeneration=57.0)
+    gm2 = 6.5e-3
+    assert second_stage(0.0, slew, gm2) == pytest.approx(800e-6)
+    slope = (second_stage(1e-5, slew, gm2) - second_stage(-1e-5, slew, gm2)) / 2e-5
+    assert slope == pytest.approx(gm2, rel=1e-4)
+    assert second_stage(-0.5, slew, gm2) < 800e-6 * 1e-2
+    # far up the source resistor carries most of the swing, on the law itself
+    current = second_stage(0.5, slew, gm2)
+    thermal = 800e-6 * (1 / gm2 - 57.0)
+    assert thermal * math.log(current / 800e-6) + 57.0 * (current - 800e-6) == pytest.approx(0.5, rel=1e-9)
+    assert 57.0 * (current - 800e-6) > 0.5 / 2
+    with pytest.raises(ValueError):
+        second_stage(0.0, Slew(tail=400e-6, output=800e-6, degeneration=1e3), gm2)
+
+
+def small_loop(**changes):
+    # one pole at beta gm1 / Cc: n1 and the output are fast, and Rz of 1/gm2 takes the zero away
+    return amplifier(c1=0.2e-12, c2=0.2e-12, load=0.0, gm2=20e-3, rz=50.0, r1=1e6, r2=1e4, **changes)
+
+
+def test_small_step_settles_as_a_single_pole():
+    a = small_loop()
+    slew = Slew(tail=1.0, output=1.0, degeneration=0.0)
+    start = HoldStart(sampled=0.91, previous=0.91, track=0.91, final=0.9, c_converter=0.0)
+    time, voltage = hold_step(a, slew, quiet_reference(), start, 40e-9, step=2e-12)
+    tau = a.cc / (a.beta * a.gm1)
+    assert voltage[0] == pytest.approx(0.91)
+    assert last_exit(time, voltage, 0.9, 0.8e-3, 0, 40e-9) == pytest.approx(tau * math.log(10 / 0.8), rel=0.02)
+
+
+@pytest.mark.parametrize("tail", [100e-6, 200e-6])
+def test_large_step_slews_at_tail_current_over_cc(tail):
+    a = small_loop()
+    slew = Slew(tail=tail, output=1.0, degeneration=0.0)
+    start = HoldStart(sampled=0.5, previous=0.5, track=0.5, final=1.3, c_converter=0.0)
+    time, voltage = hold_step(a, slew, quiet_reference(), start, 40e-9, step=2e-12)
+    middle = (voltage > 0.7) & (voltage < 0.9)
+    rate = np.polyfit(time[middle], voltage[middle], 1)[0]
+    assert rate == pytest.approx(tail / a.cc, rel=0.03)
+
+
+def test_rising_output_is_held_to_the_output_stage_current():
+    a = amplifier(cc=1e-12, load=20e-12)
+    slew = Slew(tail=400e-6, output=100e-6, degeneration=57.0)
+    start = HoldStart(sampled=0.5, previous=0.5, track=0.5, final=1.3, c_converter=0.0)
+    time, voltage = hold_step(a, slew, quiet_reference(), start, 40e-9)
+    rate = np.max(np.diff(voltage) / np.diff(time))
+    assert rate < (100e-6 + 400e-6) / (a.c2 + a.load + a.cc)
+    assert rate > 0.5 * 100e-6 / (a.c2 + a.load + a.cc)
+
+
+def test_charge_sharing_at_the_start_of_hold():
+    a = amplifier(c2=1e-12, load=3e-12)
+    start = HoldStart(sampled=1.3, previous=0.5, track=0.6, final=1.3, c_converter=1e-12)
+    reference = Reference(coupling=0.5e-12, capacitance=8e-12, resistance=1e3)
+    v1, vc, vo, vcm = initial_state(a, reference, start)
+    expected = (1e-12 * 0.6 + 1e-12 * 0.5 + 2e-12 * 1.3) / 4e-12
+    assert vo + 1.3 == pytest.approx(expected)
+    # X follows the bottom plate down, and the pair pulls vcm down with it
+    assert vcm == pytest.approx(0.5 / 8 * a.beta * (expected - 1.3))
+    assert vcm < 0
+    assert vc - v1 == pytest.approx(1.3 - 0.6)
+    with pytest.raises(ValueError):
+        initial_state(a, reference, HoldStart(1.3, 0.5, 0.6, 1.3, c_converter=5e-12))
+
+
+def test_reference_from_its_own_ratio():
+    reference = Reference(coupling=0.46e-12, capacitance=8.3e-12, resistance=1e3)
+    s = 2j * np.pi * 10e6 * reference.resistance
+    ratio = s * reference.coupling / (1 + s * reference.capacitance)
+    back = Reference.from_ratio(ratio, 10e6, 1e3)
+    assert back.coupling == pytest.approx(0.46e-12, rel=1e-9)
+    assert back.capacitance == pytest.approx(8.3e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        Reference.from_ratio(np.conj(ratio), 10e6, 1e3)
+    with pytest.raises(ValueError):
+        Reference(coupling=9e-12, capacitance=8e-12, resistance=1e3)
+
+
+# STATIC TRANSFER AND TRACK
+
+
+def test_held_value_of_a_linear_amplifier():
+    gain, beta, offset = 2000.0, 0.66, 1e-3
+    output = np.linspace(0.4, 1.4, 101)
+    static = StaticTransfer(output, offset + (output - 0.9) / gain)
+    held = static.held(1.3, 0.6, beta)
+    # vout = vin + (vout - track) / (gain beta), solved exactly
+    expected = (1.3 - 0.6 / (gain * beta)) / (1 - 1 / (gain * beta))
+    assert held == pytest.approx(expected, abs=1e-9)
+    assert held - 1.3 == pytest.approx(0.7 / (gain * beta), rel=1e-3)
+
+
+@pytest.mark.parametrize("output, error", [
+    ([0.5, 0.9], [0.0, 0.0]),
+    ([0.5, 0.9, 0.8], [0.0, 0.0, 0.0]),
+    ([0.5, 0.9, math.nan], [0.0, 0.0, 0.0]),
+    ([0.5, 0.9, 1.3], [0.0, 0.0]),
+])
+def test_garbled_static_sweep_fails(output, error):
+    with pytest.raises(ValueError):
+        StaticTransfer(output, error)
+
+
+def test_static_transfer_refuses_levels_outside_its_sweep():
+    static = StaticTransfer([0.5, 0.9, 1.3], [0.0, 0.0, 0.0])
+    with pytest.raises(ValueError):
+        static.at(1.4)
+
+
+def sine(amplitude=0.4, middle=0.9, signal_bin=BIN):
+    frequency = signal_bin * RATE / RECORD
+
+    def signal(t):
+        return middle + amplitude * np.sin(2 * np.pi * frequency * t)
+    return signal, frequency
+
+
+def test_flat_switch_tracks_as_a_first_order_lag():
+    signal, frequency = sine()
+    switch = Switch([0.4, 1.4], [20.0, 20.0])
+    times = np.arange(64) / RATE
+    tracked = track(switch, 100.0, 4e-12, signal, times)
+    lag = 2 * np.pi * frequency * 120.0 * 4e-12
+    response = 1 / (1 + 1j * lag)
+    expected = 0.9 + 0.4 * np.abs(response) * np.sin(2 * np.pi * frequency * times + np.angle(response))
+    assert tracked == pytest.approx(expected, abs=2e-6)
+
+
+@pytest.mark.parametrize("slope", [20.0, -20.0])
+def test_switch_slope_makes_the_expected_second_harmonic(slope):
+    # R = R0 + k (v - mid) gives a second harmonic of k A^2 w C / 2
+    signal, frequency = sine()
+    switch = Switch([0.4, 1.4], [50.0 - 0.5 * slope, 50.0 + 0.5 * slope])
+    tracked = track(switch, 0.0, 4e-12, signal, np.arange(RECORD) / RATE)
+    expected = 20 * np.log10(2 / (abs(slope) * 0.4 * 2 * np.pi * frequency * 4e-12))
+    assert sfdr_db(tracked, BIN) == pytest.approx(expected, abs=0.3)
+
+
+def test_ktc_noise_level_and_seed():
+    first = ktc_samples(27, 4e-12, 20000, seed=1)
+    assert np.std(first) == pytest.approx(math.sqrt(Boltzmann * 300.15 / 4e-12), rel=0.02)
+    assert np.array_equal(first, ktc_samples(27, 4e-12, 20000, seed=1))
+    assert np.std(ktc_samples(27, 16e-12, 20000, seed=1)) == pytest.approx(np.std(first) / 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        ktc_samples(27, 0.0, 10, seed=1)
+
+
+# SFDR
+
+
+def record(*spurs):
+    n = np.arange(RECORD)
+    samples = 0.9 + 0.4 * np.sin(2 * np.pi * BIN * n / RECORD)
+    for spur_bin, level_db in spurs:
+        samples = samples + 0.4 * 10 ** (level_db / 20) * np.cos(2 * np.pi * spur_bin * n / RECORD)
+    return samples
+
+
+def test_sfdr_of_a_known_harmonic():
+    # the second harmonic of bin 2003 folds to bin 90
+    assert sfdr_db(record((90, -60.0)), BIN) == pytest.approx(60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("spurs", [((90, -60.0), (1913, -70.0)), ((90, -70.0), (1913, -60.0))])
+def test_sfdr_takes_the_largest_spur_in_either_order(spurs):
+    assert sfdr_db(record(*spurs), BIN) == pytest.approx(60.0, abs=1e-6)
+
+
+def test_sfdr_leaves_out_dc_only():
+    assert sfdr_db(record((90, -80.0)) + 0.5, BIN) == pytest.approx(80.0, abs=1e-6)
+    # a spur next to the fundamental still counts
+    assert sfdr_db(record((BIN + 1, -50.0)), BIN) == pytest.approx(50.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("samples, signal_bin", [
+    (None, BIN), (np.ones((64, 64)), BIN), (np.array([1.0, math.nan] * 2048), BIN), (np.ones(4), 1),
+    (record(), 0), (record(), RECORD // 2), (record(), 2003.0), (record(), True),
+])
+def test_sfdr_refuses_garbled_input(samples, signal_bin):
+    with pytest.raises(ValueError):
+        sfdr_db(samples, signal_bin)
+
+
+# SETTLING AGREEMENT
+
+
+def test_settle_error_is_the_worse_step():
+    assert settle_error_pct({"up": 33.0, "down": 25.5}, {"up": 30.0, "down": 30.0}) == pytest.approx(15.0)
+    assert settle_error_pct({"up": 25.5, "down": 33.0}, {"up": 30.0, "down": 30.0}) == pytest.approx(15.0)
+    assert settle_error_pct({"up": 27.0}, {"up": 30.0}) == pytest.approx(10.0)
+
+
+def test_settle_error_of_a_step_that_never_settles_is_infinite():
+    assert math.isinf(settle_error_pct({"up": math.inf}, {"up": 30.0}))
+    assert math.isinf(settle_error_pct({"up": 30.0}, {"up": math.inf}))
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ({}, {"up": 30.0}), ({"up": 30.0}, {}), ({"up": 30.0}, {"down": 30.0}),
+    ({"up": math.nan}, {"up": 30.0}), ({"up": 30.0}, {"up": 0.0}), ({"up": "30"}, {"up": 30.0}),
+    ({"up": -1.0}, {"up": 30.0}), (None, {"up": 30.0}),
+])
+def test_settle_error_refuses_garbled_times(model, transistor):
+    with pytest.raises(ValueError):
+        settle_error_pct(model, transistor)
+
+
+# BENCH
+
+
+@pytest.mark.parametrize("text, value", [("1k", 1e3), ("6f", 6e-15), ("10meg", 1e7), ("4.79943e-14", 4.79943e-14),
+                                         ("33.0f", 33e-15), ("0.2", 0.2)])
+def test_spice_numbers(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "k1", "1,5p", "abc"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        bench.spice_number(text)
+
+
+NETLIST = """* cells
+.subckt ota vinp vinn vout n1 vbp vdd vss
+Xcap_0 vout vss sky130_fd_pr__cap_mim_m3_1 l=24.7 w=24.7
+xcl1 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.7
++ l=24.7
+Cw0 n1 vout 2e-14
+Cw1 d2 n1 5e-14
+Cw2 d2 tail 9e-14
+.ends ota
+.subckt sampler vin b x vout phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss
+xcs0 x b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcs1 b x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xother x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends sampler
+"""
+
+
+def test_netlist_reading():
+    ota = bench.subcircuit(NETLIST, "ota")
+    assert bench.mim_instances(ota, ("vout", "vss")) == ["l=24.7 w=24.7", "w=24.7 l=24.7"]
+    assert bench.wire_capacitance(ota, "n1") == pytest.approx(7e-14)
+    assert bench.wire_capacitance(ota, "tail") == pytest.approx(9e-14)
+    assert len(bench.mim_instances(bench.subcircuit(NETLIST, "sampler"), ("x", "b"))) == 2
+    with pytest.raises(ValueError):
+        bench.subcircuit(NETLIST, "rtrim")
+
+
+def test_fixture_sources():
+    assert bench.fixture_resistor("rvcm") == pytest.approx(1e3)
+    assert bench.fixture_resistor("rinput") == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        bench.fixture_resistor("rnothing")
+
+
+def test_hold_deck_breaks_the_loop_and_probes_cc(tmp_path):
+    top = bench.hold_top()
+    assert "rhold_level x vout 1e9" not in top
+    assert "vcc_probe nz nz_probe dc 0" in top
+    assert "xccomp nz_probe amp ccomp" in top
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    text = bench.hold_deck(tmp_path / "header.spice", netlist, tmp_path / "top.sp")
+    assert "$PROBES" not in text and "$OPERATING_POINT" not in text and "$ROOT" not in text
+    assert "xcopy_xm6 copy_vout copy_n1 copy_s6 0 sky130_fd_pr__nfet_01v8" in text
+    assert text.count("xmim_own") == 2 and text.count("xmim_sampling") == 2
+    assert "xmim_converter0 mim_converter 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36" in text
+
+
+def test_hold_deck_without_sampling_capacitor_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("xcs0 x b", "xcs0 x vss").replace("xcs1 b x", "xcs1 b vss"))
+    with pytest.raises(ValueError):
+        bench.hold_deck(tmp_path / "header.spice", netlist, tmp_path / "top.sp")
+
+
+def operating_point(**changes):
+    values = {
+        "n1_v": 0.75, "nz_v": 0.75, "amp_v": 0.9, "x_v": 0.601, "vcm_v": 0.6, "s4_v": 0.149, "s6_v": 0.0456,
+        "dc_gain": 3200.0, "beta": 0.658, "load_f": 4.37e-12, "rz_ohm": 642.0, "cc_f": 7.97e-12,
+        "vcm_x_re": 0.0118, "vcm_x_im": 0.0227, "mim_own_f": 4.94e-12, "mim_sampling_f": 4e-12,
+        "mim_converter_f": 1.01e-12,
+    }
+    for device, figures in {
+        "m1": (3.19e-3, 5.9e-4, 9.4e-5, 2.05e-12, 4.5e-16, 2.7e-13, 1.98e-4),
+        "m2": (3.18e-3, 5.9e-4, 9.2e-5, 2.05e-12, 3.7e-16, 2.7e-13, 1.98e-4),
+        "m4": (3.47e-3, 5.8e-4, 3.6e-5, 9.5e-13, 1.1e-15, 4.7e-14, 1.98e-4),
+        "m6": (1.196e-2, 2.67e-3, 6.8e-5, 1.58e-12, 5.1e-16, 1.07e-13, 8.0e-4),
+        "m7": (8.8e-3, 2.3e-3, 2.56e-5, 4.5e-12, 1.2e-15, 2.1e-13, -8.0e-4),
+    }.items():
+        values.update({f"{device}_{name}": value for name, value in zip(bench.DEVICE_FIGURES, figures)})
+    values.update(changes)
+    return values
+
+
+def test_point_from_an_operating_point():
+    values = operating_point()
+    point = bench.point(values, {"n1": 0.3e-12, "out": 0.1e-12})
+    a = point.amplifier
+    assert a.dc_gain == pytest.approx(3200.0)
+    assert a.gm1 == pytest.approx(3.185e-3)
+    assert a.gm2 == pytest.approx(1.196e-2 / (1 + (1.196e-2 + 2.67e-3 + 6.8e-5) * 0.0456 / 8e-4))
+    assert a.c1 == pytest.approx(1.58e-12 + 4.5e-16 + 2.7e-13 + 1.1e-15 + 4.7e-14 + 0.3e-12)
+    assert a.c2 == pytest.approx(5.1e-16 + 1.07e-13 + 1.2e-15 + 2.1e-13 + 4.94e-12 + 0.1e-12)
+    assert point.slew.tail == pytest.approx(3.96e-4)
+    assert point.slew.output == pytest.approx(8e-4)
+    assert point.slew.degeneration == pytest.approx(57.0)
+    assert point.reference.resistance == pytest.approx(1e3)
+    # the devices' own output resistance lands near the one the gain gives
+    assert point.figures["r1_devices"] == pytest.approx(a.r1, rel=0.1)
+
+
+@pytest.mark.parametrize("name", ["m1_gm", "dc_gain", "cc_f", "load_f"])
+def test_point_refuses_a_figure_that_is_not_positive(name):
+    with pytest.raises(ValueError):
+        bench.point(operating_point(**{name: -1.0}), {"n1": 0.0, "out": 0.0})
+
+
+def test_the_fixture_is_where_the_bench_reads_it():
+    assert deck.FIXTURE.is_file()
+    assert bench.HOLD_DECK.is_file() and bench.SWITCH_DECK.is_file()
