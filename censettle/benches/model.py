@@ -29,6 +29,9 @@ RECORD = 4096
 SIGNAL_BIN = 2003       # prime, 4.89 MHz
 MIDDLE, AMPLITUDE = 0.9, 0.4
 KTC_SEED = 1
+# The record's holds are integrated at 20 ps; at tt the SFDR moved by less than 1e-9 dB
+# against the 5 ps of the single steps, at a quarter of the time.
+RECORD_STEP = 20e-12
 
 # STEPS
 # One full-scale step each way after the start-up, each read against its own
@@ -325,7 +328,7 @@ class Corner:
                           final=final, c_converter=self.converter)
         amplifier, slew, reference = self.amplifier(final), self.slew(final), self.reference(final)
         end = rk4(lambda state: hold_derivative(amplifier, slew, reference, state),
-                  initial_state(amplifier, reference, start), hold, keep=False)
+                  initial_state(amplifier, reference, start), hold, step=RECORD_STEP, keep=False)
         return final + end[2]
 
 
@@ -446,6 +449,9 @@ def main():
             report(f"settle_{direction}_ns", transistor_settling[direction] * 1e9)
             report(f"final_{direction}_model_mv", (final - levels[2]) * 1e3)
             report(f"final_{direction}_mv", (response.final - levels[2]) * 1e3)
+            report(f"left_{direction}_model_mv", (voltage[-1] - final) * 1e3)
+            left = measure.sample_at(response.time, response.voltage, response.t_end) - response.final
+            report(f"left_{direction}_mv", left * 1e3)
 
     report("settle_error_pct", settle_error_pct(model_settling, transistor_settling))
     hold = min(windows)
