@@ -429,3 +429,29 @@ def test_point_refuses_a_figure_that_is_not_positive(name):
 def test_the_fixture_is_where_the_bench_reads_it():
     assert deck.FIXTURE.is_file()
     assert bench.HOLD_DECK.is_file() and bench.SWITCH_DECK.is_file()
+
+
+def corner(switch):
+    points = [bench.point(operating_point(amp_v=level), {"n1": 0.3e-12, "out": 0.1e-12}) for level in (0.5, 0.9, 1.3)]
+    output = np.linspace(0.4, 1.4, 101)
+    static = StaticTransfer(output, 1e-3 + (output - 0.9) / 3200.0)
+    return bench.Corner(points, static, switch, 27)
+
+
+def test_corner_record_is_limited_by_the_switch():
+    flat = corner(Switch([0.5, 1.3], [10.0, 10.0]))
+    sloped = corner(Switch([0.5, 1.3], [5.0, 25.0]))
+    flat_sfdr = sfdr_db(flat.record(46e-9, settle=False), BIN)
+    sloped_sfdr = sfdr_db(sloped.record(46e-9, settle=False), BIN)
+    assert flat_sfdr > 85
+    # 25 ohm/V on the bottom plate through 100 ohm of source
+    expected = 20 * np.log10(2 / (25.0 * 0.4 * 2 * np.pi * BIN * RATE / RECORD * sloped.bottom))
+    assert sloped_sfdr == pytest.approx(expected, abs=1.5)
+
+
+def test_corner_step_lands_on_the_static_transfer():
+    model = corner(Switch([0.5, 1.3], [10.0, 10.0]))
+    time, voltage, final = model.step(1.3, 0.5, 46e-9)
+    assert final == pytest.approx(1.3 + 0.7 / (3200.0 * model.beta), rel=1e-4, abs=1e-5)
+    assert abs(voltage[-1] - final) < 0.8e-3
+    assert voltage[0] < 1.0

@@ -9,7 +9,7 @@ vinput vin_source 0 dc {level}
 * HELD LEVEL
 * X has no DC path in hold. 10 Mohm from vout through a shift of the level minus vcm
 * stands in for the charge on Cs. The off S4 leaks up to 0.2 nA when hot, which moves
-* the output by 2 mV here; every figure is read at the output level actually reached.
+* the output by 2 mV here. Every figure is read at the output level actually reached.
 vhold_shift vout hold_level dc {level - 0.6}
 rhold_level hold_level xdut.x 1e7
 

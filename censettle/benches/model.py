@@ -1,4 +1,3 @@
-import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -162,7 +161,8 @@ def control_lines():
             names.append(f"{device}_{figure}")
     operating.append(f"  print {' '.join(names)} > hold_$level")
     capacitors = [f"  let mim_{group}_f = abs(imag(i(vmim_{group}))) / omega" for group in CAPACITOR_GROUPS]
-    loop_names = ["beta", "load_f", "rz_ohm", "cc_f", "vcm_x_re", "vcm_x_im"] + [f"mim_{group}_f" for group in CAPACITOR_GROUPS]
+    loop_names = ["beta", "load_f", "rz_ohm", "cc_f", "vcm_x_re", "vcm_x_im"]
+    loop_names += [f"mim_{group}_f" for group in CAPACITOR_GROUPS]
     capacitors.append(f"  print {' '.join(loop_names)} >> hold_$level")
     return "\n".join(operating), "\n".join(capacitors), names + ["dc_gain"] + loop_names
 
