@@ -79,8 +79,10 @@ class Amplifier:
         return roots[np.argsort(np.abs(roots))]
 
     def zero(self):
-        """The zero in rad/s; negative in the left half plane (Rz above 1/gm2)."""
+        """The zero in rad/s; negative in the left half plane (Rz above 1/gm2), infinite at Rz = 1/gm2."""
         numerator, _ = self.open_loop()
+        if numerator[1] == 0:
+            return math.inf
         return -numerator[0] / numerator[1]
 
     def closed_loop_poles(self):

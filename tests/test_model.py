@@ -62,6 +62,10 @@ def test_zero_moves_to_the_left_half_plane_above_one_over_gm2(rz, half_plane):
     assert abs(a.zero()) == pytest.approx(1 / (a.cc * abs(1 / a.gm2 - rz)))
 
 
+def test_zero_leaves_at_rz_of_one_over_gm2():
+    assert math.isinf(amplifier(gm2=5e-3, rz=200.0).zero())
+
+
 def test_closed_loop_pole_of_a_single_pole_loop():
     # far non-dominant poles: the loop closes at beta gm1 / Cc
     a = amplifier(c1=1e-16, c2=1e-16, load=0.0, gm2=1.0, rz=1.0)
