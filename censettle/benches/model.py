@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from censettle import deck, measure, stimulus
+from censettle import deck, measure, solver, stimulus
 from censettle.benches.op import read_values
 from censettle.benches.step import BAND, analyse
 from censettle.model import (Amplifier, HoldStart, Reference, Slew, StaticTransfer, Switch,
@@ -418,6 +418,37 @@ def report_model(corner):
     report("s1_max_ohm", float(corner.switch.resistance.max()))
 
 
+def write_spectrum(path, record, rate=RATE):
+    """One-sided spectrum of the held record in dB against full scale, for the datasheet."""
+    power = np.abs(np.fft.rfft(record - np.mean(record))) ** 2
+    full_scale = (AMPLITUDE * record.size / 2) ** 2
+    level = 10 * np.log10(np.maximum(power / full_scale, 1e-30))
+    frequency = np.arange(power.size) * rate / record.size
+    rows = ["frequency_hz,dbfs"] + [f"{f:.6g},{db:.3f}" for f, db in zip(frequency, level)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def report_sizing(amplifier, band=BAND / (2 * AMPLITUDE)):
+    """The solver's two-pole and decompressed sizings of this amplifier at 0.1%, small signal."""
+    loop = solver.Amplifier(gm1=float(amplifier.gm1), r1=float(amplifier.r1), c1=float(amplifier.c1),
+                            gm2=float(amplifier.gm2), r2=float(amplifier.r2), c2=float(amplifier.c2),
+                            rz=float(amplifier.rz), cc=float(amplifier.cc), beta=float(amplifier.beta),
+                            c_load=float(amplifier.load))
+    report("settle_design_small_ns", solver.settle(loop, band) * 1e9)
+    rz, cc = solver.two_pole_sizing(loop, band)
+    report("rz_twopole_ohm", rz)
+    report("cc_twopole_pf", cc * 1e12)
+    report("settle_twopole_small_ns", solver.settle(loop.sized(rz, cc), band) * 1e9)
+    try:
+        sizing = solver.decompressed_sizing(loop, band)
+    except solver.SizingError as error:
+        print(f"solver: {error}")
+        return
+    report("rz_solver_ohm", sizing.rz)
+    report("cc_solver_pf", sizing.cc * 1e12)
+    report("settle_solver_small_ns", sizing.settling * 1e9)
+
+
 def main():
     env = deck.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -457,7 +488,10 @@ def main():
     hold = min(windows)
     report("hold_window_ns", hold * 1e9)
     report("sfdr_track_db", sfdr_db(corner.record(hold, settle=False), SIGNAL_BIN))
-    report("sfdr_db", sfdr_db(corner.record(hold), SIGNAL_BIN))
+    record = corner.record(hold)
+    report("sfdr_db", sfdr_db(record, SIGNAL_BIN))
+    write_spectrum(folder / "spectrum.csv", record)
+    report_sizing(corner.amplifier(MIDDLE))
     return 0
 
 
