@@ -127,6 +127,29 @@ the first extremum from +0.35 to +1.6 mV while the slew-recovery dip stays near
 -8 mV. The step's shape is set by the slew recovery more than by the small-signal
 doublet, and the trim reads it as it is.
 
+The model bench and the solver explain why. At tt the model's hold loop (Cc
+7.97 pF, Rz 642 ohm, gm1 3.18 mS, gm2 6.5 mS with M6's degeneration, beta 0.66)
+has its crossover near 66 MHz and its output poles at 111 MHz, so at this Cc the
+small-signal step is monotonic at every Rz and settles in 41.6 ns. The solver puts
+the two-pole optimum at 414 ohm and 5.76 pF (10.0 ns) and the decompressed sizing
+at 478 ohm and 5.05 pF (7.7 ns), both small signal (``model`` at tt, run
+``/tmp/me_model``). Cc stays at 8 pF because the first stage's noise in hold
+scales as kT/(beta Cc), and the noise row has 17 uV left at the worst corner.
+
+Three sizings nearer the solver's were stepped on transistors at tt (amplifier
+extracted, Rz and Cc scaled in a copy of the netlist, runs in ``/tmp/me_dc``):
+
+#. Cc 7.2 pF with Rz 641, 705 and 770 ohm: the rising slew ends in an overshoot of
+   +20.8, +15.7 and +11.6 mV, settling in 42.5, 41.0 and 30.9 ns.
+#. Cc 6.8 pF with Rz 770 ohm: +25.3 mV, 41.0 ns.
+#. The solver's region, Cc 4.3 pF with Rz 393 and 450 ohm: +192 mV and -18 mV
+   after the slew, 43.4 and 42.1 ns.
+
+With less Cc the first stage slews faster than M7 can charge the load
+(Itail (1 + CL/Cc) exceeds its 800 uA), M6 cuts off and the output overshoots as
+n1 recovers. The decompressed response needs both a smaller Cc and more output
+current, which the noise and power rows do not leave room for.
+
 Frozen trim code slower than mid code at ff_cold (open)
 -------------------------------------------------------
 
