@@ -58,6 +58,21 @@ def top_level(loop_break=False):
     return text
 
 
+def step_deck(header, netlist, code, stimulus, top=None):
+    """benches/step.sp at another code and stimulus, and optionally another top level."""
+    title, body = (ROOT / "benches/step.sp").read_text().split("\n", 1)
+    swaps = [(".param code=8", f".param code={code}"),
+             ("$ROOT/benches/stimulus/step.sp", str(stimulus))]
+    if top is not None:
+        swaps.append((".include $ROOT/netlist/censettle.sp", f".include {top}"))
+    for old, new in swaps:
+        if old not in body:
+            raise ValueError(f"step deck lacks {old}")
+        body = body.replace(old, new)
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
 def run(deck_text, folder, name):
     folder = Path(folder)
     deck = folder / f"{name}.sp"

@@ -335,18 +335,6 @@ class Corner:
 # TRANSISTOR STEPS
 
 
-def step_deck(header, netlist, stimulus_path):
-    title, body = STEP_DECK.read_text().split("\n", 1)
-    swaps = [(".param code=8", f".param code={CODE}"),
-             ("$ROOT/benches/stimulus/step.sp", str(stimulus_path))]
-    for old, new in swaps:
-        if old not in body:
-            raise ValueError(f"step deck lacks {old}")
-        body = body.replace(old, new)
-    body = body.replace("$ROOT", str(deck.ROOT))
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
-
-
 def transistor_step(folder, header, netlist, vdd, direction):
     folder = Path(folder) / f"step_{direction}"
     folder.mkdir(exist_ok=True)
@@ -354,7 +342,7 @@ def transistor_step(folder, header, netlist, vdd, direction):
     samples = stimulus.schedule(levels, stretched)
     stimulus.write(folder / "stimulus.sp", f"model {direction} step clock and input", samples)
     stimulus.write_schedule(folder / "schedule.csv", samples)
-    deck.run(step_deck(header, netlist, folder / "stimulus.sp"), folder, "step")
+    deck.run(deck.step_deck(header, netlist, CODE, folder / "stimulus.sp"), folder, "step")
     table = read_table(folder / "step.txt")
     run = analyse(table, vdd, folder, "schedule.csv", STEP_PAIRS)
     return run, levels

@@ -36,17 +36,7 @@ class Bench:
         return path
 
     def step_deck(self, header, code, stimulus):
-        title, body = STEP_DECK.read_text().split("\n", 1)
-        swaps = [(".param code=8", f".param code={code}"),
-                 ("$ROOT/benches/stimulus/step.sp", f"$ROOT/benches/stimulus/{stimulus}.sp")]
-        if self.top is not None:
-            swaps.append((".include $ROOT/netlist/censettle.sp", f".include {self.top}"))
-        for old, new in swaps:
-            if old not in body:
-                raise ValueError(f"step deck lacks {old}")
-            body = body.replace(old, new)
-        body = body.replace("$ROOT", str(deck.ROOT))
-        return f"{title}\n.include {header}\n.include {self.netlist}\n{body}"
+        return deck.step_deck(header, self.netlist, code, f"{deck.ROOT}/benches/stimulus/{stimulus}.sp", self.top)
 
     def step(self, header, tag, code, vdd, stimulus="step"):
         folder = self.folder / f"{tag}_code{code}"
