@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/censettle.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all gmid stimulus typical test signoff check twopole tolerance convergence cells crossings plots datasheet layout clean
+.PHONY: all gmid stimulus typical test signoff check twopole sine tolerance convergence cells crossings plots datasheet layout clean
 
 all: stimulus
 
@@ -29,9 +29,13 @@ signoff: stimulus layout
 
 check: test signoff
 
-# two-pole (doublet-cancelled) sizing of the same amplifier, for the speed comparison
+# two-pole sizings (zero on the output pole) of the same amplifier on transistors, for the speed comparison
 twopole: stimulus
 	signoff sim benches/crossings.toml twopole --corner tt
+
+# SFDR of a held sine on transistors at the production code, beside the model's
+sine: stimulus
+	signoff sim benches/crossings.toml sine --corner tt,ss_hot
 
 # README plot from the twopole run; needs matplotlib
 plots:

@@ -1,87 +1,105 @@
-"""Two-pole testbench: the same amplifier with its zero on the output pole.
+"""Two-pole testbench: the same amplifier with its zero on the output pole, stepped on transistors.
 
-The doublet-cancelled two-pole sizing puts the nulling zero on the output pole
-and damps the remaining pair (the loop's unity-gain frequency and the pole of Rz
-with the n1 capacitance) for a single overshoot equal to the band. This is the
-starting point of the practical procedure in the thesis's "Discussion" section.
-The sizing is computed from the transistors' small-signal values at the corner,
-drawn with a fixed res_high_po and MIM plates in place of rtrim and ccomp, and
-stepped with the same stimulus as the product at code 8.
+The amplifier is read from the model bench's own hold runs at the corner. For each
+Cc of a sweep the nulling resistor puts the zero on the output pole, the practical
+procedure's starting point in the thesis's "Discussion" section. Each sizing, and
+the solver's decompressed sizing of the same amplifier, is drawn with res_high_po
+units and MIM plates in place of rtrim and ccomp and stepped with the stimulus that
+the product gets at code 8.
 """
 
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from scipy.optimize import brentq
+import numpy as np
 
-from censettle import deck, measure
+from censettle import deck, measure, solver
+from censettle.benches import model
+from censettle.benches.op import read_values
 from censettle.benches.step import BAND
 from censettle.benches.trim import MID_CODE, Bench
+from censettle.trim import PROMINENCE_PER_BAND
 from censettle.waves import report
 
 FULL_SCALE = 0.8
-CS = 2 * 2e-15 * (22.2 + 0.3) ** 2      # two 22.2 um MIM plates
-CONVERTER = 2e-15 * (22.36 + 0.3) ** 2  # the fixture's 1 pF
-WIRE_N1, WIRE_X, WIRE_OUT = 6e-15, 10e-15, 29.5e-15
-MIM_DENSITY, MIM_GROWTH = 2e-15, 0.3    # F/um2, um added to each side by the kit
-PLATES = 4
-UNIT_WIDTH = 1.41
-CALIBRATION_LENGTHS = (9.72, 29.16)
-DEVICES = {"m1": "pfet_01v8_lvt", "m2": "pfet_01v8_lvt", "m4": "nfet_01v8_lvt",
-           "m6": "nfet_01v8_lvt", "m7": "pfet_01v8"}
+SWEEP_PF = (4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0)
+
+# DRAWN PASSIVES
+UNIT_WIDTH = 1.41               # as the rtrim units
+RZ_UNITS = 4                    # in parallel, so every unit stays near the rtrim unit's length
+RESISTOR_LENGTHS = (4.0, 12.0)
+PLATE_MAX = 1.6e-12             # ccomp's own plate
+PLATE_SIDES = (12.0, 20.0, 28.0)
+SIDE_RANGE = (5.0, 30.0)
+CALIBRATION_HZ = 100e3
+RESISTOR = "sky130_fd_pr__res_high_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 @dataclass
-class SmallSignal:
-    gm1: float      # input device on X
-    gm6: float
-    c1: float       # n1
-    cx: float       # X, the amplifier's input
-    cl: float       # output, converter and flipped Cs included
+class Passives:
+    resistor: tuple     # (length, ohm) of two unit-width resistors
+    plate: np.ndarray   # C(side) of one plate, quadratic coefficients, highest power first
 
 
-def damping(band):
-    """Damping of a two-pole step whose single overshoot equals the band."""
-    if not 0 < band < 1:
-        raise ValueError(f"band {band} outside (0, 1)")
-    return -math.log(band) / math.hypot(math.pi, math.log(band))
+@dataclass
+class Drawn:
+    tag: str
+    rz: float
+    cc: float
+    length: float       # of each of RZ_UNITS resistors
+    plates: int
+    side: float
 
 
-def output_pole(values, cc):
-    c1, cl = values.c1, values.cl
-    return values.gm6 * cc / (c1 * cl + cc * (c1 + cl))
+# CALIBRATION
 
 
-def two_pole_sizing(values, band, beta):
-    """Rz and Cc that put the zero on the output pole and damp the rest for the band.
+def calibration_names():
+    return ([f"r{index}_ohm" for index in range(len(RESISTOR_LENGTHS))]
+            + [f"c{index}_f" for index in range(len(PLATE_SIDES))])
 
-    With the zero 1/(Cc (Rz - 1/gm6)) on the output pole, the loop keeps its
-    unity-gain frequency beta gm1/Cc and the pole 1/(Rz C1). A two-pole loop
-    overshoots by the band when that pole is 4 zeta^2 times the unity-gain frequency.
-    """
-    for name in ("gm1", "gm6", "c1", "cl"):
-        if not getattr(values, name) > 0:
-            raise ValueError(f"{name} must be positive")
-    if not 0 < beta <= 1:
-        raise ValueError(f"feedback factor {beta} outside (0, 1]")
-    zeta = damping(band)
 
-    def nulling(cc):
-        return 1 / values.gm6 + 1 / (cc * output_pole(values, cc))
+def calibration_deck(header):
+    lines = ["censettle two-pole: res_high_po and MIM plates at the corner",
+             f".include {header}",
+             "vcal cal 0 dc 0 ac 1"]
+    for index, length in enumerate(RESISTOR_LENGTHS):
+        lines.append(f"vr{index} cal r{index} dc 0")
+        lines.append(f"xr{index} r{index} 0 0 {RESISTOR} w={UNIT_WIDTH} l={length}")
+    for index, side in enumerate(PLATE_SIDES):
+        lines.append(f"vc{index} cal c{index} dc 0")
+        lines.append(f"xc{index} c{index} 0 {MIM} w={side} l={side}")
+    lines += [".control", f"ac lin 1 {CALIBRATION_HZ:g} {CALIBRATION_HZ:g}"]
+    for index in range(len(RESISTOR_LENGTHS)):
+        lines.append(f"let r{index}_ohm = 1 / real(i(vr{index}))")
+    for index in range(len(PLATE_SIDES)):
+        lines.append(f"let c{index}_f = imag(i(vc{index})) / (2 * pi * {CALIBRATION_HZ:g})")
+    lines += [f"print {' '.join(calibration_names())} > calibration.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    def mismatch(cc):
-        return 1 / (nulling(cc) * values.c1) - 4 * zeta ** 2 * beta * values.gm1 / cc
 
-    cc = brentq(mismatch, 1e-14, 1e-10, xtol=1e-18)
-    return nulling(cc), cc
+def read_calibration(path):
+    values = read_values(Path(path), calibration_names())
+    resistors = [(length, values[f"r{index}_ohm"]) for index, length in enumerate(RESISTOR_LENGTHS)]
+    plates = [values[f"c{index}_f"] for index in range(len(PLATE_SIDES))]
+    for name, value in values.items():
+        if value <= 0:
+            raise ValueError(f"calibration {name} reads {value}")
+    if not np.all(np.diff(plates) > 0):
+        raise ValueError("MIM calibration does not grow with the plate")
+    return Passives(tuple(resistors), np.polyfit(PLATE_SIDES, plates, 2))
 
 
 def resistor_length(target, short, long):
     """Length of a unit-width res_high_po for the target, from two calibration resistors."""
     (l1, r1), (l2, r2) = short, long
+    if l1 == l2:
+        raise ValueError("calibration resistors of one length")
     per_um = (r2 - r1) / (l2 - l1)
     heads = r1 - per_um * l1
     if per_um <= 0 or target <= heads:
@@ -89,114 +107,137 @@ def resistor_length(target, short, long):
     return (target - heads) / per_um
 
 
-def plate_side(capacitance, plates=PLATES):
-    side = math.sqrt(capacitance / plates / MIM_DENSITY) - MIM_GROWTH
-    if not 2 < side < 30:
-        raise ValueError(f"{capacitance * 1e12:.2f} pF needs {side:.1f} um plates")
-    return side
+def plate_side(capacitance, fit):
+    """Side of one square plate of the given capacitance, from the fitted C(side)."""
+    roots = np.roots(np.asarray(fit, dtype=float) - np.array([0.0, 0.0, capacitance]))
+    low, high = SIDE_RANGE
+    sides = [root.real for root in roots if abs(root.imag) < 1e-9 and low <= root.real <= high]
+    if len(sides) != 1:
+        raise ValueError(f"{capacitance * 1e12:.3f} pF has no single plate side in {SIDE_RANGE} um")
+    return sides[0]
 
 
-def device_value(name, item):
-    return f"@m.xdut.xota.x{name}.msky130_fd_pr__{DEVICES[name]}[{item}]"
+def draw(tag, rz, cc, passives):
+    plates = math.ceil(cc / PLATE_MAX)
+    length = resistor_length(RZ_UNITS * rz, *passives.resistor)
+    return Drawn(tag, rz, cc, length, plates, plate_side(cc / plates, passives.plate))
 
 
-def op_deck(header, netlist):
-    prints = [device_value(name, item) for name in DEVICES for item in ("gm", "cgg", "cdd", "capbd")]
-    lines = ["censettle two-pole: small-signal values in hold",
-             f".include {header}", f".include {netlist}",
-             f".include {deck.WIRES}", f".include {deck.TOP}",
-             f".param code={MID_CODE}", ".param track=0",
-             f".include {deck.FIXTURE}",
-             "vclk clk_source 0 dc 0", "vinput vin_source 0 dc 0.9",
-             "rhold_level xdut.x vout 1e9",
-             "vcal cal 0 dc 0.1"]
-    for index, length in enumerate(CALIBRATION_LENGTHS):
-        lines.append(f"vcal{index} cal cal{index} dc 0")
-        lines.append(f"xcal{index} cal{index} 0 0 sky130_fd_pr__res_high_po w={UNIT_WIDTH} l={length}")
-    lines += [".control", "op", "print " + " ".join(prints),
-              "print i(vcal0) i(vcal1) v(xdut.x) v(vcm)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+# VARIANT TOP LEVEL
 
 
-def read_op(log):
-    values = {name.lower(): float(value) for name, value in
-              re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)$", log)}
-
-    def get(name, item):
-        key = device_value(name, item)
-        if key not in values:
-            raise ValueError(f"operating point lacks {key}")
-        return values[key]
-
-    def drain(name):
-        return get(name, "cdd") + get(name, "capbd")
-
-    for key in ("i(vcal0)", "i(vcal1)", "v(xdut.x)", "v(vcm)"):
-        if key not in values:
-            raise ValueError(f"operating point lacks {key}")
-    if abs(values["v(xdut.x)"] - values["v(vcm)"]) > 0.05:
-        raise ValueError("the amplifier is not linear in the hold operating point")
-    cx = get("m2", "cgg") + WIRE_X
-    flipped = CS * cx / (CS + cx)
-    small = SmallSignal(gm1=get("m2", "gm"), gm6=get("m6", "gm"),
-                        c1=get("m6", "cgg") + drain("m4") + drain("m1") + WIRE_N1,
-                        cx=cx,
-                        cl=drain("m6") + drain("m7") + WIRE_OUT + CONVERTER + flipped)
-    calibration = [(length, 0.1 / values[f"i(vcal{index})"])
-                   for index, length in enumerate(CALIBRATION_LENGTHS)]
-    return small, calibration
-
-
-def variant_top(length, side):
-    text = deck.TOP.read_text()
-    plates = "\n".join(f"xcc{index} nz vout sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}"
-                       for index in range(PLATES))
-    for pattern, replacement in (
-            (r"(?m)^xrtrim n1 nz .* rtrim$",
-             f"xrz n1 nz vss sky130_fd_pr__res_high_po w={UNIT_WIDTH} l={length:.3f}"),
-            (r"(?m)^xccomp nz vout ccomp$", plates)):
+def variant_top(drawn, text=None):
+    """The top level with rtrim and ccomp replaced by the drawn Rz and Cc."""
+    text = deck.TOP.read_text() if text is None else text
+    units = "\n".join(f"xrz{index} n1 nz vss {RESISTOR} w={UNIT_WIDTH} l={drawn.length:.3f}"
+                      for index in range(RZ_UNITS))
+    plates = "\n".join(f"xcc{index} nz vout {MIM} w={drawn.side:.3f} l={drawn.side:.3f}"
+                       for index in range(drawn.plates))
+    for pattern, replacement in ((r"(?m)^xrtrim n1 nz .* rtrim$", units),
+                                 (r"(?m)^xccomp nz vout ccomp$", plates)):
         text, count = re.subn(pattern, replacement, text)
         if count != 1:
             raise ValueError(f"top level does not match {pattern!r}")
     return text
 
 
+# AMPLIFIER
+
+
+def loop_amplifier(amplifier):
+    """The model bench's amplifier as the solver takes it."""
+    names = ("gm1", "r1", "c1", "gm2", "r2", "c2", "rz", "cc", "beta")
+    values = {name: float(getattr(amplifier, name)) for name in names}
+    return solver.Amplifier(**values, c_load=float(amplifier.load))
+
+
+def sizings(loop, passives, band):
+    drawn = [draw(f"cc{value:g}p", solver.cancelling_rz(loop, value * 1e-12), value * 1e-12, passives)
+             for value in SWEEP_PF]
+    decompressed = solver.decompressed_sizing(loop, band)
+    return drawn, draw("solver", decompressed.rz, decompressed.cc, passives)
+
+
+# READING
+
+
+def figures(run):
+    """Settling into the band and the first two extrema (V from the final value) of the up step."""
+    response = run.responses["up"]
+    turning = measure.extrema(response.time, response.voltage, response.final, response.t_start,
+                              response.t_end, count=2, prominence=PROMINENCE_PER_BAND * BAND, band=BAND)
+    return run.settling["up"], [excursion for _, excursion in turning]
+
+
+def best(settling):
+    """Tag of the fastest settling; a sweep in which nothing settles has no best."""
+    if not settling:
+        raise ValueError("no two-pole settling to choose from")
+    tag = min(settling, key=settling.get)
+    if not math.isfinite(settling[tag]):
+        raise ValueError("no two-pole sizing settles in the hold")
+    return tag
+
+
+def report_run(name, settling, extrema):
+    report(f"settle_{name}_ns", settling * 1e9)
+    report(f"extrema_{name}", len(extrema))
+    for number, excursion in enumerate(extrema, start=1):
+        report(f"peak{number}_{name}_mv", excursion * 1e3)
+
+
 def main():
     env = deck.environment()
     folder = Path(env["SIGNOFF_DIR"])
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     vdd = float(env["SIGNOFF_VDD"])
-    header = Path(env["SIGNOFF_HEADER"])
+    band = BAND / FULL_SCALE
 
-    op_folder = folder / "op"
-    op_folder.mkdir(exist_ok=True)
-    deck.run(op_deck(header, env["SIGNOFF_NETLIST"]), op_folder, "op")
-    small, calibration = read_op((op_folder / "op.log").read_text())
-    beta = CS / (CS + small.cx)
-    rz, cc = two_pole_sizing(small, BAND / FULL_SCALE, beta)
-    length, side = resistor_length(rz, *calibration), plate_side(cc)
+    # Two ngspice runs at once, one thread each and a folder each.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        hold_run = pool.submit(model.run_hold, folder / "hold", header, netlist)
+        calibration_run = pool.submit(model.run_deck, calibration_deck(header), folder / "calibration",
+                                      "calibration")
+        product = pool.submit(Bench(folder, None, netlist).step, header, "product", MID_CODE, vdd,
+                              stimulus="trim")
 
-    top = folder / "censettle_twopole.sp"
-    top.write_text(variant_top(length, side))
-    twopole = Bench(folder, None, env["SIGNOFF_NETLIST"], top=top)
-    product = Bench(folder, None, env["SIGNOFF_NETLIST"])
-    runs = {"twopole": twopole.step(header, "twopole", MID_CODE, vdd, stimulus="trim"),
-            "code8": product.step(header, "product", MID_CODE, vdd, stimulus="trim")}
+        points, _ = model.read_hold(hold_run.result(), netlist)
+        amplifier = min(points, key=lambda item: abs(item.level - model.MIDDLE)).amplifier
+        loop = loop_amplifier(amplifier)
+        passives = read_calibration(calibration_run.result() / "calibration.txt")
+        sweep, decompressed = sizings(loop, passives, band)
 
-    report("gm1_ms", small.gm1 * 1e3)
-    report("gm6_ms", small.gm6 * 1e3)
-    report("c1_pf", small.c1 * 1e12)
-    report("cl_pf", small.cl * 1e12)
-    report("beta", beta)
-    report("rz_twopole_ohm", rz)
-    report("cc_twopole_pf", cc * 1e12)
-    for name, run in runs.items():
-        response = run.responses["up"]
-        report(f"settle_{name}_ns", run.settling["up"] * 1e9)
-        peaks = measure.extrema(response.time, response.voltage, response.final, response.t_start,
-                                response.t_end, count=2, prominence=1e-4, band=BAND)
-        for number, (_, excursion) in enumerate(peaks, start=1):
-            report(f"peak{number}_{name}_mv", excursion * 1e3)
-    report("speedup", runs["twopole"].settling["up"] / runs["code8"].settling["up"])
+        steps = {}
+        for drawn in sweep + [decompressed]:
+            top = folder / f"censettle_{drawn.tag}.sp"
+            top.write_text(variant_top(drawn))
+            variant = Bench(folder, None, netlist, top=top)
+            steps[drawn.tag] = pool.submit(variant.step, header, drawn.tag, MID_CODE, vdd, stimulus="trim")
+        results = {tag: figures(future.result()) for tag, future in steps.items()}
+        product_settling, product_extrema = figures(product.result())
+
+    report("gm1_ms", amplifier.gm1 * 1e3)
+    report("gm2_ms", amplifier.gm2 * 1e3)
+    report("c1_pf", amplifier.c1 * 1e12)
+    report("c2_load_pf", (amplifier.c2 + amplifier.load) * 1e12)
+    report("beta", amplifier.beta)
+    for drawn in sweep:
+        settling, extrema = results[drawn.tag]
+        report(f"rz_{drawn.tag}_ohm", drawn.rz)
+        report(f"settle_{drawn.tag}_small_ns", solver.settle(loop.sized(drawn.rz, drawn.cc), band) * 1e9)
+        report_run(drawn.tag, settling, extrema)
+
+    tag = best({drawn.tag: results[drawn.tag][0] for drawn in sweep})
+    chosen = next(drawn for drawn in sweep if drawn.tag == tag)
+    report("cc_twopole_pf", chosen.cc * 1e12)
+    report("rz_twopole_ohm", chosen.rz)
+    report_run("twopole", *results[tag])
+    report_run("code8", product_settling, product_extrema)
+    report("speedup_vs_twopole", results[tag][0] / product_settling)
+
+    report("rz_solver_ohm", decompressed.rz)
+    report("cc_solver_pf", decompressed.cc * 1e12)
+    report_run("solver", *results["solver"])
     return 0
 
 
