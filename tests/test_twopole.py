@@ -135,8 +135,8 @@ def test_loop_amplifier_carries_the_load():
 # READING
 
 
-def response(points):
-    time = np.linspace(0, 60e-9, 6001)
+def response(points, count=6001):
+    time = np.linspace(0, 60e-9, count)
     voltage = np.interp(time, *zip(*points))
     return Response(time, voltage, 1.3, 10e-9, 55e-9)
 
@@ -147,6 +147,14 @@ def test_figures_give_settling_and_both_extrema_with_their_signs():
     settling, extrema = twopole.figures(run)
     assert settling == pytest.approx(26.5e-9)
     assert extrema == [pytest.approx(2.0e-3, abs=1e-6), pytest.approx(-1.0e-3, abs=1e-6)]
+
+
+def test_extrema_wait_for_the_slew():
+    # a charge-sharing kick at the hold start, then a slew that jumps the band between two samples
+    up = response([(0, 0.5), (10e-9, 0.5), (10.3e-9, 0.45), (10.6e-9, 0.52), (19.9e-9, 1.2950),
+                   (20e-9, 1.3050), (22e-9, 1.3400), (30e-9, 1.2960), (40e-9, 1.3), (60e-9, 1.3)], count=601)
+    run = StepRun(held=[], responses={"up": up}, settling={"up": 36e-9}, margin={})
+    assert twopole.figures(run)[1] == [pytest.approx(40e-3, abs=1e-6), pytest.approx(-4e-3, abs=1e-6)]
 
 
 def test_monotonic_step_has_no_extrema():

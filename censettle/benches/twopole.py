@@ -26,6 +26,9 @@ from censettle.trim import PROMINENCE_PER_BAND
 from censettle.waves import report
 
 FULL_SCALE = 0.8
+# Extrema are read once the output has slewed to within 5% of the step, because the
+# band can fall between two samples of a fast slew and the hold opens with charge-sharing kicks.
+ARRIVAL = 0.05 * FULL_SCALE
 SWEEP_PF = (4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0)
 
 # DRAWN PASSIVES
@@ -162,10 +165,10 @@ def sizings(loop, passives, band):
 
 
 def figures(run):
-    """Settling into the band and the first two extrema (V from the final value) of the up step."""
+    """Settling into the band and the first two extrema after the slew (V from the final value)."""
     response = run.responses["up"]
     turning = measure.extrema(response.time, response.voltage, response.final, response.t_start,
-                              response.t_end, count=2, prominence=PROMINENCE_PER_BAND * BAND, band=BAND)
+                              response.t_end, count=2, prominence=PROMINENCE_PER_BAND * BAND, band=ARRIVAL)
     return run.settling["up"], [excursion for _, excursion in turning]
 
 
