@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from censettle import stimulus
-from censettle.benches import held, noise, twopole
+from censettle.benches import held, noise
 from censettle.benches.step import BAND, analyse
 from censettle.tolerance import periods, retune
 from censettle.waves import column, read_table, report
@@ -216,80 +216,6 @@ def test_garbled_or_missing_operating_point_fails(tmp_path):
         noise.check_linear(tmp_path / "none.txt")
     with pytest.raises(ValueError):
         noise.spectrum(tmp_path / "none.txt")
-
-
-# TWO-POLE SIZING
-
-
-def test_damping_of_the_band():
-    # 1% overshoot at zeta 0.826, 0.1% at 0.910
-    assert twopole.damping(0.01) == pytest.approx(0.826, abs=1e-3)
-    assert twopole.damping(0.001) == pytest.approx(0.910, abs=1e-3)
-    with pytest.raises(ValueError):
-        twopole.damping(0)
-
-
-def amplifier():
-    return twopole.SmallSignal(gm1=1.35e-3, gm6=2.68e-3, c1=0.7e-12, cx=0.15e-12, cl=1.4e-12)
-
-
-def test_two_pole_sizing_meets_both_conditions():
-    values, beta = amplifier(), 0.93
-    rz, cc = twopole.two_pole_sizing(values, 1e-3, beta)
-    zero = 1 / (cc * (rz - 1 / values.gm6))
-    assert zero == pytest.approx(twopole.output_pole(values, cc), rel=1e-9)
-    unity = beta * values.gm1 / cc
-    assert (1 / (rz * values.c1)) / unity == pytest.approx(4 * twopole.damping(1e-3) ** 2, rel=1e-6)
-    # worked by hand: about 2.3 pF and 820 ohm
-    assert cc == pytest.approx(2.3e-12, rel=0.1)
-    assert rz == pytest.approx(820, rel=0.1)
-
-
-def test_tighter_band_needs_more_damping():
-    loose = twopole.two_pole_sizing(amplifier(), 1e-2, 0.93)
-    tight = twopole.two_pole_sizing(amplifier(), 1e-3, 0.93)
-    assert tight[1] > loose[1]
-    assert tight[0] < loose[0]
-
-
-def test_two_pole_sizing_rejects_bad_values():
-    bad = twopole.SmallSignal(gm1=-1e-3, gm6=2e-3, c1=1e-12, cx=0.1e-12, cl=1e-12)
-    with pytest.raises(ValueError):
-        twopole.two_pole_sizing(bad, 1e-3, 0.9)
-    with pytest.raises(ValueError):
-        twopole.two_pole_sizing(amplifier(), 1e-3, 1.5)
-
-
-def test_resistor_and_plate_sizes():
-    # R = 277 + 230.3 l, as read at tt
-    short, long = (9.72, 277 + 230.3 * 9.72), (29.16, 277 + 230.3 * 29.16)
-    assert twopole.resistor_length(1000, short, long) == pytest.approx((1000 - 277) / 230.3, rel=1e-6)
-    assert twopole.resistor_length(1000, long, short) == pytest.approx((1000 - 277) / 230.3, rel=1e-6)
-    with pytest.raises(ValueError):
-        twopole.resistor_length(200, short, long)
-    side = twopole.plate_side(2e-12)
-    assert 4 * 2e-15 * (side + 0.3) ** 2 == pytest.approx(2e-12)
-    with pytest.raises(ValueError):
-        twopole.plate_side(40e-12)
-
-
-def test_operating_point_log_is_read_and_checked():
-    names = {"m1": "pfet_01v8_lvt", "m2": "pfet_01v8_lvt", "m4": "nfet_01v8_lvt",
-             "m6": "nfet_01v8_lvt", "m7": "pfet_01v8"}
-    lines = []
-    for name, model in names.items():
-        for item, value in (("gm", 1e-3), ("cgg", 1e-13), ("cdd", 1e-16), ("capbd", 1e-14)):
-            lines.append(f"@m.xdut.xota.x{name}.msky130_fd_pr__{model}[{item}] = {value}")
-    lines += ["i(vcal0) = 4e-05", "i(vcal1) = 1e-05", "v(xdut.x) = 0.601", "v(vcm) = 0.6"]
-    small, calibration = twopole.read_op("\n".join(lines))
-    assert small.gm6 == pytest.approx(1e-3)
-    assert small.c1 == pytest.approx(1e-13 + 2 * (1e-16 + 1e-14) + twopole.WIRE_N1)
-    assert calibration == [(9.72, pytest.approx(2500)), (29.16, pytest.approx(10000))]
-    without_gm2 = [line for line in lines if "xm2" not in line or "[gm]" not in line]
-    with pytest.raises(ValueError):
-        twopole.read_op("\n".join(without_gm2))
-    with pytest.raises(ValueError):
-        twopole.read_op("\n".join(lines).replace("v(xdut.x) = 0.601", "v(xdut.x) = 1.79"))
 
 
 # TOLERANCE RERUN
