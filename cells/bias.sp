@@ -18,12 +18,12 @@ xsink8 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xsink9 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS DIODE
-* 100 uA at 0.89 uA/um, the density that M5 and M7 mirror; low enough for M5 to keep
-* its headroom at ss, 1.7 V and -40 C
-xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=112.5 l=1 nf=5 ad=16.31 as=19.57 pd=113.9 ps=136.7
+* 100 uA at 0.83 uA/um, the density that M5 and M7 mirror. It is low enough for M5 to
+* keep 0.2 V at ss, 1.7 V and -40 C, and for M7 at ss, 1.7 V and 125 C with 1.3 V out.
+xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=5 ad=17.4 as=20.88 pd=121.5 ps=145.7
 
 * VBP DECOUPLING
-* 5.1 pF of MIM to vdd with the 6.8 pF of the M5 and M7 gates, on the diode's 0.9 kohm: a
+* 5.1 pF of MIM to vdd with the 7.6 pF of the M5 and M7 gates, on the diode's 0.9 kohm: a
 * pole near 14 MHz. No series resistor: each step kicks vbp through M7's Cgd, and the
 * 11 ns time constant lets it recover well inside the hold. A 2 kohm filter left a 35 ns
 * tail that moved the held output by up to 1 mV.
@@ -33,12 +33,12 @@ xdecouple_vbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xdecouple_vbp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * VCM DECOUPLING
-* four 25 um plates, 5.1 pF, 5 ns with the 1 kohm source. The input pair's Cgs kicks vcm
-* at every step, and a larger capacitor would hold that kick past the end of the hold.
+* Two 25 um plates, 2.55 pF. The input pair's gate adds about 5 pF, so vcm recovers
+* with about 8 ns on the 1 kohm source. The pair turns back on at the end of every
+* slew and pulls vcm by up to 6 mV, and with four plates that kick still moved the
+* held output by 0.7 mV at the end of the hold at ss and 125 C.
 * The metal-3 plate (c1) on vss shorts its substrate parasitic.
 xdecouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xdecouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xdecouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xdecouple3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 .ends bias

@@ -18,20 +18,22 @@ xr3 s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=12
 xr4 s4 vss vss sky130_fd_pr__res_high_po w=5.73 l=12
 
 * TAIL
-* 400 uA, four times the vbp diode, gm/ID about 11
-xm5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=450 l=1 nf=24 ad=65.25 as=70.69 pd=457 ps=495
+* 420 uA, 4.2 times the vbp diode, gm/ID about 11. The rising full-scale step slews on
+* this current into Cc, so it is raised together with M7 as far as the power allows.
+xm5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=504 l=1 nf=24 ad=73.08 as=79.17 pd=511 ps=553.5
 
 * SECOND STAGE
-* 800 uA for the rising slew into Cc and the hold load. M6 at gm/ID about 15 keeps n1
+* 840 uA for the rising slew into Cc and the hold load. At ss and 125 C the slew leaves
+* M6 about 100 uA, so M7 follows M5 to keep M6 on. M6 at gm/ID about 15 keeps n1
 * low; 57 ohm in its source (gm6 R about 0.7) brings its excess noise from about 2.7
-* to 2.0 times 4kT gm. M7, eight times the vbp diode, gives gm7 of 8.8 mS, below the
+* to 2.0 times 4kT gm. M7, 8.4 times the vbp diode, gives gm7 of about 9 mS, below the
 * 12 mS of M6.
 xm6 vout n1 s6 vss sky130_fd_pr__nfet_01v8 w=384 l=0.8 nf=16 ad=55.68 as=62.64 pd=388.6 ps=437.2
 xrs6_0 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_1 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_2 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_3 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
-xm7 vout vbp vdd vdd sky130_fd_pr__pfet_01v8 w=900 l=1 nf=45 ad=130.5 as=133.4 pd=913 ps=933.3
+xm7 vout vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1008 l=1 nf=45 ad=146.2 as=149.4 pd=1021 ps=1043.7
 
 * OUTPUT LOAD
 * 4.9 pF raises the second stage's effective load and so lowers its kT/C noise in hold
