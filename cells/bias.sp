@@ -33,12 +33,12 @@ xdecouple_vbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xdecouple_vbp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * VCM DECOUPLING
-* Two 25 um plates, 2.55 pF. The input pair's gate adds about 5 pF, so vcm recovers
-* with about 8 ns on the 1 kohm source. The pair turns back on at the end of every
-* slew and pulls vcm by up to 6 mV, and with four plates that kick still moved the
-* held output by 0.7 mV at the end of the hold at ss and 125 C.
+* One 25 um plate, 1.3 pF. The input pair's gate adds about 5 pF, so vcm recovers
+* with about 6 ns on the 1 kohm source. The pair turns back on at the end of every
+* slew and pulls vcm by up to 7 mV, and the held output moves by about twice that
+* error. With four plates the kick still moved it by 0.7 mV at the end of the hold at
+* ss and 125 C. No plate at all puts the output noise over its limit at ff and 125 C.
 * The metal-3 plate (c1) on vss shorts its substrate parasitic.
 xdecouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xdecouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 .ends bias
