@@ -221,3 +221,65 @@ check that X sits at vcm, so ``dc_gain`` gave no value at any corner and signoff
 could not count the fault as caught (first full run). The bench now prints X's
 and the output's offsets with the probe's gain, which reads 7e-5 for the railed
 loop, and the fault fails ``dc_gain`` as it should (``tests/test_op.py``).
+
+Slow settling and load headroom at the slow corners
+---------------------------------------------------
+
+At ss_hot the production trim froze code 4, which left the 0.1% band 1.07 ns before
+the end of the hold, and the endpoint INL read 0.655 mV. We ran the step at that
+code with the internal nodes and the drain currents of M1 to M7 saved (run
+``/tmp/amp2_s1_sshot_c4``, amplifier, trim resistor and Cc extracted, the other
+cells schematic). The rising full-scale step went through four phases:
+
+- The flip pulls X down to 0.2 V, so M2 takes the whole tail current, and the tail
+  node drops by 0.2 V and pulls ``vcm`` down by 21 mV.
+- The output slews from 3 to 24 ns at 31 to 33 V/us. M5 gives 390 to 400 uA, but M1
+  conducts again as X rises, so only 300 to 320 uA reaches Cc (8.8 pF at the high
+  capacitor corner). M6 keeps about 100 uA throughout, so the first stage sets the
+  rate and M7 has little to spare.
+- The slew recovery rings to +2.6 and -1.5 mV by 32 ns.
+- A slow tail of +0.8 to +1.0 mV lasts to the end of the hold. The pair turns back on
+  at the end of the slew, its gate charge pulls ``vcm`` 6 mV high, and ``vcm``
+  recovers through its 1 kohm source with about 9 ns, because the pair's gate adds
+  about 5 pF to the 5.1 pF of MIM. The held output moves with the ``vcm`` error.
+
+At ss_cold and code 4 (run ``/tmp/amp2_s0_sscold_c4``) the slew is the same, with M6
+down to 70 uA, and an overdamped approach from -17 mV at 23 ns enters the band at
+39.7 ns. Slew current alone buys little here. M5 and M7 must grow together, and the
+power margin at tt pays for about 5% of both, about 1 ns of slew. The ``vcm`` tail
+was the larger term.
+
+The attempts, each at ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Result
+   * - ``vcm`` on two plates (2.55 pF), code 4
+     - ``/tmp/amp2_e1_vcm2``
+     - band left at 30.2 ns (14.8 ns margin), 0.483 mV off at the end of the hold
+   * - ``vcm`` with no plate, code 4
+     - ``/tmp/amp2_e1_vcm0``, ``/tmp/amp2_n_vcm0_ffhot``
+     - 0.369 mV off at the end, but the output noise reads 151.3 uV at ff_hot
+   * - M5 at 4.2 and M7 at 8.4 times the ``vbp`` diode, the diode at 0.83 uA/um,
+       ``vcm`` on two plates
+     - ``/tmp/amp2_inlA_sshot``, ``/tmp/amp2_sA_sshot_c4``
+     - INL 0.443 mV at code 3. At code 4 the band is left at 35.4 ns and the end
+       error is 0.241 mV
+   * - As above, ``vcm`` on one plate (1.3 pF)
+     - ``/tmp/amp2_inlB_sshot``
+     - INL 0.344 mV at code 3
+
+The last variant is kept. The lower density of the ``vbp`` diode also brings M7's
+VDSsat down, so ``load_headroom`` at ss_hot reads 0.2042 V and M5 keeps 0.2065 V at
+ss_cold (``op`` at every corner, run ``/tmp/amp2_opA``). The supply power at tt is
+2.572 mW (``step``, run ``/tmp/amp2_stepA_tt``), and the output noise at 125 C is
+at most 146.6 uV, at ff (``noise``, runs ``/tmp/amp2_nB_*``).
+
+What is left at ss_hot is ``vbp``. M7's Cgd kicks it up by about 4 mV during the slew,
+and it recovers with about 14 ns, so at code 3 the output is still 0.40 mV high at the
+end of the hold (run ``/tmp/amp2_sB_sshot_c3``). Less MIM on ``vbp`` shortens the
+recovery but raises the kick and the bias noise, and more diode current would need
+power that is no longer there.
