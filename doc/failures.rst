@@ -273,10 +273,77 @@ The attempts, each at ss_hot:
      - INL 0.344 mV at code 3
 
 The last variant is kept. The lower density of the ``vbp`` diode also brings M7's
-VDSsat down, so ``load_headroom`` at ss_hot reads 0.2042 V and M5 keeps 0.2065 V at
-ss_cold (``op`` at every corner, run ``/tmp/amp2_opA``). The supply power at tt is
-2.572 mW (``step``, run ``/tmp/amp2_stepA_tt``), and the output noise at 125 C is
-at most 146.6 uV, at ff (``noise``, runs ``/tmp/amp2_nB_*``).
+VDSsat down, which mends ``load_headroom`` at ss_hot. Its rows, each from one
+``signoff sim`` run of the bench at the corner (amplifier, trim resistor and Cc
+extracted, the other cells schematic), or from ``signoff run`` of the amplifier's
+own configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Run
+   * - ``inl`` at ss_hot, code 3
+     - 0.344 mV
+     - at most 0.4 mV
+     - ``/tmp/amp2_inlB_sshot``
+   * - ``inl`` at ss_cold, code 3
+     - 0.197 mV
+     - at most 0.4 mV
+     - ``/tmp/amp2_inlB_sscold``
+   * - ``settling`` at ss_hot, ss_cold, ff_cold, ff_hot
+     - 14.80, 6.26, 18.85, 18.44 ns
+     - at least 0
+     - ``/tmp/amp2_trimB_*``
+   * - ``phase_margin`` (hold), lowest at ff_cold
+     - 75.1 deg
+     - at least 40 deg
+     - ``/tmp/amp2_trimB_ffcold``
+   * - ``track_stability``, lowest at ff_cold
+     - 50.2 deg
+     - at least 40 deg
+     - ``/tmp/amp2_trimB_ffcold``
+   * - ``trim_vs_mid`` at ff_cold and ff_hot
+     - 2.20 and 12.69 ns
+     - at least 0
+     - ``/tmp/amp2_trimB_ffcold``, ``/tmp/amp2_trimB_ffhot``
+   * - ``load_headroom`` at ss_hot
+     - 0.2042 V
+     - at least 0.2 V
+     - ``/tmp/amp2_opA``
+   * - ``tail_headroom`` at ss_cold
+     - 0.2065 V
+     - at least 0.2 V
+     - ``/tmp/amp2_opA``
+   * - ``m1_headroom``, lowest at ff_hot
+     - 0.2074 V
+     - at least 0.1 V
+     - ``/tmp/amp2_opA``
+   * - ``dc_gain``, lowest at ff_hot
+     - 2450
+     - at least 2000
+     - ``/tmp/amp2_opA``
+   * - ``power`` at tt
+     - 2.572 mW
+     - at most 2.7 mW
+     - ``/tmp/amp2_stepA_tt``
+   * - ``noise`` at 125 C, highest at ff
+     - 146.6 uV
+     - at most 150 uV
+     - ``/tmp/amp2_nB_*``
+   * - ``startup`` at ss_cold, ss_hot, ff_hot
+     - 100, 100, 0 ns
+     - at least 0
+     - ``/tmp/amp2_startB_*``
+   * - ``ota`` configuration (DRC, LVS, ``dc_gain``)
+     - SIGNOFF PASS, 2551
+     - at least 2000
+     - ``/tmp/amp2_ota_signoff``
+
+At ff_hot the output is within 0.1 mV at the first read but not at the read before
+it, so the start-up margin is one clock period less than at the slow corners.
 
 What is left at ss_hot is ``vbp``. M7's Cgd kicks it up by about 4 mV during the slew,
 and it recovers with about 14 ns, so at code 3 the output is still 0.40 mV high at the
