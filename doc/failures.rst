@@ -293,8 +293,12 @@ own configuration:
      - 0.197 mV
      - at most 0.4 mV
      - ``/tmp/amp2_inlB_sscold``
-   * - ``settling`` at ss_hot, ss_cold, ff_cold, ff_hot
-     - 14.80, 6.26, 18.85, 18.44 ns
+   * - ``inl`` at tt (code 7) and ff_hot (code 11)
+     - 0.167 and 0.203 mV
+     - at most 0.4 mV
+     - ``/tmp/amp2_inlB_tt``, ``/tmp/amp2_inlB_ffhot``
+   * - ``settling`` at tt, ss_hot, ss_cold, ff_cold, ff_hot
+     - 17.96, 14.80, 6.26, 18.85, 18.44 ns
      - at least 0
      - ``/tmp/amp2_trimB_*``
    * - ``phase_margin`` (hold), lowest at ff_cold
@@ -305,10 +309,10 @@ own configuration:
      - 50.2 deg
      - at least 40 deg
      - ``/tmp/amp2_trimB_ffcold``
-   * - ``trim_vs_mid`` at ff_cold and ff_hot
-     - 2.20 and 12.69 ns
+   * - ``trim_vs_mid`` at tt, ff_cold and ff_hot
+     - 1.55, 2.20 and 12.69 ns
      - at least 0
-     - ``/tmp/amp2_trimB_ffcold``, ``/tmp/amp2_trimB_ffhot``
+     - ``/tmp/amp2_trimB_*``
    * - ``load_headroom`` at ss_hot
      - 0.2042 V
      - at least 0.2 V
