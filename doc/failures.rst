@@ -257,10 +257,10 @@ The attempts, each at ss_hot:
    * - Change
      - Run
      - Result
-   * - ``vcm`` on two plates (2.55 pF), code 4
+   * - ``vcm`` on two plates (2.55 pF), amplifier unchanged, code 4
      - ``/tmp/amp2_e1_vcm2``
      - band left at 30.2 ns (14.8 ns margin), 0.483 mV off at the end of the hold
-   * - ``vcm`` with no plate, code 4
+   * - ``vcm`` with no plate, amplifier unchanged, code 4
      - ``/tmp/amp2_e1_vcm0``, ``/tmp/amp2_n_vcm0_ffhot``
      - 0.369 mV off at the end, but the output noise reads 151.3 uV at ff_hot
    * - M5 at 4.2 and M7 at 8.4 times the ``vbp`` diode, the diode at 0.83 uA/um,
@@ -346,8 +346,10 @@ own configuration:
      - at least 2000
      - ``/tmp/amp2_ota_signoff``
 
-At ff_hot the output is within 0.1 mV at the first read but not at the read before
-it, so the start-up margin is one clock period less than at the slow corners.
+The production trim now freezes code 3 at the slow corners, code 7 at tt and code 11
+at the fast corners. At ff_hot the output is within 0.1 mV at the first read but not
+at the read before it, so the start-up margin is one clock period less than at the
+slow corners.
 
 What is left at ss_hot is ``vbp``. M7's Cgd kicks it up by about 4 mV during the slew,
 and it recovers with about 14 ns, so at code 3 the output is still 0.40 mV high at the
