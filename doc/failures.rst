@@ -293,10 +293,10 @@ own configuration:
      - 0.197 mV
      - at most 0.4 mV
      - ``/tmp/amp2_inlB_sscold``
-   * - ``inl`` at tt (code 7) and ff_hot (code 11)
-     - 0.167 and 0.203 mV
+   * - ``inl`` at tt (code 7), ff_cold and ff_hot (code 11)
+     - 0.167, 0.069 and 0.203 mV
      - at most 0.4 mV
-     - ``/tmp/amp2_inlB_tt``, ``/tmp/amp2_inlB_ffhot``
+     - ``/tmp/amp2_inlB_tt``, ``/tmp/amp2_inlB_ffcold``, ``/tmp/amp2_inlB_ffhot``
    * - ``settling`` at tt, ss_hot, ss_cold, ff_cold, ff_hot
      - 17.96, 14.80, 6.26, 18.85, 18.44 ns
      - at least 0
@@ -329,6 +329,10 @@ own configuration:
      - 2450
      - at least 2000
      - ``/tmp/amp2_opA``
+   * - ``hold``, highest at ff_hot (code 8)
+     - 4.74 mV
+     - at most 10 mV
+     - ``/tmp/amp2_stepB_*``, ``/tmp/amp2_stepA_tt``
    * - ``power`` at tt
      - 2.572 mW
      - at most 2.7 mW
@@ -341,6 +345,10 @@ own configuration:
      - 100, 100, 0 ns
      - at least 0
      - ``/tmp/amp2_startB_*``
+   * - ``offset_sigma`` at tt, 20 mismatch samples
+     - 0.0096 mV
+     - at most 3 mV
+     - ``/tmp/amp2_offB_tt``
    * - ``ota`` configuration (DRC, LVS, ``dc_gain``)
      - SIGNOFF PASS, 2551
      - at least 2000
