@@ -51,9 +51,10 @@ def plot_steps(pyplot, spec, out):
     figure, axes = pyplot.subplots(1, len(shown), figsize=(9, 2.8), dpi=100, sharey=True)
     for axis, corner in zip(axes, shown):
         code = frozen_code(spec, corner)
-        for number in sorted({code, MID_CODE}):
+        for number, label in ((code, "trimmed"), (MID_CODE, "mid")):
+            if label == "mid" and code == MID_CODE:
+                continue
             time, error, settling = rising_step(spec / "trim" / corner / f"corner_code{number}", SUPPLY[corner])
-            label = "trimmed" if number == code else "mid"
             settled = f"{settling:.1f} ns" if np.isfinite(settling) else "not settled"
             axis.plot(time, error, linewidth=1, label=f"code {number} ({label}), {settled}")
         for bound in (BAND, -BAND):
