@@ -293,40 +293,63 @@ class StaticTransfer:
 
 
 class Switch:
-    """On-resistance of S1 against signal level, from a DC sweep."""
+    """S1 in track against signal level, from the sampler's sweep: its on-resistance and
+    the capacitance on either side of it (input on vin, plate on the bottom plate, Cs
+    included), in F.
+    """
 
-    def __init__(self, level, resistance):
+    def __init__(self, level, resistance, input, plate):
         level = np.asarray(level, dtype=float)
-        resistance = np.asarray(resistance, dtype=float)
-        if level.ndim != 1 or level.size < 2 or level.shape != resistance.shape:
-            raise ValueError("switch sweep needs matching level and resistance")
-        if not (np.all(np.isfinite(level)) and np.all(np.isfinite(resistance))):
+        columns = [np.asarray(item, dtype=float) for item in (resistance, input, plate)]
+        if level.ndim != 1 or level.size < 2 or any(item.shape != level.shape for item in columns):
+            raise ValueError("switch sweep needs matching level, resistance and capacitances")
+        if not all(np.all(np.isfinite(item)) for item in [level] + columns):
             raise ValueError("switch sweep holds a non-finite value")
-        if np.any(np.diff(level) <= 0) or np.any(resistance <= 0):
-            raise ValueError("switch sweep must rise in level with positive resistance")
-        self.level, self.resistance = level, resistance
+        if np.any(np.diff(level) <= 0):
+            raise ValueError("switch sweep must rise in level")
+        if any(np.any(item <= 0) for item in columns):
+            raise ValueError("switch sweep needs positive resistance and capacitances")
+        self.level = level
+        self.resistance, self.input, self.plate = columns
 
     def at(self, level):
         return np.interp(level, self.level, self.resistance)
+
+    def input_at(self, level):
+        return np.interp(level, self.level, self.input)
+
+    def plate_at(self, level):
+        return np.interp(level, self.level, self.plate)
 
     @property
     def change(self):
         return float(self.resistance.max() - self.resistance.min())
 
 
-def track(switch, source, capacitance, signal, times, window=20e-9, step=STEP):
+def track(switch, source, signal, times, window=20e-9, step=STEP):
     """Bottom-plate voltage at times, tracking signal(t) through the source and S1.
 
-    Each sample starts window before its instant on the signal, which is many time
-    constants, so the start is forgotten.
+    Two nodes: vin with its own capacitance behind the source, and the bottom plate
+    behind S1. Both capacitances and S1 follow the level, so the current that the
+    source carries is drawn nonlinearly before S1 is reached. Each sample starts
+    window before its instant on the signal, which is many time constants, so the
+    start is forgotten.
     """
-    _positive("capacitance", capacitance)
+    _positive("source", source)
     times = np.asarray(times, dtype=float)
     start = times - window
-    state = np.asarray(signal(start), dtype=float)
+    state = np.array([signal(start), signal(start)], dtype=float)
 
-    def derivative(offset, voltage):
-        return (signal(start + offset) - voltage) / ((source + switch.at(voltage)) * capacitance)
+    # S1 with the smaller capacitance is the fast pole; the step is kept below it so
+    # that Runge-Kutta stays stable at a low resistance.
+    fastest = np.min(switch.resistance * switch.input * switch.plate / (switch.input + switch.plate))
+    step = min(step, fastest / 2)
+
+    def derivative(offset, state):
+        vin, plate = state
+        drawn = (signal(start + offset) - vin) / source
+        through = (vin - plate) / switch.at(plate)
+        return np.array([(drawn - through) / switch.input_at(vin), through / switch.plate_at(plate)])
 
     count = int(math.ceil(window / step))
     step = window / count
@@ -337,7 +360,7 @@ def track(switch, source, capacitance, signal, times, window=20e-9, step=STEP):
         k3 = derivative(offset + step / 2, state + step / 2 * k2)
         k4 = derivative(offset + step, state + step * k3)
         state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-    return state
+    return state[1]
 
 
 def ktc_samples(temperature_c, capacitance, count, seed):

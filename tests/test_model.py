@@ -228,25 +228,121 @@ def sine(amplitude=0.4, middle=0.9, signal_bin=BIN):
     return signal, frequency
 
 
-def test_flat_switch_tracks_as_a_first_order_lag():
+def flat_switch(resistance=20.0, input=1e-12, plate=4e-12, levels=(0.4, 1.4)):
+    return Switch(levels, [resistance] * 2, [input] * 2, [plate] * 2)
+
+
+def harmonic_db(relative):
+    return -20 * np.log10(relative)
+
+
+def test_flat_switch_tracks_as_a_two_node_ladder():
     signal, frequency = sine()
-    switch = Switch([0.4, 1.4], [20.0, 20.0])
     times = np.arange(64) / RATE
-    tracked = track(switch, 100.0, 4e-12, signal, times)
-    lag = 2 * np.pi * frequency * 120.0 * 4e-12
-    response = 1 / (1 + 1j * lag)
+    tracked = track(flat_switch(), 100.0, signal, times)
+    s = 2j * np.pi * frequency
+    response = 1 / (1 + s * (100.0 * 5e-12 + 20.0 * 4e-12) + s ** 2 * 100.0 * 20.0 * 1e-12 * 4e-12)
     expected = 0.9 + 0.4 * np.abs(response) * np.sin(2 * np.pi * frequency * times + np.angle(response))
     assert tracked == pytest.approx(expected, abs=2e-6)
 
 
 @pytest.mark.parametrize("slope", [20.0, -20.0])
 def test_switch_slope_makes_the_expected_second_harmonic(slope):
-    # R = R0 + k (v - mid) gives a second harmonic of k A^2 w C / 2
+    # R = R0 + k (v - mid) gives a second harmonic of k A w Cb / 2 of the signal
     signal, frequency = sine()
-    switch = Switch([0.4, 1.4], [50.0 - 0.5 * slope, 50.0 + 0.5 * slope])
-    tracked = track(switch, 0.0, 4e-12, signal, np.arange(RECORD) / RATE)
-    expected = 20 * np.log10(2 / (abs(slope) * 0.4 * 2 * np.pi * frequency * 4e-12))
+    switch = Switch([0.4, 1.4], [50.0 - 0.5 * slope, 50.0 + 0.5 * slope], [1e-12] * 2, [4e-12] * 2)
+    tracked = track(switch, 100.0, signal, np.arange(RECORD) / RATE)
+    expected = harmonic_db(abs(slope) * 0.4 * 2 * np.pi * frequency * 4e-12 / 2)
     assert sfdr_db(tracked, BIN) == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("slope", [1e-12, -1e-12])
+def test_input_capacitance_slope_makes_the_expected_second_harmonic(slope):
+    # C = C0 + k (v - mid) on vin draws k A^2 w / 2 at twice the signal through the source
+    signal, frequency = sine()
+    switch = Switch([0.4, 1.4], [20.0] * 2, [1e-12 - 0.5 * slope, 1e-12 + 0.5 * slope], [4e-12] * 2)
+    tracked = track(switch, 100.0, signal, np.arange(RECORD) / RATE)
+    expected = harmonic_db(100.0 * abs(slope) * 0.4 * 2 * np.pi * frequency / 2)
+    assert sfdr_db(tracked, BIN) == pytest.approx(expected, abs=0.3)
+
+
+def test_plate_capacitance_slope_acts_through_source_and_switch():
+    signal, frequency = sine()
+    switch = Switch([0.4, 1.4], [20.0] * 2, [1e-12] * 2, [3e-12, 5e-12])
+    tracked = track(switch, 100.0, signal, np.arange(RECORD) / RATE)
+    expected = harmonic_db(120.0 * 2e-12 * 0.4 * 2 * np.pi * frequency / 2)
+    assert sfdr_db(tracked, BIN) == pytest.approx(expected, abs=0.3)
+
+
+def test_capacitance_and_resistance_slopes_cancel_or_add_by_sign():
+    # the delay is Rs C(v) + R(v) Cb; a rising C is cancelled by R falling at Rs k / Cb
+    signal, frequency = sine()
+    times = np.arange(RECORD) / RATE
+    capacitance = [0.5e-12, 1.5e-12]
+    alone = sfdr_db(track(Switch([0.4, 1.4], [50.0] * 2, capacitance, [4e-12] * 2), 100.0, signal, times), BIN)
+    falling = Switch([0.4, 1.4], [62.5, 37.5], capacitance, [4e-12] * 2)
+    rising = Switch([0.4, 1.4], [37.5, 62.5], capacitance, [4e-12] * 2)
+    assert sfdr_db(track(falling, 100.0, signal, times), BIN) > alone + 20
+    assert sfdr_db(track(rising, 100.0, signal, times), BIN) == pytest.approx(alone - 6.02, abs=0.3)
+
+
+@pytest.mark.parametrize("level, resistance, input, plate", [
+    ([0.5, 1.3], [10.0, 10.0], [1e-12], [4e-12, 4e-12]),
+    ([0.5, 1.3], [10.0, 10.0], [1e-12, 0.0], [4e-12, 4e-12]),
+    ([0.5, 1.3], [10.0, 10.0], [1e-12, 1e-12], [4e-12, -4e-12]),
+    ([0.5, 1.3], [10.0, float("nan")], [1e-12, 1e-12], [4e-12, 4e-12]),
+    ([1.3, 0.5], [10.0, 10.0], [1e-12, 1e-12], [4e-12, 4e-12]),
+    ([0.5], [10.0], [1e-12], [4e-12]),
+])
+def test_garbled_switch_sweep_fails(level, resistance, input, plate):
+    with pytest.raises(ValueError):
+        Switch(level, resistance, input, plate)
+
+
+def test_switch_without_capacitance_fails():
+    with pytest.raises(TypeError):
+        Switch([0.5, 1.3], [10.0, 10.0])
+
+
+def test_track_refuses_a_source_of_zero():
+    signal, _ = sine()
+    with pytest.raises(ValueError):
+        track(flat_switch(), 0.0, signal, np.arange(8) / RATE)
+
+
+def write_switch_sweep(folder, levels, resistance, input, plate, swept=None):
+    swept = levels if swept is None else swept
+    rows = ["v(level) v(level) resistance"] + [f"{v} {v} {r}" for v, r in zip(levels, resistance)]
+    (folder / "switch.txt").write_text("\n".join(rows) + "\n")
+    rows = ["frequency swept input plate"] + [f"1e6 {v} {a} {b}" for v, a, b in zip(swept, input, plate)]
+    (folder / "capacitance.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_switch_sweep_is_read_with_the_wires(tmp_path):
+    write_switch_sweep(tmp_path, [0.5, 0.9, 1.3], [30.0, 20.0, 25.0], [1e-12, 1.5e-12, 2e-12], [5e-12, 6e-12, 7e-12])
+    switch = bench.read_switch(tmp_path)
+    wires = bench.subcircuit(deck.WIRES.read_text(), "censettle_wires")
+    assert switch.resistance == pytest.approx([30.0, 20.0, 25.0])
+    assert switch.change == pytest.approx(10.0)
+    assert switch.input == pytest.approx(np.array([1e-12, 1.5e-12, 2e-12]) + bench.wire_capacitance(wires, "vin"))
+    assert switch.plate == pytest.approx(np.array([5e-12, 6e-12, 7e-12]) + bench.wire_capacitance(wires, "b"))
+    assert bench.wire_capacitance(wires, "vin") > 0 and bench.wire_capacitance(wires, "b") > 0
+
+
+def test_switch_sweep_at_other_levels_fails(tmp_path):
+    write_switch_sweep(tmp_path, [0.5, 0.9, 1.3], [30.0] * 3, [1e-12] * 3, [5e-12] * 3, swept=[0.5, 0.8, 1.3])
+    with pytest.raises(ValueError):
+        bench.read_switch(tmp_path)
+
+
+def test_switch_sweep_without_capacitance_fails(tmp_path):
+    write_switch_sweep(tmp_path, [0.5, 0.9, 1.3], [30.0] * 3, [1e-12] * 3, [5e-12] * 3)
+    (tmp_path / "capacitance.txt").unlink()
+    with pytest.raises(ValueError):
+        bench.read_switch(tmp_path)
+    (tmp_path / "capacitance.txt").write_text("frequency swept input\n1e6 0.5 1e-12\n1e6 0.9 1e-12\n1e6 1.3 1e-12\n")
+    with pytest.raises(ValueError):
+        bench.read_switch(tmp_path)
 
 
 def test_ktc_noise_level_and_seed():
@@ -443,18 +539,21 @@ def corner(switch):
 
 
 def test_corner_record_is_limited_by_the_switch():
-    flat = corner(Switch([0.5, 1.3], [10.0, 10.0]))
-    sloped = corner(Switch([0.5, 1.3], [5.0, 25.0]))
+    flat = corner(Switch([0.5, 1.3], [10.0, 10.0], [1e-12] * 2, [5e-12] * 2))
+    sloped = corner(Switch([0.5, 1.3], [5.0, 25.0], [1e-12] * 2, [5e-12] * 2))
+    loaded = corner(Switch([0.5, 1.3], [10.0, 10.0], [0.5e-12, 1.5e-12], [5e-12] * 2))
     flat_sfdr = sfdr_db(flat.record(46e-9, settle=False), BIN)
-    sloped_sfdr = sfdr_db(sloped.record(46e-9, settle=False), BIN)
     assert flat_sfdr > 85
-    # 25 ohm/V on the bottom plate through 100 ohm of source
-    expected = 20 * np.log10(2 / (25.0 * 0.4 * 2 * np.pi * BIN * RATE / RECORD * sloped.bottom))
-    assert sloped_sfdr == pytest.approx(expected, abs=1.5)
+    omega = 2 * np.pi * BIN * RATE / RECORD
+    # 25 ohm/V into the 5 pF plate, and 1.25 pF/V on vin through the 100 ohm source
+    assert sfdr_db(sloped.record(46e-9, settle=False), BIN) == pytest.approx(
+        harmonic_db(25.0 * 0.4 * omega * 5e-12 / 2), abs=0.5)
+    assert sfdr_db(loaded.record(46e-9, settle=False), BIN) == pytest.approx(
+        harmonic_db(100.0 * 1.25e-12 * 0.4 * omega / 2), abs=0.5)
 
 
 def test_corner_step_lands_on_the_static_transfer():
-    model = corner(Switch([0.5, 1.3], [10.0, 10.0]))
+    model = corner(Switch([0.5, 1.3], [10.0, 10.0], [1e-12] * 2, [5e-12] * 2))
     time, voltage, final = model.step(1.3, 0.5, 46e-9)
     assert final == pytest.approx(1.3 + 0.7 / (3200.0 * model.beta), rel=1e-4, abs=1e-5)
     assert abs(voltage[-1] - final) < 0.8e-3

@@ -254,8 +254,16 @@ def read_hold(folder, netlist):
 
 
 def read_switch(folder):
-    table = read_table(Path(folder) / "switch.txt")
-    return Switch(column(table, "v(level)"), column(table, "resistance"))
+    """S1 and the sampler's capacitances from the switch deck, with the wires on vin and b."""
+    resistance = read_table(Path(folder) / "switch.txt")
+    capacitance = read_table(Path(folder) / "capacitance.txt")
+    level = column(resistance, "v(level)")
+    if not np.allclose(column(capacitance, "swept"), level, rtol=0, atol=1e-6):
+        raise ValueError("the capacitance and resistance sweeps are at different levels")
+    wires = subcircuit(deck.WIRES.read_text(), "censettle_wires")
+    return Switch(level, column(resistance, "resistance"),
+                  column(capacitance, "input") + wire_capacitance(wires, "vin"),
+                  column(capacitance, "plate") + wire_capacitance(wires, "b"))
 
 
 # THE MODEL AT THE CORNER
@@ -277,8 +285,8 @@ class Corner:
         self.converter = middle.values["mim_converter_f"]
         self.track_level = self.vcm + float(static.at(self.vcm))
 
-        # The bottom plate tracks with Cs and its own switch junctions; what the loop
-        # load holds beyond the converter and Cs in series with X is taken as the latter.
+        # Bottom plate as the hold loop sees it, for the report only: what the loop load
+        # holds beyond the converter and Cs in series with X. Track reads the sweep.
         series = self.sampling * (1 - self.beta)
         plate = float(middle.amplifier.load) - self.converter - series
         if plate < -0.1 * self.sampling:
@@ -319,7 +327,7 @@ class Corner:
         def signal(t):
             return MIDDLE + AMPLITUDE * np.sin(2 * np.pi * frequency * t)
 
-        sampled = track(self.switch, fixture_resistor("rinput"), self.bottom, signal, times)
+        sampled = track(self.switch, fixture_resistor("rinput"), signal, times)
         sampled = sampled + ktc_samples(self.temperature, self.sampling, count, KTC_SEED)
         final = self.static.held(sampled, self.track_level, self.beta)
         if not settle:
@@ -404,6 +412,10 @@ def report_model(corner):
     report("converter_pf", corner.converter * 1e12)
     report("s1_change_ohm", corner.switch.change)
     report("s1_max_ohm", float(corner.switch.resistance.max()))
+    for level in LEVELS:
+        tag = f"{level:.1f}".replace(".", "v")
+        report(f"vin_pf_{tag}", float(corner.switch.input_at(level)) * 1e12)
+        report(f"plate_pf_{tag}", float(corner.switch.plate_at(level)) * 1e12)
 
 
 def write_spectrum(path, record, rate=RATE):
