@@ -21,7 +21,7 @@ xs1p b phi1b vin vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=16 ad=87 as=97.875 
 * S3 FLIP SWITCH
 * twice the 2 pF switch, so its pole with Cs inside the hold loop stays near 1.7 GHz
 xs3n vout phi2 b vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-* same 1 to 4 ratio as S1
+* 1 to 4 n to p keeps its resistance flat across the held range
 xs3p vout phi2b b vdd sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=16 ad=92.8 as=104.4 pd=644.6 ps=725.2
 
 * S4 FEEDBACK SWITCH
