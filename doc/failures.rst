@@ -244,3 +244,121 @@ check that X sits at vcm, so ``dc_gain`` gave no value at any corner and signoff
 could not count the fault as caught (first full run). The bench now prints X's
 and the output's offsets with the probe's gain, which reads 7e-5 for the railed
 loop, and the fault fails ``dc_gain`` as it should (``tests/test_op.py``).
+
+SFDR set by the sampler's capacitance (fixed)
+---------------------------------------------
+
+The held sine (``sine``, 64 held samples of a 31-cycle sine, 0.9 +- 0.4 V, at the
+code frozen by the production trim) gave 53.0 dB at tt and 55.7 dB at ss_hot on
+the schematic, while the model gave 70.9 and 66.7 dB for the same record. HD2 was
+the largest spur. We ran the sampler alone with its clock generator, held in track
+and driven by the sine through 100 ohm as in the bench fixture (run
+``/tmp/sfdr_mech``, schematic). The spur was already there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HD2 at vin
+     - HD2 at b
+     - vin, 0.5 to 1.3 V
+     - b with Cs, 0.5 to 1.3 V
+   * - tt
+     - -54.4 dBc
+     - -53.2 dBc
+     - 0.93 to 1.89 pF
+     - 5.18 to 6.17 pF
+   * - ss_hot
+     - -56.1 dBc
+     - -56.1 dBc
+     - 1.10 to 2.00 pF
+     - 5.87 to 6.81 pF
+
+The capacitance on vin and b rose by about 2 pF across the swing, almost all of
+it the channel of the 1600 um PMOS of S1 forming as the level rises. Its current
+through the source resistance distorts the input before S1 is reached, which a
+flat S1 resistance cannot correct. The model's track equation had S1 as a
+level-dependent resistance into a linear capacitance, so it could not see this.
+
+The model now reads the capacitance at vin and at b against level from the
+switch sweep (an AC probe at 1 MHz on a copy of the sampler with both pins held at
+the level) and tracks with two nodes, vin behind the source and b behind S1. The
+estimated wires on both nets are added. With the old sampler the model gave
+53.11 dB at tt (run ``/tmp/sfdr_model_tt``) and 56.0 dB at ss_hot (run
+``/tmp/sfdr_model_sshot``), within 0.3 dB of the transistors.
+
+The track delay is roughly Rs C(v) + R(v) Cs, so the capacitance and the
+resistance of S1 trade against each other. We swept the widths of S1 with the
+model's track alone (switch sweep, runs ``/tmp/sfdr_scan``, 64-sample record):
+
+.. list-table::
+   :header-rows: 1
+
+   * - S1 n / p (um)
+     - tt
+     - ss_hot
+     - S1 change, ss_hot
+   * - 400 / 1600
+     - 53.2 dB
+     - 56.2 dB
+     - 6.8 ohm
+   * - 800 / 400
+     - 58.5 dB
+     - 58.1 dB
+     - 21.8 ohm
+   * - 1200 / 600
+     - 60.5 dB
+     - 61.4 dB
+     - 14.5 ohm
+   * - 2000 / 600
+     - 65.8 dB
+     - 67.5 dB
+     - 13.8 ohm
+   * - 2400 / 600
+     - 70.3 dB
+     - 68.6 dB
+     - 13.6 ohm
+   * - 3200 / 600
+     - 75.8 dB
+     - 69.3 dB
+     - 13.2 ohm
+
+A narrow n device with a wide p device cancels the rising capacitance with a
+falling resistance at ss_hot only, and moves with corner, so we did not use it.
+A wide n device works at both corners because its channel and its n+ junctions
+lose capacitance as the level rises, against the smaller p channel. S3 hardly
+matters: halving it, or making its n device four times wider, moved the figure by
+0.2 dB at most.
+
+S1 is now 2400 um of ``nfet_01v8_lvt`` in 240 fingers and 600 um of
+``pfet_01v8`` in 16. Its change over the swing is 13.6 ohm at ss_hot (the budget
+is 15 ohm), and its peak at ss, -40 C and 1.7 V fell from 193 to 180 ohm. With
+it, ``sine`` (run ``/tmp/sfdr_sine1``, schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistors
+     - Model
+     - Hold window
+   * - tt
+     - 6
+     - 67.87 dB
+     - 68.6 dB
+     - 43.82 ns (46.08 before)
+   * - ss_hot
+     - 2
+     - 64.38 dB
+     - 62.04 dB
+     - 41.88 ns (44.79 before)
+
+The model bench gives 64.79 dB at ss_hot (run ``/tmp/sfdr_model2_sshot``), so the
+``sfdr`` row is met and the stretch row is not. The cost is in hold. The loop
+load rose from 4.72 to 5.40 pF at ss_hot (0.9 V, code 2), and the six times larger
+gate on phi1 delays its fall and with it the start of hold, so the hold window
+is 2.3 ns shorter at tt and 2.9 ns shorter at ss_hot.
+
+Note that ss_cold is still poor in the model's track alone (45.7 dB before and
+44.8 dB after), because S1 peaks near 180 ohm at mid-rail. No row covers it.
