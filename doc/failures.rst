@@ -360,5 +360,10 @@ load rose from 4.72 to 5.40 pF at ss_hot (0.9 V, code 2), and the six times larg
 gate on phi1 delays its fall and with it the start of hold, so the hold window
 is 2.3 ns shorter at tt and 2.9 ns shorter at ss_hot.
 
+The trim at tt (run ``/tmp/sfdr_trim_tt``) picks code 9 and leaves 8.43 ns of
+settling margin, with 80.6 degrees in hold and 56.8 degrees in track. Noise at
+125 C is 131.9 uV at tt and 138.7 uV at ff_hot (runs ``/tmp/sfdr_noise_tt`` and
+``/tmp/sfdr_noise_ffhot``), within the 150 uV row. BASELINE
+
 Note that ss_cold is still poor in the model's track alone (45.7 dB before and
 44.8 dB after), because S1 peaks near 180 ohm at mid-rail. No row covers it.
