@@ -245,8 +245,8 @@ could not count the fault as caught (first full run). The bench now prints X's
 and the output's offsets with the probe's gain, which reads 7e-5 for the railed
 loop, and the fault fails ``dc_gain`` as it should (``tests/test_op.py``).
 
-SFDR set by the sampler's capacitance (fixed)
----------------------------------------------
+SFDR set by the sampler's capacitance (open)
+--------------------------------------------
 
 The held sine (``sine``, 64 held samples of a 31-cycle sine, 0.9 +- 0.4 V, at the
 code frozen by the production trim) gave 53.0 dB at tt and 55.7 dB at ss_hot on
@@ -363,7 +363,13 @@ is 2.3 ns shorter at tt and 2.9 ns shorter at ss_hot.
 The trim at tt (run ``/tmp/sfdr_trim_tt``) picks code 9 and leaves 8.43 ns of
 settling margin, with 80.6 degrees in hold and 56.8 degrees in track. Noise at
 125 C is 131.9 uV at tt and 138.7 uV at ff_hot (runs ``/tmp/sfdr_noise_tt`` and
-``/tmp/sfdr_noise_ffhot``), within the 150 uV row. BASELINE
+``/tmp/sfdr_noise_ffhot``), within the 150 uV row. The same trim with the old sampler (run
+``/tmp/sfdr_trim_tt_before``) picked code 8 and left 17.02 ns, with 82.5 and 59.0
+degrees. The wider S1 therefore costs 8.6 ns of settling margin at tt, from the
+heavier bottom plate and the later start of hold. At ss_hot, where the margin
+was 1.07 ns, that loss is not affordable, so the fix stays open until the hold
+window is won back (a stronger phi1 driver in the clock generator, or fewer
+n fingers on b) or the trade is made at a narrower n device.
 
 Note that ss_cold is still poor in the model's track alone (45.7 dB before and
 44.8 dB after), because S1 peaks near 180 ohm at mid-rail. No row covers it.
