@@ -330,7 +330,7 @@ lose capacitance as the level rises, against the smaller p channel. S3 hardly
 matters: halving it, or making its n device four times wider, moved the figure by
 0.2 dB at most.
 
-S1 is now 2400 um of ``nfet_01v8_lvt`` in 240 fingers and 600 um of
+We tried S1 at 2400 um of ``nfet_01v8_lvt`` in 240 fingers and 600 um of
 ``pfet_01v8`` in 16. Its change over the swing is 13.6 ohm at ss_hot (the budget
 is 15 ohm), and its peak at ss, -40 C and 1.7 V fell from 193 to 180 ohm. With
 it, ``sine`` (run ``/tmp/sfdr_sine1``, schematic) gives:
@@ -366,10 +366,12 @@ settling margin, with 80.6 degrees in hold and 56.8 degrees in track. Noise at
 ``/tmp/sfdr_noise_ffhot``), within the 150 uV row. The same trim with the old sampler (run
 ``/tmp/sfdr_trim_tt_before``) picked code 8 and left 17.02 ns, with 82.5 and 59.0
 degrees. The wider S1 therefore costs 8.6 ns of settling margin at tt, from the
-heavier bottom plate and the later start of hold. At ss_hot, where the margin
-was 1.07 ns, that loss is not affordable, so the fix stays open until the hold
-window is won back (a stronger phi1 driver in the clock generator, or fewer
-n fingers on b) or the trade is made at a narrower n device.
+heavier bottom plate and the later start of hold. At ss_hot the trim (run ``/tmp/sfdr_trim_sshot``) found no code that settles
+inside the hold (codes 4 to 8), against 1.07 ns of margin before. S1 was
+therefore returned to 400 / 1600 um, and the ``sfdr`` row now fails honestly at
+56.0 dB. The fix stays open until the hold window is won back (a stronger phi1
+driver in the clock generator, or less of S1 on b) or the trade is made at a
+narrower n device, such as 1200 to 2000 um.
 
 Note that ss_cold is still poor in the model's track alone (45.7 dB before and
 44.8 dB after), because S1 peaks near 180 ohm at mid-rail. No row covers it.
