@@ -333,7 +333,7 @@ matters: halving it, or making its n device four times wider, moved the figure b
 We tried S1 at 2400 um of ``nfet_01v8_lvt`` in 240 fingers and 600 um of
 ``pfet_01v8`` in 16. Its change over the swing is 13.6 ohm at ss_hot (the budget
 is 15 ohm), and its peak at ss, -40 C and 1.7 V fell from 193 to 180 ohm. With
-it, ``sine`` (run ``/tmp/sfdr_sine1``, schematic) gives:
+it, ``sine`` (run ``/tmp/sfdr_sine1``, schematic) gave:
 
 .. list-table::
    :header-rows: 1
@@ -354,8 +354,8 @@ it, ``sine`` (run ``/tmp/sfdr_sine1``, schematic) gives:
      - 62.04 dB
      - 41.88 ns (44.79 before)
 
-The model bench gives 64.79 dB at ss_hot (run ``/tmp/sfdr_model2_sshot``), so the
-``sfdr`` row is met and the stretch row is not. The cost is in hold. The loop
+The model bench gave 64.79 dB at ss_hot (run ``/tmp/sfdr_model2_sshot``), so the
+``sfdr`` row was met and the stretch row was not. The cost is in hold. The loop
 load rose from 4.72 to 5.40 pF at ss_hot (0.9 V, code 2), and the six times larger
 gate on phi1 delays its fall and with it the start of hold, so the hold window
 is 2.3 ns shorter at tt and 2.9 ns shorter at ss_hot.
