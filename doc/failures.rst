@@ -360,16 +360,16 @@ load rose from 4.72 to 5.40 pF at ss_hot (0.9 V, code 2), and the six times larg
 gate on phi1 delays its fall and with it the start of hold, so the hold window
 is 2.3 ns shorter at tt and 2.9 ns shorter at ss_hot.
 
-The trim at tt (run ``/tmp/sfdr_trim_tt``) picks code 9 and leaves 8.43 ns of
+The trim at tt (run ``/tmp/sfdr_trim_tt``) picked code 9 and left 8.43 ns of
 settling margin, with 80.6 degrees in hold and 56.8 degrees in track. Noise at
-125 C is 131.9 uV at tt and 138.7 uV at ff_hot (runs ``/tmp/sfdr_noise_tt`` and
+125 C was 131.9 uV at tt and 138.7 uV at ff_hot (runs ``/tmp/sfdr_noise_tt`` and
 ``/tmp/sfdr_noise_ffhot``), within the 150 uV row. The same trim with the old sampler (run
 ``/tmp/sfdr_trim_tt_before``) picked code 8 and left 17.02 ns, with 82.5 and 59.0
 degrees. The wider S1 therefore costs 8.6 ns of settling margin at tt, from the
 heavier bottom plate and the later start of hold. At ss_hot the trim (run ``/tmp/sfdr_trim_sshot``) found no code that settles
 inside the hold (codes 4 to 8), against 1.07 ns of margin before. S1 was
-therefore returned to 400 / 1600 um, and the ``sfdr`` row now fails honestly at
-56.0 dB. The fix stays open until the hold window is won back (a stronger phi1
+therefore returned to 400 / 1600 um, and with the new model the ``sfdr`` row fails at
+56.0 dB (run ``/tmp/sfdr_model_sshot``). The fix stays open until the hold window is won back (a stronger phi1
 driver in the clock generator, or less of S1 on b) or the trade is made at a
 narrower n device, such as 1200 to 2000 um.
 
