@@ -395,8 +395,8 @@ end of the hold (run ``/tmp/amp2_sB_sshot_c3``). Less MIM on ``vbp`` shortens th
 recovery but raises the kick and the bias noise, and more diode current would need
 power that is no longer there.
 
-SFDR set by the sampler's capacitance (open)
---------------------------------------------
+SFDR set by the sampler's capacitance (fixed)
+------------------------------------------------------
 
 The held sine (``sine``, 64 held samples of a 31-cycle sine, 0.9 +- 0.4 V, at the
 code frozen by the production trim) gave 53.0 dB at tt and 55.7 dB at ss_hot on
@@ -525,3 +525,14 @@ narrower n device, such as 1200 to 2000 um.
 
 Note that ss_cold is still poor in the model's track alone (45.7 dB before and
 44.8 dB after), because S1 peaks near 180 ohm at mid-rail. No row covers it.
+
+With the slow-corner amplifier the hold has more margin at ss_hot, so we tried the
+middle of the scan, S1 of 1600 um n and 600 um p, on the extracted amplifier. The
+model bench gave 63.44 dB at ss_hot (run ``/tmp/me_s1v_model``). The trim left
+14.32, 7.79 and 8.15 ns of settling margin at tt, ss_hot and ss_cold (runs
+``/tmp/me_s1v_trim_*``, codes 7, 3 and 3), the INL read 0.323 mV at ss_hot and
+0.187 mV at ss_cold (``/tmp/me_s1v_inl_*``), the noise at ff_hot and 125 C 146.2 uV
+and the power at tt 2.595 mW (``/tmp/me_s1v_noise``, ``/tmp/me_s1v_step``). This
+sizing is kept. The planted fault, its p device at 150 um, gives 53.0 dB
+(``/tmp/me_s1v_fault``).
+
