@@ -153,6 +153,14 @@ With less Cc the first stage slews faster than M7 can charge the load
 n1 recovers. The decompressed response needs both a smaller Cc and more output
 current, which the noise and power rows do not leave room for.
 
+The two-pole comparison (``make twopole``, tt, schematic, run
+``/tmp/twosine_twopole2``, before the slow-corner amplifier and the S1 change) put
+the zero on the output pole for Cc from 4 to 10 pF. The fastest, 5 pF, settled in
+32.90 ns with +153.5 mV after the slew; the product at code 8 settled in 33.36 ns
+and the solver's sizing (485 ohm, 4.71 pF) in 31.53 ns with +164.9 mV. On
+transistors the product is therefore no faster than the best two-pole sizing
+(0.986 times), because slewing and its recovery set the settling at every sizing.
+
 Frozen trim code slower than mid code at ff_cold (fixed)
 --------------------------------------------------------
 
