@@ -25,14 +25,15 @@ Findings
        never rings, settling improves at every lower code and the trim has no
        extrema to read.
      - Blocks the design
-     - gm6, Cc and Rz sized together (gm6 2.7 mS at 600 uA, Cc 2.0 pF, Rz 1.40
-       kohm at code 8). Rz was set by the practical procedure of the thesis's
-       "Discussion" section on the transistor step, not by the solver, which is not
-       built yet. The zero sits at about 77 MHz, below the 133 MHz hold crossover.
-     - ``step`` and ``twopole`` at tt; ``trim`` at every corner. At tt the
-       trimmed code 7 shows +3.88 then -4.33 mV, past both bounds, and code 8
-       one extremum of +0.35 mV; the optimum lies between codes. Open and
-       listed (``doc/failures.rst``).
+     - gm6, Cc and Rz sized together, first by the practical procedure of the
+       thesis's "Discussion" section on the transistor step and now against the
+       three-pole one-zero solver. The noise row later set Cc at 8 pF, where the
+       small-signal step is monotonic at every Rz, so the trim reads the slew
+       recovery rather than the doublet.
+     - ``trim`` at every corner; ``model`` prints the solver's sizing of the
+       design's own loop; ``make twopole`` on transistors. The decompressed
+       response is not shown on transistors and is listed in
+       ``signoff/pending`` (``doc/failures.rst``).
    * - R2
      - The noise budget did not add up, left out the second stage and the vcm
        source, and used a single-pole bandwidth.
@@ -52,10 +53,12 @@ Findings
    * - R4
      - S1's resistance change over the input range limits SFDR to about 66 dB.
      - Costs margin
-     - S1 is a transmission gate of 200 um ``nfet_01v8_lvt`` and 800 um
-       ``pfet_01v8``.
-     - ``benches/cells/sampler_ron.sp``. The SFDR rows need the model, which is
-       not built yet.
+     - The transistor sine check showed that the sampler's capacitance against
+       level, drawn through the 100 ohm source, set HD2 at about -54 dBc. S1 is
+       now 1600 um ``nfet_01v8_lvt`` and 600 um ``pfet_01v8``, whose
+       capacitances against level nearly cancel, and the model sees both effects.
+     - ``model`` (``sfdr`` at ss_hot), ``make sine`` on transistors, the planted
+       fault ``s1_pmos_narrow``.
    * - R5
      - The converter sampled on the edge that opens S3, so S3's charge bowed the
        transfer curve.
@@ -117,8 +120,8 @@ Cases from the second reading
      - The ``trim`` bench searches once at 27 C and 1.8 V with the corner's
        process and passives, then freezes that code at the corner's own supply and
        temperature.
-     - ``trim`` at every corner. The frozen code 10 settles 0.23 ns slower
-       than code 8 at ff_cold, a miss of ``trim_vs_mid`` that is listed.
+     - ``trim`` at every corner (``trim_vs_mid``), met wherever code 8
+       settles.
    * - C2
      - Settling measured against the same sample's stretched hold passes a
        wrongly sampled value.
@@ -169,7 +172,7 @@ numbers. Each finding is kept with what was done and the run that covers it now.
        Cc of 8 pF and Cs of 4 pF. The vbp filter was built and then cut back to
        decoupling alone, because its slow recovery cost the settling band.
      - ``noise`` at every corner at 125 C, printing each device's term and one
-       term per stage (129.1 uV at tt on the extracted amplifier).
+       term per stage (README for the figures of the sign-off run).
    * - D2
      - The input pair left saturation at 125 C, and the DC gain fell to 136 at
        ff_hot.
