@@ -154,4 +154,4 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part not built yet: the decompressed response is not shown on transistors, with the analysis and the attempts in `doc/failures.rst`. The stretch SFDR row is printed as missed and gates nothing. The design failures met so far are in `doc/failures.rst`, and the review of the plan and of the first circuit, with the test that covers each finding, is in `doc/design_review.rst`.
+`signoff/pending` lists every row that is not met and every part not built yet: `model_agreement` (19.8% at tt against 15%, since S1 was widened) and the decompressed response, which is not shown on transistors, with the analysis and the attempts in `doc/failures.rst`. The stretch SFDR row is printed as missed and gates nothing. The design failures met so far are in `doc/failures.rst`, and the review of the plan and of the first circuit, with the test that covers each finding, is in `doc/design_review.rst`.
