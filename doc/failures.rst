@@ -544,3 +544,15 @@ and the power at tt 2.595 mW (``/tmp/me_s1v_noise``, ``/tmp/me_s1v_step``). This
 sizing is kept. The planted fault, its p device at 150 um, gives 53.0 dB
 (``/tmp/me_s1v_fault``).
 
+
+Model agreement lost with the wider S1 (open)
+---------------------------------------------
+
+With S1 at 400/1600 um the model's 0.1% settling was 11.6% from the transistors'
+at tt (full ``signoff run`` before the change). With 1600/600 um it is 19.8%
+(clean-clone ``.ci/run`` of 7ff2f8d): the transistors' falling step slowed from
+26.4 to 31.8 ns and their rising step sped up from 29.8 to 27.8 ns, while the
+model moved by less than 1 ns. The falling step is about 4 to 5 ns slower at
+every corner (``/tmp/me_model4``). The wider n device puts four times the gate on
+phi1 and more junction on the bottom plate, and neither enters the model's hold
+equations. Not analysed further yet.
