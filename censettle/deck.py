@@ -58,6 +58,23 @@ def top_level(loop_break=False):
     return text
 
 
+def with_code(text, code):
+    """A deck's text, written at code 8, at another code."""
+    old = ".param code=8"
+    if text.count(old) != 1:
+        raise ValueError(f"deck does not hold exactly one {old}")
+    return text.replace(old, f".param code={int(code)}")
+
+
+def bench_deck(path, header, netlist, code=None, root=ROOT):
+    """A bench deck with the corner's header and the cells' netlist after its title."""
+    title, body = Path(path).read_text().split("\n", 1)
+    if code is not None:
+        body = with_code(body, code)
+    body = body.replace("$ROOT", str(root))
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
 def step_deck(header, netlist, code, stimulus, top=None):
     """benches/step.sp at another code and stimulus, and optionally another top level."""
     title, body = (ROOT / "benches/step.sp").read_text().split("\n", 1)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from censettle import stimulus
+from censettle import deck, stimulus
 from censettle.benches import sine
 from censettle.benches.held import Held
 from censettle.model import sfdr_db
@@ -66,11 +66,11 @@ def test_garbled_record_fails():
 
 
 def test_code_is_set_once():
-    assert sine.with_code("t\n.param code=8\n.end\n", 11) == "t\n.param code=11\n.end\n"
+    assert deck.with_code("t\n.param code=8\n.end\n", 11) == "t\n.param code=11\n.end\n"
     with pytest.raises(ValueError):
-        sine.with_code("t\n.param code=7\n.end\n", 11)
+        deck.with_code("t\n.param code=7\n.end\n", 11)
     with pytest.raises(ValueError):
-        sine.with_code("t\n.param code=8\n.param code=8\n", 11)
+        deck.with_code("t\n.param code=8\n.param code=8\n", 11)
 
 
 def test_sine_deck_at_the_code():

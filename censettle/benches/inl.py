@@ -34,11 +34,7 @@ def figures(table, vdd, root=Path(".")):
 
 def inl_deck(header, netlist, code, root=deck.ROOT):
     """The INL deck at another code, with the corner's header and the cells' netlist."""
-    title, body = INL_DECK.read_text().split("\n", 1)
-    if ".param code=8" not in body:
-        raise ValueError("INL deck lacks .param code=8")
-    body = body.replace(".param code=8", f".param code={int(code)}").replace("$ROOT", str(root))
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return deck.bench_deck(INL_DECK, header, netlist, code, root)
 
 
 def trimmed():

@@ -458,8 +458,8 @@ def main():
     # Two ngspice runs at once, one thread each: the block runs, then the two steps.
     with ThreadPoolExecutor(max_workers=2) as pool:
         hold_run = pool.submit(run_hold, folder / "hold", header, netlist)
-        switch_run = pool.submit(run_deck, SWITCH_DECK.read_text().replace(
-            "\n", f"\n.include {header}\n.include {netlist}\n", 1), folder / "switch", "switch")
+        switch_run = pool.submit(run_deck, deck.bench_deck(SWITCH_DECK, header, netlist),
+                                 folder / "switch", "switch")
         steps = {direction: pool.submit(transistor_step, folder, header, netlist, vdd, direction)
                  for direction in STEPS}
         points, static = read_hold(hold_run.result(), netlist)

@@ -15,7 +15,7 @@ import numpy as np
 from censettle import deck
 from censettle.benches import model
 from censettle.benches.held import held_values
-from censettle.benches.trim import MID_CODE, production_setup, production_trim
+from censettle.benches.trim import production_setup, production_trim
 from censettle.model import sfdr_db
 from censettle.stimulus import SINE_COUNT, SINE_CYCLES
 from censettle.waves import read_table, report
@@ -25,18 +25,8 @@ SCHEDULE = deck.ROOT / "benches/stimulus/sine.csv"
 LEAD = 2                # samples before the record, read by no figure
 
 
-def with_code(text, code):
-    """A deck's text, written at the mid code, at another code."""
-    old = f".param code={MID_CODE}"
-    if text.count(old) != 1:
-        raise ValueError(f"deck does not hold exactly one {old}")
-    return text.replace(old, f".param code={int(code)}")
-
-
 def sine_deck(header, netlist, code):
-    title, body = SINE_DECK.read_text().split("\n", 1)
-    body = with_code(body, code).replace("$ROOT", str(deck.ROOT))
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return deck.bench_deck(SINE_DECK, header, netlist, code)
 
 
 def held_record(held, count=SINE_COUNT, lead=LEAD):
@@ -61,12 +51,11 @@ def model_hold(folder, header, netlist, code):
     folder.mkdir(exist_ok=True)
     top = folder / "censettle_hold.sp"
     top.write_text(model.hold_top())
-    return model.run_deck(with_code(model.hold_deck(header, netlist, top), code), folder, "hold")
+    return model.run_deck(deck.with_code(model.hold_deck(header, netlist, top), code), folder, "hold")
 
 
 def model_switch(folder, header, netlist):
-    title, body = model.SWITCH_DECK.read_text().split("\n", 1)
-    return model.run_deck(f"{title}\n.include {header}\n.include {netlist}\n{body}", folder, "switch")
+    return model.run_deck(deck.bench_deck(model.SWITCH_DECK, header, netlist), folder, "switch")
 
 
 def main():
