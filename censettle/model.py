@@ -231,29 +231,121 @@ class HoldStart:
     c_converter: float  # part of the loop load held at previous
 
 
-def initial_state(amplifier, reference, start):
+def initial_state(amplifier, reference, start, opened=None, plate=0.0):
     """(v1, vc, vo, vcm) deviations just after S3 closes.
 
     The output, the converter capacitor and the bottom plate share their charge at
-    once. Rz keeps n1 from following, so Cc carries its track voltage into the hold.
-    X jumps with the bottom plate and kicks vcm through the pair.
+    once. Rz keeps n1 from following, so Cc carries its track voltage into the hold,
+    or the state that the open loop left (opened, from open_loop). The bottom plate
+    arrives at the sampled level plus S1's kick (plate). X jumps with the bottom
+    plate and kicks vcm through the pair.
     """
     c_rest = amplifier.load - start.c_converter
     if np.any(c_rest < 0):
         raise ValueError("the converter capacitor exceeds the loop load")
+    if opened is None:
+        opened = track_state(amplifier, start)
+    v1, vc, amplifier_output, vcm = opened
+    bottom = start.sampled + plate
     total = amplifier.c2 + amplifier.load
-    output = (amplifier.c2 * start.track + start.c_converter * start.previous + c_rest * start.sampled) / total
+    output = (amplifier.c2 * (start.final + amplifier_output) + start.c_converter * start.previous
+              + c_rest * bottom) / total
+    jump = amplifier.beta * (output - bottom)
+    vcm = vcm + reference.coupling / reference.capacitance * jump
+    return np.array([v1 * np.ones_like(output), vc * np.ones_like(output), output - start.final,
+                     vcm * np.ones_like(output)], dtype=float)
+
+
+def track_state(amplifier, start):
+    """(v1, vc, vo, vcm) deviations in track, the amplifier following X at the track level."""
     v1 = -(start.track - start.final) / (amplifier.gm2 * amplifier.r2)
-    vc = v1 - (start.track - start.final)
-    jump = amplifier.beta * (output - start.sampled)
-    vcm = reference.coupling / reference.capacitance * jump
-    return np.array([v1, vc, output - start.final, vcm * np.ones_like(output)], dtype=float)
+    return np.array([v1, v1 - (start.track - start.final), start.track - start.final,
+                     np.zeros_like(v1)], dtype=float)
 
 
-def hold_step(amplifier, slew, reference, start, duration, step=STEP):
-    """Output waveform of one hold, time from S3 closing."""
-    time, history = rk4(lambda state: hold_derivative(amplifier, slew, reference, state),
-                        initial_state(amplifier, reference, start), duration, step)
+@dataclass
+class Kick:
+    """S1 turning off while the loop is open, from phi1e falling to phi2 rising.
+
+    S1's channel charge pulls the bottom plate and, through Cs, X. The amplifier sees
+    X move with no feedback until S3 closes.
+    """
+    gap: float          # phi1e falling to phi2 rising, s
+    x: np.ndarray       # X's move at equal fractions of the gap, from 0 to 1, V
+    plate: float        # the bottom plate's move at phi2 rising, V
+
+    def __post_init__(self):
+        _positive("gap", self.gap)
+        x = np.asarray(self.x, dtype=float)
+        if x.ndim < 1 or x.shape[-1] < 2 or not np.all(np.isfinite(x)):
+            raise ValueError("the kick needs X at two fractions of the gap or more")
+        if not np.all(np.isfinite(np.asarray(self.plate, dtype=float))):
+            raise ValueError("the kick on the bottom plate is not finite")
+        self.x = x
+
+    def x_at(self, fraction):
+        """X's move at a fraction of the gap, one value a row of x."""
+        position = fraction * (self.x.shape[-1] - 1)
+        index = min(int(position), self.x.shape[-1] - 2)
+        weight = position - index
+        return self.x[..., index] * (1 - weight) + self.x[..., index + 1] * weight
+
+    def slope(self, fraction):
+        """d(X)/dt at a fraction of the gap."""
+        intervals = self.x.shape[-1] - 1
+        index = min(int(fraction * intervals), intervals - 1)
+        return (self.x[..., index + 1] - self.x[..., index]) * intervals / self.gap
+
+
+def open_loop_derivative(amplifier, slew, reference, state, x, slope):
+    """d/dt of (v1, vc, vo, vcm) with S4 and S3 both off: the output drives its own node
+    only, and the first stage sees X's move less vcm's."""
+    v1, vc, vo, vcm = state
+    a = amplifier
+    through_rz = (v1 - vc - vo) / a.rz
+    first = slew.tail * np.tanh(a.gm1 * (x - vcm) / slew.tail)
+    second = slew.output - second_stage(v1, slew, a.gm2) - vo / a.r2
+    kick = (reference.coupling * slope - vcm / reference.resistance) / reference.capacitance
+    return np.array([
+        (first - v1 / a.r1 - through_rz) / a.c1,
+        through_rz / a.cc,
+        (second + through_rz) / a.c2,
+        kick,
+    ])
+
+
+def open_loop(amplifier, slew, reference, start, kick, step=STEP):
+    """(v1, vc, vo, vcm) when S3 closes, from the track state through the gap.
+
+    Integrated in fractions of the gap, so that holds of different levels, whose gaps
+    differ, share one count of steps.
+    """
+    count = int(math.ceil(np.max(kick.gap) / step))
+    fraction_step = 1.0 / count
+    state = track_state(amplifier, start)
+
+    def derivative(fraction, state):
+        return kick.gap * open_loop_derivative(amplifier, slew, reference, state,
+                                                kick.x_at(fraction), kick.slope(fraction))
+
+    for index in range(count):
+        fraction = index * fraction_step
+        k1 = derivative(fraction, state)
+        k2 = derivative(fraction + fraction_step / 2, state + fraction_step / 2 * k1)
+        k3 = derivative(fraction + fraction_step / 2, state + fraction_step / 2 * k2)
+        k4 = derivative(min(fraction + fraction_step, 1.0), state + fraction_step * k3)
+        state = state + fraction_step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return state
+
+
+def hold_step(amplifier, slew, reference, start, duration, step=STEP, kick=None):
+    """Output waveform of one hold, time from S3 closing; with a kick, the open loop first."""
+    if kick is None:
+        state = initial_state(amplifier, reference, start)
+    else:
+        state = initial_state(amplifier, reference, start, open_loop(amplifier, slew, reference, start, kick, step),
+                              kick.plate)
+    time, history = rk4(lambda y: hold_derivative(amplifier, slew, reference, y), state, duration, step)
     return time, start.final + history[:, 2]
 
 

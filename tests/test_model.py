@@ -7,9 +7,9 @@ from scipy.constants import Boltzmann
 from censettle import deck
 from censettle.benches import model as bench
 from censettle.measure import last_exit
-from censettle.model import (Amplifier, HoldStart, Reference, Slew, StaticTransfer, Switch,
-                             hold_derivative, hold_step, initial_state, ktc_samples,
-                             second_stage, settle_error_pct, sfdr_db, track)
+from censettle.model import (Amplifier, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
+                             hold_derivative, hold_step, initial_state, ktc_samples, open_loop,
+                             second_stage, settle_error_pct, sfdr_db, track, track_state)
 
 RECORD, BIN, RATE = 4096, 2003, 10e6
 
@@ -174,6 +174,108 @@ def test_charge_sharing_at_the_start_of_hold():
     assert vc - v1 == pytest.approx(1.3 - 0.6)
     with pytest.raises(ValueError):
         initial_state(a, reference, HoldStart(1.3, 0.5, 0.6, 1.3, c_converter=5e-12))
+
+
+# S1'S KICK IN THE OPEN LOOP
+
+
+def test_kick_is_read_between_its_fractions():
+    kick = Kick(gap=2e-9, x=[0.0, -0.1, -0.3], plate=-0.4)
+    assert kick.x_at(0.0) == pytest.approx(0.0)
+    assert kick.x_at(0.25) == pytest.approx(-0.05)
+    assert kick.x_at(0.75) == pytest.approx(-0.2)
+    assert kick.x_at(1.0) == pytest.approx(-0.3)
+    assert kick.slope(0.1) == pytest.approx(-0.1 * 2 / 2e-9)
+    assert kick.slope(0.9) == pytest.approx(-0.2 * 2 / 2e-9)
+
+
+@pytest.mark.parametrize("changes", [dict(gap=0.0), dict(gap=-1e-9), dict(x=[0.0]), dict(x=[0.0, math.nan]),
+                                     dict(plate=math.inf)])
+def test_kick_refuses_a_bad_table(changes):
+    values = dict(gap=2e-9, x=[0.0, -0.1], plate=-0.2)
+    values.update(changes)
+    with pytest.raises(ValueError):
+        Kick(**values)
+
+
+def test_open_loop_without_a_kick_keeps_the_track_state():
+    a = amplifier()
+    slew = Slew(tail=420e-6, output=840e-6, degeneration=57.0)
+    start = HoldStart(sampled=0.9, previous=0.9, track=0.6, final=0.9, c_converter=1e-12)
+    state = open_loop(a, slew, quiet_reference(), start, Kick(gap=3e-9, x=[0.0, 0.0], plate=0.0))
+    assert state == pytest.approx(track_state(a, start), abs=2e-4)
+
+
+@pytest.mark.parametrize("move", [-2e-3, 2e-3])
+def test_open_loop_integrates_the_move_of_x_on_cc(move):
+    # a small step of X held over the gap: the Miller stage ramps at gm1 times the step over Cc
+    a = small_loop(cc=2e-12)
+    slew = Slew(tail=1.0, output=1.0, degeneration=0.0)
+    start = HoldStart(sampled=0.9, previous=0.9, track=0.9, final=0.9, c_converter=0.0)
+    gap = 2e-9
+    x = np.full(201, move)
+    x[0] = 0.0
+    state = open_loop(a, slew, quiet_reference(), start, Kick(gap=gap, x=x, plate=0.0), step=1e-12)
+    assert state[2] == pytest.approx(-a.gm1 * move * gap / a.cc, rel=0.1)
+
+
+def test_open_loop_slews_at_the_tail_current():
+    a = small_loop(cc=2e-12)
+    slew = Slew(tail=100e-6, output=1.0, degeneration=0.0)
+    start = HoldStart(sampled=0.9, previous=0.9, track=0.9, final=0.9, c_converter=0.0)
+    x = np.full(201, -0.3)
+    x[0] = 0.0
+    state = open_loop(a, slew, quiet_reference(), start, Kick(gap=2e-9, x=x, plate=0.0), step=1e-12)
+    assert state[2] == pytest.approx(100e-6 * 2e-9 / a.cc, rel=0.1)
+
+
+def test_charge_sharing_takes_the_kicked_bottom_plate():
+    a = amplifier(c2=1e-12, load=3e-12)
+    start = HoldStart(sampled=1.3, previous=0.5, track=0.6, final=1.3, c_converter=1e-12)
+    opened = np.array([-0.05, -0.6, -0.6, -0.01])
+    v1, vc, vo, vcm = initial_state(a, quiet_reference(), start, opened, plate=-0.2)
+    expected = (1e-12 * 0.7 + 1e-12 * 0.5 + 2e-12 * 1.1) / 4e-12
+    assert vo + 1.3 == pytest.approx(expected)
+    assert (v1, vc, vcm) == pytest.approx((-0.05, -0.6, -0.01))
+
+
+def write_kick(folder, level, opened=1e-9, closed=4e-9, vdd=1.8, drop=-0.3, extra_rise=False):
+    time = np.linspace(0, 6e-9, 601)
+    phi1e = np.where(time < opened, vdd, 0.0)
+    phi2 = np.where(time < closed, 0.0, vdd)
+    if extra_rise:
+        phi2 = np.where((time > 0.5e-9) & (time < 0.7e-9), vdd, phi2)
+    ramp = np.clip((time - opened) / (closed - opened), 0, 1)
+    plate = level + drop * ramp
+    x = 0.6 + 0.66 * drop * ramp
+    rows = ["time v(xdut.b) v(xdut.x) v(xdut.phi1e) v(xdut.phi2) v(vin) v(vout)"]
+    rows += [f"{t:.6e} {b:.6f} {xx:.6f} {p1:.3f} {p2:.3f} {level} 0.6"
+             for t, b, xx, p1, p2 in zip(time, plate, x, phi1e, phi2)]
+    (folder / f"kick_{level}").write_text("\n".join(rows) + "\n")
+
+
+def test_kick_is_read_from_its_run(tmp_path):
+    for level, drop in zip(bench.LEVELS, (-0.3, -0.35, -0.2)):
+        write_kick(tmp_path, level, drop=drop)
+    kicks = bench.read_kick(tmp_path, 1.8)
+    assert [item.plate for item in kicks] == pytest.approx([-0.3, -0.35, -0.2], abs=3e-3)
+    assert [item.gap for item in kicks] == pytest.approx([3e-9] * 3, abs=2e-11)
+    assert kicks[1].x[0] == 0.0
+    assert kicks[1].x[-1] == pytest.approx(0.66 * -0.35, abs=3e-3)
+    assert kicks[1].x[len(kicks[1].x) // 2] == pytest.approx(0.33 * -0.35, abs=3e-3)
+
+
+def test_kick_run_missing_or_with_a_stray_edge_fails(tmp_path):
+    for level in bench.LEVELS[:2]:
+        write_kick(tmp_path, level)
+    with pytest.raises(ValueError):
+        bench.read_kick(tmp_path, 1.8)
+    write_kick(tmp_path, bench.LEVELS[2], extra_rise=True)
+    with pytest.raises(ValueError):
+        bench.read_kick(tmp_path, 1.8)
+    write_kick(tmp_path, bench.LEVELS[2], opened=4e-9, closed=2e-9)
+    with pytest.raises(ValueError):
+        bench.read_kick(tmp_path, 1.8)
 
 
 def test_reference_from_its_own_ratio():

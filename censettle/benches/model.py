@@ -9,8 +9,8 @@ import numpy as np
 from censettle import deck, measure, solver, stimulus
 from censettle.benches.op import read_values
 from censettle.benches.step import BAND, analyse
-from censettle.model import (Amplifier, HoldStart, Reference, Slew, StaticTransfer, Switch,
-                             hold_derivative, hold_step, initial_state, ktc_samples, rk4,
+from censettle.model import (Amplifier, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
+                             hold_derivative, hold_step, initial_state, ktc_samples, open_loop, rk4,
                              settle_error_pct, sfdr_db, track)
 from censettle.waves import column, read_table, report
 
@@ -18,6 +18,8 @@ CODE = 8
 LEVELS = (0.5, 0.9, 1.3)
 HOLD_DECK = deck.ROOT / "benches/model/hold.sp"
 SWITCH_DECK = deck.ROOT / "benches/model/switch.sp"
+KICK_DECK = deck.ROOT / "benches/model/kick.sp"
+KICK_FRACTIONS = 41
 STEP_DECK = deck.ROOT / "benches/step.sp"
 OTA = deck.ROOT / "cells/ota.sp"
 PROBE_FREQUENCY = 10e6  # of the hold deck's loop figures
@@ -266,12 +268,31 @@ def read_switch(folder):
                   column(capacitance, "plate") + wire_capacitance(wires, "b"))
 
 
+def read_kick(folder, vdd):
+    """Gap, X's move across it and the bottom plate's move at its end, a kick a level."""
+    kicks = []
+    for level in LEVELS:
+        table = read_table(Path(folder) / f"kick_{level}")
+        time = column(table, "time")
+        opened = measure.falling_edges(time, column(table, "v(xdut.phi1e)"), vdd / 2)
+        closed = measure.rising_edges(time, column(table, "v(xdut.phi2)"), vdd / 2)
+        if len(opened) != 1 or len(closed) != 1 or closed[0] <= opened[0]:
+            raise ValueError(f"kick at {level} V: {len(opened)} phi1e falls, {len(closed)} phi2 rises, "
+                             "not one each in order")
+        moments = np.linspace(opened[0], closed[0], KICK_FRACTIONS)
+        x = measure.sample_at(time, column(table, "v(xdut.x)"), moments)
+        plate = measure.sample_at(time, column(table, "v(xdut.b)"), np.array([opened[0], closed[0]]))
+        kicks.append(Kick(gap=closed[0] - opened[0], x=x - x[0], plate=plate[1] - plate[0]))
+    return kicks
+
+
 # THE MODEL AT THE CORNER
 
 
 class Corner:
-    def __init__(self, points, static, switch, temperature):
+    def __init__(self, points, static, switch, temperature, kicks=None):
         self.points = points
+        self.kicks = kicks
         self.static = static
         self.switch = switch
         self.temperature = temperature
@@ -307,6 +328,15 @@ class Corner:
                                                                  for item in self.points])
                             for name in ("coupling", "capacitance", "resistance")})
 
+    def kick(self, level):
+        if self.kicks is None:
+            return None
+        level = np.asarray(level, dtype=float)
+        x = np.stack([np.interp(level, LEVELS, [item.x[column] for item in self.kicks])
+                      for column in range(KICK_FRACTIONS)], axis=-1)
+        return Kick(gap=np.interp(level, LEVELS, [item.gap for item in self.kicks]), x=x,
+                    plate=np.interp(level, LEVELS, [item.plate for item in self.kicks]))
+
     def start(self, sampled, previous):
         final = self.static.held(sampled, self.track_level, self.beta)
         return HoldStart(sampled=sampled, previous=previous, track=self.track_level, final=final,
@@ -316,7 +346,7 @@ class Corner:
         previous = self.static.held(previous_sampled, self.track_level, self.beta)
         start = self.start(sampled, previous)
         time, voltage = hold_step(self.amplifier(start.final), self.slew(start.final),
-                                  self.reference(start.final), start, duration)
+                                  self.reference(start.final), start, duration, kick=self.kick(sampled))
         return time, voltage, start.final
 
     def record(self, hold, count=RECORD, signal_bin=SIGNAL_BIN, rate=RATE, settle=True):
@@ -335,8 +365,14 @@ class Corner:
         start = HoldStart(sampled=sampled, previous=np.roll(final, 1), track=self.track_level,
                           final=final, c_converter=self.converter)
         amplifier, slew, reference = self.amplifier(final), self.slew(final), self.reference(final)
-        end = rk4(lambda state: hold_derivative(amplifier, slew, reference, state),
-                  initial_state(amplifier, reference, start), hold, step=RECORD_STEP, keep=False)
+        kick = self.kick(sampled)
+        if kick is None:
+            state = initial_state(amplifier, reference, start)
+        else:
+            state = initial_state(amplifier, reference, start,
+                                  open_loop(amplifier, slew, reference, start, kick, RECORD_STEP), kick.plate)
+        end = rk4(lambda state: hold_derivative(amplifier, slew, reference, state), state, hold,
+                  step=RECORD_STEP, keep=False)
         return final + end[2]
 
 
@@ -405,6 +441,11 @@ def report_model(corner):
         crossover, margin = measure.phase_margin(frequency, gain)
         report(f"ugf_hold_vcm_mhz_{tag}", crossover / 1e6)
         report(f"pm_hold_vcm_deg_{tag}", margin)
+    for level, kick in zip(LEVELS, corner.kicks):
+        tag = f"{level:.1f}".replace(".", "v")
+        report(f"gap_ns_{tag}", kick.gap * 1e9)
+        report(f"kick_x_mv_{tag}", kick.x[-1] * 1e3)
+        report(f"kick_plate_mv_{tag}", kick.plate * 1e3)
     report("m6_source_ohm", corner.points[1].slew.degeneration)
     report("slew_rising_v_per_us", min(item.slew.tail / item.amplifier.cc for item in corner.points) / 1e6)
     report("cs_pf", corner.sampling * 1e12)
@@ -460,11 +501,12 @@ def main():
         hold_run = pool.submit(run_hold, folder / "hold", header, netlist)
         switch_run = pool.submit(run_deck, deck.bench_deck(SWITCH_DECK, header, netlist),
                                  folder / "switch", "switch")
+        kick_run = pool.submit(run_deck, deck.bench_deck(KICK_DECK, header, netlist), folder / "kick", "kick")
         steps = {direction: pool.submit(transistor_step, folder, header, netlist, vdd, direction)
                  for direction in STEPS}
         points, static = read_hold(hold_run.result(), netlist)
         switch = read_switch(switch_run.result())
-        corner = Corner(points, static, switch, temperature)
+        corner = Corner(points, static, switch, temperature, read_kick(kick_run.result(), vdd))
         report_model(corner)
 
         model_settling, transistor_settling, windows = {}, {}, []
