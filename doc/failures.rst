@@ -545,14 +545,31 @@ sizing is kept. The planted fault, its p device at 150 um, gives 53.0 dB
 (``/tmp/me_s1v_fault``).
 
 
-Model agreement lost with the wider S1 (open)
----------------------------------------------
+Model agreement lost with the wider S1 (fixed)
+----------------------------------------------
 
 With S1 at 400/1600 um the model's 0.1% settling was 11.6% from the transistors'
-at tt (full ``signoff run`` before the change). With 1600/600 um it is 19.8%
+at tt (full ``signoff run`` before the change). With 1600/600 um it was 19.8%
 (clean-clone ``.ci/run`` of 7ff2f8d): the transistors' falling step slowed from
 26.4 to 31.8 ns and their rising step sped up from 29.8 to 27.8 ns, while the
-model moved by less than 1 ns. The falling step is about 4 to 5 ns slower at
-every corner (``/tmp/me_model4``). The wider n device puts four times the gate on
-phi1 and more junction on the bottom plate, and neither enters the model's hold
-equations. Not analysed further yet.
+model moved by less than 1 ns.
+
+The cause was read from the model bench's own steps at tt rerun with phi1, phi2,
+b, X, n1 and vcm saved (``/tmp/ma``). S4 opens when phi1e falls, and S3 closes
+about 3 ns later. In that gap S1 turns off, and the wider device's channel charge
+pulls the bottom plate down by 200 to 350 mV and X, through Cs, by 130 to 240 mV.
+With the loop open, the amplifier answers that move of X. At 0.5 V, n1 fell by
+150 mV and the output rose by 100 mV before S3 closed, so the falling step began
+from a state in which M6 was nearly cut off. The model started every hold from the
+track state with the bottom plate at the sampled level.
+
+The model now starts from the open loop. A block run of the macro from its track
+operating point (``benches/model/kick.sp``, one clock edge at each of the three
+levels) gives the gap, X's move across it and the bottom plate's move at phi2
+rising. The model integrates its amplifier open loop over the gap with that move
+of X on the first stage, then shares charge with the kicked bottom plate. At tt
+the settling error fell to 14.4% (rising step 31.86 ns against 27.84 ns, falling
+step 30.77 ns against 31.75 ns, ``signoff sim ... model --corner tt``, run
+``/tmp/me_kick_tt``, amplifier extracted). The rising step's tail is still slower
+in the model, where ``vcm`` falls from 0.77 to 0.19 mV between 28 and 35 ns after
+the hold starts, against 0.49 to 0.07 mV on the transistors.
