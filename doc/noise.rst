@@ -89,9 +89,52 @@ root sum of squares of its track and hold parts.
 The track and hold parts of the second run are 81.0 and 100.6 uV. The worst
 corner is in the README's table, from the full sign-off run.
 
-The sign-off run (``signoff run signoff/censettle.toml``, amplifier, trim resistor
-and Cc extracted, trim unit of 5.78 um) gives 133.0 uV at tt and 139.8 uV at its
-worst corner, ff at 125 C. By stage at that corner: first stage 80.8 uV, second
-stage 71.5, bias line 51.0, nulling resistor and Cc 46.9, switches 26.3, sources
-48.3 and kT/C of Cs 36.8 uV. Every term grows by 2 to 7% from tt, the sources and
-the second stage most, and the total stays 10 uV inside the 150 uV limit.
+The first sign-off run (``signoff run signoff/censettle.toml``, amplifier, trim
+resistor and Cc extracted, trim unit of 5.78 um) gave 133.0 uV at tt and 139.8 uV
+at its worst corner, ff at 125 C.
+
+The slow-corner amplifier (M5 at 420 uA, M7 at 840 uA, one MIM plate on vcm) and
+the wider S1 spent more of the margin. The clean-clone ``.ci/run`` of 7bb877a, with
+the same three cells extracted, gives 139.4 uV at tt, 134.1 uV at ss and 146.2 uV
+at ff, all at 125 C. The table gives its terms at tt and at ff, the worst corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt, 125 C (uV)
+     - ff, 125 C (uV)
+   * - First stage
+     - 78.0
+     - 81.6
+   * - Second stage
+     - 68.5
+     - 72.4
+   * - Bias line
+     - 50.0
+     - 53.2
+   * - Nulling resistor and Cc
+     - 46.0
+     - 47.3
+   * - Switches
+     - 25.6
+     - 26.0
+   * - Sources
+     - 57.6
+     - 60.5
+   * - kT/C of Cs
+     - 36.8
+     - 36.8
+   * - Track, all terms but kT/C
+     - 88.5
+     - 92.9
+   * - Hold, all terms but kT/C
+     - 107.8
+     - 113.0
+   * - Total
+     - 139.4
+     - 146.2
+
+The sources, mostly vcm behind its 1 kohm with less decoupling, and the first stage
+grew most against the budget. The total stays 3.8 uV inside the 150 uV limit at
+the worst corner, so Cc cannot fall by more than a few percent.
