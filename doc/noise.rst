@@ -137,4 +137,5 @@ at ff, all at 125 C. The table gives its terms at tt and at ff, the worst corner
 
 The sources, mostly vcm behind its 1 kohm with less decoupling, and the first stage
 grew most against the budget. The total stays 3.8 uV inside the 150 uV limit at
-the worst corner, so Cc cannot fall by more than a few percent.
+the worst corner. If only the first stage's term grew as 1/Cc, Cc could fall
+by about 15% before the limit is reached.
