@@ -58,16 +58,22 @@ def model_switch(folder, header, netlist):
     return model.run_deck(deck.bench_deck(model.SWITCH_DECK, header, netlist), folder, "switch")
 
 
+def model_kick(folder, header, netlist):
+    return model.run_deck(deck.bench_deck(model.KICK_DECK, header, netlist), folder, "kick")
+
+
 def main():
     env, bench, production, corner = production_setup()
     folder = Path(env["SIGNOFF_DIR"])
     netlist = env["SIGNOFF_NETLIST"]
     vdd, temperature = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
 
-    # The switch run does not depend on the code, so it runs beside the trim search;
-    # the sine and the model's hold then run side by side. One thread and folder each.
+    # The switch and kick runs do not depend on the code, so they run beside the trim
+    # search; the sine and the model's hold then run side by side. One thread and
+    # folder each.
     with ThreadPoolExecutor(max_workers=2) as pool:
         switch_run = pool.submit(model_switch, folder / "switch", corner, netlist)
+        kick_run = pool.submit(model_kick, folder / "kick", corner, netlist)
         code = production_trim(bench, production).code
         run = folder / f"sine_code{code}"
         run.mkdir(exist_ok=True)
@@ -76,9 +82,10 @@ def main():
         table = read_table(sine_run.result() / "sine.txt")
         points, static = model.read_hold(hold_run.result(), netlist)
         switch = model.read_switch(switch_run.result())
+        kicks = model.read_kick(kick_run.result(), vdd)
 
     values, window = held_record(held_values(table, SCHEDULE, vdd))
-    model_corner = model.Corner(points, static, switch, temperature)
+    model_corner = model.Corner(points, static, switch, temperature, kicks)
     modelled = model_corner.record(window, count=SINE_COUNT, signal_bin=SINE_CYCLES)
 
     report("code", code)
