@@ -42,7 +42,7 @@ set wr_vecnames
 foreach level 0.5 0.9 1.3
   alterparam level=$level
   reset
-  tran 5p 8n 0 10p
+  tran 5p 16n 0 10p
   wrdata kick_$level v(xdut.b) v(xdut.x) v(xdut.phi1e) v(xdut.phi2) v(vin) v(vout)
 end
 .endc
