@@ -57,6 +57,8 @@ Findings
        level, drawn through the 100 ohm source, set HD2 at about -54 dBc. S1 is
        now 1600 um ``nfet_01v8_lvt`` and 600 um ``pfet_01v8``, whose
        capacitances against level nearly cancel, and the model sees both effects.
+       The wider device kicks the bottom plate by 200 to 350 mV as it turns off
+       with the loop open, and the model's hold now starts from that open loop.
      - ``model`` (``sfdr`` at ss_hot), ``make sine`` on transistors, the planted
        fault ``s1_pmos_narrow``.
    * - R5
