@@ -23,14 +23,17 @@ xsink9 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=5 ad=17.4 as=20.88 pd=121.5 ps=145.7
 
 * VBP DECOUPLING
-* 5.1 pF of MIM to vdd with the 7.6 pF of the M5 and M7 gates, on the diode's 0.9 kohm: a
-* pole near 14 MHz. No series resistor: each step kicks vbp through M7's Cgd, and the
-* 11 ns time constant lets it recover well inside the hold. A 2 kohm filter left a 35 ns
-* tail that moved the held output by up to 1 mV.
+* 7.7 pF of MIM to vdd with the 7.6 pF of the M5 and M7 gates, on the diode's 0.9 kohm: a
+* pole near 12 MHz. No series resistor: each step kicks vbp through M7's Cgd, and the
+* 14 ns time constant lets it recover well inside the hold. A 2 kohm filter left a 35 ns
+* tail that moved the held output by up to 1 mV. With four plates the kick of the rising
+* step still raised the held output by 0.8 mV about 30 ns into the hold.
 xdecouple_vbp0 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xdecouple_vbp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xdecouple_vbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xdecouple_vbp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_vbp4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_vbp5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * VCM DECOUPLING
 * One 25 um plate, 1.3 pF. The input pair's gate adds about 5 pF, so vcm recovers

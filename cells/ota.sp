@@ -1,7 +1,7 @@
 .subckt ota vinp vinn vout n1 vbp vdd vss
 
 * INPUT PAIR
-* gm/ID about 16 at 210 uA each, gm1 3.4 mS against 8 pF of Cc. Wide for a low VSG, so
+* gm/ID about 16 at 204 uA each, gm1 3.3 mS against 8 pF of Cc. Wide for a low VSG, so
 * the tail keeps 0.2 V over M5's VDSsat at ss, 1.7 V and -40 C; L 0.8 for the gain at
 * 125 C. The well stays on vdd: its body effect raises VSG most at ff and 125 C, where
 * the pair's own headroom is shortest.
@@ -18,22 +18,23 @@ xr3 s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=12
 xr4 s4 vss vss sky130_fd_pr__res_high_po w=5.73 l=12
 
 * TAIL
-* 420 uA, 4.2 times the vbp diode, gm/ID about 11. The rising full-scale step slews on
-* this current into Cc, so it is raised together with M7 as far as the power allows.
-xm5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=504 l=1 nf=24 ad=73.08 as=79.17 pd=511 ps=553.5
+* 407 uA, 4.07 times the vbp diode, gm/ID about 11. The rising full-scale step slews on
+* this current into Cc. It is kept a little below M7's share, so that M7 carries the
+* slew into Cc and the load with M6 still on and the output rings by less than 1 mV.
+xm5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=489 l=1 nf=24 ad=70.89 as=76.8 pd=495.7 ps=537
 
 * SECOND STAGE
-* 840 uA for the rising slew into Cc and the hold load. At ss and 125 C the slew leaves
+* 907 uA for the rising slew into Cc and the hold load. At ss and 125 C the slew leaves
 * M6 about 100 uA, so M7 follows M5 to keep M6 on. M6 at gm/ID about 15 keeps n1
 * low; 57 ohm in its source (gm6 R about 0.7) brings its excess noise from about 2.7
-* to 2.0 times 4kT gm. M7, 8.4 times the vbp diode, gives gm7 of about 9.4 mS, below the
+* to 2.0 times 4kT gm. M7, 9.07 times the vbp diode, gives gm7 of about 10 mS, below the
 * 12 mS of M6.
 xm6 vout n1 s6 vss sky130_fd_pr__nfet_01v8 w=384 l=0.8 nf=16 ad=55.68 as=62.64 pd=388.6 ps=437.2
 xrs6_0 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_1 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_2 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_3 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
-xm7 vout vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1008 l=1 nf=45 ad=146.2 as=149.4 pd=1021 ps=1043.7
+xm7 vout vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1089 l=1 nf=45 ad=157.9 as=161.4 pd=1102.7 ps=1127.2
 
 * OUTPUT LOAD
 * 4.9 pF raises the second stage's effective load and so lowers its kT/C noise in hold
