@@ -29,8 +29,8 @@ ep_vbp p_vbp 0 xdut.vbp 0 1
 ep_vout p_vout 0 vout 0 1
 xp1 p_n1 p_vcm p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=0.8 nf=80 ad=174 as=178.3 pd=1223 ps=1254
 xp2 p_d2 p_x p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=0.8 nf=80 ad=174 as=178.3 pd=1223 ps=1254
-xp5 p_tail p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=504 l=1 nf=24 ad=73.08 as=79.17 pd=511 ps=553.5
-xp7 p_vout p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=1008 l=1 nf=45 ad=146.2 as=149.4 pd=1021 ps=1043.7
+xp5 p_tail p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=489 l=1 nf=24 ad=70.89 as=76.8 pd=495.7 ps=537
+xp7 p_vout p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=1089 l=1 nf=45 ad=157.9 as=161.4 pd=1102.7 ps=1127.2
 
 .control
 foreach level 0.9 1.3

@@ -13,7 +13,7 @@ CCOMP = {
 }
 
 RTRIM = {
-    "unit": dict(w=1.41, l=5.78),                      # res_high_po unit of every branch
+    "unit": dict(w=1.41, l=4.48),                      # res_high_po unit of every branch
     "strings": {                                        # units in series, one entry a string in parallel
         "f": (1, 2, 4), "3": (1,), "2": (2,), "1": (4,), "0": (8,),
     },
@@ -37,13 +37,13 @@ OTA = {
     "xm4": dict(model="nfet_01v8_lvt", w=200, l=1, nf=10),
     "xr3": dict(w=5.73, l=12),                                  # mirror degeneration
     "xr4": dict(w=5.73, l=12),
-    "xm5": dict(model="pfet_01v8", w=504, l=1, nf=24),          # tail
+    "xm5": dict(model="pfet_01v8", w=489, l=1, nf=24),          # tail
     "xm6": dict(model="nfet_01v8", w=384, l=0.8, nf=16),        # second stage
     "xrs6_0": dict(w=5.73, l=2.74),                             # second-stage degeneration
     "xrs6_1": dict(w=5.73, l=2.74),
     "xrs6_2": dict(w=5.73, l=2.74),
     "xrs6_3": dict(w=5.73, l=2.74),
-    "xm7": dict(model="pfet_01v8", w=1008, l=1, nf=45),          # second-stage load
+    "xm7": dict(model="pfet_01v8", w=1089, l=1, nf=45),          # second-stage load
     "xcl0": dict(w=24.7, l=24.7),                               # output load, MIM on vss
     "xcl1": dict(w=24.7, l=24.7),
     "xcl2": dict(w=24.7, l=24.7),

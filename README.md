@@ -50,17 +50,17 @@ Every row of the specification is met except `model_agreement` (in bold, listed 
 
 ### Model against the transistors
 
-The `model` bench runs at code 8 and compares its 0.1% settling with its own transistor steps at the same corner. The rows read it at tt and ss_hot; the other corners come from a separate run of the same bench (`signoff sim signoff/censettle.toml model --corner ss_cold,ff_cold,ff_hot`, run /tmp/me_model4 on the same commit).
+The `model` bench runs at code 8 and compares its 0.1% settling with its own transistor steps at the same corner. Each hold in the model starts from the open loop: between phi1e falling (S4 opens) and phi2 rising (S3 closes), S1 turns off and its channel charge pulls the bottom plate down by 140 to 420 mV and X, through Cs, by about two thirds of that. A block run of the macro from its track operating point (`benches/model/kick.sp`) gives that move and the gap, and the model integrates its amplifier open loop across the gap before the charge sharing at S3. The rows read the bench at tt and ss_hot (run /tmp/me_kick_c2, core extracted). The other corners come from a separate run of the same bench (`signoff sim signoff/censettle.toml model --corner ss_cold,ff_cold,ff_hot`, run /tmp/me_kick_c at 7134f31, core extracted), whose kick run stopped at 8 ns, late enough for both clock edges at those three corners.
 
-| Corner | Rising, model (ns) | Rising, transistors (ns) | Falling, model (ns) | Falling, transistors (ns) | DC gain | Dominant pole (kHz) | Output pole pair (MHz) | Zero (MHz) | Model crossover (MHz) | SFDR (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 32.45 | 27.84 | 25.45 | 31.75 | 3169 | 19.9 | 110 | 40.6 | 70.5 | 62.6 |
-| ss_hot | never settles | never settles | 34.05 | 39.08 | 2618 | 18.7 | 87.0 | 29.3 | 61.0 | 63.4 |
-| ss_cold | never settles | never settles | 30.82 | 35.24 | 3417 | 18.7 | 97.2 | 29.0 | 103 | 44.1 |
-| ff_cold | 29.77 | 30.73 | 18.44 | 22.58 | 3577 | 23.9 | 139 | 56.0 | 86.3 | 64.1 |
-| ff_hot | 34.53 | 39.38 | 21.47 | 24.93 | 2448 | 25.7 | 120 | 53.4 | 49.1 | 75.0 |
+| Corner | Rising, model (ns) | Rising, transistors (ns) | Falling, model (ns) | Falling, transistors (ns) | Error (%) | DC gain | Dominant pole (kHz) | Output pole pair (MHz) | Zero (MHz) | Model crossover (MHz) | Gap at 0.9 V (ns) | SFDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 31.86 | 27.84 | 30.77 | 31.75 | 14.4 | 3169 | 19.9 | 110 | 40.6 | 70.5 | 3.14 | 62.6 |
+| ss_hot | never settles | never settles | 40.57 | 39.08 | | 2618 | 18.7 | 87.0 | 29.3 | 61.0 | 4.14 | 63.7 |
+| ss_cold | never settles | never settles | 37.06 | 35.24 | | 3417 | 18.7 | 97.2 | 29.0 | 103 | 3.61 | 44.1 |
+| ff_cold | 28.65 | 30.73 | 22.64 | 22.58 | 6.8 | 3577 | 23.9 | 139 | 56.0 | 86.3 | 2.46 | 64.1 |
+| ff_hot | 33.93 | 39.38 | 26.00 | 24.93 | 13.8 | 2448 | 25.7 | 120 | 53.4 | 49.1 | 2.95 | 75.1 |
 
-Settling figures of 1e30 mean that the rising step at code 8 never enters the band inside the hold, on the transistors and in the model alike; the slow corners trim to code 3. The model's hold loop has no mirror pole and no tail node, so its crossover is higher than the transistors' (46.96 MHz in the `trim` bench at tt, at the trimmed code), while the settling agrees because slewing dominates.
+Settling figures of 1e30 mean that the rising step at code 8 never enters the band inside the hold, on the transistors and in the model alike; the slow corners trim to code 3. Before the open loop entered the model, the error at tt was 19.8% (`doc/failures.rst`, "Model agreement lost with the wider S1"). The model's hold loop has no mirror pole and no tail node, so its crossover is higher than the transistors' (46.96 MHz in the `trim` bench at tt, at the trimmed code), while the settling agrees because slewing dominates.
 
 ### Solver
 
