@@ -157,38 +157,6 @@ class Reference:
         return (1 + s * r * (self.capacitance - self.coupling)) / (1 + s * r * self.capacitance)
 
 
-@dataclass
-class BiasLine:
-    """vbp as the tail and the output source see it: kicked from the output through M7's
-    gate-drain capacitance and back through the bias diode.
-
-    A kick upwards lowers the currents of M5 and M7 together until vbp has recovered,
-    which is slower than the loop, so it leaves a tail on the held output.
-    """
-    coupling: float     # vbp per volt of output above the line's own pole
-    time: float         # the line's time constant, s
-    tail_gm: float      # M5, S
-    output_gm: float    # M7, S
-
-    def __post_init__(self):
-        _positive("time", self.time)
-        for name in ("coupling", "tail_gm", "output_gm"):
-            value = np.asarray(getattr(self, name), dtype=float)
-            if value.size == 0 or not np.all(np.isfinite(value)) or np.any(value < 0):
-                raise ValueError(f"{name} must be zero or positive")
-
-    @classmethod
-    def from_ratio(cls, ratio, frequency, tail_gm, output_gm):
-        """From v(vbp) / v(output) at one frequency: s a / (1 + s time), coupling a / time."""
-        omega = 2 * np.pi * frequency
-        ratio = complex(ratio)
-        if ratio.imag <= 0 or ratio.real <= 0:
-            raise ValueError(f"v(vbp) / v(output) of {ratio} is no kick through a capacitance")
-        time = ratio.real / (ratio.imag * omega)
-        area = ratio.imag * (1 + (omega * time) ** 2) / omega
-        return cls(coupling=area / time, time=time, tail_gm=tail_gm, output_gm=output_gm)
-
-
 def second_stage(deviation, slew, gm2):
     """Current of M6 at a deviation of n1, from its quiescent current.
 
@@ -207,29 +175,27 @@ def second_stage(deviation, slew, gm2):
     return quiescent * np.exp(exponent)
 
 
-def hold_derivative(amplifier, slew, reference, state, bias=None):
-    """d/dt of (v1, vc, vo, vcm), and vbp with a bias line, deviations from the settled hold.
+def hold_derivative(amplifier, slew, reference, state):
+    """d/dt of (v1, vc, vo, vcm), deviations from the settled hold.
 
     The error at X is beta times the output's deviation, because Cs and the
     parasitic at X divide the output onto X once S3 has closed, less the kick on
     vcm. The first stage gives at most its tail current, and the output rises no
     faster than M7 charges it once M6 has cut off.
     """
+    v1, vc, vo, vcm = state
     a = amplifier
-    tail, source = slew.tail, slew.output
-    if bias is not None:
-        tail = tail - bias.tail_gm * state[4]
-        source = source - bias.output_gm * state[4]
-    v1, vc, vo, vcm = state[:4]
     through_rz = (v1 - vc - vo) / a.rz
-    first = tail * np.tanh(a.gm1 * (a.beta * vo - vcm) / tail)
-    second = source - second_stage(v1, slew, a.gm2) - vo / a.r2
+    first = slew.tail * np.tanh(a.gm1 * (a.beta * vo - vcm) / slew.tail)
+    second = slew.output - second_stage(v1, slew, a.gm2) - vo / a.r2
     output = (second + through_rz) / (a.c2 + a.load)
     kick = (reference.coupling * a.beta * output - vcm / reference.resistance) / reference.capacitance
-    rates = [(first - v1 / a.r1 - through_rz) / a.c1, through_rz / a.cc, output, kick]
-    if bias is not None:
-        rates.append(bias.coupling * output - state[4] / bias.time)
-    return np.array(rates)
+    return np.array([
+        (first - v1 / a.r1 - through_rz) / a.c1,
+        through_rz / a.cc,
+        output,
+        kick,
+    ])
 
 
 def rk4(derivative, state, duration, step=STEP, keep=True):
@@ -279,17 +245,15 @@ def initial_state(amplifier, reference, start, opened=None, plate=0.0):
         raise ValueError("the converter capacitor exceeds the loop load")
     if opened is None:
         opened = track_state(amplifier, start)
-    v1, vc, amplifier_output, vcm = opened[:4]
+    v1, vc, amplifier_output, vcm = opened
     bottom = start.sampled + plate
     total = amplifier.c2 + amplifier.load
     output = (amplifier.c2 * (start.final + amplifier_output) + start.c_converter * start.previous
               + c_rest * bottom) / total
     jump = amplifier.beta * (output - bottom)
     vcm = vcm + reference.coupling / reference.capacitance * jump
-    state = [v1 * np.ones_like(output), vc * np.ones_like(output), output - start.final,
-             vcm * np.ones_like(output)]
-    state += [item * np.ones_like(output) for item in opened[4:]]
-    return np.array(state, dtype=float)
+    return np.array([v1 * np.ones_like(output), vc * np.ones_like(output), output - start.final,
+                     vcm * np.ones_like(output)], dtype=float)
 
 
 def track_state(amplifier, start):
@@ -333,27 +297,24 @@ class Kick:
         return (self.x[..., index + 1] - self.x[..., index]) * intervals / self.gap
 
 
-def open_loop_derivative(amplifier, slew, reference, state, x, slope, bias=None):
-    """d/dt of (v1, vc, vo, vcm), and vbp with a bias line, with S4 and S3 both off: the
-    output drives its own node only, and the first stage sees X's move less vcm's."""
+def open_loop_derivative(amplifier, slew, reference, state, x, slope):
+    """d/dt of (v1, vc, vo, vcm) with S4 and S3 both off: the output drives its own node
+    only, and the first stage sees X's move less vcm's."""
+    v1, vc, vo, vcm = state
     a = amplifier
-    tail, source = slew.tail, slew.output
-    if bias is not None:
-        tail = tail - bias.tail_gm * state[4]
-        source = source - bias.output_gm * state[4]
-    v1, vc, vo, vcm = state[:4]
     through_rz = (v1 - vc - vo) / a.rz
-    first = tail * np.tanh(a.gm1 * (x - vcm) / tail)
-    second = source - second_stage(v1, slew, a.gm2) - vo / a.r2
-    output = (second + through_rz) / a.c2
+    first = slew.tail * np.tanh(a.gm1 * (x - vcm) / slew.tail)
+    second = slew.output - second_stage(v1, slew, a.gm2) - vo / a.r2
     kick = (reference.coupling * slope - vcm / reference.resistance) / reference.capacitance
-    rates = [(first - v1 / a.r1 - through_rz) / a.c1, through_rz / a.cc, output, kick]
-    if bias is not None:
-        rates.append(bias.coupling * output - state[4] / bias.time)
-    return np.array(rates)
+    return np.array([
+        (first - v1 / a.r1 - through_rz) / a.c1,
+        through_rz / a.cc,
+        (second + through_rz) / a.c2,
+        kick,
+    ])
 
 
-def open_loop(amplifier, slew, reference, start, kick, step=STEP, bias=None):
+def open_loop(amplifier, slew, reference, start, kick, step=STEP):
     """(v1, vc, vo, vcm) when S3 closes, from the track state through the gap.
 
     Integrated in fractions of the gap, so that holds of different levels, whose gaps
@@ -362,12 +323,10 @@ def open_loop(amplifier, slew, reference, start, kick, step=STEP, bias=None):
     count = int(math.ceil(np.max(kick.gap) / step))
     fraction_step = 1.0 / count
     state = track_state(amplifier, start)
-    if bias is not None:
-        state = np.concatenate([state, np.zeros((1,) + state.shape[1:])])
 
     def derivative(fraction, state):
         return kick.gap * open_loop_derivative(amplifier, slew, reference, state,
-                                                kick.x_at(fraction), kick.slope(fraction), bias)
+                                                kick.x_at(fraction), kick.slope(fraction))
 
     for index in range(count):
         fraction = index * fraction_step
@@ -379,16 +338,14 @@ def open_loop(amplifier, slew, reference, start, kick, step=STEP, bias=None):
     return state
 
 
-def hold_step(amplifier, slew, reference, start, duration, step=STEP, kick=None, bias=None):
+def hold_step(amplifier, slew, reference, start, duration, step=STEP, kick=None):
     """Output waveform of one hold, time from S3 closing; with a kick, the open loop first."""
     if kick is None:
         state = initial_state(amplifier, reference, start)
-        if bias is not None:
-            state = np.concatenate([state, np.zeros((1,) + state.shape[1:])])
     else:
-        opened = open_loop(amplifier, slew, reference, start, kick, step, bias)
-        state = initial_state(amplifier, reference, start, opened, kick.plate)
-    time, history = rk4(lambda y: hold_derivative(amplifier, slew, reference, y, bias), state, duration, step)
+        state = initial_state(amplifier, reference, start, open_loop(amplifier, slew, reference, start, kick, step),
+                              kick.plate)
+    time, history = rk4(lambda y: hold_derivative(amplifier, slew, reference, y), state, duration, step)
     return time, start.final + history[:, 2]
 
 

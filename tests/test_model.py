@@ -7,20 +7,11 @@ from scipy.constants import Boltzmann
 from censettle import deck
 from censettle.benches import model as bench
 from censettle.measure import last_exit
-from censettle.model import (Amplifier, BiasLine, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
+from censettle.model import (Amplifier, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
                              hold_derivative, hold_step, initial_state, ktc_samples, open_loop,
                              second_stage, settle_error_pct, sfdr_db, track, track_state)
 
 RECORD, BIN, RATE = 4096, 2003, 10e6
-
-
-def bias_ratio(coupling, time, frequency=10e6):
-    """v(vbp) / v(output) of a line kicked through a capacitance: s a / (1 + s time)."""
-    s = 2j * np.pi * frequency
-    return s * coupling * time / (1 + s * time)
-
-
-BIAS_RATIO = bias_ratio(4e-3, 10e-9)
 
 
 def amplifier(**changes):
@@ -183,54 +174,6 @@ def test_charge_sharing_at_the_start_of_hold():
     assert vc - v1 == pytest.approx(1.3 - 0.6)
     with pytest.raises(ValueError):
         initial_state(a, reference, HoldStart(1.3, 0.5, 0.6, 1.3, c_converter=5e-12))
-
-
-# BIAS LINE
-
-
-@pytest.mark.parametrize("coupling, time", [(4e-3, 10e-9), (1e-2, 3e-9)])
-def test_bias_line_from_its_own_ratio(coupling, time):
-    line = BiasLine.from_ratio(bias_ratio(coupling, time), 10e6, tail_gm=4e-3, output_gm=9e-3)
-    assert line.coupling == pytest.approx(coupling)
-    assert line.time == pytest.approx(time)
-
-
-@pytest.mark.parametrize("ratio", [complex(-1e-3, 2e-3), complex(1e-3, -2e-3), complex(0, 0)])
-def test_bias_line_refuses_a_ratio_that_is_no_kick(ratio):
-    with pytest.raises(ValueError):
-        BiasLine.from_ratio(ratio, 10e6, tail_gm=4e-3, output_gm=9e-3)
-
-
-@pytest.mark.parametrize("changes", [dict(time=0.0), dict(coupling=-1e-3), dict(tail_gm=math.nan)])
-def test_bias_line_refuses_bad_figures(changes):
-    values = dict(coupling=4e-3, time=10e-9, tail_gm=4e-3, output_gm=9e-3)
-    values.update(changes)
-    with pytest.raises(ValueError):
-        BiasLine(**values)
-
-
-def test_a_raised_vbp_lowers_the_output_source_and_recovers():
-    a = amplifier()
-    slew = Slew(tail=400e-6, output=800e-6, degeneration=57.0)
-    line = BiasLine(coupling=4e-3, time=10e-9, tail_gm=4e-3, output_gm=9e-3)
-    rest = hold_derivative(a, slew, quiet_reference(), np.zeros(5), line)
-    assert rest == pytest.approx(np.zeros(5), abs=1e-3)
-    raised = hold_derivative(a, slew, quiet_reference(), np.array([0, 0, 0, 0, 2e-3]), line)
-    assert raised[2] == pytest.approx(-9e-3 * 2e-3 / (a.c2 + a.load), rel=1e-6)
-    assert raised[4] == pytest.approx(4e-3 * raised[2] - 2e-3 / 10e-9, rel=1e-6)
-
-
-def test_bias_line_without_coupling_leaves_the_step_as_it_was():
-    a = amplifier()
-    slew = Slew(tail=400e-6, output=800e-6, degeneration=57.0)
-    start = HoldStart(sampled=1.3, previous=0.5, track=0.6, final=1.3, c_converter=1e-12)
-    _, plain = hold_step(a, slew, quiet_reference(), start, 30e-9)
-    line = BiasLine(coupling=0.0, time=10e-9, tail_gm=4e-3, output_gm=9e-3)
-    _, lined = hold_step(a, slew, quiet_reference(), start, 30e-9, bias=line)
-    assert lined == pytest.approx(plain, abs=1e-9)
-    kicked = BiasLine(coupling=4e-3, time=10e-9, tail_gm=4e-3, output_gm=9e-3)
-    _, moved = hold_step(a, slew, quiet_reference(), start, 30e-9, bias=kicked)
-    assert np.max(np.abs(moved - plain)) > 1e-4
 
 
 # S1'S KICK IN THE OPEN LOOP
@@ -648,13 +591,12 @@ def operating_point(**changes):
         "n1_v": 0.75, "nz_v": 0.75, "amp_v": 0.9, "x_v": 0.601, "vcm_v": 0.6, "s4_v": 0.149, "s6_v": 0.0456,
         "dc_gain": 3200.0, "beta": 0.658, "load_f": 4.37e-12, "rz_ohm": 642.0, "cc_f": 7.97e-12,
         "vcm_x_re": 0.0118, "vcm_x_im": 0.0227, "mim_own_f": 4.94e-12, "mim_sampling_f": 4e-12,
-        "mim_converter_f": 1.01e-12, "vbp_amp_re": BIAS_RATIO.real, "vbp_amp_im": BIAS_RATIO.imag,
+        "mim_converter_f": 1.01e-12,
     }
     for device, figures in {
         "m1": (3.19e-3, 5.9e-4, 9.4e-5, 2.05e-12, 4.5e-16, 2.7e-13, 1.98e-4),
         "m2": (3.18e-3, 5.9e-4, 9.2e-5, 2.05e-12, 3.7e-16, 2.7e-13, 1.98e-4),
         "m4": (3.47e-3, 5.8e-4, 3.6e-5, 9.5e-13, 1.1e-15, 4.7e-14, 1.98e-4),
-        "m5": (4.6e-3, 1.2e-3, 2.0e-5, 2.4e-12, 6.0e-16, 1.0e-13, -3.96e-4),
         "m6": (1.196e-2, 2.67e-3, 6.8e-5, 1.58e-12, 5.1e-16, 1.07e-13, 8.0e-4),
         "m7": (8.8e-3, 2.3e-3, 2.56e-5, 4.5e-12, 1.2e-15, 2.1e-13, -8.0e-4),
     }.items():
@@ -676,9 +618,6 @@ def test_point_from_an_operating_point():
     assert point.slew.output == pytest.approx(8e-4)
     assert point.slew.degeneration == pytest.approx(57.0)
     assert point.reference.resistance == pytest.approx(1e3)
-    assert point.bias.coupling == pytest.approx(4e-3)
-    assert point.bias.time == pytest.approx(10e-9)
-    assert (point.bias.tail_gm, point.bias.output_gm) == pytest.approx((4.6e-3, 8.8e-3))
     # the devices' own output resistance lands near the one the gain gives
     assert point.figures["r1_devices"] == pytest.approx(a.r1, rel=0.1)
 

@@ -37,8 +37,6 @@ $OPERATING_POINT
   let cc_f = imag(i(v.xdut.vcc_probe) / (v(xdut.nz) - v(xdut.amp))) / omega
   let vcm_x_re = real(v(vcm) / v(xdut.x))
   let vcm_x_im = imag(v(vcm) / v(xdut.x))
-  let vbp_amp_re = real(v(xdut.vbp) / v(xdut.amp))
-  let vbp_amp_im = imag(v(xdut.vbp) / v(xdut.amp))
 $CAPACITORS
 end
 

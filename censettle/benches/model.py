@@ -9,7 +9,7 @@ import numpy as np
 from censettle import deck, measure, solver, stimulus
 from censettle.benches.op import read_values
 from censettle.benches.step import BAND, analyse
-from censettle.model import (Amplifier, BiasLine, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
+from censettle.model import (Amplifier, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
                              hold_derivative, hold_step, initial_state, ktc_samples, open_loop, rk4,
                              settle_error_pct, sfdr_db, track)
 from censettle.waves import column, read_table, report
@@ -47,7 +47,7 @@ STEP_PAIRS = ((2, 3),)
 # Copies of the amplifier's devices at its own node voltages, read for their small-
 # signal figures only. The controlled sources draw nothing from the macro, and the
 # copies stay valid on the extracted amplifier, whose devices are renumbered.
-DEVICES = ("xm1", "xm2", "xm4", "xm5", "xm6", "xm7")
+DEVICES = ("xm1", "xm2", "xm4", "xm6", "xm7")
 NODES = {"n1": "xdut.n1", "vinp": "vcm", "vinn": "xdut.x", "tail": "xdut.xota.tail",
          "d2": "xdut.xota.d2", "s4": "xdut.xota.s4", "s6": "xdut.xota.s6", "vout": "xdut.amp",
          "vbp": "xdut.vbp", "vdd": "vdd"}
@@ -163,7 +163,7 @@ def control_lines():
             names.append(f"{device}_{figure}")
     operating.append(f"  print {' '.join(names)} > hold_$level")
     capacitors = [f"  let mim_{group}_f = abs(imag(i(vmim_{group}))) / omega" for group in CAPACITOR_GROUPS]
-    loop_names = ["beta", "load_f", "rz_ohm", "cc_f", "vcm_x_re", "vcm_x_im", "vbp_amp_re", "vbp_amp_im"]
+    loop_names = ["beta", "load_f", "rz_ohm", "cc_f", "vcm_x_re", "vcm_x_im"]
     loop_names += [f"mim_{group}_f" for group in CAPACITOR_GROUPS]
     capacitors.append(f"  print {' '.join(loop_names)} >> hold_$level")
     return "\n".join(operating), "\n".join(capacitors), names + ["dc_gain"] + loop_names
@@ -198,7 +198,6 @@ class Point:
     amplifier: Amplifier
     slew: Slew
     reference: Reference
-    bias: BiasLine
     values: dict
     figures: dict
 
@@ -233,10 +232,8 @@ def point(values, wires):
                 degeneration=values["s6_v"] / values["m6_id"])
     reference = Reference.from_ratio(complex(values["vcm_x_re"], values["vcm_x_im"]), PROBE_FREQUENCY,
                                      fixture_resistor("rvcm"))
-    bias = BiasLine.from_ratio(complex(values["vbp_amp_re"], values["vbp_amp_im"]), PROBE_FREQUENCY,
-                               tail_gm=values["m5_gm"], output_gm=values["m7_gm"])
     figures = {"r1_devices": 1 / (values["m1_gds"] + gds4)}
-    return Point(values["amp_v"], amplifier, slew, reference, bias, values, figures)
+    return Point(values["amp_v"], amplifier, slew, reference, values, figures)
 
 
 def wire_loads(netlist):
@@ -331,10 +328,6 @@ class Corner:
                                                                  for item in self.points])
                             for name in ("coupling", "capacitance", "resistance")})
 
-    def bias(self, level):
-        return BiasLine(**{name: np.interp(level, self.levels, [getattr(item.bias, name) for item in self.points])
-                           for name in ("coupling", "time", "tail_gm", "output_gm")})
-
     def kick(self, level):
         if self.kicks is None:
             return None
@@ -353,8 +346,7 @@ class Corner:
         previous = self.static.held(previous_sampled, self.track_level, self.beta)
         start = self.start(sampled, previous)
         time, voltage = hold_step(self.amplifier(start.final), self.slew(start.final),
-                                  self.reference(start.final), start, duration, kick=self.kick(sampled),
-                                  bias=self.bias(start.final))
+                                  self.reference(start.final), start, duration, kick=self.kick(sampled))
         return time, voltage, start.final
 
     def record(self, hold, count=RECORD, signal_bin=SIGNAL_BIN, rate=RATE, settle=True):
@@ -373,14 +365,13 @@ class Corner:
         start = HoldStart(sampled=sampled, previous=np.roll(final, 1), track=self.track_level,
                           final=final, c_converter=self.converter)
         amplifier, slew, reference = self.amplifier(final), self.slew(final), self.reference(final)
-        kick, bias = self.kick(sampled), self.bias(final)
+        kick = self.kick(sampled)
         if kick is None:
             state = initial_state(amplifier, reference, start)
-            state = np.concatenate([state, np.zeros((1,) + state.shape[1:])])
         else:
             state = initial_state(amplifier, reference, start,
-                                  open_loop(amplifier, slew, reference, start, kick, RECORD_STEP, bias), kick.plate)
-        end = rk4(lambda state: hold_derivative(amplifier, slew, reference, state, bias), state, hold,
+                                  open_loop(amplifier, slew, reference, start, kick, RECORD_STEP), kick.plate)
+        end = rk4(lambda state: hold_derivative(amplifier, slew, reference, state), state, hold,
                   step=RECORD_STEP, keep=False)
         return final + end[2]
 
@@ -450,8 +441,6 @@ def report_model(corner):
         crossover, margin = measure.phase_margin(frequency, gain)
         report(f"ugf_hold_vcm_mhz_{tag}", crossover / 1e6)
         report(f"pm_hold_vcm_deg_{tag}", margin)
-        report(f"vbp_coupling_mv_per_v_{tag}", item.bias.coupling * 1e3)
-        report(f"vbp_time_ns_{tag}", item.bias.time * 1e9)
     for level, kick in zip(LEVELS, corner.kicks):
         tag = f"{level:.1f}".replace(".", "v")
         report(f"gap_ns_{tag}", kick.gap * 1e9)
