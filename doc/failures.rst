@@ -119,8 +119,8 @@ Cc with more first-stage current are the next steps. The quieter amplifier and
 its noise budget (``doc/noise.rst``) brought the figure under 150 uV at every
 corner.
 
-Decompressed response not at the bounds (open)
-----------------------------------------------
+Decompressed response not at the bounds (fixed)
+-----------------------------------------------
 
 At tt the full-scale rising step slews, dips about 6 mV below the settled value
 as the second stage recovers, and then settles with one small overshoot
@@ -160,6 +160,30 @@ the zero on the output pole for Cc from 4 to 10 pF. The fastest, 5 pF, settled i
 and the solver's sizing (485 ohm, 4.71 pF) in 31.53 ns with +164.9 mV. On
 transistors the product is therefore no faster than the best two-pole sizing
 (0.986 times), because slewing and its recovery set the settling at every sizing.
+
+The fourth attempt followed the practical procedure of the thesis's "Discussion"
+section on the transistor step at tt, with Cc held at 8 pF and the output
+stage's current as a further knob (amplifier extracted, devices scaled in copies
+of the netlist, about 30 runs in ``/tmp/dc4_*``). On the amplifier of that time
+the rising step at code 8 rang to +4.32 and -5.94 mV after the slew and settled in
+27.84 ns. Three things moved it to the bounds:
+
+- M7 raised to 907 uA and the tail lowered to 407 uA, so that M7 carries the slew
+  into Cc and the load with M6 still on. M7 alone at 1.06 times removed the ring
+  (32.5 ns, approaching from below), and the tail alone at 1.1 times made it worse.
+- Rz lowered to 0.775 of its value (the trim unit from 5.78 to 4.48 um), which
+  brings the first extremum back up to the upper bound. At 0.76 the ring grows to
+  +2.1 mV and at 0.79 the first extremum falls to -0.18 mV.
+- Six MIM plates on vbp instead of four. The rising step kicks vbp through M7,
+  and with four plates the line's recovery left a hump about 31 ns into the hold
+  of +0.81 and +0.86 mV at 0.785 and 0.78 of Rz, outside the band. Six plates
+  hold it at +0.73 mV in the same copies and +0.76 mV in the signoff run below.
+
+In the full ``signoff run`` of a406ad7 (run ``/tmp/me_full1``, core extracted) the
+rising step at code 8 and tt has its first two extrema after the slew at +0.77 and
+-0.41 mV, and settles in 19.01 ns, the falling step in 27.25 ns (27.84 and 31.79 ns
+before). The trim now freezes code 8 at tt, 5 at the slow corners and 12 at the
+fast ones. The power at tt rose from 2.595 to 2.693 mW, 7 uW inside the limit.
 
 Frozen trim code slower than mid code at ff_cold (fixed)
 --------------------------------------------------------
@@ -545,8 +569,8 @@ sizing is kept. The planted fault, its p device at 150 um, gives 53.0 dB
 (``/tmp/me_s1v_fault``).
 
 
-Model agreement lost with the wider S1 (fixed)
-----------------------------------------------
+Model agreement lost with the wider S1, then at the decompressed sizing (open)
+------------------------------------------------------------------------------
 
 With S1 at 400/1600 um the model's 0.1% settling was 11.6% from the transistors'
 at tt (full ``signoff run`` before the change). With 1600/600 um it was 19.8%
@@ -573,3 +597,42 @@ step 30.77 ns against 31.75 ns, ``signoff sim ... model --corner tt``, run
 ``/tmp/me_kick_tt``, amplifier extracted). The rising step's tail is still slower
 in the model, where ``vcm`` falls from 0.77 to 0.19 mV between 28 and 35 ns after
 the hold starts, against 0.49 to 0.07 mV on the transistors.
+
+The decompressed sizing (M7 at 907 uA, tail at 407 uA, the 4.48 um trim unit, see
+"Decompressed response not at the bounds") moved the row again. In the full
+``signoff run`` of a406ad7 (run ``/tmp/me_full1``, core extracted) the falling
+step agrees (27.08 ns against 27.16 ns) and the rising step does not (23.35 ns
+against 19.01 ns), 22.9% against the 15% of the specification. The transistors'
+rising step at code 8 now sits on the decompressed optimum. Its first extremum
+after the slew (+0.77 mV) and a late hump (+0.76 mV near 32 ns) both lie within
+0.04 mV of the band's edge, and in the stepped sizings of the decompression search
+a change of 0.13 mV in that hump moved the settling time from 19.1 to 33.6 ns.
+The model follows the waveform to within about 1 mV, but dips to -1.09 mV at 22 ns
+where the transistors read +0.07 mV, so it leaves the band 4.3 ns later. Attempts,
+all at tt on the same netlist:
+
+#. The open loop and S1's kick above: 14.4% on the earlier sizing, 22.9% on this
+   one.
+#. The mirror pole. The mirror's degenerated diode (0.86 mS) with about 2.2 pF on
+   its node puts a pole near 61 MHz, inside the loop's band, and the model has
+   none. Half of the first stage's current was delayed through that pole in the
+   hold and the open loop (an ad-hoc copy of the model, ``/tmp/mb/mirror.py``).
+   The rising step then overshot by 31 mV and settled in 35.8 ns, 88% from the
+   transistors, because in slew the mirror's side cuts off and a linear lag holds
+   on to the slewing current for its whole time constant.
+#. The bias line. vbp rises by 3.2 mV during the rising step on the transistors
+   and recovers in about 10 ns (a rerun of the model bench's step with vbp saved,
+   ``/tmp/mb/up``), which lowers the currents of M5 and M7 together. With a
+   coupling of 4 mV per volt of output and 10 ns read off that run, the model
+   matched both steps within 1.2%. Taken from a block run as the model requires
+   (v(vbp) over the amplifier's output at 10 MHz in the hold deck, 8.8 mV/V and
+   15.7 ns at tt), it gave 36.68 ns against 19.01 ns at tt (run ``/tmp/me_bias1``)
+   and was taken out again. Its vbp peaked at 2.7 mV against the transistors'
+   3.2 mV (ad-hoc copy, ``/tmp/mb/vbp.py``), so the line itself is close, but the
+   model's output answers vbp through gm5 and gm7 far more strongly than the
+   transistors' does. Why was not analysed.
+
+The row stays in ``signoff/pending`` with its best figure on the product, 22.9% at
+tt. The next step is the bias line taken from a transient block run of the output
+stage, which the third attempt points to.
+
