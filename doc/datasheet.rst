@@ -11,7 +11,8 @@ production step at 27 C and 1.8 V sets once for each part.
 
 Every figure below names the run that made it and whether it comes from the
 model, the schematic or an extracted layout. Unless named otherwise, figures
-come from the sign-off run that ``.ci/run`` made in a clean clone of 7ff2f8d on 2026-12-26. In that run the amplifier, the nulling
+come from the sign-off run ``signoff run signoff/censettle.toml`` of a406ad7 (run
+``/tmp/me_full1``). In that run the amplifier, the nulling
 resistor and the compensation capacitor are simulated from their extracted
 layout, and the sampler, the clock generator and the bias from their schematics
 with estimated wire loads. signoff labels such a mixed run "schematic".
@@ -107,7 +108,8 @@ ff_hot (fast transistors, low passives, 1.9 V, -40 and 125 C).
 Results
 -------
 
-The figures are from the sign-off run of 2026-12-26 (censettle: 1222 s for the rows and 193 s for the faults). The noise row is taken at 125 C with
+The figures are from that run (1209 s for the rows and 187 s for the faults on 8
+cores). The noise row is taken at 125 C with
 each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats
 ff_hot. The trimmed rows use the code that the production step freezes for the
 corner's process and passives.
@@ -125,63 +127,63 @@ corner's process and passives.
      - Source
    * - Settling margin in hold, trimmed (ns)
      - 0 or more
-     - 14.3
-     - 7.79
-     - 8.15
-     - 19.6
-     - 15.4
+     - 17.4
+     - 6.23
+     - 8.08
+     - 22.1
+     - 9.70
      - ``trim``, core extracted
    * - Frozen trim code
      -
-     - 7
-     - 3
-     - 3
-     - 11
-     - 11
+     - 8
+     - 5
+     - 5
+     - 12
+     - 12
      - ``trim``
    * - Endpoint INL at the frozen code (mV)
      - 0.4
-     - 0.143
-     - 0.323
-     - 0.187
-     - 0.059
-     - 0.184
+     - 0.175
+     - 0.363
+     - 0.142
+     - 0.085
+     - 0.219
      - ``inl``, core extracted
    * - Hold phase margin, trimmed (deg)
      - 40
-     - 79.3
-     - 77.5
-     - 78.4
-     - 74.6
-     - 77.5
+     - 78.7
+     - 76.3
+     - 80.5
+     - 79.1
+     - 76.9
      - ``trim``, core extracted
    * - Track phase margin, trimmed (deg)
      - 40
-     - 57.6
-     - 57.1
-     - 57.5
-     - 49.8
-     - 54.5
+     - 60.0
+     - 57.3
+     - 60.3
+     - 56.7
+     - 57.4
      - ``trim``, core extracted
    * - Held error, code 8 (mV)
      - 10
-     - 3.33
-     - 3.08
-     - 2.64
-     - 3.94
-     - 4.69
+     - 3.61
+     - 3.12
+     - 2.58
+     - 3.97
+     - 4.82
      - ``step``, core extracted
    * - Output noise at 125 C (uV rms)
      - 150
-     - 139.4
-     - 134.1
-     - 134.1
-     - 146.2
-     - 146.2
+     - 133.3
+     - 127.3
+     - 127.3
+     - 140.9
+     - 140.9
      - ``noise``, estimate from ``.noise``
    * - Supply power (mW)
      - 2.7
-     - 2.595
+     - 2.693
      -
      -
      -
@@ -190,14 +192,14 @@ corner's process and passives.
    * - SFDR near Nyquist (dB)
      - 62 (70 stretch)
      -
-     - 63.4
+     - 63.7
      -
      -
      -
      - model
    * - Model against transistors, 0.1% settling (%)
      - 15
-     - 19.8
+     - 22.9
      -
      -
      -
@@ -205,21 +207,20 @@ corner's process and passives.
      - model and ``model``'s own step
    * - Offset sigma, untrimmed, 20 samples (mV)
      - 3 (stretch)
-     - 0.0101
+     - 0.0115
      -
      -
      -
      -
      - ``offset``
 
-The code that trims the part settles no slower than code 8 at every corner where
-code 8 settles (by 1.42 ns at tt, 4.43 ns at
-ff_cold and 9.62 ns at ff_hot); at the slow corners code 8 does
-not enter the band inside the hold at all. In the same run the hold operating
-point kept the input pair at least 0.2074 V above VDSsat, the tail
-0.2065 V and M7 0.2042 V, with a DC gain of at least
-2450, and the bias and the held output reached their operating point
-before the first held value that any row reads (``op`` and ``startup``).
+The code that trims the part settles no slower than code 8 at every corner (by 0 ns
+at tt, where the trim freezes code 8 itself, 2.91 ns at ss_hot, 7.72 ns at ss_cold,
+8.74 ns at ff_cold and 2.56 ns at ff_hot). In the same run the hold operating
+point kept the input pair at least 0.196 V above VDSsat, the tail 0.208 V and M7
+0.204 V, with a DC gain of at least 2313, and the bias and the held output reached
+their operating point no later than the period of the first held value that any
+row reads (``op`` and ``startup``).
 
 Step response
 -------------
@@ -228,11 +229,11 @@ Step response
 
 The full-scale rising step (0.5 to 1.3 V) in hold at tt, ss_hot and ff_cold, at
 the frozen code and at code 8, against the 0.8 mV band, from the ``trim`` runs
-above. The output slews for about 20 ns at 50 V/us and then settles. The first
-stage's tail current over Cc sets the slew, and Cc is held at 8 pF by the noise
-row, so the step is set by the slew and the dominant closed-loop pole rather than
-by the doublet. The decompressed response, with its first two extrema on the
-bounds, is not shown on transistors (see Limitations).
+above. The output slews for about 16 ns and then settles. At tt the trim freezes
+code 8, whose step has its first two extrema after the slew at +0.77 and
+-0.41 mV, inside the band: the decompressed response. Cc is held at 8 pF by the
+noise row, and the response was brought to the bounds by the output stage's
+current against the tail's, by Rz and by the decoupling of vbp.
 
 Trim
 ----
@@ -279,13 +280,14 @@ Model and solver
 The behavioural model (``censettle/model.py``) holds the three-pole one-zero
 hold loop with finite gain, the slew limits of both stages, the static transfer
 from a DC sweep in the hold loop, S1's resistance and the sampler's capacitance
-against level in track, and the kT/C of Cs. The ``model`` bench takes every
+against level in track, S1's kick on the bottom plate while the loop is open
+between phi1e and phi2, and the kT/C of Cs. The ``model`` bench takes every
 parameter from its own block runs at the corner, at code 8, and steps the
 transistors at the same corner and code to compare.
 
 Model against the transistors at code 8 (rows ``model_agreement`` and ``sfdr`` at tt and
-ss_hot in the sign-off run, the other corners from a separate run of the bench,
-``/tmp/me_model4``):
+ss_hot in the sign-off run, the other corners from a separate run of the bench on
+the same design, ``/tmp/me_model6``):
 
 .. list-table::
    :header-rows: 1
@@ -302,60 +304,60 @@ ss_hot in the sign-off run, the other corners from a separate run of the bench,
      - Model crossover (MHz)
      - SFDR (dB)
    * - tt
-     - 32.45
-     - 27.84
-     - 25.45
-     - 31.75
-     - 3169
-     - 19.9
-     - 110
-     - 40.6
-     - 70.5
+     - 23.35
+     - 19.01
+     - 27.08
+     - 27.16
+     - 3054
+     - 20.2
+     - 123
+     - 52.2
+     - 52.1
      - 62.6
    * - ss_hot
-     - never settles
-     - never settles
-     - 34.05
-     - 39.08
-     - 2618
-     - 18.7
-     - 87.0
-     - 29.3
-     - 61.0
-     - 63.4
+     - 40.67
+     - 39.66
+     - 35.99
+     - 37.34
+     - 2491
+     - 19.1
+     - 96.5
+     - 37.3
+     - 44.4
+     - 63.7
    * - ss_cold
-     - never settles
-     - never settles
-     - 30.82
-     - 35.24
-     - 3417
-     - 18.7
-     - 97.2
-     - 29.0
-     - 103
+     - 40.93
+     - 44.09
+     - 33.64
+     - 34.29
+     - 3300
+     - 18.9
+     - 106
+     - 35.3
+     - 85.8
      - 44.1
    * - ff_cold
-     - 29.77
-     - 30.73
-     - 18.44
-     - 22.58
-     - 3577
-     - 23.9
-     - 139
-     - 56.0
-     - 86.3
+     - 30.56
+     - 32.47
+     - 19.90
+     - 18.79
+     - 3468
+     - 24.0
+     - 155
+     - 72.4
+     - 65.6
      - 64.1
    * - ff_hot
-     - 34.53
-     - 39.38
-     - 21.47
-     - 24.93
-     - 2448
-     - 25.7
-     - 120
-     - 53.4
-     - 49.1
-     - 75.0
+     - 35.76
+     - 38.57
+     - 22.66
+     - 19.44
+     - 2311
+     - 26.5
+     - 134
+     - 69.7
+     - 41.8
+     - 75.3
 
 The three-pole one-zero solver (``censettle/solver.py``) sizes Rz and Cc for the
 shortest settling into a band from the two extremum conditions, starting from the
@@ -376,15 +378,16 @@ configuration). The sampler, the clock generator and the bias are not drawn.
 Limitations
 -----------
 
-- The decompressed response is not shown on transistors. The noise row holds Cc
-  at 8 pF, where the small-signal step is monotonic at every Rz, and every sizing
-  nearer the solver's overshoots by tens of millivolts after the rising slew.
-- The model's 0.1% settling is 19.8% from the transistors' at tt against the
-  15% of the specification. The wider S1 slowed the transistors' falling step by
-  about 5 ns at every corner, and the model's hold equations do not follow it.
-- The SFDR stretch row (70 dB) is missed: 63.4 dB at ss_hot.
+- The model's 0.1% settling is 22.9% from the transistors' at tt against the
+  15% of the specification. The transistors' rising step at code 8 sits on the
+  decompressed optimum, where a fraction of a millivolt decides its settling time,
+  and the model leaves the band 4.3 ns later.
+- The power at tt is 2.693 mW, 7 uW inside its limit, and at four corners the
+  bias line reaches its operating point in the period of the first held value
+  that any row reads, with no period to spare.
+- The SFDR stretch row (70 dB) is missed: 63.7 dB at ss_hot.
 - At ss and -40 C both devices of S1 are weak near mid-rail, and the model's
-  SFDR there is 44.1 dB (``/tmp/me_model4``). The specification gives SFDR at the
+  SFDR there is 44.1 dB (``/tmp/me_model6``). The specification gives SFDR at the
   slow corner at 125 C only.
 - The figures come from a mixed run: the sampler, the clock generator and the
   bias are schematics with estimated wire loads.

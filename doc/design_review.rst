@@ -27,13 +27,13 @@ Findings
      - Blocks the design
      - gm6, Cc and Rz sized together, first by the practical procedure of the
        thesis's "Discussion" section on the transistor step and now against the
-       three-pole one-zero solver. The noise row later set Cc at 8 pF, where the
-       small-signal step is monotonic at every Rz, so the trim reads the slew
-       recovery rather than the doublet.
-     - ``trim`` at every corner; ``model`` prints the solver's sizing of the
-       design's own loop; ``make twopole`` on transistors. The decompressed
-       response is not shown on transistors and is listed in
-       ``signoff/pending`` (``doc/failures.rst``).
+       three-pole one-zero solver. The noise row later set Cc at 8 pF, and the
+       decompressed response was reached on the transistor step with M7's current
+       against the tail's, Rz and the decoupling of vbp: at tt, code 8, the first
+       two extrema after the rising slew are +0.77 and -0.41 mV.
+     - ``step`` (extrema at code 8) and ``trim`` at every corner; ``model``
+       prints the solver's sizing of the design's own loop; ``make twopole`` on
+       transistors (``doc/failures.rst``).
    * - R2
      - The noise budget did not add up, left out the second stage and the vcm
        source, and used a single-pole bandwidth.

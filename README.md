@@ -22,49 +22,55 @@ In track, S1 connects the bottom plate B to the input and S4 closes the amplifie
 
 ## Results
 
-All figures below come from one `signoff run signoff/censettle.toml`, the one made by `.ci/run` in a clean clone of 7ff2f8d on 8 cores (of 2026-12-26 (censettle: 1222 s for the rows and 193 s for the faults)). In that run the amplifier, the nulling resistor and Cc are simulated from their extraction (Magic, capacitance only, the amplifier's fingers merged by `layout/merge.py`), while the sampler, the clock generator and the bias are schematics with estimated wire loads; signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot. The datasheet, `doc/datasheet.rst`, has the plots of the same run.
+All figures below come from one `signoff run signoff/censettle.toml` of a406ad7 on 8 cores (run /tmp/me_full1, 1209 s for the rows and 187 s for the faults); later commits change only the model bench's notes, the documents and the pending list, and the clean-clone `.ci/run` named under "Recorded runs" repeats the run. In that run the amplifier, the nulling resistor and Cc are simulated from their extraction (Magic, capacitance only, the amplifier's fingers merged by `layout/merge.py`), while the sampler, the clock generator and the bias are schematics with estimated wire loads; signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot. The datasheet, `doc/datasheet.rst`, has the plots.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Held error (hold_tt, hold) | 10 mV | 3.33 | 3.08 | 2.64 | 3.94 | 4.69 | `step`, code 8 |
-| Settling margin, trimmed | 0 ns or more | 14.3 | 7.79 | 8.15 | 19.6 | 15.4 | `trim` |
-| Trimmed code (frozen at 27 C, 1.8 V) | | 7 | 3 | 3 | 11 | 11 | `trim` |
-| Gain over code 8 | 0 ns or more | 1.42 | code 8 never settles | code 8 never settles | 4.43 | 9.62 | `trim` |
-| Hold phase margin, trimmed | 40 deg | 79.3 | 77.5 | 78.4 | 74.6 | 77.5 | `trim` |
-| Track phase margin, trimmed | 40 deg | 57.6 | 57.1 | 57.5 | 49.8 | 54.5 | `trim` |
-| Endpoint INL at the frozen code | 0.4 mV | 0.143 | 0.323 | 0.187 | 0.059 | 0.184 | `inl` |
-| Output noise at 125 C | 150 uV | 139.4 | 134.1 | 134.1 | 146.2 | 146.2 | `noise`, code 8 |
-| Supply power | 2.7 mW | 2.595 | | | | | `step` |
-| SFDR near Nyquist (model; stretch 70 dB) | 62 dB | | 63.4 | | | | `model` |
-| Model against transistors, 0.1% settling | 15% | **19.8** | | | | | `model` |
+| Held error (hold_tt, hold) | 10 mV | 3.61 | 3.12 | 2.58 | 3.97 | 4.82 | `step`, code 8 |
+| Settling margin, trimmed | 0 ns or more | 17.4 | 6.23 | 8.08 | 22.1 | 9.70 | `trim` |
+| Trimmed code (frozen at 27 C, 1.8 V) | | 8 | 5 | 5 | 12 | 12 | `trim` |
+| Gain over code 8 | 0 ns or more | 0 | 2.91 | 7.72 | 8.74 | 2.56 | `trim` |
+| Hold phase margin, trimmed | 40 deg | 78.7 | 76.3 | 80.5 | 79.1 | 76.9 | `trim` |
+| Track phase margin, trimmed | 40 deg | 60.0 | 57.3 | 60.3 | 56.7 | 57.4 | `trim` |
+| Endpoint INL at the frozen code | 0.4 mV | 0.175 | 0.363 | 0.142 | 0.085 | 0.219 | `inl` |
+| Output noise at 125 C | 150 uV | 133.3 | 127.3 | 127.3 | 140.9 | 140.9 | `noise`, code 8 |
+| Supply power | 2.7 mW | 2.693 | | | | | `step` |
+| SFDR near Nyquist (model; stretch 70 dB) | 62 dB | | 63.7 | | | | `model` |
+| Model against transistors, 0.1% settling | 15% | **22.9** | | | | | `model` |
 | Solver Rz and Cc against 18.2 kohm and 3.27 pF | 5% | 0.791 and 0.682 | | | | | `solver` |
 | Solver sizing faster than two-pole, solver and ngspice | 1.01 | 1.21 and 1.21 | | | | | `solver` |
-| Offset sigma, untrimmed (stretch) | 3 mV | 0.0101 | | | | | `offset`, 20 samples |
-| M1 headroom in hold (own row) | 0.1 V | 0.3734 | 0.2816 | 0.4981 | 0.4244 | 0.2074 | `op` |
-| M5 headroom in hold (own row) | 0.2 V | 0.4416 | 0.3972 | 0.2065 | 0.5188 | 0.7110 | `op` |
-| DC gain in hold (own row) | 2000 | 3169 | 2609 | 3417 | 3577 | 2450 | `op` |
-| M7 headroom at 1.3 V out (own row) | 0.2 V | 0.3491 | 0.2042 | 0.2712 | 0.4703 | 0.4031 | `op` |
-| Start-up margin (own row) | 0 ns or more | 100 | 100 | 100 | 100 | 0 | `startup` |
+| Offset sigma, untrimmed (stretch) | 3 mV | 0.0115 | | | | | `offset`, 20 samples |
+| M1 headroom in hold (own row) | 0.1 V | 0.363 | 0.269 | 0.488 | 0.416 | 0.196 | `op` |
+| M5 headroom in hold (own row) | 0.2 V | 0.443 | 0.399 | 0.208 | 0.520 | 0.712 | `op` |
+| DC gain in hold (own row) | 2000 | 3054 | 2483 | 3300 | 3468 | 2313 | `op` |
+| M7 headroom at 1.3 V out (own row) | 0.2 V | 0.349 | 0.204 | 0.271 | 0.470 | 0.403 | `op` |
+| Start-up margin (own row) | 0 ns or more | 0 | 0 | 0 | 100 | 0 | `startup` |
 
-Every row of the specification is met except `model_agreement` (in bold, listed in `signoff/pending`) and the stretch SFDR row, which gates nothing. The settling row reads the time left in the hold window after the last exit from the 0.8 mV band; the held value and the band's reference are read 0.3 ns before `phi2e` falls. The start-up row is the time between the first period at which vbp (within 1 mV) and the held output (within 0.1 mV) stay at their operating point and the first held value that any row reads, at 500 ns. Both planted circuit faults are caught in the same run: `inputs_swapped` fails `dc_gain`, and `s1_pmos_narrow` fails `sfdr`.
+Every row of the specification is met except `model_agreement` (in bold, listed in `signoff/pending` with its three attempts) and the stretch SFDR row, which gates nothing. The settling row reads the time left in the hold window after the last exit from the 0.8 mV band; the held value and the band's reference are read 0.3 ns before `phi2e` falls. The start-up row is the time between the first period at which vbp (within 1 mV) and the held output (within 0.1 mV) stay at their operating point and the first held value that any row reads, at 500 ns; with six MIM plates on vbp that period is the one of the first read at four corners, so the row is met with no period to spare. The power at tt is 7 uW inside its limit. Both planted circuit faults are caught in the same run: `inputs_swapped` fails `dc_gain`, and `s1_pmos_narrow` fails `sfdr`.
+
+### Decompressed response
+
+At tt and code 8 the full-scale rising step has its first two extrema after the slew at +0.77 and -0.41 mV, inside the 0.8 mV band, and settles in 19.01 ns; the falling step comes down without ringing and settles in 27.25 ns (`step`, same run). The sizing followed the practical procedure of the thesis's "Discussion" section on the transistor step, with Cc held at 8 pF by the noise row: M7 raised to 907 uA against a 407 uA tail so that the output stage carries the rising slew with M6 still on, Rz lowered to 0.775 of its earlier value (the trim unit from 5.78 to 4.48 um) until the first extremum reached the upper bound, and six MIM plates on vbp so that the line's recovery leaves no hump outside the band (`doc/failures.rst`, "Decompressed response not at the bounds"). The trim now freezes the mid code at tt. Before, the rising step at code 8 rang to +4.32 and -5.94 mV and the worst step settled in 31.79 ns.
 
 ### Model against the transistors
 
-The `model` bench runs at code 8 and compares its 0.1% settling with its own transistor steps at the same corner. Each hold in the model starts from the open loop: between phi1e falling (S4 opens) and phi2 rising (S3 closes), S1 turns off and its channel charge pulls the bottom plate down by 140 to 420 mV and X, through Cs, by about two thirds of that. A block run of the macro from its track operating point (`benches/model/kick.sp`) gives that move and the gap, and the model integrates its amplifier open loop across the gap before the charge sharing at S3. The rows read the bench at tt and ss_hot (run /tmp/me_kick_c2, core extracted). The other corners come from a separate run of the same bench (`signoff sim signoff/censettle.toml model --corner ss_cold,ff_cold,ff_hot`, run /tmp/me_kick_c at 7134f31, core extracted), whose kick run stopped at 8 ns, late enough for both clock edges at those three corners.
+The `model` bench runs at code 8 and compares its 0.1% settling with its own transistor steps at the same corner. Each hold in the model starts from the open loop: between phi1e falling (S4 opens) and phi2 rising (S3 closes), S1 turns off and its channel charge pulls the bottom plate down by 140 to 420 mV and X, through Cs, by about two thirds of that. A block run of the macro from its track operating point (`benches/model/kick.sp`) gives that move and the gap, and the model integrates its amplifier open loop across the gap before the charge sharing at S3. The rows read the bench at tt and ss_hot in the run above; the other corners come from a separate run of the same bench on the same design (`signoff sim signoff/censettle.toml model --corner ss_cold,ff_cold,ff_hot`, run /tmp/me_model6, core extracted).
 
 | Corner | Rising, model (ns) | Rising, transistors (ns) | Falling, model (ns) | Falling, transistors (ns) | Error (%) | DC gain | Dominant pole (kHz) | Output pole pair (MHz) | Zero (MHz) | Model crossover (MHz) | Gap at 0.9 V (ns) | SFDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 31.86 | 27.84 | 30.77 | 31.75 | 14.4 | 3169 | 19.9 | 110 | 40.6 | 70.5 | 3.14 | 62.6 |
-| ss_hot | never settles | never settles | 40.57 | 39.08 | | 2618 | 18.7 | 87.0 | 29.3 | 61.0 | 4.14 | 63.7 |
-| ss_cold | never settles | never settles | 37.06 | 35.24 | | 3417 | 18.7 | 97.2 | 29.0 | 103 | 3.61 | 44.1 |
-| ff_cold | 28.65 | 30.73 | 22.64 | 22.58 | 6.8 | 3577 | 23.9 | 139 | 56.0 | 86.3 | 2.46 | 64.1 |
-| ff_hot | 33.93 | 39.38 | 26.00 | 24.93 | 13.8 | 2448 | 25.7 | 120 | 53.4 | 49.1 | 2.95 | 75.1 |
+| tt | 23.35 | 19.01 | 27.08 | 27.16 | 22.9 | 3054 | 20.2 | 123 | 52.2 | 52.1 | 3.14 | 62.6 |
+| ss_hot | 40.67 | 39.66 | 35.99 | 37.34 | 3.6 | 2491 | 19.1 | 96.5 | 37.3 | 44.4 | 4.14 | 63.7 |
+| ss_cold | 40.93 | 44.09 | 33.64 | 34.29 | 7.2 | 3300 | 18.9 | 106 | 35.3 | 85.8 | 3.61 | 44.1 |
+| ff_cold | 30.56 | 32.47 | 19.90 | 18.79 | 5.9 | 3468 | 24.0 | 155 | 72.4 | 65.6 | 2.46 | 64.1 |
+| ff_hot | 35.76 | 38.57 | 22.66 | 19.44 | 16.6 | 2311 | 26.5 | 134 | 69.7 | 41.8 | 2.95 | 75.3 |
 
-Settling figures of 1e30 mean that the rising step at code 8 never enters the band inside the hold, on the transistors and in the model alike; the slow corners trim to code 3. Before the open loop entered the model, the error at tt was 19.8% (`doc/failures.rst`, "Model agreement lost with the wider S1"). The model's hold loop has no mirror pole and no tail node, so its crossover is higher than the transistors' (46.96 MHz in the `trim` bench at tt, at the trimmed code), while the settling agrees because slewing dominates.
+The row compares at tt only, where the model misses by 22.9%. The transistors' rising step at code 8 sits on the decompressed optimum, with its first extremum (+0.77 mV) and a late hump (+0.76 mV) within 0.04 mV of the band's edge, so a fraction of a millivolt decides its settling time; the model follows the waveform to within about 1 mV but leaves the band 4.3 ns later. Before the open loop entered the model, the error at tt was 19.8% on the earlier sizing, and 14.4% after. The attempts and the analysis are in `doc/failures.rst` ("Model agreement lost with the wider S1, then at the decompressed sizing"). The model's hold loop has no mirror pole and no tail node, and its crossover is higher than the transistors' (40.76 MHz in the `trim` bench at tt).
 
 ### Solver
 
-On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248 pF (0.79% and 0.68% from the published 18.2 kohm and 3.27 pF), which settle into the 1% band in 91.14 ns against 110.3 ns for the two-pole values, 1.211 times faster in the solver's own step response and in an ngspice transient of the macromodel alike (`solver`). On the design's own hold loop at tt and 0.1% (the `model` bench's parameters) it returns 469 ohm and 5.20 pF (7.6 ns small signal), with the two-pole optimum at 408 ohm and 5.91 pF (9.9 ns), against the design's 642 ohm and 7.97 pF at code 8 (40.7 ns small signal, monotonic). The design keeps 8 pF because the first stage's noise in hold scales as kT/(beta Cc) and the noise row has a few microvolts left, and on transistors every sizing nearer the solver's overshoots after the rising slew (`doc/failures.rst`, "Decompressed response not at the bounds"). The two-pole comparison on transistors (`make twopole`, tt, schematic, run `/tmp/twosine_twopole2`, made before the slow-corner amplifier and the S1 change) settled the best two-pole sizing (Cc 5 pF, zero on the output pole) in 32.90 ns, the product at code 8 in 33.36 ns and the solver's sizing in 31.53 ns, so the product is no faster than the two-pole optimum on transistors (0.986 times).
+On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248 pF (0.79% and 0.68% from the published 18.2 kohm and 3.27 pF), which settle into the 1% band in 91.14 ns against 110.3 ns for the two-pole values, 1.211 times faster in the solver's own step response and in an ngspice transient of the macromodel alike (`solver`). On the design's own hold loop at tt and 0.1% (the `model` bench's parameters in the run above) it returns 467 ohm and 5.04 pF (7.6 ns small signal), with the two-pole optimum at 405 ohm and 5.74 pF (9.8 ns), against the design's 529 ohm and 7.97 pF at code 8 (35.8 ns small signal). The design keeps 8 pF because the first stage's noise in hold scales as kT/(beta Cc) and the noise row has about 9 uV left; on transistors the large-signal step, not the small-signal loop, decides the settling.
+
+The two-pole comparison on transistors (`make twopole`, tt, schematic, run /tmp/me_twopole6, on a406ad7) puts the zero on the output pole for Cc from 4 to 10 pF. The fastest two-pole sizing, 7 pF with 351 ohm, settles in 28.20 ns with +43.6 and -0.38 mV after the slew; the product at code 8 settles in 28.83 ns and the solver's sizing (474 ohm, 4.70 pF) in 27.63 ns with +116 mV. On the schematic the product is therefore no faster than the best two-pole sizing (0.978 times). On the extracted core the product's worst step settles in 27.25 ns.
 
 ## Recorded runs
 
@@ -147,11 +153,11 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 | `op` | Hold operating point and open-loop DC gain at 0.9 and 1.3 V out: headroom of M1, M2, M5 and M7 |
 | `startup` | vbp and the held output from the supply ramp, read at every period, against the first held value that any row reads |
 | `offset` | Held offset at 0.9 V and the amplifier's offset at X, one mismatch sample a run |
-| `model` | The model's parameters from its own block runs at the corner (hold loop at 0.5, 0.9 and 1.3 V, S1's resistance and the sampler's capacitance against level), its poles, zero and gain, its 0.1% settling against its own transistor steps at code 8, its SFDR near Nyquist and the solver's sizings of the same amplifier |
+| `model` | The model's parameters from its own block runs at the corner (hold loop at 0.5, 0.9 and 1.3 V, S1's resistance and the sampler's capacitance against level, S1's kick as track turns to hold), its poles, zero and gain, its 0.1% settling against its own transistor steps at code 8, its SFDR near Nyquist and the solver's sizings of the same amplifier |
 | `solver` | The solver's Rz and Cc on the published macromodel at a 1% band, and the speed-up over the two-pole sizing from the solver's step response and from an ngspice transient of the macromodel |
 | `twopole` (outside CI) | The same amplifier with its zero on the output pole for a sweep of Cc, and the solver's sizing, stepped on transistors at tt |
 | `sine` (outside CI) | SFDR of 64 held samples of a near-Nyquist sine at the production code, with the model's SFDR for the same record |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part not built yet: `model_agreement` (19.8% at tt against 15%, since S1 was widened) and the decompressed response, which is not shown on transistors, with the analysis and the attempts in `doc/failures.rst`. The stretch SFDR row is printed as missed and gates nothing. The design failures met so far are in `doc/failures.rst`, and the review of the plan and of the first circuit, with the test that covers each finding, is in `doc/design_review.rst`.
+`signoff/pending` lists every row that is not met and every part not built yet. It holds one row: `model_agreement`, 22.9% at tt against 15% on the decompressed sizing, with the analysis and three attempts in `doc/failures.rst`. The stretch SFDR row is printed as missed and gates nothing. The design failures met so far are in `doc/failures.rst`, and the review of the plan and of the first circuit, with the test that covers each finding, is in `doc/design_review.rst`.
