@@ -94,9 +94,12 @@ resistor and Cc extracted, trim unit of 5.78 um) gave 133.0 uV at tt and 139.8 u
 at its worst corner, ff at 125 C.
 
 The slow-corner amplifier (M5 at 420 uA, M7 at 840 uA, one MIM plate on vcm) and
-the wider S1 spent more of the margin. The clean-clone ``.ci/run`` of 7bb877a, with
-the same three cells extracted, gives 139.4 uV at tt, 134.1 uV at ss and 146.2 uV
-at ff, all at 125 C. The table gives its terms at tt and at ff, the worst corner.
+the wider S1 spent more of the margin: the clean-clone ``.ci/run`` of 7bb877a gave
+139.4 uV at tt and 146.2 uV at ff, both at 125 C. The decompressed sizing (M5 at
+407 uA, M7 at 907 uA, the 4.48 um trim unit and six MIM plates on vbp) gained
+some of it back. The table gives the terms of the ``signoff run`` of a406ad7
+(run ``/tmp/me_full1``, amplifier, trim resistor and Cc extracted) at tt and at
+ff, the worst corner, both at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -105,37 +108,36 @@ at ff, all at 125 C. The table gives its terms at tt and at ff, the worst corner
      - tt, 125 C (uV)
      - ff, 125 C (uV)
    * - First stage
-     - 78.0
-     - 81.6
+     - 71.6
+     - 76.4
    * - Second stage
-     - 68.5
-     - 72.4
+     - 67.1
+     - 71.2
    * - Bias line
-     - 50.0
-     - 53.2
+     - 48.9
+     - 51.6
    * - Nulling resistor and Cc
-     - 46.0
-     - 47.3
+     - 43.5
+     - 44.7
    * - Switches
-     - 25.6
-     - 26.0
+     - 25.7
+     - 26.1
    * - Sources
-     - 57.6
-     - 60.5
+     - 55.9
+     - 59.4
    * - kT/C of Cs
      - 36.8
      - 36.8
    * - Track, all terms but kT/C
-     - 88.5
-     - 92.9
+     - 84.6
+     - 89.6
    * - Hold, all terms but kT/C
-     - 107.8
-     - 113.0
+     - 103.0
+     - 108.7
    * - Total
-     - 139.4
-     - 146.2
+     - 133.3
+     - 140.9
 
-The sources, mostly vcm behind its 1 kohm with less decoupling, and the first stage
-grew most against the budget. The total stays 3.8 uV inside the 150 uV limit at
-the worst corner. If only the first stage's term grew as 1/Cc, Cc could fall
-by about 15% before the limit is reached.
+The sources, mostly vcm behind its 1 kohm with less decoupling, and the second
+stage are furthest over their budget. The total stays 9.1 uV inside the 150 uV
+limit at the worst corner.
