@@ -138,6 +138,6 @@ ff, the worst corner, both at 125 C.
      - 133.3
      - 140.9
 
-The sources, mostly vcm behind its 1 kohm with less decoupling, and the second
-stage are furthest over their budget. The total stays 9.1 uV inside the 150 uV
+The bias line and the sources (mostly vcm behind its 1 kohm with less decoupling)
+are furthest over their budget, at 48.9 and 55.9 uV against 25 and 32 uV at tt. The total stays 9.1 uV inside the 150 uV
 limit at the worst corner.
