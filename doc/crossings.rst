@@ -76,51 +76,57 @@ offset at 0.6 V. Times without a unit in their name are in ns, and the gains
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, from one
-``make crossings`` run (``build/crossings/summary.txt``, 472 s on 8 cores,
-2026-12-25). The whole-circuit ``step`` and ``inl`` decks of this configuration
-run at code 8, untrimmed, so their figures show how far code 8 is from the
-optimum at each crossing; the sign-off reads settling and INL at the code that
-the production trim freezes. The noise figure is at the corner's own
+All figures are from the schematic with estimated wire loads, from one run of the
+crossings on a406ad7, the decompressed sizing (``signoff sim benches/crossings.toml``
+with the benches and crossings of ``make crossings``, run ``/tmp/me_cross7``, 5
+cores, 2026-12-26). The whole-circuit ``step`` and ``inl`` decks of this
+configuration run at code 8, untrimmed, so their figures show how far code 8 is
+from the optimum at each crossing; the sign-off reads settling and INL at the code
+that the production trim freezes. The noise figure is at the corner's own
 temperature. In the table, ssL is ss with low passives and ffH is ff with high
 passives.
 
 ===============  ======================================  =======  ==========  ========  =======  ========  =======
 Bench            Figure                                  ss_cold  ff_hot_1v7  ssL_cold  ssL_hot  ffH_cold  ffH_hot
 ===============  ======================================  =======  ==========  ========  =======  ========  =======
-``bias_op``      M7 current (uA)                         785.6    811.5       785.6     807.8    807.7     825.6
-``bias_op``      vbp within 1 mV after the ramp (ns)     275.4    249.3       258.1     255.3    268       265.7
-``ota_ac``       hold gain at 0.9 V                      3445     2127        3605      2835     3439      2290
-``ota_ac``       hold phase margin at 0.9 V (deg)        71.87    82.41       81.35     81.31    73.13     86.62
+``bias_op``      M7 current (uA)                         888.1    918.1       888.1     914.3    912.6     934.0
+``bias_op``      vbp within 1 mV after the ramp (ns)     330.3    291.5       301.3     298.2    319.3     312.9
+``ota_ac``       hold gain at 0.9 V                      3300     1930        3475      2681     3291      2067
+``ota_ac``       hold phase margin at 0.9 V (deg)        80.96    76.16       78.27     75.50    82.88     84.17
 ``ccomp_c``      Cc (pF)                                 8.883    6.995       6.995     6.995    8.883     8.883
-``rtrim_r``      Rz at code 8 (ohm)                      713.3    593.3       546.5     603.4    699.3     764.6
-``sampler_ron``  S1 largest resistance (ohm)             193.3    5.037       193.3     10.86    6.168     3.567
-``sampler_ron``  S3 largest resistance (ohm)             483.3    12.59       483.3     27.14    15.41     8.918
-``op``           M1 headroom (V)                         0.5027   0.1838      0.5173    0.3034   0.4133    0.196
-``op``           M5 headroom (V)                         0.2049   0.5406      0.2052    0.3957   0.5169    0.7087
-``op``           DC gain                                 3445     2122        3605      2827     3439      2290
-``op``           M7 headroom at 1.3 V (V)                0.2673   0.1989      0.2664    0.1979   0.4676    0.3996
-``step``         settling margin, code 8 (ns)            never    4.247       18.46     2.479    5.789     never
-``step``         held error (mV)                         2.425    3.929       2.998     3.781    3.059     3.473
-``inl``          INL, code 8 (mV)                        0.7028   0.2131      0.07067   0.2608   0.09528   0.7051
-``noise``        noise at the corner's temperature (uV)  101.8    138.2       108.7     137.6    -         126.4
+``rtrim_r``      Rz at code 8 (ohm)                      588.1    489.3       452.9     501.0    572.2     625.7
+``sampler_ron``  S1 largest resistance (ohm)             204.0    8.816       204.0     15.32    10.85     6.267
+``sampler_ron``  S3 largest resistance (ohm)             483.5    12.59       483.5     27.14    15.42     8.918
+``op``           M1 headroom (V)                         0.4882   0.1679      0.5047    0.2874   0.3986    0.1778
+``op``           M5 headroom (V)                         0.2075   0.5436      0.2078    0.3990   0.5194    0.7118
+``op``           DC gain                                 3300     1926        3475      2674     3291      2068
+``op``           M7 headroom at 1.3 V (V)                0.2709   0.2033      0.2699    0.2025   0.4710    0.4039
+``step``         settling margin, code 8 (ns)            2.567    10.04       21.47     9.806    10.23     never
+``step``         held error (mV)                         2.429    3.784       2.992     3.432    3.107     3.584
+``inl``          INL, code 8 (mV)                        0.3996   0.1243      0.04328   0.1134   0.04629   0.2903
+``noise``        noise at the corner's temperature (uV)  102.1    139.2       110.3     139.0    -         126.0
 ===============  ======================================  =======  ==========  ========  =======  ========  =======
 
 Findings
 --------
 
-- Every block works at every crossing: the bias settles within 280 ns of the
-  supply ramp, the amplifier keeps a DC gain of 2122 or more and a hold phase
-  margin of 71.9 degrees or more, M1 keeps 0.18 V and M5 0.20 V over VDSsat.
-- M7 keeps 0.1989 V (ff_hot_1v7) and 0.1979 V (ss_lowrc_hot) over VDSsat with
-  the output at 1.3 V and 1.7 V, just under the project's 0.2 V row, the same
-  margin that misses at ss_hot in the sign-off (``signoff/pending``).
-- S1 and S3 have a dead zone near 1.0 V at ss, -40 C and 1.7 V (193 and 483
+- The bias settles within 331 ns of the supply ramp, the amplifier keeps a hold
+  phase margin of 75.5 degrees or more, M1 keeps 0.17 V and M5 0.21 V over
+  VDSsat, and M7 keeps 0.20 V with the output at 1.3 V at every crossing.
+- The DC gain in hold falls to 1926 at ff, 1.7 V and 125 C with low passives,
+  under the 2000 that the ``dc_gain`` row asks at the sign-off corners (2313 at
+  ff_hot, 1.9 V). M6 at 907 uA leaves M1 only 0.168 V there. In copies of the op
+  deck at that crossing M6 widened from 384 to 422 um gave 2009 and to 461 um
+  2080 (``/tmp/mb/op6_*``), but in copies of the extracted step at tt the rising
+  step's extrema moved from +0.77 and -0.41 mV to +0.83 and -0.77 mV and to +1.09
+  and -1.07 mV (``/tmp/mb/step6_*``), so the mend waits for the compensation to
+  be sized again with it. The crossing is listed in ``signoff/pending``.
+- S1 and S3 have a dead zone near 1.0 V at ss, -40 C and 1.7 V (204 and 483
   ohm), with either set of passives. The hold loop keeps its phase margin there.
-- At code 8, the step never enters the 0.8 mV band at ss_cold and at ff with high
-  passives and 125 C, and INL reaches 0.70 mV at those two crossings: both are
-  far from their trimmed codes. The trim is not run at the crossings in this
-  target.
+- At code 8, the step never enters the 0.8 mV band at ff with high passives and
+  125 C, and INL at ss_cold reaches 0.40 mV: both are far from their trimmed
+  codes (5 at the slow corners, 12 at the fast ones). The trim is not run at the
+  crossings in this target.
 - The noise bench fails at ff_highrc_cold: ngspice prints a NaN term for a clock
   driver that is off in the operating point at -40 C, and the post-processor
   refuses it. The noise row is taken at 125 C only, where every corner runs.
