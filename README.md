@@ -76,7 +76,7 @@ The two-pole comparison on transistors (`make twopole`, tt, schematic, run /tmp/
 
 - Transistor SFDR check (`make sine`, schematic, 64 held samples of a 31-cycle sine at the production code, runs `/tmp/twosine_sine` with the 400/1600 um S1 and `/tmp/sfdr_sine1` with a 2400/600 um S1, both before the slow-corner amplifier): 53.0 dB at tt and 55.7 dB at ss_hot with the first, against 53.1 and 56.0 dB from the corrected model; 67.9 and 64.4 dB with the second. The kept 1600/600 um S1 gives 63.4 dB in the model at ss_hot (`/tmp/me_s1v_model`); the transistor check was not rerun with it.
 - Convergence (`make convergence`, tt, amplifier extracted, earlier design): `step` and `inl` rerun at a 50 and a 100 ps maximum step against 20 ps. At 100 ps the settling margin moved by 0.01 ns (of 17 ns), the first extremum by 0.0012 mV and INL by 0.0003 mV, every figure by far less than a tenth of its margin, and a clock period took 5.5 s of CPU in `step` against 14.0 s. Both benches, and the trim through `step`'s deck, run at 100 ps.
-- Crossings (`make crossings`, schematic, earlier design): every block bench and `step`, `inl`, `op` and `noise` at the six crossings in 472 s on 8 cores; figures and findings in `doc/crossings.rst`.
+- Crossings (the benches and crossings of `make crossings`, schematic, run /tmp/me_cross7 on a406ad7, 5 cores): every block bench and `step`, `inl`, `op` and `noise` at the six crossings; figures and findings in `doc/crossings.rst`. The DC gain at ff, 1.7 V and 125 C falls to 1926, under the row's 2000, and is listed in `signoff/pending`.
 - CI: `.ci/run` in a clean clone with an empty HOME (tests, layout and extraction, then `signoff run` on the four configurations). The run of 7ff2f8d, whose figures are above, failed on `model_agreement` after about 1870 s, before ota and rtrim; that row is now in `signoff/pending`. The run of 7bb877a, the same design with the row listed, was green in 1631 s on 8 cores, against the 30 minutes aimed at: censettle ended SIGNOFF OPEN (every failure on the pending list), ota, rtrim and ccomp SIGNOFF PASS. It prints its wall time at its end.
 
 ## Use
@@ -160,4 +160,4 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part not built yet. It holds one row: `model_agreement`, 22.9% at tt against 15% on the decompressed sizing, with the analysis and three attempts in `doc/failures.rst`. The stretch SFDR row is printed as missed and gates nothing. The design failures met so far are in `doc/failures.rst`, and the review of the plan and of the first circuit, with the test that covers each finding, is in `doc/design_review.rst`.
+`signoff/pending` lists every row that is not met and every part not built yet. It holds `model_agreement`, 22.9% at tt against 15% on the decompressed sizing, with the analysis and three attempts in `doc/failures.rst`, and the DC gain at the crossing of ff, 1.7 V and 125 C (1926 against 2000, `doc/crossings.rst`). The stretch SFDR row is printed as missed and gates nothing. The design failures met so far are in `doc/failures.rst`, and the review of the plan and of the first circuit, with the test that covers each finding, is in `doc/design_review.rst`.
