@@ -636,3 +636,16 @@ The row stays in ``signoff/pending`` with its best figure on the product, 22.9% 
 tt. The next step is the bias line taken from a transient block run of the output
 stage, which the third attempt points to.
 
+
+DC gain at ff, 1.7 V and 125 C after the decompressed sizing (open)
+-------------------------------------------------------------------
+
+The crossings rerun on the decompressed sizing (run ``/tmp/me_cross7``, schematic)
+gave a DC gain in hold of 1926 at ff, 1.7 V, 125 C and low passives, against 2122
+on the earlier amplifier and the 2000 of the ``dc_gain`` row, which the sign-off
+corners meet (2313 at ff_hot, 1.9 V). M6 now carries 907 uA, and M1 keeps only
+0.168 V over VDSsat at that crossing. A wider M6 brings n1 down: 422 um gave 2009
+and 461 um 2080 in copies of the op deck, but the same copies of the extracted
+step at tt moved the rising step's extrema from +0.77 and -0.41 mV to +0.83 and
+-0.77 mV and to +1.09 and -1.07 mV. The mend is a wider M6 with Rz and the output
+stage's current sized again around it.
