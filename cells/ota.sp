@@ -26,10 +26,11 @@ xm5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=489 l=1 nf=24 ad=70.89 as=76.8 pd
 * SECOND STAGE
 * 907 uA for the rising slew into Cc and the hold load. At ss and 125 C the slew leaves
 * M6 about 100 uA, so M7 follows M5 to keep M6 on. M6 at gm/ID about 15 keeps n1
-* low; 57 ohm in its source (gm6 R about 0.7) brings its excess noise from about 2.7
-* to 2.0 times 4kT gm. M7, 9.07 times the vbp diode, gives gm7 of about 10 mS, below the
-* 12 mS of M6.
-xm6 vout n1 s6 vss sky130_fd_pr__nfet_01v8 w=384 l=0.8 nf=16 ad=55.68 as=62.64 pd=388.6 ps=437.2
+* low; at 384 um the 907 uA raised n1 until M1 kept 0.17 V and the gain fell to 1926
+* at ff, 1.7 V and 125 C. 57 ohm in its source (gm6 R about 0.7) brings its excess
+* noise from about 2.7 to 2.0 times 4kT gm. M7, 9.07 times the vbp diode, gives gm7 of
+* about 10 mS, below the 12 mS of M6.
+xm6 vout n1 s6 vss sky130_fd_pr__nfet_01v8 w=422.4 l=0.8 nf=16 ad=61.25 as=68.9 pd=427.46 ps=480.92
 xrs6_0 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_1 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_2 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74

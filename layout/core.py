@@ -38,7 +38,7 @@ OTA = {
     "xr3": dict(w=5.73, l=12),                                  # mirror degeneration
     "xr4": dict(w=5.73, l=12),
     "xm5": dict(model="pfet_01v8", w=489, l=1, nf=24),          # tail
-    "xm6": dict(model="nfet_01v8", w=384, l=0.8, nf=16),        # second stage
+    "xm6": dict(model="nfet_01v8", w=422.4, l=0.8, nf=16),      # second stage; 26.4 um fingers keep contacts on grid
     "xrs6_0": dict(w=5.73, l=2.74),                             # second-stage degeneration
     "xrs6_1": dict(w=5.73, l=2.74),
     "xrs6_2": dict(w=5.73, l=2.74),
