@@ -180,10 +180,14 @@ the rising step at code 8 rang to +4.32 and -5.94 mV after the slew and settled 
   hold it at +0.73 mV in the same copies and +0.76 mV in the signoff run below.
 
 In the full ``signoff run`` of a406ad7 (run ``/tmp/me_full1``, core extracted) the
-rising step at code 8 and tt has its first two extrema after the slew at +0.77 and
--0.41 mV, and settles in 19.01 ns, the falling step in 27.25 ns (27.84 and 31.79 ns
-before). The trim now freezes code 8 at tt, 5 at the slow corners and 12 at the
-fast ones. The power at tt rose from 2.595 to 2.693 mW, 7 uW inside the limit.
+rising step at code 8 and tt had its first two extrema after the slew at +0.77 and
+-0.41 mV, and settled in 19.01 ns, the falling step in 27.25 ns (27.84 and 31.79 ns
+before). The crossings then showed the DC gain short at ff, 1.7 V and 125 C (see
+below), and M6 was widened from 384 to 422.4 um. In the full run of 6e04027 (run
+``/tmp/me_full2``) the extrema are +0.91 and -0.74 mV, nearer the thesis's shape,
+and the steps settle in 20.58 and 27.39 ns. The trim freezes code 8 at tt, 5 at the
+slow corners and 12 at the fast ones. The power at tt rose from 2.595 to 2.693 mW,
+7 uW inside the limit.
 
 Frozen trim code slower than mid code at ff_cold (fixed)
 --------------------------------------------------------
@@ -602,7 +606,10 @@ The decompressed sizing (M7 at 907 uA, tail at 407 uA, the 4.48 um trim unit, se
 "Decompressed response not at the bounds") moved the row again. In the full
 ``signoff run`` of a406ad7 (run ``/tmp/me_full1``, core extracted) the falling
 step agrees (27.08 ns against 27.16 ns) and the rising step does not (23.35 ns
-against 19.01 ns), 22.9% against the 15% of the specification. The transistors'
+against 19.01 ns), 22.9% against the 15% of the specification. With M6 at
+422.4 um (run ``/tmp/me_full2`` of 6e04027) it is 16.8%: 24.04 against 20.59 ns
+rising, 27.10 against 27.31 ns falling, and the model leaves the band at 24 ns by
+0.015 mV. The analysis below was made on a406ad7. The transistors'
 rising step at code 8 now sits on the decompressed optimum. Its first extremum
 after the slew (+0.77 mV) and a late hump (+0.76 mV near 32 ns) both lie within
 0.04 mV of the band's edge, and in the stepped sizings of the decompression search
@@ -632,13 +639,13 @@ all at tt on the same netlist:
    model's output answers vbp through gm5 and gm7 far more strongly than the
    transistors' does. Why was not analysed.
 
-The row stays in ``signoff/pending`` with its best figure on the product, 22.9% at
+The row stays in ``signoff/pending`` with its best figure on the product, 16.8% at
 tt. The next step is the bias line taken from a transient block run of the output
 stage, which the third attempt points to.
 
 
-DC gain at ff, 1.7 V and 125 C after the decompressed sizing (open)
--------------------------------------------------------------------
+DC gain at ff, 1.7 V and 125 C after the decompressed sizing (fixed)
+--------------------------------------------------------------------
 
 The crossings rerun on the decompressed sizing (run ``/tmp/me_cross7``, schematic)
 gave a DC gain in hold of 1926 at ff, 1.7 V, 125 C and low passives, against 2122
@@ -647,5 +654,8 @@ corners meet (2313 at ff_hot, 1.9 V). M6 now carries 907 uA, and M1 keeps only
 0.168 V over VDSsat at that crossing. A wider M6 brings n1 down: 422 um gave 2009
 and 461 um 2080 in copies of the op deck, but the same copies of the extracted
 step at tt moved the rising step's extrema from +0.77 and -0.41 mV to +0.83 and
--0.77 mV and to +1.09 and -1.07 mV. The mend is a wider M6 with Rz and the output
-stage's current sized again around it.
+-0.77 mV and to +1.09 and -1.07 mV. M6 is now 422.4 um (26.4 um fingers, so that
+the drawn contacts stay on the grid; 422 um failed licon.2 in both DRC decks). The
+op bench at the crossing gives 2009 (run ``/tmp/me_crossop8``), 2150 at ff with
+high passives and 125 C, and the decompressed step at tt keeps +0.91 and -0.74 mV.
+The margin at the crossing is 9 V/V.

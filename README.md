@@ -22,27 +22,27 @@ In track, S1 connects the bottom plate B to the input and S4 closes the amplifie
 
 ## Results
 
-All figures below come from one `signoff run signoff/censettle.toml` of a406ad7 on 8 cores (run /tmp/me_full1, 1209 s for the rows and 187 s for the faults); later commits change only the model bench's notes, the documents and the pending list, and the clean-clone `.ci/run` named under "Recorded runs" repeats the run. In that run the amplifier, the nulling resistor and Cc are simulated from their extraction (Magic, capacitance only, the amplifier's fingers merged by `layout/merge.py`), while the sampler, the clock generator and the bias are schematics with estimated wire loads; signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot. The datasheet, `doc/datasheet.rst`, has the plots.
+All figures below come from one `signoff run signoff/censettle.toml` of 6e04027 on 8 cores (run /tmp/me_full2, 1147 s for the rows and 179 s for the faults); later commits change only the documents and the pending list, and the clean-clone `.ci/run` named under "Recorded runs" repeats the run. In that run the amplifier, the nulling resistor and Cc are simulated from their extraction (Magic, capacitance only, the amplifier's fingers merged by `layout/merge.py`), while the sampler, the clock generator and the bias are schematics with estimated wire loads; signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot. The datasheet, `doc/datasheet.rst`, has the plots.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Held error (hold_tt, hold) | 10 mV | 3.61 | 3.12 | 2.58 | 3.97 | 4.82 | `step`, code 8 |
-| Settling margin, trimmed | 0 ns or more | 17.4 | 6.23 | 8.08 | 22.1 | 9.70 | `trim` |
+| Held error (hold_tt, hold) | 10 mV | 3.61 | 3.09 | 2.58 | 3.97 | 4.84 | `step`, code 8 |
+| Settling margin, trimmed | 0 ns or more | 17.3 | 6.33 | 8.65 | 22.1 | 10.1 | `trim` |
 | Trimmed code (frozen at 27 C, 1.8 V) | | 8 | 5 | 5 | 12 | 12 | `trim` |
-| Gain over code 8 | 0 ns or more | 0 | 2.91 | 7.72 | 8.74 | 2.56 | `trim` |
-| Hold phase margin, trimmed | 40 deg | 78.7 | 76.3 | 80.5 | 79.1 | 76.9 | `trim` |
-| Track phase margin, trimmed | 40 deg | 60.0 | 57.3 | 60.3 | 56.7 | 57.4 | `trim` |
-| Endpoint INL at the frozen code | 0.4 mV | 0.175 | 0.363 | 0.142 | 0.085 | 0.219 | `inl` |
-| Output noise at 125 C | 150 uV | 133.3 | 127.3 | 127.3 | 140.9 | 140.9 | `noise`, code 8 |
+| Gain over code 8 | 0 ns or more | 0 | 3.10 | 7.55 | 8.61 | 3.03 | `trim` |
+| Hold phase margin, trimmed | 40 deg | 78.5 | 76.2 | 80.1 | 78.6 | 76.7 | `trim` |
+| Track phase margin, trimmed | 40 deg | 59.5 | 56.9 | 59.7 | 55.7 | 56.8 | `trim` |
+| Endpoint INL at the frozen code | 0.4 mV | 0.174 | 0.351 | 0.122 | 0.085 | 0.218 | `inl` |
+| Output noise at 125 C | 150 uV | 133.9 | 127.9 | 127.9 | 141.5 | 141.5 | `noise`, code 8 |
 | Supply power | 2.7 mW | 2.693 | | | | | `step` |
 | SFDR near Nyquist (model; stretch 70 dB) | 62 dB | | 63.7 | | | | `model` |
-| Model against transistors, 0.1% settling | 15% | **22.9** | | | | | `model` |
+| Model against transistors, 0.1% settling | 15% | **16.8** | | | | | `model` |
 | Solver Rz and Cc against 18.2 kohm and 3.27 pF | 5% | 0.791 and 0.682 | | | | | `solver` |
 | Solver sizing faster than two-pole, solver and ngspice | 1.01 | 1.21 and 1.21 | | | | | `solver` |
-| Offset sigma, untrimmed (stretch) | 3 mV | 0.0115 | | | | | `offset`, 20 samples |
-| M1 headroom in hold (own row) | 0.1 V | 0.363 | 0.269 | 0.488 | 0.416 | 0.196 | `op` |
-| M5 headroom in hold (own row) | 0.2 V | 0.443 | 0.399 | 0.208 | 0.520 | 0.712 | `op` |
-| DC gain in hold (own row) | 2000 | 3054 | 2483 | 3300 | 3468 | 2313 | `op` |
+| Offset sigma, untrimmed (stretch) | 3 mV | 0.0118 | | | | | `offset`, 20 samples |
+| M1 headroom in hold (own row) | 0.1 V | 0.370 | 0.277 | 0.494 | 0.421 | 0.204 | `op` |
+| M5 headroom in hold (own row) | 0.2 V | 0.443 | 0.399 | 0.208 | 0.520 | 0.713 | `op` |
+| DC gain in hold (own row) | 2000 | 3102 | 2543 | 3336 | 3508 | 2394 | `op` |
 | M7 headroom at 1.3 V out (own row) | 0.2 V | 0.349 | 0.204 | 0.271 | 0.470 | 0.403 | `op` |
 | Start-up margin (own row) | 0 ns or more | 0 | 0 | 0 | 100 | 0 | `startup` |
 
@@ -50,7 +50,7 @@ Every row of the specification is met except `model_agreement` (in bold, listed 
 
 ### Decompressed response
 
-At tt and code 8 the full-scale rising step has its first two extrema after the slew at +0.77 and -0.41 mV, inside the 0.8 mV band, and settles in 19.01 ns; the falling step comes down without ringing and settles in 27.25 ns (`step`, same run). The sizing followed the practical procedure of the thesis's "Discussion" section on the transistor step, with Cc held at 8 pF by the noise row: M7 raised to 907 uA against a 407 uA tail so that the output stage carries the rising slew with M6 still on, Rz lowered to 0.775 of its earlier value (the trim unit from 5.78 to 4.48 um) until the first extremum reached the upper bound, and six MIM plates on vbp so that the line's recovery leaves no hump outside the band (`doc/failures.rst`, "Decompressed response not at the bounds"). The trim now freezes the mid code at tt. Before, the rising step at code 8 rang to +4.32 and -5.94 mV and the worst step settled in 31.79 ns.
+At tt and code 8 the full-scale rising step has its first two extrema after the slew at +0.91 and -0.74 mV, around the 0.8 mV bounds, and settles in 20.58 ns; the falling step comes down without ringing and settles in 27.39 ns (`step`, same run). The sizing followed the practical procedure of the thesis's "Discussion" section on the transistor step, with Cc held at 8 pF by the noise row: M7 raised to 907 uA against a 407 uA tail so that the output stage carries the rising slew with M6 still on, Rz lowered to 0.775 of its earlier value (the trim unit from 5.78 to 4.48 um) until the first extremum reached the upper bound, and six MIM plates on vbp so that the line's recovery leaves no hump outside the band. M6 was then widened from 384 to 422.4 um to hold the DC gain at ff, 1.7 V and 125 C, which moved the extrema from +0.77 and -0.41 mV to the figures above (`doc/failures.rst`, "Decompressed response not at the bounds"). The trim freezes the mid code at tt. Before, the rising step at code 8 rang to +4.32 and -5.94 mV and the worst step settled in 31.79 ns.
 
 ### Model against the transistors
 
