@@ -11,8 +11,8 @@ production step at 27 C and 1.8 V sets once for each part.
 
 Every figure below names the run that made it and whether it comes from the
 model, the schematic or an extracted layout. Unless named otherwise, figures
-come from the sign-off run ``signoff run signoff/censettle.toml`` of a406ad7 (run
-``/tmp/me_full1``). In that run the amplifier, the nulling
+come from the sign-off run ``signoff run signoff/censettle.toml`` of 6e04027 (run
+``/tmp/me_full2``). In that run the amplifier, the nulling
 resistor and the compensation capacitor are simulated from their extracted
 layout, and the sampler, the clock generator and the bias from their schematics
 with estimated wire loads. signoff labels such a mixed run "schematic".
@@ -108,7 +108,7 @@ ff_hot (fast transistors, low passives, 1.9 V, -40 and 125 C).
 Results
 -------
 
-The figures are from that run (1209 s for the rows and 187 s for the faults on 8
+The figures are from that run (1147 s for the rows and 179 s for the faults on 8
 cores). The noise row is taken at 125 C with
 each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats
 ff_hot. The trimmed rows use the code that the production step freezes for the
@@ -127,11 +127,11 @@ corner's process and passives.
      - Source
    * - Settling margin in hold, trimmed (ns)
      - 0 or more
-     - 17.4
-     - 6.23
-     - 8.08
+     - 17.3
+     - 6.33
+     - 8.65
      - 22.1
-     - 9.70
+     - 10.1
      - ``trim``, core extracted
    * - Frozen trim code
      -
@@ -143,43 +143,43 @@ corner's process and passives.
      - ``trim``
    * - Endpoint INL at the frozen code (mV)
      - 0.4
-     - 0.175
-     - 0.363
-     - 0.142
+     - 0.174
+     - 0.351
+     - 0.122
      - 0.085
-     - 0.219
+     - 0.218
      - ``inl``, core extracted
    * - Hold phase margin, trimmed (deg)
      - 40
-     - 78.7
-     - 76.3
-     - 80.5
-     - 79.1
-     - 76.9
+     - 78.5
+     - 76.2
+     - 80.1
+     - 78.6
+     - 76.7
      - ``trim``, core extracted
    * - Track phase margin, trimmed (deg)
      - 40
-     - 60.0
-     - 57.3
-     - 60.3
-     - 56.7
-     - 57.4
+     - 59.5
+     - 56.9
+     - 59.7
+     - 55.7
+     - 56.8
      - ``trim``, core extracted
    * - Held error, code 8 (mV)
      - 10
      - 3.61
-     - 3.12
+     - 3.09
      - 2.58
      - 3.97
-     - 4.82
+     - 4.84
      - ``step``, core extracted
    * - Output noise at 125 C (uV rms)
      - 150
-     - 133.3
-     - 127.3
-     - 127.3
-     - 140.9
-     - 140.9
+     - 133.9
+     - 127.9
+     - 127.9
+     - 141.5
+     - 141.5
      - ``noise``, estimate from ``.noise``
    * - Supply power (mW)
      - 2.7
@@ -199,7 +199,7 @@ corner's process and passives.
      - model
    * - Model against transistors, 0.1% settling (%)
      - 15
-     - 22.9
+     - 16.8
      -
      -
      -
@@ -207,7 +207,7 @@ corner's process and passives.
      - model and ``model``'s own step
    * - Offset sigma, untrimmed, 20 samples (mV)
      - 3 (stretch)
-     - 0.0115
+     - 0.0118
      -
      -
      -
@@ -215,10 +215,10 @@ corner's process and passives.
      - ``offset``
 
 The code that trims the part settles no slower than code 8 at every corner (by 0 ns
-at tt, where the trim freezes code 8 itself, 2.91 ns at ss_hot, 7.72 ns at ss_cold,
-8.74 ns at ff_cold and 2.56 ns at ff_hot). In the same run the hold operating
-point kept the input pair at least 0.196 V above VDSsat, the tail 0.208 V and M7
-0.204 V, with a DC gain of at least 2313, and the bias and the held output reached
+at tt, where the trim freezes code 8 itself, 3.10 ns at ss_hot, 7.55 ns at ss_cold,
+8.61 ns at ff_cold and 3.03 ns at ff_hot). In the same run the hold operating
+point kept the input pair at least 0.204 V above VDSsat, the tail 0.208 V and M7
+0.204 V, with a DC gain of at least 2394, and the bias and the held output reached
 their operating point no later than the period of the first held value that any
 row reads (``op`` and ``startup``).
 
@@ -230,8 +230,8 @@ Step response
 The full-scale rising step (0.5 to 1.3 V) in hold at tt, ss_hot and ff_cold, at
 the frozen code and at code 8, against the 0.8 mV band, from the ``trim`` runs
 above. The output slews for about 16 ns and then settles. At tt the trim freezes
-code 8, whose step has its first two extrema after the slew at +0.77 and
--0.41 mV, inside the band: the decompressed response. Cc is held at 8 pF by the
+code 8, whose step has its first two extrema after the slew at +0.91 and
+-0.74 mV, around the band's edges: the decompressed response. Cc is held at 8 pF by the
 noise row, and the response was brought to the bounds by the output stage's
 current against the tail's, by Rz and by the decoupling of vbp.
 
@@ -378,10 +378,10 @@ configuration). The sampler, the clock generator and the bias are not drawn.
 Limitations
 -----------
 
-- The model's 0.1% settling is 22.9% from the transistors' at tt against the
+- The model's 0.1% settling is 16.8% from the transistors' at tt against the
   15% of the specification. The transistors' rising step at code 8 sits on the
   decompressed optimum, where a fraction of a millivolt decides its settling time,
-  and the model leaves the band 4.3 ns later.
+  and the model leaves the band 3.5 ns later.
 - The power at tt is 2.693 mW, 7 uW inside its limit, and at four corners the
   bias line reaches its operating point in the period of the first held value
   that any row reads, with no period to spare.

@@ -96,9 +96,10 @@ at its worst corner, ff at 125 C.
 The slow-corner amplifier (M5 at 420 uA, M7 at 840 uA, one MIM plate on vcm) and
 the wider S1 spent more of the margin: the clean-clone ``.ci/run`` of 7bb877a gave
 139.4 uV at tt and 146.2 uV at ff, both at 125 C. The decompressed sizing (M5 at
-407 uA, M7 at 907 uA, the 4.48 um trim unit and six MIM plates on vbp) gained
-some of it back. The table gives the terms of the ``signoff run`` of a406ad7
-(run ``/tmp/me_full1``, amplifier, trim resistor and Cc extracted) at tt and at
+407 uA, M7 at 907 uA, M6 at 422.4 um, the 4.48 um trim unit and six MIM plates on
+vbp) gained
+some of it back. The table gives the terms of the ``signoff run`` of 6e04027
+(run ``/tmp/me_full2``, amplifier, trim resistor and Cc extracted) at tt and at
 ff, the worst corner, both at 125 C.
 
 .. list-table::
@@ -108,36 +109,36 @@ ff, the worst corner, both at 125 C.
      - tt, 125 C (uV)
      - ff, 125 C (uV)
    * - First stage
-     - 71.6
-     - 76.4
+     - 72.0
+     - 76.8
    * - Second stage
-     - 67.1
-     - 71.2
+     - 67.6
+     - 71.8
    * - Bias line
      - 48.9
      - 51.6
    * - Nulling resistor and Cc
-     - 43.5
-     - 44.7
+     - 43.7
+     - 44.8
    * - Switches
      - 25.7
      - 26.1
    * - Sources
-     - 55.9
-     - 59.4
+     - 56.1
+     - 59.6
    * - kT/C of Cs
      - 36.8
      - 36.8
    * - Track, all terms but kT/C
-     - 84.6
-     - 89.6
+     - 85.0
+     - 90.1
    * - Hold, all terms but kT/C
-     - 103.0
-     - 108.7
+     - 103.5
+     - 109.2
    * - Total
-     - 133.3
-     - 140.9
+     - 133.9
+     - 141.5
 
 The bias line and the sources (mostly vcm behind its 1 kohm with less decoupling)
-are furthest over their budget, at 48.9 and 55.9 uV against 25 and 32 uV at tt. The total stays 9.1 uV inside the 150 uV
+are furthest over their budget, at 48.9 and 56.1 uV against 25 and 32 uV at tt. The total stays 8.5 uV inside the 150 uV
 limit at the worst corner.
