@@ -140,5 +140,5 @@ ff, the worst corner, both at 125 C.
      - 141.5
 
 The bias line and the sources (mostly vcm behind its 1 kohm with less decoupling)
-are furthest over their budget, at 48.9 and 56.1 uV against 25 and 32 uV at tt. The total stays 8.5 uV inside the 150 uV
-limit at the worst corner.
+are furthest over their budget, at 48.9 and 56.1 uV against 25 and 32 uV at tt.
+The total stays 8.5 uV inside the 150 uV limit at the worst corner.
