@@ -287,7 +287,7 @@ transistors at the same corner and code to compare.
 
 Model against the transistors at code 8 (rows ``model_agreement`` and ``sfdr`` at tt and
 ss_hot in the sign-off run, the other corners from a separate run of the bench on
-the same design, ``/tmp/me_model6``):
+the same design, ``/tmp/me_model7``):
 
 .. list-table::
    :header-rows: 1
@@ -304,59 +304,59 @@ the same design, ``/tmp/me_model6``):
      - Model crossover (MHz)
      - SFDR (dB)
    * - tt
-     - 23.35
-     - 19.01
-     - 27.08
-     - 27.16
-     - 3054
-     - 20.2
-     - 123
-     - 52.2
-     - 52.1
+     - 24.04
+     - 20.59
+     - 27.10
+     - 27.31
+     - 3102
+     - 19.9
+     - 120
+     - 52.0
+     - 52.5
      - 62.6
    * - ss_hot
-     - 40.67
-     - 39.66
-     - 35.99
-     - 37.34
-     - 2491
-     - 19.1
-     - 96.5
-     - 37.3
-     - 44.4
+     - 40.86
+     - 39.76
+     - 35.95
+     - 37.04
+     - 2552
+     - 18.7
+     - 94.2
+     - 37.2
+     - 44.8
      - 63.7
    * - ss_cold
-     - 40.93
-     - 44.09
-     - 33.64
-     - 34.29
-     - 3300
-     - 18.9
-     - 106
-     - 35.3
-     - 85.8
+     - 40.65
+     - 43.36
+     - 33.35
+     - 34.16
+     - 3336
+     - 18.7
+     - 104
+     - 35.7
+     - 84.7
      - 44.1
    * - ff_cold
-     - 30.56
-     - 32.47
-     - 19.90
-     - 18.79
-     - 3468
-     - 24.0
-     - 155
-     - 72.4
-     - 65.6
+     - 30.46
+     - 32.42
+     - 19.91
+     - 18.91
+     - 3508
+     - 23.8
+     - 150
+     - 72.0
+     - 66.1
      - 64.1
    * - ff_hot
-     - 35.76
-     - 38.57
-     - 22.66
-     - 19.44
-     - 2311
-     - 26.5
-     - 134
-     - 69.7
-     - 41.8
+     - 35.63
+     - 38.63
+     - 22.68
+     - 19.69
+     - 2393
+     - 25.7
+     - 131
+     - 69.2
+     - 42.1
      - 75.3
 
 The three-pole one-zero solver (``censettle/solver.py``) sizes Rz and Cc for the
@@ -387,7 +387,7 @@ Limitations
   that any row reads, with no period to spare.
 - The SFDR stretch row (70 dB) is missed: 63.7 dB at ss_hot.
 - At ss and -40 C both devices of S1 are weak near mid-rail, and the model's
-  SFDR there is 44.1 dB (``/tmp/me_model6``). The specification gives SFDR at the
+  SFDR there is 44.1 dB (``/tmp/me_model7``). The specification gives SFDR at the
   slow corner at 125 C only.
 - The figures come from a mixed run: the sampler, the clock generator and the
   bias are schematics with estimated wire loads.

@@ -54,23 +54,23 @@ At tt and code 8 the full-scale rising step has its first two extrema after the 
 
 ### Model against the transistors
 
-The `model` bench runs at code 8 and compares its 0.1% settling with its own transistor steps at the same corner. Each hold in the model starts from the open loop: between phi1e falling (S4 opens) and phi2 rising (S3 closes), S1 turns off and its channel charge pulls the bottom plate down by 140 to 420 mV and X, through Cs, by about two thirds of that. A block run of the macro from its track operating point (`benches/model/kick.sp`) gives that move and the gap, and the model integrates its amplifier open loop across the gap before the charge sharing at S3. The rows read the bench at tt and ss_hot in the run above; the other corners come from a separate run of the same bench on the same design (`signoff sim signoff/censettle.toml model --corner ss_cold,ff_cold,ff_hot`, run /tmp/me_model6, core extracted).
+The `model` bench runs at code 8 and compares its 0.1% settling with its own transistor steps at the same corner. Each hold in the model starts from the open loop: between phi1e falling (S4 opens) and phi2 rising (S3 closes), S1 turns off and its channel charge pulls the bottom plate down by 140 to 420 mV and X, through Cs, by about two thirds of that. A block run of the macro from its track operating point (`benches/model/kick.sp`) gives that move and the gap, and the model integrates its amplifier open loop across the gap before the charge sharing at S3. The rows read the bench at tt and ss_hot in the CI run of 6a8056b; the other corners come from a separate run of the same bench on the same design (`signoff sim signoff/censettle.toml model --corner ss_cold,ff_cold,ff_hot`, run /tmp/me_model7, core extracted).
 
 | Corner | Rising, model (ns) | Rising, transistors (ns) | Falling, model (ns) | Falling, transistors (ns) | Error (%) | DC gain | Dominant pole (kHz) | Output pole pair (MHz) | Zero (MHz) | Model crossover (MHz) | Gap at 0.9 V (ns) | SFDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 23.35 | 19.01 | 27.08 | 27.16 | 22.9 | 3054 | 20.2 | 123 | 52.2 | 52.1 | 3.14 | 62.6 |
-| ss_hot | 40.67 | 39.66 | 35.99 | 37.34 | 3.6 | 2491 | 19.1 | 96.5 | 37.3 | 44.4 | 4.14 | 63.7 |
-| ss_cold | 40.93 | 44.09 | 33.64 | 34.29 | 7.2 | 3300 | 18.9 | 106 | 35.3 | 85.8 | 3.61 | 44.1 |
-| ff_cold | 30.56 | 32.47 | 19.90 | 18.79 | 5.9 | 3468 | 24.0 | 155 | 72.4 | 65.6 | 2.46 | 64.1 |
-| ff_hot | 35.76 | 38.57 | 22.66 | 19.44 | 16.6 | 2311 | 26.5 | 134 | 69.7 | 41.8 | 2.95 | 75.3 |
+| tt | 24.04 | 20.59 | 27.10 | 27.31 | 16.8 | 3102 | 19.9 | 120 | 52.0 | 52.5 | 3.14 | 62.6 |
+| ss_hot | 40.86 | 39.76 | 35.95 | 37.04 | 2.9 | 2552 | 18.7 | 94.2 | 37.2 | 44.8 | 4.14 | 63.7 |
+| ss_cold | 40.65 | 43.36 | 33.35 | 34.16 | 6.3 | 3336 | 18.7 | 104 | 35.7 | 84.7 | 3.61 | 44.1 |
+| ff_cold | 30.46 | 32.42 | 19.91 | 18.91 | 6.0 | 3508 | 23.8 | 150 | 72.0 | 66.1 | 2.46 | 64.1 |
+| ff_hot | 35.63 | 38.63 | 22.68 | 19.69 | 15.2 | 2393 | 25.7 | 131 | 69.2 | 42.1 | 2.95 | 75.3 |
 
-The row compares at tt only, where the model misses by 22.9%. The transistors' rising step at code 8 sits on the decompressed optimum, with its first extremum (+0.77 mV) and a late hump (+0.76 mV) within 0.04 mV of the band's edge, so a fraction of a millivolt decides its settling time; the model follows the waveform to within about 1 mV but leaves the band 4.3 ns later. Before the open loop entered the model, the error at tt was 19.8% on the earlier sizing, and 14.4% after. The attempts and the analysis are in `doc/failures.rst` ("Model agreement lost with the wider S1, then at the decompressed sizing"). The model's hold loop has no mirror pole and no tail node, and its crossover is higher than the transistors' (40.76 MHz in the `trim` bench at tt).
+The row compares at tt only, where the model misses by 16.8%. The transistors' rising step at code 8 sits on the decompressed optimum, with its first two extrema (+0.91 and -0.74 mV) around the band's edges, so a fraction of a millivolt decides its settling time; the model follows the waveform to within about 1 mV but dips to -1.35 mV at 22 ns where the transistors read -0.15 mV, and leaves the band at 24 ns by 0.015 mV. Before the open loop entered the model, the error at tt was 19.8% on the earlier sizing, and 14.4% after. The attempts and the analysis are in `doc/failures.rst` ("Model agreement lost with the wider S1, then at the decompressed sizing"). The model's hold loop has no mirror pole and no tail node, and its crossover is higher than the transistors' (40.95 MHz in the `trim` bench at tt, at the trimmed code).
 
 ### Solver
 
-On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248 pF (0.79% and 0.68% from the published 18.2 kohm and 3.27 pF), which settle into the 1% band in 91.14 ns against 110.3 ns for the two-pole values, 1.211 times faster in the solver's own step response and in an ngspice transient of the macromodel alike (`solver`). On the design's own hold loop at tt and 0.1% (the `model` bench's parameters in the run above) it returns 467 ohm and 5.04 pF (7.6 ns small signal), with the two-pole optimum at 405 ohm and 5.74 pF (9.8 ns), against the design's 529 ohm and 7.97 pF at code 8 (35.8 ns small signal). The design keeps 8 pF because the first stage's noise in hold scales as kT/(beta Cc) and the noise row has about 9 uV left; on transistors the large-signal step, not the small-signal loop, decides the settling.
+On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248 pF (0.79% and 0.68% from the published 18.2 kohm and 3.27 pF), which settle into the 1% band in 91.14 ns against 110.3 ns for the two-pole values, 1.211 times faster in the solver's own step response and in an ngspice transient of the macromodel alike (`solver`). On the design's own hold loop at tt and 0.1% (the `model` bench's parameters in the CI run) it returns 454 ohm and 5.18 pF (7.8 ns small signal), with the two-pole optimum at 391 ohm and 5.94 pF (10.1 ns), against the design's 529 ohm and 7.97 pF at code 8 (35.8 ns small signal). The design keeps 8 pF because the first stage's noise in hold scales as kT/(beta Cc) and the noise row has 8.5 uV left; on transistors the large-signal step, not the small-signal loop, decides the settling.
 
-The two-pole comparison on transistors (`make twopole`, tt, schematic, run /tmp/me_twopole6, on a406ad7) puts the zero on the output pole for Cc from 4 to 10 pF. The fastest two-pole sizing, 7 pF with 351 ohm, settles in 28.20 ns with +43.6 and -0.38 mV after the slew; the product at code 8 settles in 28.83 ns and the solver's sizing (474 ohm, 4.70 pF) in 27.63 ns with +116 mV. On the schematic the product is therefore no faster than the best two-pole sizing (0.978 times). On the extracted core the product's worst step settles in 27.25 ns.
+The two-pole comparison on transistors (`make twopole`, tt, schematic, run /tmp/me_twopole7 on 6e04027) puts the zero on the output pole for Cc from 4 to 10 pF. The fastest two-pole sizing, 7 pF with 346 ohm, settles in 28.09 ns with +45.3 and -0.47 mV after the slew; the product at code 8 settles in 29.07 ns and the solver's sizing (459 ohm, 4.86 pF) in 28.05 ns with +112 mV. On the schematic the product is no faster than the best two-pole sizing (0.967 times); its decompressed shape shows on the extracted core, where the worst step settles in 27.39 ns.
 
 ## Recorded runs
 
