@@ -30,7 +30,7 @@ Findings
        three-pole one-zero solver. The noise row later set Cc at 8 pF, and the
        decompressed response was reached on the transistor step with M7's current
        against the tail's, Rz and the decoupling of vbp: at tt, code 8, the first
-       two extrema after the rising slew are +0.77 and -0.41 mV.
+       two extrema after the rising slew are +0.91 and -0.74 mV.
      - ``step`` (extrema at code 8) and ``trim`` at every corner; ``model``
        prints the solver's sizing of the design's own loop; ``make twopole`` on
        transistors (``doc/failures.rst``).
