@@ -77,9 +77,9 @@ Results
 -------
 
 All figures are from the schematic with estimated wire loads, from one run of the
-crossings on a406ad7, the decompressed sizing (``signoff sim benches/crossings.toml``
-with the benches and crossings of ``make crossings``, run ``/tmp/me_cross7``, 5
-cores, 2026-12-26). The whole-circuit ``step`` and ``inl`` decks of this
+crossings on 6e04027, the decompressed sizing with M6 at 422.4 um
+(``signoff sim benches/crossings.toml`` with the benches and crossings of
+``make crossings``, run ``/tmp/me_cross8``, 5 cores, 2026-12-26). The whole-circuit ``step`` and ``inl`` decks of this
 configuration run at code 8, untrimmed, so their figures show how far code 8 is
 from the optimum at each crossing; the sign-off reads settling and INL at the code
 that the production trim freezes. The noise figure is at the corner's own
@@ -90,40 +90,37 @@ passives.
 Bench            Figure                                  ss_cold  ff_hot_1v7  ssL_cold  ssL_hot  ffH_cold  ffH_hot
 ===============  ======================================  =======  ==========  ========  =======  ========  =======
 ``bias_op``      M7 current (uA)                         888.1    918.1       888.1     914.3    912.6     934.0
-``bias_op``      vbp within 1 mV after the ramp (ns)     330.3    291.5       301.3     298.2    319.3     312.9
-``ota_ac``       hold gain at 0.9 V                      3300     1930        3475      2681     3291      2067
-``ota_ac``       hold phase margin at 0.9 V (deg)        80.96    76.16       78.27     75.50    82.88     84.17
+``bias_op``      vbp within 1 mV after the ramp (ns)     330.2    290.6       302.3     296.1    318.9     314.7
+``ota_ac``       hold gain at 0.9 V                      3336     2014        3514      2743     3328      2150
+``ota_ac``       hold phase margin at 0.9 V (deg)        80.31    76.04       77.87     75.34    82.03     83.92
 ``ccomp_c``      Cc (pF)                                 8.883    6.995       6.995     6.995    8.883     8.883
 ``rtrim_r``      Rz at code 8 (ohm)                      588.1    489.3       452.9     501.0    572.2     625.7
 ``sampler_ron``  S1 largest resistance (ohm)             204.0    8.816       204.0     15.32    10.85     6.267
 ``sampler_ron``  S3 largest resistance (ohm)             483.5    12.59       483.5     27.14    15.42     8.918
-``op``           M1 headroom (V)                         0.4882   0.1679      0.5047    0.2874   0.3986    0.1778
-``op``           M5 headroom (V)                         0.2075   0.5436      0.2078    0.3990   0.5194    0.7118
-``op``           DC gain                                 3300     1926        3475      2674     3291      2068
-``op``           M7 headroom at 1.3 V (V)                0.2709   0.2033      0.2699    0.2025   0.4710    0.4039
-``step``         settling margin, code 8 (ns)            2.567    10.04       21.47     9.806    10.23     never
-``step``         held error (mV)                         2.429    3.784       2.992     3.432    3.107     3.584
-``inl``          INL, code 8 (mV)                        0.3996   0.1243      0.04328   0.1134   0.04629   0.2903
-``noise``        noise at the corner's temperature (uV)  102.1    139.2       110.3     139.0    -         126.0
+``op``           M1 headroom (V)                         0.4938   0.1756      0.5103    0.2952   0.4042    0.1855
+``op``           M5 headroom (V)                         0.2076   0.5439      0.2079    0.3992   0.5195    0.7121
+``op``           DC gain                                 3336     2009        3514      2735     3328      2150
+``op``           M7 headroom at 1.3 V (V)                0.2710   0.2036      0.2701    0.2027   0.4712    0.4042
+``step``         settling margin, code 8 (ns)            2.921    10.15       21.55     9.821    10.07     never
+``step``         held error (mV)                         2.427    3.781       2.991     3.432    3.103     3.575
+``inl``          INL, code 8 (mV)                        0.368    0.1237      0.04306   0.1134   0.04484   0.3054
+``noise``        noise at the corner's temperature (uV)  102.6    140.0       110.8     139.7    -         126.8
 ===============  ======================================  =======  ==========  ========  =======  ========  =======
 
 Findings
 --------
 
 - The bias settles within 331 ns of the supply ramp, the amplifier keeps a hold
-  phase margin of 75.5 degrees or more, M1 keeps 0.17 V and M5 0.21 V over
+  phase margin of 75.3 degrees or more, M1 keeps 0.17 V and M5 0.21 V over
   VDSsat, and M7 keeps 0.20 V with the output at 1.3 V at every crossing.
-- The DC gain in hold fell to 1926 at ff, 1.7 V and 125 C with low passives,
-  under the 2000 that the ``dc_gain`` row asks at the sign-off corners. M6 at
-  907 uA left M1 only 0.168 V there. M6 is now 422.4 um, and the ``op`` bench at
-  that crossing and at the two other hot ones gives 2009, 2735 (ss, low passives)
-  and 2150 (ff, high passives), with M1 at 0.176 V or more (run
-  ``/tmp/me_crossop8`` on 6e04027). The rest of the table was not rerun with the
-  wider M6.
+- The DC gain in hold is 2009 at ff, 1.7 V and 125 C with low passives, 9 V/V over
+  the 2000 of the ``dc_gain`` row. With M6 at 384 um it was 1926 there (run
+  ``/tmp/me_cross7`` on a406ad7), because M6 at 907 uA left M1 only 0.168 V.
+  M6 is now 422.4 um (``doc/failures.rst``).
 - S1 and S3 have a dead zone near 1.0 V at ss, -40 C and 1.7 V (204 and 483
   ohm), with either set of passives. The hold loop keeps its phase margin there.
 - At code 8, the step never enters the 0.8 mV band at ff with high passives and
-  125 C, and INL at ss_cold reaches 0.40 mV: both are far from their trimmed
+  125 C, and INL at ss_cold reaches 0.37 mV: both are far from their trimmed
   codes (5 at the slow corners, 12 at the fast ones). The trim is not run at the
   crossings in this target.
 - The noise bench fails at ff_highrc_cold: ngspice prints a NaN term for a clock
