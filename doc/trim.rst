@@ -2,7 +2,7 @@ Nulling resistor trim law
 =========================
 
 The nulling resistor ``rtrim`` is a reciprocal law built from 22 identical
-``res_high_po`` units (w=1.41 um, l=5.78 um). Four binary branches of 8, 4, 2
+``res_high_po`` units (w=1.41 um, l=4.48 um). Four binary branches of 8, 4, 2
 and 1 units in series are placed in parallel with a fixed branch made of strings
 of 1, 2 and 4 units. A branch is switched in when its code bit is 0, so the
 conductance falls by one eighth of a unit's for every code and the resistance is
@@ -34,9 +34,13 @@ With the amplifier of the headroom window, drawn and extracted, the production
 trim at tt picked code 11 of the 4.74 um law (29.2 ns against 44.0 ns at code 8,
 ``/tmp/me_t1``). The unit was lengthened to 5.78 um, so that code 8 now gives
 the resistance of that code 11: 641 ohm at tt on the extraction (``signoff run
-signoff/rtrim.toml``, 531 ohm at ff_cold and 786 ohm at ss_hot). The table below
-is of the 4.74 um law; every resistance scales by about 1.17 and the steps stay
-as they are.
+signoff/rtrim.toml``, 531 ohm at ff_cold and 786 ohm at ss_hot). The decompressed
+sizing then asked for 0.775 of that resistance at tt, and the unit is now 4.48 um:
+527 ohm at code 8 at tt on the extraction, 436 ohm at ff_cold and 649 ohm at
+ss_hot (``signoff run signoff/rtrim.toml``, run ``/tmp/me_cell_rtrim``). The
+production trim freezes code 8 at tt, so code 8 sits on the typical optimum and
+the range spans 0.724 to 1.50 of it. The table below is of the 4.74 um law; every
+resistance scales by about 0.96 and the steps stay as they are.
 
 Law at tt
 ---------

@@ -115,12 +115,12 @@ Python 3 with numpy and scipy runs the scripts, gdstk draws the layout, and pyte
 
 | Cell | Contents |
 |---|---|
-| `ota` | `pfet_01v8_lvt` input pair (1200/0.8 each), `nfet_01v8_lvt` mirror over 0.75 kohm of `res_high_po`, tail of 420 uA, `nfet_01v8` second stage of 840 uA with 57 ohm of source degeneration, 4.9 pF of MIM on vout |
-| `rtrim` | Nulling resistor of 22 identical `res_high_po` units in binary branches beside a fixed branch, switched by transmission gates, with its own code inverters; R = 8 Ru / (29 - code), 641 ohm at code 8 at tt (`doc/trim.rst`) |
+| `ota` | `pfet_01v8_lvt` input pair (1200/0.8 each), `nfet_01v8_lvt` mirror over 0.75 kohm of `res_high_po`, tail of 407 uA, `nfet_01v8` second stage (422.4/0.8) of 907 uA with 57 ohm of source degeneration, 4.9 pF of MIM on vout |
+| `rtrim` | Nulling resistor of 22 identical `res_high_po` units in binary branches beside a fixed branch, switched by transmission gates, with its own code inverters; R = 8 Ru / (29 - code), 527 ohm at code 8 at tt with the 4.48 um unit (`doc/trim.rst`) |
 | `ccomp` | Compensation capacitor, 8 pF of `cap_mim_m3_1` in five plates |
 | `sampler` | Cs of 4 pF (`cap_mim_m3_1`), S1 (1600/600 um) and S3 as transmission gates of `nfet_01v8_lvt` and `pfet_01v8`, S4 |
 | `clkgen` | Two-phase non-overlapping clock with the early phases `phi1e` and `phi2e`, complements and drivers |
-| `bias` | NMOS reference diode for the 10 uA input, a 100 uA PMOS diode for `vbp` with 5.1 pF of MIM to vdd, 1.3 pF of MIM on `vcm` |
+| `bias` | NMOS reference diode for the 10 uA input, a 100 uA PMOS diode for `vbp` with 7.7 pF of MIM to vdd, 1.3 pF of MIM on `vcm` |
 
 The top level is `netlist/censettle.sp`, with the estimated wire loads between cells in `netlist/wires.sp`. The testbenches drive the macro through the fixture in `benches/fixture.sp`: supply, bias current and `vcm` through their source resistances, the input through 100 ohm with 1 ns edges, the clock through 100 ohm with 0.2 ns edges, and the converter's load as a transmission gate into 1 pF of MIM. Every whole-circuit testbench starts from a supply ramp.
 
@@ -161,4 +161,4 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part not built yet. It holds `model_agreement`, 22.9% at tt against 15% on the decompressed sizing, with the analysis and three attempts in `doc/failures.rst`, and the DC gain at the crossing of ff, 1.7 V and 125 C (1926 against 2000, `doc/crossings.rst`). The stretch SFDR row is printed as missed and gates nothing. The design failures met so far are in `doc/failures.rst`, and the review of the plan and of the first circuit, with the test that covers each finding, is in `doc/design_review.rst`.
+`signoff/pending` lists every row that is not met and every part not built yet. It holds one row, `model_agreement`: 16.8% at tt against 15% on the decompressed sizing, with the analysis and three attempts in `doc/failures.rst`. The stretch SFDR row is printed as missed and gates nothing. The design failures met so far are in `doc/failures.rst`, and the review of the plan and of the first circuit, with the test that covers each finding, is in `doc/design_review.rst`.
