@@ -625,8 +625,9 @@ all at tt on the same netlist:
    none. Half of the first stage's current was delayed through that pole in the
    hold and the open loop (an ad-hoc copy of the model, ``/tmp/mb/mirror.py``).
    The rising step then overshot by 31 mV and settled in 35.8 ns, 88% from the
-   transistors, because in slew the mirror's side cuts off and a linear lag holds
-   on to the slewing current for its whole time constant.
+   transistors. The likely reason, not checked on the transistors, is that in
+   slew the mirror's side cuts off, while a linear lag holds on to the slewing
+   current for its whole time constant.
 #. The bias line. vbp rises by 3.2 mV during the rising step on the transistors
    and recovers in about 10 ns (a rerun of the model bench's step with vbp saved,
    ``/tmp/mb/up``), which lowers the currents of M5 and M7 together. With a
