@@ -175,6 +175,16 @@ def second_stage(deviation, slew, gm2):
     return quiescent * np.exp(exponent)
 
 
+def stages(amplifier, slew, state, error):
+    """d/dt of v1 and vc, and the current into the output node, for an error at the pair."""
+    v1, vc, vo = state[0], state[1], state[2]
+    a = amplifier
+    through_rz = (v1 - vc - vo) / a.rz
+    first = slew.tail * np.tanh(a.gm1 * error / slew.tail)
+    second = slew.output - second_stage(v1, slew, a.gm2) - vo / a.r2
+    return (first - v1 / a.r1 - through_rz) / a.c1, through_rz / a.cc, second + through_rz
+
+
 def hold_derivative(amplifier, slew, reference, state):
     """d/dt of (v1, vc, vo, vcm), deviations from the settled hold.
 
@@ -183,23 +193,17 @@ def hold_derivative(amplifier, slew, reference, state):
     vcm. The first stage gives at most its tail current, and the output rises no
     faster than M7 charges it once M6 has cut off.
     """
-    v1, vc, vo, vcm = state
     a = amplifier
-    through_rz = (v1 - vc - vo) / a.rz
-    first = slew.tail * np.tanh(a.gm1 * (a.beta * vo - vcm) / slew.tail)
-    second = slew.output - second_stage(v1, slew, a.gm2) - vo / a.r2
-    output = (second + through_rz) / (a.c2 + a.load)
+    vo, vcm = state[2], state[3]
+    rate_v1, rate_vc, current = stages(a, slew, state, a.beta * vo - vcm)
+    output = current / (a.c2 + a.load)
     kick = (reference.coupling * a.beta * output - vcm / reference.resistance) / reference.capacitance
-    return np.array([
-        (first - v1 / a.r1 - through_rz) / a.c1,
-        through_rz / a.cc,
-        output,
-        kick,
-    ])
+    return np.array([rate_v1, rate_vc, output, kick])
 
 
 def rk4(derivative, state, duration, step=STEP, keep=True):
-    """Fixed-step Runge-Kutta: the times and the state at each, or with keep False the last state."""
+    """Fixed-step Runge-Kutta of derivative(time, state): the times and the state at each,
+    or with keep False the last state."""
     _positive("duration", duration)
     _positive("step", step)
     count = int(math.ceil(duration / step))
@@ -209,10 +213,11 @@ def rk4(derivative, state, duration, step=STEP, keep=True):
         history = np.empty((count + 1,) + state.shape)
         history[0] = state
     for index in range(count):
-        k1 = derivative(state)
-        k2 = derivative(state + 0.5 * step * k1)
-        k3 = derivative(state + 0.5 * step * k2)
-        k4 = derivative(state + step * k3)
+        time = index * step
+        k1 = derivative(time, state)
+        k2 = derivative(time + step / 2, state + step / 2 * k1)
+        k3 = derivative(time + step / 2, state + step / 2 * k2)
+        k4 = derivative(time + step, state + step * k3)
         state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
         if keep:
             history[index + 1] = state
@@ -300,18 +305,10 @@ class Kick:
 def open_loop_derivative(amplifier, slew, reference, state, x, slope):
     """d/dt of (v1, vc, vo, vcm) with S4 and S3 both off: the output drives its own node
     only, and the first stage sees X's move less vcm's."""
-    v1, vc, vo, vcm = state
-    a = amplifier
-    through_rz = (v1 - vc - vo) / a.rz
-    first = slew.tail * np.tanh(a.gm1 * (x - vcm) / slew.tail)
-    second = slew.output - second_stage(v1, slew, a.gm2) - vo / a.r2
+    vcm = state[3]
+    rate_v1, rate_vc, current = stages(amplifier, slew, state, x - vcm)
     kick = (reference.coupling * slope - vcm / reference.resistance) / reference.capacitance
-    return np.array([
-        (first - v1 / a.r1 - through_rz) / a.c1,
-        through_rz / a.cc,
-        (second + through_rz) / a.c2,
-        kick,
-    ])
+    return np.array([rate_v1, rate_vc, current / amplifier.c2, kick])
 
 
 def open_loop(amplifier, slew, reference, start, kick, step=STEP):
@@ -321,31 +318,28 @@ def open_loop(amplifier, slew, reference, start, kick, step=STEP):
     differ, share one count of steps.
     """
     count = int(math.ceil(np.max(kick.gap) / step))
-    fraction_step = 1.0 / count
-    state = track_state(amplifier, start)
 
-    def derivative(fraction, state):
-        return kick.gap * open_loop_derivative(amplifier, slew, reference, state,
-                                                kick.x_at(fraction), kick.slope(fraction))
+    # one unit of time a step, so that rk4 takes exactly count steps
+    def derivative(index, state):
+        fraction = index / count
+        return kick.gap / count * open_loop_derivative(amplifier, slew, reference, state,
+                                                        kick.x_at(fraction), kick.slope(fraction))
 
-    for index in range(count):
-        fraction = index * fraction_step
-        k1 = derivative(fraction, state)
-        k2 = derivative(fraction + fraction_step / 2, state + fraction_step / 2 * k1)
-        k3 = derivative(fraction + fraction_step / 2, state + fraction_step / 2 * k2)
-        k4 = derivative(min(fraction + fraction_step, 1.0), state + fraction_step * k3)
-        state = state + fraction_step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-    return state
+    return rk4(derivative, track_state(amplifier, start), float(count), 1.0, keep=False)
+
+
+def hold_start(amplifier, slew, reference, start, kick=None, step=STEP):
+    """(v1, vc, vo, vcm) just after S3 closes; with a kick, from the open loop."""
+    if kick is None:
+        return initial_state(amplifier, reference, start)
+    return initial_state(amplifier, reference, start, open_loop(amplifier, slew, reference, start, kick, step),
+                         kick.plate)
 
 
 def hold_step(amplifier, slew, reference, start, duration, step=STEP, kick=None):
     """Output waveform of one hold, time from S3 closing; with a kick, the open loop first."""
-    if kick is None:
-        state = initial_state(amplifier, reference, start)
-    else:
-        state = initial_state(amplifier, reference, start, open_loop(amplifier, slew, reference, start, kick, step),
-                              kick.plate)
-    time, history = rk4(lambda y: hold_derivative(amplifier, slew, reference, y), state, duration, step)
+    time, history = rk4(lambda _, state: hold_derivative(amplifier, slew, reference, state),
+                        hold_start(amplifier, slew, reference, start, kick, step), duration, step)
     return time, start.final + history[:, 2]
 
 
@@ -443,15 +437,7 @@ def track(switch, source, signal, times, window=20e-9, step=STEP):
         through = (vin - plate) / switch.at(plate)
         return np.array([(drawn - through) / switch.input_at(vin), through / switch.plate_at(plate)])
 
-    count = int(math.ceil(window / step))
-    step = window / count
-    for index in range(count):
-        offset = index * step
-        k1 = derivative(offset, state)
-        k2 = derivative(offset + step / 2, state + step / 2 * k1)
-        k3 = derivative(offset + step / 2, state + step / 2 * k2)
-        k4 = derivative(offset + step, state + step * k3)
-        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    state = rk4(derivative, state, window, step, keep=False)
     return state[1]
 
 

@@ -10,8 +10,8 @@ from censettle import deck, measure, solver, stimulus
 from censettle.benches.op import read_values
 from censettle.benches.step import BAND, analyse
 from censettle.model import (Amplifier, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
-                             hold_derivative, hold_step, initial_state, ktc_samples, open_loop, rk4,
-                             settle_error_pct, sfdr_db, track)
+                             hold_derivative, hold_start, hold_step, ktc_samples, rk4, settle_error_pct,
+                             sfdr_db, track)
 from censettle.waves import column, read_table, report
 
 CODE = 8
@@ -365,13 +365,8 @@ class Corner:
         start = HoldStart(sampled=sampled, previous=np.roll(final, 1), track=self.track_level,
                           final=final, c_converter=self.converter)
         amplifier, slew, reference = self.amplifier(final), self.slew(final), self.reference(final)
-        kick = self.kick(sampled)
-        if kick is None:
-            state = initial_state(amplifier, reference, start)
-        else:
-            state = initial_state(amplifier, reference, start,
-                                  open_loop(amplifier, slew, reference, start, kick, RECORD_STEP), kick.plate)
-        end = rk4(lambda state: hold_derivative(amplifier, slew, reference, state), state, hold,
+        state = hold_start(amplifier, slew, reference, start, self.kick(sampled), RECORD_STEP)
+        end = rk4(lambda _, state: hold_derivative(amplifier, slew, reference, state), state, hold,
                   step=RECORD_STEP, keep=False)
         return final + end[2]
 
