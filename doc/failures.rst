@@ -660,3 +660,12 @@ the drawn contacts stay on the grid; 422 um failed licon.2 in both DRC decks). T
 op bench at the crossing gives 2009 (run ``/tmp/me_crossop8``), 2150 at ff with
 high passives and 125 C, and the decompressed step at tt keeps +0.91 and -0.74 mV.
 The margin at the crossing is 9 V/V.
+
+Kick run too short at ss and 125 C (fixed)
+------------------------------------------
+
+The first kick deck ran 8 ns past its clock edge. At ss, 1.7 V and 125 C phi2 rises
+later than that, so the model bench stopped with "1 phi1e falls, 0 phi2 rises" at
+ss_hot (run ``/tmp/me_kick_c``) while the other corners ran. The reader refused the
+run as it should. The deck now runs to 16 ns, which holds both edges at every corner
+(the gap is 4.14 ns at ss_hot against 2.46 ns at ff_cold).
