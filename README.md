@@ -78,7 +78,7 @@ The two-pole comparison on transistors (`make twopole`, tt, schematic, run /tmp/
 - Convergence (`make convergence`, tt, on 6e04027, run /tmp/me_conv8): `step` (core extracted) and `inl` (its code-8 deck, schematic) run once through signoff at their own 100 ps maximum step, then again at 50 and 100 ps. At 50 ps the rising step's settling moved by 0.03 ns (of a 24.7 ns margin), its first extremum by 0.019 mV, the falling step and the held error by nothing, and INL by 0.00003 mV, every figure by far less than a tenth of its margin; a clock period took 7.1 s of CPU in `step` at 50 ps against 4.9 s. An earlier run on an earlier design compared 100 ps with 20 ps: the settling margin moved by 0.01 ns, the first extremum by 0.0012 mV and INL by 0.0003 mV. Both benches, and the trim through `step`'s deck, run at 100 ps.
 - Crossings (the benches and crossings of `make crossings`, schematic, run /tmp/me_cross8 on 6e04027, 5 cores): every block bench and `step`, `inl`, `op` and `noise` at the six crossings; figures and findings in `doc/crossings.rst`. The DC gain at ff, 1.7 V and 125 C is 2009, 9 V/V over the row's 2000; it was 1926 with M6 at 384 um.
 - Bench wall times in the CI run of 6a8056b below (each corner's run folder, first file to last, with all corners side by side on 8 cores): `inl` 474 to 675 s a corner, `trim` 353 to 645 s, `model` 233 to 295 s, `step` 163 to 206 s, `startup` 90 to 101 s, `offset` 30 to 48 s a sample (20 samples), `noise` 9 to 13 s, `solver` 6 s and `op` 3 to 4 s. The faults took 181 s.
-- CI: `.ci/run` in a clean clone with an empty HOME, beside `../shared` (tests, layout and extraction, then `signoff run` on the four configurations). The run of 6a8056b, the design of the figures above, was green in 1508 s on 8 cores, against the 30 minutes aimed at: censettle ended SIGNOFF OPEN (19 of 20 rows, `model_agreement` at 16.76% on the pending list, both faults caught, 1212 s for the rows and 181 s for the faults), ota, rtrim and ccomp SIGNOFF PASS. Its figures equal those of /tmp/me_full2. A second clean-clone run on c492e56, after documents only had changed, was green in 1490 s with the same verdicts. It prints its wall time at its end. In a clone with nothing beside it, the lock check reads N/A ("there is no ../shared/lock"); only that check was run there.
+- CI: `.ci/run` in a clean clone with an empty HOME, beside `../shared` (tests, layout and extraction, then `signoff run` on the four configurations). The run of 6a8056b, the design of the figures above, was green in 1508 s on 8 cores, against the 30 minutes aimed at: censettle ended SIGNOFF OPEN (19 of 20 rows, `model_agreement` at 16.76% on the pending list, both faults caught, 1212 s for the rows and 181 s for the faults), ota, rtrim and ccomp SIGNOFF PASS. Its figures equal those of /tmp/me_full2. A second clean-clone run on c492e56, after documents only had changed, was green in 1490 s with the same verdicts. A third, on c9df247 after the model's integration loops were merged into one (figures unchanged, model_agreement again 16.76%), was green in 1456 s. It prints its wall time at its end. In a clone with nothing beside it, the lock check reads N/A ("there is no ../shared/lock"); only that check was run there.
 
 ## Use
 
