@@ -1,10 +1,11 @@
 """Held output noise from the track and hold .noise runs.
 
-ngspice has no periodic noise analysis, so this is an estimate. The track run
-integrates the noise across Cs (the plate difference b - x) that S4 freezes when
-it opens, which holds the switch kT/C and the amplifier noise sampled in track.
-The hold run integrates the output noise that the converter samples. The two are
-uncorrelated and add in power.
+ngspice has no periodic noise analysis, so this is an estimate. X keeps its charge
+when S4 opens, so the held output is the bottom plate's sampled level plus k times
+X's move between the sampling instant and the read, with k = 1 + Cp/Cs. The track run therefore
+integrates v(b) - k v(x), with k read from a vcm move held across two sampling
+instants in the same deck. The hold run integrates the output noise that the
+converter samples. The two are uncorrelated and add in power.
 
 Each run also lists every noise source's integrated term (ngspice keeps them when
 .noise is given its points-per-summary argument). The terms are grouped by stage
@@ -17,13 +18,23 @@ import sys
 
 import numpy as np
 
-from censettle import measure
-from censettle.waves import report, run_folder
+from censettle import measure, stimulus
+from censettle.benches.held import READ_LEAD, edge_near
+from censettle.waves import column, read_table, report, run_folder, supply
 
 F_LOW, F_HIGH = 1e3, 10e9
 CS = 4 * 2e-15 * (22.2 + 0.3) ** 2     # four 22.2 um MIM plates
 LINEAR_WINDOW = 0.05     # V, X from vcm
 TERM_AGREEMENT = 0.02    # the terms must add to the total within this, in power
+
+# X'S CHARGE WEIGHT
+TRACK_WEIGHTS = (1.0, 1.5, 2.0)     # xweight of the deck's three track runs
+WEIGHT_SCHEDULE = stimulus.schedule([0.9] * 6)
+WEIGHT_SAMPLES = (2, 3, 4, 5)       # vcm is moved across the sampling instants of 3 and 4
+SAMPLE_LEAD = 1e-9       # X is read this long before phi1e falls, ahead of S4's charge
+MIN_MOVE = 2e-3          # V, the largest move of X must reach this
+FIT_RESIDUAL = 0.02      # of the largest weighted move
+WEIGHT_RANGE = (1.0, 3.0)     # Cp from nothing to twice Cs
 
 STAGES = ("first_stage", "second_stage", "bias", "trim", "switches", "sources")
 SECOND_STAGE = ("xm6", "xm7", "xrs6", "xcl")
@@ -129,13 +140,121 @@ def by_stage(terms):
     return {stage: float(np.sqrt(value)) for stage, value in power.items()}
 
 
+# X'S CHARGE WEIGHT
+
+
+def weight_record(table, vdd, schedule=WEIGHT_SCHEDULE, indices=WEIGHT_SAMPLES):
+    """Read times, held values and X's moves (read minus sampling instant) of the samples."""
+    time = column(table, "time")
+    vout = column(table, "v(vout)")
+    x = column(table, "v(xdut.x)")
+    sampling = measure.falling_edges(time, column(table, "v(xdut.phi1e)"), vdd / 2)
+    reads = measure.falling_edges(time, column(table, "v(phi2e)"), vdd / 2)
+    read_times, held, moves = [], [], []
+    for index in indices:
+        sample = schedule[index]
+        instant = edge_near(sampling, sample.hold_start, "phi1e falling")
+        read = edge_near(reads, sample.hold_end, "phi2e falling") - READ_LEAD
+        read_times.append(read)
+        held.append(measure.sample_at(time, vout, read))
+        moves.append(measure.sample_at(time, x, read) - measure.sample_at(time, x, instant - SAMPLE_LEAD))
+    return np.array(read_times), np.array(held), np.array(moves)
+
+
+def x_weight(times, held, moves):
+    """k in held = a + b t + k move, by least squares over the reads.
+
+    The drift term takes up what is left of the start-up. k is the held output's
+    move per volt of X's move, so a vcm raised across the sampling instant (X moves
+    down by the read) lowers the held output and still gives a positive k.
+    """
+    times = np.asarray(times, dtype=float)
+    held = np.asarray(held, dtype=float)
+    moves = np.asarray(moves, dtype=float)
+    if not times.size == held.size == moves.size or times.size < 4:
+        raise ValueError("the weight needs at least four reads, each with a held value and a move")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(held)) and np.all(np.isfinite(moves))):
+        raise ValueError("a read of the weight record is not finite")
+    if np.ptp(moves) < MIN_MOVE:
+        raise ValueError(f"X moved by {np.ptp(moves) * 1e3:.3f} mV only across the record")
+    span = np.ptp(times)
+    if span <= 0:
+        raise ValueError("the reads of the weight record share one time")
+    design = np.column_stack([np.ones_like(times), (times - times.mean()) / span, moves])
+    solution, _, rank, _ = np.linalg.lstsq(design, held, rcond=None)
+    if rank < 3:
+        raise ValueError("the moves of X follow the drift, so the weight is not separable")
+    weight = float(solution[2])
+    if not np.isfinite(weight) or not WEIGHT_RANGE[0] <= weight <= WEIGHT_RANGE[1]:
+        raise ValueError(f"X's weight {weight:g} is outside {WEIGHT_RANGE[0]:g} to {WEIGHT_RANGE[1]:g}")
+    residual = np.max(np.abs(held - design @ solution))
+    if residual > FIT_RESIDUAL * weight * np.max(np.abs(moves)):
+        raise ValueError(f"the held values stray {residual * 1e3:.3f} mV from a linear weight")
+    return weight
+
+
+def at_weight(weights, powers, weight):
+    """Power at `weight` from its values at three weights, exact for a power quadratic in the weight."""
+    weights = np.asarray(weights, dtype=float)
+    powers = np.asarray(powers, dtype=float)
+    if weights.shape != (3,) or np.unique(weights).size != 3:
+        raise ValueError("three distinct weights are needed")
+    if powers.shape[0] != 3 or not np.all(np.isfinite(powers)):
+        raise ValueError("three finite powers are needed, one at each weight")
+    if not np.isfinite(weight):
+        raise ValueError("the weight is not finite")
+    scale = np.max(np.abs(powers))
+    curvature = sum(powers[i] / np.prod([weights[i] - weights[j] for j in range(3) if j != i])
+                    for i in range(3))
+    if np.any(curvature < -1e-6 * scale / np.ptp(weights) ** 2):
+        raise ValueError("a power curves down against the weight, so the runs are not |plate - k x|^2")
+    result = np.zeros(powers.shape[1:])
+    for i in range(3):
+        others = [j for j in range(3) if j != i]
+        basis = np.prod([(weight - weights[j]) / (weights[i] - weights[j]) for j in others])
+        result = result + basis * powers[i]
+    # rounding of the printed terms can leave a vanishing power a hair below zero
+    floor = -1e-6 * scale
+    if np.any(result < floor):
+        raise ValueError("a power at the weight is negative, so the runs are not one quadratic")
+    return np.maximum(result, 0.0)
+
+
+def weighted_track(folder, weight):
+    """Track spectrum, total and device terms of v(b) - weight v(x) from the three track runs."""
+    frequency, densities, totals, terms = None, [], [], []
+    for value in TRACK_WEIGHTS:
+        f, density = spectrum(folder / f"noise_track_{value:g}.txt")
+        if frequency is None:
+            frequency = f
+        elif f.shape != frequency.shape or not np.allclose(f, frequency, rtol=1e-9):
+            raise ValueError("the track runs have different frequency grids")
+        densities.append(density ** 2)
+        total, run_terms = read_terms(folder / f"terms_track_{value:g}.txt")
+        totals.append(total ** 2)
+        terms.append(run_terms)
+    sources = sorted(terms[0])
+    if any(sorted(run_terms) != sources for run_terms in terms[1:]):
+        raise ValueError("the track runs list different noise sources")
+    density = np.sqrt(at_weight(TRACK_WEIGHTS, densities, weight))
+    total = float(np.sqrt(at_weight(TRACK_WEIGHTS, totals, weight)))
+    powers = at_weight(TRACK_WEIGHTS, [[run_terms[name] ** 2 for name in sources] for run_terms in terms], weight)
+    weighted = {name: float(np.sqrt(power)) for name, power in zip(sources, powers)}
+    if abs(sum(powers) - total ** 2) > TERM_AGREEMENT * total ** 2:
+        raise ValueError(f"weighted terms add to {np.sqrt(sum(powers)) * 1e6:.1f} uV, "
+                         f"the total is {total * 1e6:.1f} uV")
+    return frequency, density, weighted
+
+
 def main():
     folder = run_folder()
     check_linear(folder / "op_track.txt")
     check_linear(folder / "op_hold.txt")
-    track = measure.integrate_density(*spectrum(folder / "noise_track.txt"), F_LOW, F_HIGH)
+    weight = x_weight(*weight_record(read_table(folder / "weight.txt"), supply()))
+    frequency, density, track_terms = weighted_track(folder, weight)
+    track = measure.integrate_density(frequency, density, F_LOW, F_HIGH)
+    plates = measure.integrate_density(*spectrum(folder / "noise_track_1.txt"), F_LOW, F_HIGH)
     hold = measure.integrate_density(*spectrum(folder / "noise_hold.txt"), F_LOW, F_HIGH)
-    _, track_terms = read_terms(folder / "terms_track.txt")
     _, hold_terms = read_terms(folder / "terms_hold.txt")
 
     # DEVICE TERMS, LARGEST FIRST
@@ -158,6 +277,8 @@ def main():
         report(f"{stage}_uv", measure.rss(track_stages[stage], hold_stages[stage]) * 1e6)
 
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    report("x_weight", weight)
+    report("noise_track_plates_uv", plates * 1e6)
     report("noise_track_uv", track * 1e6)
     report("noise_hold_uv", hold * 1e6)
     report("ktc_cs_uv", measure.ktc_noise(kelvin, CS) * 1e6)
