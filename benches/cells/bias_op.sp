@@ -1,4 +1,4 @@
-bias: vbp, diode, M5 and M7 currents and the vbp filter's settling after a supply ramp, in the macro in track
+bias: vbp, diode, M5 and M7 currents, the sinks' headroom and the vbp filter's settling after a supply ramp, in the macro in track
 
 .include $ROOT/netlist/wires.sp
 .include $ROOT/netlist/censettle.sp
@@ -15,6 +15,7 @@ vinput vin_source 0 dc 0.9 pwl(0 0 100n 0.9)
 set num_threads=1
 save v(vdd) v(xdut.vbp) v(vcm) v(ibias) v(vout) @m.xdut.xbias.xpdiode.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8[id]
++ v(xdut.xbias.sref) v(xdut.xbias.ssink0) @m.xdut.xbias.xsink0.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 20u 0 20n
 
 * SETTLED VALUES AT 20 US
@@ -33,6 +34,10 @@ let diode_ua = diode_current[last] * 1e6
 let m5_ua = m5_current[last] * 1e6
 let m7_ua = m7_current[last] * 1e6
 let ota_ua = m5_ua + m7_ua
+let reference_source_v = v(xdut.xbias.sref)[last]
+let degeneration_kohm = reference_source_v / reference_ua * 1e3
+let sink_vdsat = @m.xdut.xbias.xsink0.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_headroom_v = vbp_v - v(xdut.xbias.ssink0)[last] - sink_vdsat[last]
 let diode_gain = diode_ua / reference_ua
 let m5_gain = m5_ua / diode_ua
 let m7_gain = m7_ua / diode_ua
@@ -47,6 +52,9 @@ echo diode_ua = $&diode_ua
 echo m5_ua = $&m5_ua
 echo m7_ua = $&m7_ua
 echo ota_ua = $&ota_ua
+echo reference_source_v = $&reference_source_v
+echo degeneration_kohm = $&degeneration_kohm
+echo sink_headroom_v = $&sink_headroom_v
 echo diode_gain = $&diode_gain
 echo m5_gain = $&m5_gain
 echo m7_gain = $&m7_gain
