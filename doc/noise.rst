@@ -1,144 +1,173 @@
 Noise
 =====
 
-The held output's noise is estimated from two closed-loop ``.noise`` runs at
-125 C, one in track (across Cs) and one in hold (at the output), integrated from
-1 kHz to 10 GHz and added in power with the kT/C of Cs. ngspice has no periodic
-noise analysis and its devices are silent in transient, so the figure is an
-estimate. The ``noise`` bench prints every device's integrated term and one term
-per stage in each phase, so that the budget below can be checked against a run.
+The held output's noise is estimated from closed-loop ``.noise`` runs at 125 C,
+one in track and one in hold, integrated from 1 kHz to 10 GHz and added in power.
+ngspice has no periodic noise analysis and its devices are silent in transient,
+so the figure is an estimate.
+
+X keeps its charge when S4 opens. The held output is therefore the bottom plate's
+sampled level plus k times the move of X between the sampling instant and the
+read, with k = 1 + Cp/Cs, where Cp is every capacitance on X other than Cs (mostly
+the gate of M2). The track run integrates v(b) - k v(x), and the hold run the
+output that the converter samples. With k = 1, as the bench first had it, the
+estimate read 10 to 15% low.
+
+Charge weight
+-------------
+
+The ``noise`` bench measures k at the corner in the same deck. A transient clocks
+six samples at 0.9 V. A current of 10 uA into the fixture's 1 kohm vcm source
+raises vcm by 10 mV across the sampling instant of one sample and lowers it by
+10 mV across the next, and vcm is back before each read. X is read 1 ns before
+``phi1e`` falls and again at the read, and k is the slope of the held output
+against that move, fitted over four reads together with a linear drift. The fit
+fails when X has not moved, when the reads stray from a line by more than 2%, or
+when k falls outside 1 to 3.
+
+The track ``.noise`` runs on v(b) - w v(x), formed by two noiseless controlled
+sources in the testbench, at w of 1, 1.5 and 2. Each source's power at that node
+is quadratic in w, so the three runs give every term, and the spectrum, exactly
+at the measured k. The bench prints ``x_weight``, the weighted track term, the
+unweighted one (``noise_track_plates_uv``) and the weighted terms by stage.
+
+.. list-table:: Weighted estimate at 125 C, code 8, amplifier, trim resistor and Cc extracted
+   :header-rows: 1
+
+   * - Corner
+     - x_weight
+     - Track, k = 1 (uV)
+     - Track (uV)
+     - Hold (uV)
+     - Total (uV)
+   * - tt
+     - 1.383
+     - 81.9
+     - 113.0
+     - 96.8
+     - 148.8
+   * - ss_hot, ss_cold
+     - 1.353
+     - 77.5
+     - 104.6
+     - 93.0
+     - 140.0
+   * - ff_cold, ff_hot
+     - 1.420
+     - 87.2
+     - 123.4
+     - 102.0
+     - 160.1
+
+The row is taken at 125 C with each corner's process and supply, so the cold
+corners repeat the hot ones. ff misses the 150 uV limit by 10.1 uV, and tt meets
+it by 1.2 uV (``signoff sim signoff/censettle.toml noise --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --at temp=125 -j 1`` on 21022af).
+
+Bias line
+---------
+
+The reference diode's drain noise reaches M5 and M7 with a current gain of about
+90 (ten sinks, then 9.07 for M7), and it was the largest bias term. The reference
+diode and each of the ten sinks now have 20 kohm of ``res_high_po`` in the source.
+With gm R of about 2, the drain noise of each device (thermal and flicker) is
+divided by about 9 in power, and the resistor adds less than that back. The drop
+is 0.2 V. It leaves the sinks 0.07 V above VDSsat at ss, 1.7 V and -40 C, where vbp
+is lowest (``bias_op``). 40 kohm starved the sinks there (87 uA instead of
+100 uA) and gained under 1 uV.
+
+The degenerated sinks also lost the excess current of the plain mirror (0.3% at
+tt, 0.6% at ss and 125 C). M5 and M7 followed, and the settling margin at ss_hot
+fell from 6.33 to 5.59 ns. The PMOS diode was narrowed from 120 to 119.64 um, which
+puts M5 and M7 back at their tt currents, so power at tt is again 2.693 mW and the
+rising step at tt is unchanged (+0.91 and -0.74 mV, 20.58 ns). At ss_hot the
+margin is 5.90 ns.
+
+A filter on the NMOS gate line must settle within the start-up window, which
+limits it to a few tens of ns. 50 kohm with 1 pF gave 152.0 uV at tt and 163.7 uV
+at ff, against 148.8 and 160.1 uV with the degeneration.
 
 Budget
 ------
 
-The budget was set by stage before the amplifier was sized again, from the
-breakdown of the first circuit (313 uV at tt), and adds up to 121 uV in power
-against a design target of 130 uV and the limit of 150 uV.
+The budget is set by stage on the weighted estimate, at the worst corner, against
+a design target of 140 uV. Every term is the root sum of squares of its weighted
+track and hold parts. kT/C of the 4 pF Cs (36.8 uV at 125 C) sits inside the
+switches' and the amplifier's track terms, and is listed for reference only.
 
-- First stage, about 2 NF kT/(beta Cc) in each phase. With Cc at 8 pF, beta
-  about 0.72 in hold and a noise factor of 1.3 (a degenerated mirror), this is
-  about 50 uV a phase. Target 75 uV for both phases.
-- Second stage, about kT/C_L (gamma6 + gamma7 gm7/gm6) in each phase. C_L is
-  about 6.5 pF in hold (4.9 pF of MIM on vout, the converter's 1 pF and the
-  wiring), M6's source degeneration brings its excess factor from about 2.7 to
-  1.9, and gm7 is kept below gm6. About 48 uV a phase, target 60 uV.
-- Bias line, target 25 uV. vbp was first filtered to vdd by 2 kohm of
-  ``res_high_po``, the diode's 0.9 kohm and about 12 pF (MIM and the gates of M5
-  and M7), a pole near 4.5 MHz.
-- Nulling resistor and its switches, target 40 uV.
-- Sampling switches and the converter's switch, target 30 uV.
-- The bench's sources (vcm through 1 kohm, the input through 100 ohm), target
-  32 uV, with vcm first decoupled by 20.5 pF inside ``bias``.
-- kT/C of Cs (4 pF), 37 uV at 125 C, fixed by the sampling capacitor.
-
-Against the run
----------------
-
-Two runs at tt and 125 C, code 8, are compared with the budget. The first is the
-schematic with the filtered bias line and 20.5 pF on vcm
-(``signoff sim signoff/censettle.toml noise --corner tt --schematic``, run
-``/tmp/me_g1``). The second is the circuit as it stands, with the amplifier
-extracted (``signoff sim signoff/censettle.toml noise --corner tt``, run
-``/tmp/me_t1``). Between the two, the series resistor of the vbp filter was
-removed and vcm's capacitor cut to 5.1 pF, because both nodes were kicked at every
-step and recovered too slowly for the 0.8 mV band (``doc/failures.rst``). That
-spends the budget's margin: the bias line and the sources now exceed their
-targets, and the total stays inside the 130 uV design target. Every term is the
-root sum of squares of its track and hold parts.
-
-.. list-table::
+.. list-table:: Budget against the run of 21022af, 125 C
    :header-rows: 1
 
    * - Term
      - Target (uV)
-     - Filtered bias, schematic (uV)
-     - As built, extracted amplifier (uV)
+     - tt (uV)
+     - ff (uV)
+     - ff, before the degeneration (uV)
    * - First stage
-     - 75
-     - 74.8
-     - 71.7
+     - 80
+     - 85.3
+     - 92.4
+     - 92.4
    * - Second stage
-     - 60
-     - 60.3
-     - 65.9
+     - 78
+     - 79.0
+     - 85.7
+     - 85.7
    * - Bias line
      - 25
-     - 23.6
-     - 50.5
+     - 26.9
+     - 29.9
+     - 58.3
    * - Nulling resistor and Cc
-     - 40
-     - 42.9
-     - 43.3
+     - 45
+     - 51.7
+     - 54.1
+     - 54.1
    * - Switches
      - 30
-     - 26.0
-     - 25.8
-   * - Sources
-     - 32
-     - 31.7
-     - 45.1
-   * - kT/C of Cs
-     - 37
-     - 36.8
-     - 36.8
+     - 32.0
+     - 33.1
+     - 33.1
+   * - Sources (vcm through 1 kohm, input)
+     - 55
+     - 64.2
+     - 68.9
+     - 69.0
    * - Total
-     - 121
-     - 115.6
-     - 129.1
+     - 138
+     - 148.8
+     - 160.1
+     - 167.9
 
-The track and hold parts of the second run are 81.0 and 100.6 uV. The worst
-corner is in the README's table, from the full sign-off run.
+The largest weighted terms at ff (track, hold) are the vcm source (50.5 and
+42.7 uV), M6 (45.0 and 39.9), M7 (40.7 and 35.0), the input pair (40.1 + 35.1 and
+34.1 + 28.6), the mirror's source resistors and devices (about 24 and 21 each) and
+S4 (28.2 in track). Every track term carries the weight, so the remaining gap is
+closed by lowering k, not by the bias line.
 
-The first sign-off run (``signoff run signoff/censettle.toml``, amplifier, trim
-resistor and Cc extracted, trim unit of 5.78 um) gave 133.0 uV at tt and 139.8 uV
-at its worst corner, ff at 125 C.
+- vcm. The vcm source's noise reaches the output in both phases with weight k,
+  and is close to kT/C of the vcm node (1.3 pF of MIM and the pair's gate). A
+  second plate gave 156.8 uV at ff, but the pair's kick at the end of the slew
+  then recovers too slowly. The rising step at tt settled in 37.16 ns instead of
+  20.58 ns, and the code-5 step at ss_hot kept 0.85 ns of margin. vcm stays at one
+  plate.
+- Cs. With the degenerated bias, Cs of 4.5 pF gives k of 1.373 and 154.1 uV at ff
+  (143.3 uV at tt), and 5 pF gives k of 1.336 and 149.2 uV at ff (138.8 uV at tt).
+  Cs cannot change alone, though. With 5 pF the rising step at tt and code 8
+  peaks at +6.06 mV and settles in 33.21 ns, and the code-5 falling step at ss_hot
+  does not settle inside the hold, so the compensation and the trim must be set
+  again with it.
+- Input pair length. At L = 0.6 um (schematic amplifier) k falls to 1.297 and ff
+  reads 147.4 uV against 157.5 uV at L = 0.8 um, but the DC gain at ff and 125 C
+  falls to 1506, under the 2000 of its row. With Cs of 5 pF as well, ff reads
+  138.6 uV and tt 130.0 uV (schematic amplifier).
 
-The slow-corner amplifier (M5 at 420 uA, M7 at 840 uA, one MIM plate on vcm) and
-the wider S1 spent more of the margin: the clean-clone ``.ci/run`` of 7bb877a gave
-139.4 uV at tt and 146.2 uV at ff, both at 125 C. The decompressed sizing (M5 at
-407 uA, M7 at 907 uA, M6 at 422.4 um, the 4.48 um trim unit and six MIM plates on
-vbp) gained
-some of it back. The table gives the terms of the ``signoff run`` of 6e04027
-(run ``/tmp/me_full2``, amplifier, trim resistor and Cc extracted) at tt and at
-ff, the worst corner, both at 125 C.
+Earlier estimates
+-----------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Term
-     - tt, 125 C (uV)
-     - ff, 125 C (uV)
-   * - First stage
-     - 72.0
-     - 76.8
-   * - Second stage
-     - 67.6
-     - 71.8
-   * - Bias line
-     - 48.9
-     - 51.6
-   * - Nulling resistor and Cc
-     - 43.7
-     - 44.8
-   * - Switches
-     - 25.7
-     - 26.1
-   * - Sources
-     - 56.1
-     - 59.6
-   * - kT/C of Cs
-     - 36.8
-     - 36.8
-   * - Track, all terms but kT/C
-     - 85.0
-     - 90.1
-   * - Hold, all terms but kT/C
-     - 103.5
-     - 109.2
-   * - Total
-     - 133.9
-     - 141.5
-
-The bias line and the sources (mostly vcm behind its 1 kohm with less decoupling)
-are furthest over their budget, at 48.9 and 56.1 uV against 25 and 32 uV at tt.
-The total stays 8.5 uV inside the 150 uV limit at the worst corner.
+Before the weight entered the bench, the ``signoff run`` of 6e04027 gave 133.9 uV
+at tt and 141.5 uV at ff, both at 125 C and with k = 1. The same decks with the
+measured weight read 156.5 uV at tt, 147.4 uV at ss and 167.9 uV at ff. The
+breakdown of the first circuit (313 uV at tt) set the first budget by stage, with
+Cc at 8 pF, 4.9 pF of MIM on vout, M6's source degeneration and the mirror's
+source resistors as its levers.

@@ -2,10 +2,10 @@
 
 ngspice has no periodic noise analysis, so this is an estimate. X keeps its charge
 when S4 opens, so the held output is the bottom plate's sampled level plus k times
-X's move between the sampling instant and the read, with k = 1 + Cp/Cs. The track run therefore
-integrates v(b) - k v(x), with k read from a vcm move held across two sampling
-instants in the same deck. The hold run integrates the output noise that the
-converter samples. The two are uncorrelated and add in power.
+X's move between the sampling instant and the read, with k = 1 + Cp/Cs. The track
+run therefore integrates v(b) - k v(x), with k read from a vcm move held across two
+sampling instants in the same deck. The hold run integrates the output noise that
+the converter samples. The two are uncorrelated and add in power.
 
 Each run also lists every noise source's integrated term (ngspice keeps them when
 .noise is given its points-per-summary argument). The terms are grouped by stage
