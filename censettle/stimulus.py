@@ -124,15 +124,21 @@ def read_schedule(path):
 
 
 # BENCH SEQUENCES
-# step: up step at 2 with its reference at 5, down step at 6 with its reference at 9
-STEP_LEVELS = [0.9, 0.5, 1.3, 1.3, 1.3, 1.3, 0.5, 0.5, 0.5, 0.5]
+# step: up step at 2 with its reference at 5, down step at 6 with its reference at 9,
+# then each end level again after a 50 mV move in the same direction (11 and 13)
+STEP_LEVELS = [0.9, 0.5, 1.3, 1.3, 1.3, 1.3, 0.5, 0.5, 0.5, 0.5, 0.55, 0.5, 1.25, 1.3]
 STEP_STRETCHED = (5, 9)
 STEP_PAIRS = ((2, 5), (6, 9))
+# memory: (after the full-scale move, after the small move) for up and down
+STEP_MEMORY = ((2, 13), (6, 11))
 # trim search: the up step alone, with its reference at 4
 TRIM_LEVELS = [0.5, 0.5, 1.3, 1.3, 1.3]
 TRIM_STRETCHED = (4,)
 TRIM_PAIRS = ((2, 4),)
-INL_LEVELS = [0.9] + [round(0.5 + 0.05 * k, 3) for k in range(17)]
+# The held value remembers the previous sample, so every level read must follow the
+# same 50 mV move: the lead sample at 0.45 V sets that move for 0.5 V and is not read.
+INL_LEAD = 1
+INL_LEVELS = [0.45] + [round(0.5 + 0.05 * k, 3) for k in range(17)]
 OFFSET_LEVELS = [0.9, 0.9, 0.9, 0.9]
 STARTUP_LEVELS = [0.9] * 12
 # Every bench starts its clock at START and reads from sample 1 on, so no row reads a

@@ -15,6 +15,7 @@ import numpy as np
 from censettle import deck, measure
 from censettle.benches.held import held_values
 from censettle.benches.trim import production_setup, production_trim
+from censettle.stimulus import INL_LEAD
 from censettle.waves import read_table, report, run_folder, supply
 
 INL_DECK = deck.ROOT / "benches/inl.sp"
@@ -22,7 +23,7 @@ SCHEDULE = "benches/stimulus/inl.csv"
 
 
 def figures(table, vdd, root=Path(".")):
-    held = held_values(table, str(Path(root) / SCHEDULE), vdd)[1:]
+    held = held_values(table, str(Path(root) / SCHEDULE), vdd)[INL_LEAD:]
     levels = np.array([item.sample.level for item in held])
     values = np.array([item.value for item in held])
     return {

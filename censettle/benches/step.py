@@ -1,4 +1,4 @@
-"""Figures of the step testbench: held error, settling at code 8, extrema and power."""
+"""Figures of the step testbench: held error, settling at code 8, extrema, memory and power."""
 
 import sys
 from dataclasses import dataclass
@@ -6,7 +6,7 @@ from pathlib import Path
 
 from censettle import measure
 from censettle.benches.held import held_values, worst_error
-from censettle.stimulus import STEP_PAIRS
+from censettle.stimulus import STEP_MEMORY, STEP_PAIRS
 from censettle.trim import Response
 from censettle.waves import column, read_table, report, run_folder, supply
 
@@ -37,6 +37,34 @@ def analyse(table, vdd, root=".", schedule=SCHEDULE, pairs=STEP_PAIRS):
     return StepRun(held, responses, settling, margin)
 
 
+def memory(held, pairs=STEP_MEMORY):
+    """Held value after the full-scale move minus held value at the same level after a
+    small move, for the up and the down pair."""
+    moves = {}
+    for direction, (large, small) in zip(("up", "down"), pairs):
+        if max(large, small) >= len(held) or min(large, small) < 1:
+            raise ValueError(f"memory pair {large}, {small} outside {len(held)} held samples")
+        after_large, after_small = held[large], held[small]
+        for item, index in ((after_large, large), (after_small, small)):
+            if item.sample.index != index:
+                raise ValueError(f"held sample {item.sample.index} in place of {index}")
+        if after_large.sample.level != after_small.sample.level:
+            raise ValueError(f"memory pair {large}, {small} is at two levels")
+        step_large = after_large.sample.level - held[large - 1].sample.level
+        step_small = after_small.sample.level - held[small - 1].sample.level
+        if step_large * step_small <= 0 or abs(step_small) >= abs(step_large):
+            raise ValueError(f"memory pair {large}, {small} does not follow a large and a small move alike")
+        moves[direction] = after_large.value - after_small.value
+    return moves
+
+
+def worst_memory(moves):
+    """The larger memory of the two directions, with its sign."""
+    if not moves:
+        raise ValueError("no memory pairs")
+    return max(moves.values(), key=abs)
+
+
 def main():
     vdd = supply()
     table = read_table(run_folder() / "step.txt")
@@ -53,6 +81,10 @@ def main():
                                 response.t_end, count=2, prominence=1e-4, band=BAND)
         for number, (_, excursion) in enumerate(peaks, start=1):
             report(f"peak{number}_{direction}_mv", excursion * 1e3)
+    memories = memory(run.held)
+    for direction, value in memories.items():
+        report(f"memory_{direction}_mv", value * 1e3)
+    report("memory_mv", worst_memory(memories) * 1e3)
     report("settle_ns", max(run.settling.values()) * 1e9)
     report("settle_margin_ns", min(run.margin.values()) * 1e9)
 

@@ -1,0 +1,120 @@
+import numpy as np
+import pytest
+
+from censettle import stimulus
+from censettle.benches import held, inl, step
+
+VDD = 1.8
+OFFSET = 3e-3
+
+
+def step_record(memory_up, memory_down):
+    """Held values of the step sequence that keep a fraction of the previous move."""
+    samples = stimulus.schedule(stimulus.STEP_LEVELS, stimulus.STEP_STRETCHED)
+    items = []
+    for index, sample in enumerate(samples):
+        move = sample.level - samples[index - 1].level if index else 0.0
+        weight = memory_up if move > 0 else memory_down
+        value = sample.level + OFFSET + weight * move
+        items.append(held.Held(sample, sample.hold_start, sample.hold_end, value))
+    return samples, items
+
+
+def clocked_table(samples, values, step=0.05e-9):
+    """phi2 high in hold, phi2e falling at the hold end, vout at each held value in hold."""
+    time = np.arange(0, samples[-1].hold_end + 5e-9, step)
+    phi2 = np.zeros_like(time)
+    phi2e = np.zeros_like(time)
+    vout = np.full_like(time, 0.6)
+    for sample, value in zip(samples, values):
+        inside = (time >= sample.hold_start) & (time < sample.hold_end)
+        phi2[inside] = VDD
+        phi2e[(time >= sample.hold_start - 1e-9) & (time < sample.hold_end)] = VDD
+        vout[inside] = value
+    return {"time": time, "v(vout)": vout, "v(xdut.phi2)": phi2, "v(phi2e)": phi2e}
+
+
+# STEP MEMORY
+
+
+def test_memory_of_a_known_record():
+    # 0.5 mV a volt of move kept up, 0.3 down: the full-scale moves are 0.8 V and the
+    # small ones 50 mV, so the differences are taken over 0.75 V
+    _, items = step_record(-0.5e-3, -0.3e-3)
+    moves = step.memory(items)
+    assert moves["up"] == pytest.approx(-0.5e-3 * 0.75, abs=1e-9)
+    assert moves["down"] == pytest.approx(0.3e-3 * 0.75, abs=1e-9)
+    assert step.worst_memory(moves) == pytest.approx(-0.375e-3, abs=1e-9)
+
+
+def test_memory_from_waveforms(tmp_path):
+    samples, items = step_record(-0.5e-3, 0.2e-3)
+    stimulus.write_schedule(tmp_path / "s.csv", samples)
+    table = clocked_table(samples, [item.value for item in items])
+    values = held.held_values(table, tmp_path / "s.csv", VDD)
+    moves = step.memory(values)
+    assert moves["up"] == pytest.approx(-0.375e-3, abs=1e-7)
+    assert moves["down"] == pytest.approx(-0.15e-3, abs=1e-7)
+
+
+@pytest.mark.parametrize("up,down,expected", [(-0.4e-3, 0.1e-3, -0.4e-3), (0.1e-3, -0.4e-3, -0.4e-3),
+                                              (0.4e-3, -0.1e-3, 0.4e-3), (-0.1e-3, 0.4e-3, 0.4e-3)])
+def test_worst_memory_in_both_orders(up, down, expected):
+    assert step.worst_memory({"up": up, "down": down}) == pytest.approx(expected)
+
+
+def test_memory_without_its_samples_fails():
+    _, items = step_record(-0.5e-3, -0.5e-3)
+    with pytest.raises(ValueError):
+        step.memory(items[:-1])
+    with pytest.raises(ValueError):
+        step.memory(items[:11] + items[12:])
+    with pytest.raises(ValueError):
+        step.worst_memory({})
+
+
+def test_memory_pairs_at_two_levels_or_after_alike_moves_fail():
+    _, items = step_record(-0.5e-3, -0.5e-3)
+    with pytest.raises(ValueError):
+        step.memory(items, pairs=((2, 3), (6, 11)))
+    with pytest.raises(ValueError):
+        step.memory(items, pairs=((2, 12), (6, 11)))
+
+
+def test_memory_pairs_of_the_step_sequence():
+    levels = stimulus.STEP_LEVELS
+    for large, small in stimulus.STEP_MEMORY:
+        assert levels[large] == levels[small]
+        assert abs(levels[large] - levels[large - 1]) == pytest.approx(0.8)
+        assert levels[small] - levels[small - 1] == pytest.approx(0.05 * np.sign(levels[large] - levels[large - 1]))
+    # the power window and the settling pairs keep their samples
+    assert levels[:10] == [0.9, 0.5, 1.3, 1.3, 1.3, 1.3, 0.5, 0.5, 0.5, 0.5]
+    assert stimulus.STEP_PAIRS == ((2, 5), (6, 9))
+
+
+# INL LEAD SAMPLE
+
+
+def test_every_inl_level_follows_the_same_move():
+    levels = stimulus.INL_LEVELS
+    read = levels[stimulus.INL_LEAD:]
+    assert read[0] == pytest.approx(0.5)
+    assert read[-1] == pytest.approx(1.3)
+    assert len(read) == 17
+    moves = np.diff(levels[stimulus.INL_LEAD - 1:])
+    assert moves == pytest.approx(np.full(17, 0.05))
+
+
+def test_inl_drops_the_lead_sample(tmp_path, monkeypatch):
+    # a bow of 0.2 mV at mid scale with the lead sample 5 mV off: the lead must not
+    # enter the fit
+    samples = stimulus.schedule(stimulus.INL_LEVELS)
+    (tmp_path / "benches/stimulus").mkdir(parents=True)
+    stimulus.write_schedule(tmp_path / inl.SCHEDULE, samples)
+    levels = np.array(stimulus.INL_LEVELS)
+    values = levels + 0.2e-3 * (1 - ((levels - 0.9) / 0.4) ** 2)
+    values[0] += 5e-3
+    table = clocked_table(samples, values)
+    figures = inl.figures(table, VDD, tmp_path)
+    assert figures["inl_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-3)
