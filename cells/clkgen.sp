@@ -193,4 +193,54 @@ xphi2e_drivep phi2e phi2e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45
 xphi2e_drivebn phi2eb phi2e_preb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphi2e_drivebp phi2eb phi2e_preb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* ESTIMATED WIRING
+* The cell is not drawn, so its inner nets carry wire estimates by the rule of the
+* top level's wiring: 2 fF a net plus 0.1 fF/um of route, for a block of about 60 by
+* 30 um with the driver columns on the side facing the sampler. The shared diffusion
+* between stacked devices (the _mid nodes) has no route. These leave with the
+* estimates once the cell is drawn and extracted.
+cwire_clk_n clk_n vss 2.5f                    $ 5 um
+cwire_clk_p clk_p vss 5f                      $ 30 um to the hold-end delay and gate and latch 2
+cwire_hold_delay1 hold_delay1 vss 2.4f        $ 4 um
+cwire_hold_delay2 hold_delay2 vss 2.4f
+cwire_hold_delay3 hold_delay3 vss 2.4f
+cwire_hold_delay4 hold_delay4 vss 2.4f
+cwire_hold_delay5 hold_delay5 vss 2.4f
+cwire_clk_late clk_late vss 2.8f              $ 8 um
+cwire_track_off track_off vss 3.5f            $ 15 um to latch 1
+cwire_sense1_delay1 sense1_delay1 vss 2.4f    $ 4 um
+cwire_sense2_delay1 sense2_delay1 vss 2.4f
+cwire_phi1_sense phi1_sense vss 4.5f          $ 25 um from the driver columns to the latch
+cwire_phi2_sense phi2_sense vss 4.5f
+cwire_latch1 latch1 vss 4f                    $ 20 um to the lead chain and both gates
+cwire_latch2 latch2 vss 4f
+cwire_lead1_delay1 lead1_delay1 vss 2.4f      $ 4 um
+cwire_lead1_delay2 lead1_delay2 vss 2.4f
+cwire_lead1_delay3 lead1_delay3 vss 2.4f
+cwire_lead2_delay1 lead2_delay1 vss 2.4f
+cwire_lead2_delay2 lead2_delay2 vss 2.4f
+cwire_lead2_delay3 lead2_delay3 vss 2.4f
+cwire_latch1_late latch1_late vss 2.8f        $ 8 um
+cwire_latch2_late latch2_late vss 2.8f
+cwire_phi1_n phi1_n vss 4.5f                  $ 25 um to the driver column
+cwire_phi1e_n phi1e_n vss 4.5f
+cwire_phi2_n phi2_n vss 4.5f
+cwire_phi2e_n phi2e_n vss 4.5f
+cwire_phi1_first phi1_first vss 2.6f          $ 6 um inside the column
+cwire_phi1_pass phi1_pass vss 2.6f
+cwire_phi1_pre phi1_pre vss 3f                $ 10 um to the driver gates
+cwire_phi1_preb phi1_preb vss 3f
+cwire_phi1e_first phi1e_first vss 2.6f
+cwire_phi1e_pass phi1e_pass vss 2.6f
+cwire_phi1e_pre phi1e_pre vss 3f
+cwire_phi1e_preb phi1e_preb vss 3f
+cwire_phi2_first phi2_first vss 2.6f
+cwire_phi2_pass phi2_pass vss 2.6f
+cwire_phi2_pre phi2_pre vss 3f
+cwire_phi2_preb phi2_preb vss 3f
+cwire_phi2e_first phi2e_first vss 2.6f
+cwire_phi2e_pass phi2e_pass vss 2.6f
+cwire_phi2e_pre phi2e_pre vss 3f
+cwire_phi2e_preb phi2e_preb vss 3f
+
 .ends clkgen
