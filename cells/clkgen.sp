@@ -10,20 +10,17 @@ xclkbufn clk_p clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xclkbufp clk_p clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * HOLD-END DELAY
-* track_off rises about 1.5 ns after clk falls and falls as soon as clk rises. Starting
-* hold late keeps the hold window under 48 ns at the fast corner.
+* track_off rises four slow stages after clk falls and falls as soon as clk rises.
+* Starting hold late keeps the hold window under 48 ns at the fast corner. Six stages
+* put it under 44 ns at ss, 125 C once the inner wiring was loaded.
 xhold1n hold_delay1 clk_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold1p hold_delay1 clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold2n hold_delay2 hold_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold2p hold_delay2 hold_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold3n hold_delay3 hold_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold3p hold_delay3 hold_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold4n hold_delay4 hold_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold4p hold_delay4 hold_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold5n hold_delay5 hold_delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold5p hold_delay5 hold_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold6n clk_late hold_delay5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold6p clk_late hold_delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold4n clk_late hold_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold4p clk_late hold_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdendna track_off clk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdendnb track_off clk_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdendpa holdend_mid clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,7 +28,7 @@ xholdendpb track_off clk_late holdend_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 
 * NON-OVERLAP LATCH
 * Each side waits for the other phase's driven output, seen through two slow stages
-* that set the gap to about 1 ns.
+* that set the gap to about 1.5 ns at tt.
 xsense1_1n sense1_delay1 phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense1_1p sense1_delay1 phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsense1_2n phi1_sense sense1_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,14 +47,15 @@ xlatch2pa latch2_mid clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 xlatch2pb latch2 phi1_sense latch2_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PHASE 1 EARLY LEAD
-xlead1_1n lead1_delay1 latch1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead1_1p lead1_delay1 latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlead1_2n lead1_delay2 lead1_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead1_2p lead1_delay2 lead1_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlead1_3n lead1_delay3 lead1_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead1_3p lead1_delay3 lead1_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlead1_4n latch1_late lead1_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead1_4p latch1_late lead1_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42 um stages keep the lead of phi1e inside 0.5 to 1.5 ns from ff, -40 C to ss, 125 C.
+xlead1_1n lead1_delay1 latch1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead1_1p lead1_delay1 latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead1_2n lead1_delay2 lead1_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead1_2p lead1_delay2 lead1_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead1_3n lead1_delay3 lead1_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead1_3p lead1_delay3 lead1_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead1_4n latch1_late lead1_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead1_4p latch1_late lead1_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-down matches the late gate, so both phases rise together
 xearly1n phi1e_n latch1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearly1p phi1e_n latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -69,14 +67,14 @@ xlate1pb phi1_n latch1_late late1_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=
 
 * PHASE 2 EARLY LEAD
 * Slightly longer stages than phase 1 make up for the faster phi2 drivers.
-xlead2_1n lead2_delay1 latch2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead2_1p lead2_delay1 latch2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlead2_2n lead2_delay2 lead2_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead2_2p lead2_delay2 lead2_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlead2_3n lead2_delay3 lead2_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead2_3p lead2_delay3 lead2_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlead2_4n latch2_late lead2_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead2_4p latch2_late lead2_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead2_1n lead2_delay1 latch2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead2_1p lead2_delay1 latch2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead2_2n lead2_delay2 lead2_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead2_2p lead2_delay2 lead2_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead2_3n lead2_delay3 lead2_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead2_3p lead2_delay3 lead2_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead2_4n latch2_late lead2_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead2_4p latch2_late lead2_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-down matches the late gate, so both phases rise together
 xearly2n phi2e_n latch2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearly2p phi2e_n latch2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -88,34 +86,29 @@ xlate2pb phi2_n latch2_late late2_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=
 
 * COMPLEMENT DRIVERS
 * The complement path has an always-on transmission gate where the true path has its
-* first inverter, and weak cross-coupled pairs tie the two paths together.
+* first inverter. The two paths are matched by size alone: cross-coupled ties between
+* them cost about 5 uW at tt and are not needed for the 0.15 ns skew.
 
 * PHI1 DRIVERS
-xphi1_firstn phi1_first phi1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi1_firstp phi1_first phi1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+* first inverter, larger for the larger predriver
+xphi1_firstn phi1_first phi1_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xphi1_firstp phi1_first phi1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * always-on gate in place of one inverter
-xphi1_passn phi1_pass vdd phi1_n vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
-xphi1_passp phi1_pass vss phi1_n vdd sky130_fd_pr__pfet_01v8 w=1.675 l=0.15 ad=0.4857 as=0.4857 pd=3.93 ps=3.93
+xphi1_passn phi1_pass vdd phi1_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphi1_passp phi1_pass vss phi1_n vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * true predriver, a quarter of the driver
-xphi1_pren phi1_pre phi1_first vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xphi1_prep phi1_pre phi1_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.875 l=0.15 ad=0.5437 as=0.5437 pd=4.33 ps=4.33
+xphi1_pren phi1_pre phi1_first vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphi1_prep phi1_pre phi1_first vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * complement predriver, a quarter of the driver
-xphi1_prebn phi1_preb phi1_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xphi1_prebp phi1_preb phi1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xphi1_tiefirstn phi1_pass phi1_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi1_tiefirstp phi1_pass phi1_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi1_tiepassn phi1_first phi1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi1_tiepassp phi1_first phi1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi1_tiepren phi1_preb phi1_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi1_tieprep phi1_preb phi1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi1_tieprebn phi1_pre phi1_preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi1_tieprebp phi1_pre phi1_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* drives S1 n gates
-xphi1_driven phi1 phi1_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xphi1_drivep phi1 phi1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xphi1_prebn phi1_preb phi1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xphi1_prebp phi1_preb phi1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.875 l=0.15 ad=0.5437 as=0.5437 pd=4.33 ps=4.33
+* drives S1 n gates, 2.5 pC an edge at tt against 0.73 pC on phi1b, so the two drivers
+* are about in that ratio and their edges cross within 0.15 ns at every corner
+xphi1_driven phi1 phi1_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+xphi1_drivep phi1 phi1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
 * drives S1 p gates
-xphi1_drivebn phi1b phi1_preb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xphi1_drivebp phi1b phi1_preb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
+xphi1_drivebn phi1b phi1_preb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xphi1_drivebp phi1b phi1_preb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * PHI1E DRIVERS
 xphi1e_firstn phi1e_first phi1e_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -126,20 +119,12 @@ xphi1e_pren phi1e_pre phi1e_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xphi1e_prep phi1e_pre phi1e_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xphi1e_prebn phi1e_preb phi1e_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xphi1e_prebp phi1e_preb phi1e_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi1e_tiefirstn phi1e_pass phi1e_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi1e_tiefirstp phi1e_pass phi1e_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi1e_tiepassn phi1e_first phi1e_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi1e_tiepassp phi1e_first phi1e_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi1e_tiepren phi1e_preb phi1e_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi1e_tieprep phi1e_preb phi1e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi1e_tieprebn phi1e_pre phi1e_preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi1e_tieprebp phi1e_pre phi1e_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * drives S4 gate, a few fF
 xphi1e_driven phi1e phi1e_pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xphi1e_drivep phi1e phi1e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* drives no load in the sampler
-xphi1e_drivebn phi1eb phi1e_preb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xphi1e_drivebp phi1eb phi1e_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* drives only its wire; the smallest device, lengthened to follow phi1e
+xphi1e_drivebn phi1eb phi1e_preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphi1e_drivebp phi1eb phi1e_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
 * PHI2 DRIVERS
 xphi2_firstn phi2_first phi2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -152,14 +137,6 @@ xphi2_prep phi2_pre phi2_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=
 * complement predriver, a quarter of the driver
 xphi2_prebn phi2_preb phi2_pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphi2_prebp phi2_preb phi2_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xphi2_tiefirstn phi2_pass phi2_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi2_tiefirstp phi2_pass phi2_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi2_tiepassn phi2_first phi2_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi2_tiepassp phi2_first phi2_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi2_tiepren phi2_preb phi2_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi2_tieprep phi2_preb phi2_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi2_tieprebn phi2_pre phi2_preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi2_tieprebp phi2_pre phi2_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * drives S3 n gates
 xphi2_driven phi2 phi2_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphi2_drivep phi2 phi2_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -178,14 +155,6 @@ xphi2e_prep phi2e_pre phi2e_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 
 * complement predriver, a quarter of the driver
 xphi2e_prebn phi2e_preb phi2e_pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphi2e_prebp phi2e_preb phi2e_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xphi2e_tiefirstn phi2e_pass phi2e_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi2e_tiefirstp phi2e_pass phi2e_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi2e_tiepassn phi2e_first phi2e_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi2e_tiepassp phi2e_first phi2e_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi2e_tiepren phi2e_preb phi2e_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi2e_tieprep phi2e_preb phi2e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xphi2e_tieprebn phi2e_pre phi2e_preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphi2e_tieprebp phi2e_pre phi2e_preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * drives the converter switch and its wire
 xphi2e_driven phi2e phi2e_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphi2e_drivep phi2e phi2e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -204,8 +173,6 @@ cwire_clk_p clk_p vss 5f                      $ 30 um to the hold-end delay and 
 cwire_hold_delay1 hold_delay1 vss 2.4f        $ 4 um
 cwire_hold_delay2 hold_delay2 vss 2.4f
 cwire_hold_delay3 hold_delay3 vss 2.4f
-cwire_hold_delay4 hold_delay4 vss 2.4f
-cwire_hold_delay5 hold_delay5 vss 2.4f
 cwire_clk_late clk_late vss 2.8f              $ 8 um
 cwire_track_off track_off vss 3.5f            $ 15 um to latch 1
 cwire_sense1_delay1 sense1_delay1 vss 2.4f    $ 4 um
