@@ -36,7 +36,7 @@ twopole: stimulus
 # SFDR of a held sine on transistors at the production code, beside the model's
 # One corner at a time, because each runs two ngspice processes of its own.
 sine: stimulus
-	signoff sim benches/crossings.toml sine --corner tt,ss_hot -j 1
+	signoff sim benches/crossings.toml sine --corner tt,ss_hot,ss_cold -j 1
 
 # README plot from the twopole run; needs matplotlib
 plots:

@@ -21,15 +21,30 @@ vvcm cm 0 dc 0.6
 
 * SWITCH PROBES
 * Test-only sources, measuring devices that are not part of the macro. Each drives about
-* 1 mV across one closed switch and its source resistance.
-vprobe_s1 b_track level 1m
+* 1 mV across one closed switch and its source resistance. b_track is held at the level.
+vhold_plate b_track level 0
 vprobe_s4 x_track cm 1m
 vprobe_s3 out_hold level 1m
 
-* TRACK: S1 FROM VIN TO B, S4 FROM VOUT TO X
+* TRACK: S4 FROM VOUT TO X
 rinput_track level vin_track 100
 rout_track cm vout_track 100
 xtrack vin_track b_track x_track vout_track phi1_t phi1b_t phi1e_t phi1eb_t phi2_t phi2b_t vdd 0 sampler
+
+* S1 FROM VIN TO B
+* S1's gate is bootstrapped and has no DC state in track, so these two copies start in
+* hold and are turned to track by a clock edge at 1 ns, and are read at 20 ns. Test-only
+* probes put b 1 mV above the level in one copy and 1 mV below in the other, and the
+* difference of their currents gives the resistance.
+vclk_switch clk_switch_source 0 dc 0 pulse(0 {vdd} 1n 0.2n 0.2n 100n 200n)
+rclk_switch clk_switch_source clk_switch 100
+xgen_switch clk_switch phi1_s phi1b_s phi1e_s phi1eb_s phi2_s phi2b_s phi2e_s phi2eb_s vdd 0 clkgen
+vprobe_up b_up level 1m
+rout_up cm vout_up 100
+xup level b_up x_up vout_up phi1_s phi1b_s phi1e_s phi1eb_s phi2_s phi2b_s vdd 0 sampler
+vprobe_down b_down level -1m
+rout_down cm vout_down 100
+xdown level b_down x_down vout_down phi1_s phi1b_s phi1e_s phi1eb_s phi2_s phi2b_s vdd 0 sampler
 
 * HOLD: S3 FROM B TO VOUT
 * S1 is open, so B is reached from the level through 100 ohm. X has no DC path in hold
@@ -42,8 +57,9 @@ xhold vin_hold b_hold x_hold out_hold phi1_h phi1b_h phi1e_h phi1eb_h phi2_h phi
 
 * S4 CHARGE IN THE MACRO
 * The macro's own cells at code 8, in track until the clock falls at 10 ns, so that the
-* amplifier holds vout at vcm as it does in use. The charge is read across Cs when S4
-* opens. Starting in track also gives x its DC path in the sweep.
+* amplifier holds vout at vcm as it does in use, and again from 60 to 110 ns, after a
+* hold has charged the bootstrap of S1. The charge is read across Cs when S4 opens at
+* the second fall. Starting in track also gives x its DC path in the sweep.
 .include $ROOT/netlist/wires.sp
 ibias_source vdd ibias dc 10u
 rbias_source vdd ibias 10meg
@@ -51,7 +67,7 @@ cbias_source ibias 0 0.5p
 rvcm_macro cm vcm 1k
 vinput input_source 0 dc 0.9
 rinput input_source vin 100
-vclk clk_source 0 pulse({vdd} 0 10n 0.2n 0.2n 49.8n 100n)
+vclk clk_source 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 60n 0 60.2n {vdd} 110n {vdd} 110.2n 0)
 rclk clk_source clk 100
 vcode3 code3_source 0 dc {vdd}
 rcode3 code3_source code3 1k
@@ -84,8 +100,22 @@ echo track_phi1b_v = $&track_phi1b_v
 echo hold_phi2_v = $&hold_phi2_v
 echo hold_phi1_v = $&hold_phi1_v
 
+* S1 OVER THE LEVELS
+let r_s1 = vector(41)
+let index = 0
+foreach dc_level 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66 0.68 0.70 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.94 0.96 0.98 1.00 1.02 1.04 1.06 1.08 1.10 1.12 1.14 1.16 1.18 1.20 1.22 1.24 1.26 1.28 1.30
+  alter vlevel dc = $dc_level
+  tran 10p 20n 0 100p
+  meas tran current_up find i(vprobe_up) at=20n
+  meas tran current_down find i(vprobe_down) at=20n
+  let const.r_s1[index] = 2m / (current_down - current_up)
+  let index = index + 1
+end
+setplot const
+alter vlevel dc = 0.9
+
 dc vlevel 0.5 1.3 0.02
-let r_s1 = abs((v(b_track) - v(vin_track)) / i(vprobe_s1))
+let r_s1 = const.r_s1
 let r_s3 = abs((v(out_hold) - v(b_hold)) / i(vprobe_s3))
 let r_s4 = abs((v(x_track) - v(vout_track)) / i(vprobe_s4))
 
@@ -130,11 +160,11 @@ set ends = ( low high )
 set inputs = ( 0.5 1.3 )
 foreach index 1 2
   alter vinput dc = $inputs[$index]
-  tran 5p 16n 0 20p
+  tran 5p 116n 0 20p
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   let phi1_high = v(vdd)[length(v(vdd)) - 1] * 0.9
-  meas tran opening when v(phi1e)=$&half fall=1 td=5n
-  meas tran s1_opening when v(phi1)=$&phi1_high fall=1 td=5n
+  meas tran opening when v(phi1e)=$&half fall=1 td=100n
+  meas tran s1_opening when v(phi1)=$&phi1_high fall=1 td=100n
   let before = opening - 2n
   let after = opening + 0.6n
   * The read ends before phi1 starts to fall, since S1 would add its own charge. At the

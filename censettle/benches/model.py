@@ -268,6 +268,17 @@ def read_switch(folder):
                   column(capacitance, "plate") + wire_capacitance(wires, "b"))
 
 
+def read_gate_drive(folder, switch):
+    """S1's bootstrapped gate above the level at each level of the switch sweep, V."""
+    table = read_table(Path(folder) / "gate.txt")
+    if not np.allclose(column(table, "v(level)"), switch.level, rtol=0, atol=1e-6):
+        raise ValueError("the gate drive and the switch sweep are at different levels")
+    drive = column(table, "drive")
+    if np.any(drive <= 0):
+        raise ValueError("S1's gate sits below the level in track")
+    return drive
+
+
 def read_kick(folder, vdd):
     """Gap, X's move across it and the bottom plate's move at its end, a kick a level."""
     kicks = []
@@ -501,8 +512,12 @@ def main():
                  for direction in STEPS}
         points, static = read_hold(hold_run.result(), netlist)
         switch = read_switch(switch_run.result())
+        drive = read_gate_drive(switch_run.result(), switch)
         corner = Corner(points, static, switch, temperature, read_kick(kick_run.result(), vdd))
         report_model(corner)
+        report("s1_min_ohm", float(switch.resistance.min()))
+        report("s1_drive_min_v", float(drive.min()))
+        report("s1_drive_max_v", float(drive.max()))
 
         model_settling, transistor_settling, windows = {}, {}, []
         for direction, future in steps.items():
