@@ -101,56 +101,60 @@ echo hold_phi2_v = $&hold_phi2_v
 echo hold_phi1_v = $&hold_phi1_v
 
 * S1 OVER THE LEVELS
-let r_s1 = vector(41)
-let index = 0
+* Each transient makes its own plot, so the figures are carried in shell variables.
+set s1_min_ohm = 1e9
+set s1_max_ohm = 0
+set s1_peak_v = 0
+set s1_mid_ohm = 0
 foreach dc_level 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66 0.68 0.70 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.94 0.96 0.98 1.00 1.02 1.04 1.06 1.08 1.10 1.12 1.14 1.16 1.18 1.20 1.22 1.24 1.26 1.28 1.30
   alter vlevel dc = $dc_level
   tran 10p 20n 0 100p
   meas tran current_up find i(vprobe_up) at=20n
   meas tran current_down find i(vprobe_down) at=20n
-  let const.r_s1[index] = 2m / (current_down - current_up)
-  let index = index + 1
+  let resistance = 2m / (current_down - current_up)
+  if resistance < $s1_min_ohm
+    set s1_min_ohm = "$&resistance"
+  end
+  if resistance > $s1_max_ohm
+    set s1_max_ohm = "$&resistance"
+    set s1_peak_v = $dc_level
+  end
+  if abs($dc_level - 0.9) < 1e-3
+    set s1_mid_ohm = "$&resistance"
+  end
 end
-setplot const
 alter vlevel dc = 0.9
 
+* S3 AND S4 OVER THE LEVELS
 dc vlevel 0.5 1.3 0.02
-let r_s1 = const.r_s1
 let r_s3 = abs((v(out_hold) - v(b_hold)) / i(vprobe_s3))
 let r_s4 = abs((v(x_track) - v(vout_track)) / i(vprobe_s4))
 
 * FIGURES IN OHM, OVER 0.5 TO 1.3 V IN 20 MV STEPS
-let s1_min_ohm = vecmin(r_s1)
-let s1_max_ohm = vecmax(r_s1)
-let s1_change_ohm = s1_max_ohm - s1_min_ohm
-let s1_mid_ohm = r_s1[20]
+let s1_change_ohm = $s1_max_ohm - $s1_min_ohm
 let s3_min_ohm = vecmin(r_s3)
 let s3_max_ohm = vecmax(r_s3)
 let s4_ohm = r_s4[0]
 let s3_mid_ohm = r_s3[20]
 
-* LEVELS OF THE HIGHEST RESISTANCE
+* LEVEL OF THE HIGHEST S3 RESISTANCE
 let level_sweep = v(level)
 let index = 0
-let s1_peak_v = level_sweep[0]
 let s3_peak_v = level_sweep[0]
 while index < length(level_sweep)
-  if r_s1[index] ge s1_max_ohm
-    let s1_peak_v = level_sweep[index]
-  end
   if r_s3[index] ge s3_max_ohm
     let s3_peak_v = level_sweep[index]
   end
   let index = index + 1
 end
-echo s1_min_ohm = $&s1_min_ohm
-echo s1_max_ohm = $&s1_max_ohm
+echo s1_min_ohm = $s1_min_ohm
+echo s1_max_ohm = $s1_max_ohm
 echo s1_change_ohm = $&s1_change_ohm
-echo s1_mid_ohm = $&s1_mid_ohm
+echo s1_mid_ohm = $s1_mid_ohm
 echo s3_min_ohm = $&s3_min_ohm
 echo s3_max_ohm = $&s3_max_ohm
 echo s3_mid_ohm = $&s3_mid_ohm
-echo s1_peak_v = $&s1_peak_v
+echo s1_peak_v = $s1_peak_v
 echo s3_peak_v = $&s3_peak_v
 echo s4_ohm = $&s4_ohm
 
