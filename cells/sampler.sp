@@ -9,24 +9,28 @@ xcs2 x b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcs3 x b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * S1 INPUT SWITCH
-* S1's n gate is bootstrapped to vin plus about 0.8 vdd in track, so its resistance no
-* longer follows the level. With phi1 on the gate, the 1600 um device still reached 204
-* ohm near 1.0 V at ss, 1.7 V and -40 C, and its junctions and the 600 um p device put
-* 2.7 pF of level-dependent load on b; a wider switch only moves that trade. A 200 um
-* device under the bootstrap gives 3.9 to 4.3 ohm at that corner. The p device is kept
-* small, because its channel and junction charge against level is now the larger harmonic.
+* S1's n gate is bootstrapped to vin plus about 0.85 vdd in track, so its resistance no
+* longer follows the level. Driven by phi1, the 1600 um device still reached 204 ohm near
+* 1.0 V at ss, 1.7 V and -40 C, and with the 600 um p device it put about 2.5 pF of
+* junction on b, 0.4 pF of it level-dependent; a wider switch only moves that trade.
+* Under the bootstrap a 200 um device gives 3.9 to 4.3 ohm at that corner, and the
+* sine record there reads 79.5 dB on transistors. The p device is kept small, because
+* its channel and junction charge against level is now the larger harmonic.
 xs1n b gate vin vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 xs1p b phi1b vin vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
 
 * S1 GATE BOOTSTRAP
 * Hold: cboot is charged to vdd between top and bot, and gate is pulled to vss. Track:
 * xbot puts bot on vin and xtop connects top to gate, so the gate rides vin with the
-* charge of cboot, about 1.46 V above it at ss, 1.7 V and -40 C.
-* Stress: top and gate reach vin + 0.8 vdd only in track, when every device on them
+* charge of cboot, 1.41 to 1.47 V above it at ss, 1.7 V and -40 C.
+* Stress: top and gate reach vin + 0.85 vdd only in track, when every device on them
 * has vin, bot or top on its other side, and xprotect (gate at vdd) takes the drop that
 * xgateoff would see. The gate oxide of xs1n and xbot faces the channel at vin. The
 * three p devices on top have their n-well on top, because top rises above vdd and
 * would forward-bias a well tied to vdd.
+* Edges still overshoot for a fraction of a nanosecond: xprotect's drain-source reaches
+* 1.87 V at ss, 1.7 V and -40 C as gate falls, and bot dips below vss at the start of
+* track, which puts up to 0.13 V over the supply across xon's gate and source.
 * 2 pF against about 0.4 pF on gate
 xcboot0 top bot sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcboot1 top bot sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -43,9 +47,9 @@ xprotect gate vdd mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.6
 xgateoff mid phi1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * BOTTOM PLATE RELEASE
-* xdischarge lets go of bot about 0.4 ns after phi1 rises, once xbot conducts, and grips
-* it as soon as phi1 falls. Released with phi1, bot was pulled 0.5 V below vss by the
-* charge that gate takes from cboot before xbot turns on.
+* xdischarge lets go of bot only once phi1_late rises, after xbot conducts, and grips it
+* as soon as phi1 falls. Released with phi1, bot was pulled 0.5 V below vss by the charge
+* that gate takes from cboot before xbot turns on.
 xdischarge bot release vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1 um lengths for the delay
 xdelay1n phi1_slow phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
