@@ -27,6 +27,12 @@ ivcm_move 0 vcm dc 0 pwl(0 0 606n 0 607n 10u 656n 10u 657n 0 706n 0 707n -10u 75
 vhold_shift vout hold_level dc {0.3 * (1 - track)}
 rhold_level hold_level xdut.x 1e9 noisy=0
 
+* S1's bootstrap capacitor has no DC state either. In the track operating point a
+* noiseless 1 Gohm holds its top plate, and so S1's gate, at the level plus the 0.85
+* vdd that it carries in track, as in the transient.
+vboot_charge boot_level vin dc {0.85 * vdd * track}
+rboot_level boot_level xdut.xsampler.top 1e9 noisy=0
+
 * WEIGHTED PLATES
 * v(weighted) = v(b) - xweight v(x), noiseless. Each source's power at this node is
 * quadratic in xweight, so three weights give it exactly at the measured weight.

@@ -1,8 +1,10 @@
 censettle model: the sampler's kick on b and X between phi1e falling and phi2 rising, at three levels, code 8
 * The macro starts from its operating point in track, so every source here is DC
-* behind the fixture's own source resistances, and one falling clock edge turns it
-* to hold. S1's channel charge lands on b and, through Cs, on X while the loop is
-* open, which is what the model's hold start needs.
+* behind the fixture's own source resistances. S1's bootstrapped gate has no DC state,
+* so a first hold charges the bootstrap and a full track phase follows before the
+* falling clock edge of the kick. Only the window around that edge is written. S1's
+* channel charge lands on b and, through Cs, on X while the loop is open, which is
+* what the model's hold start needs.
 .include $ROOT/netlist/wires.sp
 .include $ROOT/netlist/censettle.sp
 .param level=0.9
@@ -17,7 +19,7 @@ vvcm vcm_source 0 dc 0.6
 rvcm vcm_source vcm 1k
 
 * CLOCK AND LEVEL
-vclk clk_source 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
+vclk clk_source 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 26n 0 26.2n {vdd} 80n {vdd} 80.2n 0)
 rclk clk_source clk 100
 vinput vin_source 0 dc {level}
 rinput vin_source vin 100
@@ -42,7 +44,7 @@ set wr_vecnames
 foreach level 0.5 0.9 1.3
   alterparam level=$level
   reset
-  tran 5p 16n 0 10p
+  tran 5p 95n 79n 10p
   wrdata kick_$level v(xdut.b) v(xdut.x) v(xdut.phi1e) v(xdut.phi2) v(vin) v(vout)
 end
 .endc
