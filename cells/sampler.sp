@@ -1,12 +1,15 @@
 .subckt sampler vin b x vout phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss
 
 * SAMPLING CAPACITOR
-* Four 22.2 um plates keep each side under the 30 um MIM limit, 4.0 pF in all at tt.
-* 4 pF halves the kT/C power of 2 pF.
-xcs0 x b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcs1 x b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcs2 x b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcs3 x b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Five 23.4 um plates, 5.5 pF at tt, each side under the 30 um MIM limit. X keeps its
+* charge when S4 opens, so X's own noise reaches the held output with the weight
+* 1 + Cp/Cs. At 4 pF that weight was 1.42 at ff and 125 C and the held noise read
+* 160 uV; 5.5 pF brings the weight to 1.30 and raises the hold loop's feedback factor.
+xcs0 x b sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+xcs1 x b sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+xcs2 x b sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+xcs3 x b sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+xcs4 x b sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
 
 * S1 INPUT SWITCH
 * S1's n gate is bootstrapped to vin plus about 0.85 vdd in track, so its resistance no
@@ -77,7 +80,8 @@ cwire_phi1_slow phi1_slow vss 2f
 cwire_phi1_late phi1_late vss 2f
 
 * S3 FLIP SWITCH
-* twice the 2 pF switch, so its pole with Cs inside the hold loop stays near 1.7 GHz
+* twice the switch for 2 pF of Cs, sized when Cs was 4 pF; its pole with Cs inside the
+* hold loop sits far above the loop's crossover
 xs3n vout phi2 b vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 * n to p 1 to 4 for a flat resistance; its capacitance hardly moves the harmonic
 xs3p vout phi2b b vdd sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=16 ad=92.8 as=104.4 pd=644.6 ps=725.2
@@ -85,8 +89,7 @@ xs3p vout phi2b b vdd sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=16 ad=92.8 as=104.
 * S4 FEEDBACK SWITCH
 * Both sides sit at vcm, where a p device would barely conduct at ss, so S4 is an n device
 * alone and phi1eb is left unused.
-* 16 um keeps the track-loop pole of S4 with Cs near 0.5 GHz at tt; its fixed charge
-* lands on twice the capacitance, so the step on x stays as with 2 pF
+* 16 um keeps the track-loop pole of S4 with Cs near 0.5 GHz at tt (sized for 4 pF of Cs)
 xs4n vout phi1e x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends sampler

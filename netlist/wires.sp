@@ -20,7 +20,7 @@ cphi2eb phi2eb vss 14f
 
 * SIGNAL PATH
 cvout vout vss 17f          $ 150 um; ccomp's plate is in its extraction
-cb b vss 33.0f              $ 60 um, plus 25.0 fF plate of Cs (2020 um2)
+cb b vss 42.0f              $ 60 um, plus 34.0 fF plate of Cs (2738 um2)
 cx x vss 10f                $ 80 um
 cn1 n1 vss 6f               $ 40 um
 cnz nz vss 5f               $ 30 um

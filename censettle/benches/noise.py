@@ -23,7 +23,7 @@ from censettle.benches.held import READ_LEAD, edge_near
 from censettle.waves import column, read_table, report, run_folder, supply
 
 F_LOW, F_HIGH = 1e3, 10e9
-CS = 4 * 2e-15 * (22.2 + 0.3) ** 2     # four 22.2 um MIM plates
+CS = 5 * 2e-15 * (23.4 + 0.3) ** 2     # five 23.4 um MIM plates
 LINEAR_WINDOW = 0.05     # V, X from vcm
 TERM_AGREEMENT = 0.02    # the terms must add to the total within this, in power
 
