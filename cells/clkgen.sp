@@ -47,15 +47,15 @@ xlatch2pa latch2_mid clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 xlatch2pb latch2 phi1_sense latch2_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PHASE 1 EARLY LEAD
-* 0.42 um stages keep the lead of phi1e inside 0.5 to 1.5 ns from ff, -40 C to ss, 125 C.
-xlead1_1n lead1_delay1 latch1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead1_1p lead1_delay1 latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlead1_2n lead1_delay2 lead1_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead1_2p lead1_delay2 lead1_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlead1_3n lead1_delay3 lead1_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead1_3p lead1_delay3 lead1_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlead1_4n latch1_late lead1_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead1_4p latch1_late lead1_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.45 um stages keep the lead of phi1e inside 0.5 to 1.5 ns from ff, -40 C to ss, 125 C.
+xlead1_1n lead1_delay1 latch1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead1_1p lead1_delay1 latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead1_2n lead1_delay2 lead1_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead1_2p lead1_delay2 lead1_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead1_3n lead1_delay3 lead1_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead1_3p lead1_delay3 lead1_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead1_4n latch1_late lead1_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead1_4p latch1_late lead1_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-down matches the late gate, so both phases rise together
 xearly1n phi1e_n latch1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearly1p phi1e_n latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -66,7 +66,7 @@ xlate1pa late1_mid latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=
 xlate1pb phi1_n latch1_late late1_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PHASE 2 EARLY LEAD
-* Slightly longer stages than phase 1 make up for the faster phi2 drivers.
+* 0.45 um stages, as in phase 1
 xlead2_1n lead2_delay1 latch2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlead2_1p lead2_delay1 latch2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlead2_2n lead2_delay2 lead2_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -90,25 +90,23 @@ xlate2pb phi2_n latch2_late late2_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=
 * them cost about 5 uW at tt and are not needed for the 0.15 ns skew.
 
 * PHI1 DRIVERS
-* first inverter, larger for the larger predriver
-xphi1_firstn phi1_first phi1_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xphi1_firstp phi1_first phi1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xphi1_firstn phi1_first phi1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphi1_firstp phi1_first phi1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * always-on gate in place of one inverter
 xphi1_passn phi1_pass vdd phi1_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xphi1_passp phi1_pass vss phi1_n vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* true predriver, a quarter of the driver
-xphi1_pren phi1_pre phi1_first vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xphi1_prep phi1_pre phi1_first vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* complement predriver, a quarter of the driver
-xphi1_prebn phi1_preb phi1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xphi1_prebp phi1_preb phi1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.875 l=0.15 ad=0.5437 as=0.5437 pd=4.33 ps=4.33
-* drives S1 n gates, 2.5 pC an edge at tt against 0.73 pC on phi1b, so the two drivers
-* are about in that ratio and their edges cross within 0.15 ns at every corner
-xphi1_driven phi1 phi1_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-xphi1_drivep phi1 phi1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
-* drives S1 p gates
-xphi1_drivebn phi1b phi1_preb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xphi1_drivebp phi1b phi1_preb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xphi1_pren phi1_pre phi1_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphi1_prep phi1_pre phi1_first vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xphi1_prebn phi1_preb phi1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphi1_prebp phi1_preb phi1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+* phi1 drives only the bootstrap's small gates and the sense chain, about as much as phi1e,
+* so the whole path is sized as phi1e's. A stronger phi1 falls sooner and eats into the
+* lead of phi1e, which was 0.44 ns at ff, -40 C with the driver sized for a 1600 um S1.
+xphi1_driven phi1 phi1_pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xphi1_drivep phi1 phi1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* S1's 50 um p device and xgateoff, about twice the load of phi1
+xphi1_drivebn phi1b phi1_preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphi1_drivebp phi1b phi1_preb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * PHI1E DRIVERS
 xphi1e_firstn phi1e_first phi1e_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

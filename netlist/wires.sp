@@ -33,8 +33,8 @@ cvbp vbp vss 10f            $ 80 um
 * 0.5 um a finger, a spine of 13 um a row where the fingers sit in several rows, and
 * for fingers of 20 um or more a strap at each end joined by a return as long as a
 * finger. phi1 and phi2 also run 5 um back to the sense chain inside the generator.
-cphi1 phi1 vss 30.7f        $ 287 um: 150 to S1, S1 n strap 80 (160 fingers) and spine 52 (4 rows), 5
-cphi1b phi1b vss 22.6f      $ 206 um: 150 to S1, S1 p straps 16 (16 fingers of 37.5 um) and return 40
+cphi1 phi1 vss 17.8f        $ 158 um: 150 to the bootstrap, straps 2.5 (xon, delay and release gates, 5 fingers), 5
+cphi1b phi1b vss 17.3f      $ 153 um: 150 to S1, S1 p strap 2 (4 fingers of 12.5 um), xgateoff 0.5
 cphi1e phi1e vss 17f        $ 150 um to S4, one finger
 cphi1eb phi1eb vss 17f      $ 150 um to the sampler
 cphi2 phi2 vss 18.3f        $ 163 um: 150 to S3, S3 n strap 8 (16 fingers), 5
