@@ -9,6 +9,10 @@ amplifier's offset cancels. The held output settles to 0.1% of full scale
 amplifier's nulling resistor is trimmed by a 4-bit code on pins, which a
 production step at 27 C and 1.8 V sets once for each part.
 
+The figures below describe the design of 6e04027, before the sampler's bootstrapped
+S1, Cs of 5.5 pF, the degenerated bias mirror and the clock generator's wiring
+estimates. The README's results table holds the figures of the current design.
+
 Every figure below names the run that made it and whether it comes from the
 model, the schematic or an extracted layout. Unless named otherwise, figures
 come from the sign-off run ``signoff run signoff/censettle.toml`` of 6e04027 (run

@@ -669,3 +669,100 @@ later than that, so the model bench stopped with "1 phi1e falls, 0 phi2 rises" a
 ss_hot (run ``/tmp/me_kick_c``) while the other corners ran. The reader refused the
 run as it should. The deck now runs to 16 ns, which holds both edges at every corner
 (the gap is 4.14 ns at ss_hot against 2.46 ns at ff_cold).
+
+Noise estimate without X's charge weight (fixed)
+------------------------------------------------
+
+X keeps its charge when S4 opens, so the held output is the bottom plate's
+sampled level plus k times the move of X between the sampling instant and the
+read, with k = 1 + Cp/Cs. The track run integrated v(b) - v(x), which is k = 1,
+and read 133.9 uV at tt and 125 C. The ``noise`` bench now measures k in the same
+deck from a held vcm move (10 mV across two sampling instants) and integrates
+v(b) - k v(x) through noiseless controlled sources. On the design of 3561552 it
+reads 156.5 uV at tt, 147.4 uV at ss and 167.9 uV at ff, all at 125 C, with k of
+1.38, 1.35 and 1.42 (``signoff sim signoff/censettle.toml noise --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --at temp=125`` on 17e06a7).
+
+The row was met again in three steps, each run the same way:
+
+#. Source degeneration of the reference diode and of each NMOS sink by 20 kohm of
+   ``res_high_po`` (gm R about 2) divides their drain noise by about 9 in power.
+   The bias line's share fell from 55 to 27 uV at tt, and the total to 148.8 uV at
+   tt and 160.1 uV at ff (21022af). A filter on the sinks' gate line
+   (50 kohm with 1 pF) gave only 152.0 and 163.7 uV, and a second vcm plate 156.8
+   uV at ff, but the second plate slowed the rising step at tt from 20.58 to
+   37.16 ns, so vcm keeps one plate. Even with no bias noise at all, ff stayed
+   near 157 uV.
+#. The degenerated sinks lost the old mirror's excess current, so M5 and M7 ran
+   0.3% low at tt and 0.6% low at ss_hot, and the settling margin at ss_hot fell
+   from 6.33 to 5.59 ns. The PMOS diode went from 120 to 119.64 um, which puts the
+   amplifier back on its tt currents.
+#. Cs of 5.5 pF. The weight falls to 1.30 at ff and the hold loop's feedback
+   factor rises. On the bootstrapped sampler (d648a03 with Cs changed) 5 pF read
+   150.2 uV at ff and 5.5 pF 145.8 uV; 4.5 pF left the trimmed falling step at
+   ss_hot outside the band (next entry). A shorter input pair (L of 0.6 um)
+   lowered k to 1.30 as well, but the DC gain fell to 1506 at ff_hot.
+
+Held value remembers a long hold at ss and 125 C (met, cause not isolated)
+--------------------------------------------------------------------------
+
+After the bootstrapped S1 had cut the bottom plate's load, the production trim
+froze code 4 for ss_hot, and there the falling step of the ``step`` sequence ended
+0.81 to 0.87 mV from the later samples at the same level, so it never entered the
+0.8 mV band (``signoff sim signoff/censettle.toml trim --corner ss_hot`` on
+f330910). The falling step follows the reference sample's hold, which the clock
+stretches to 250 ns. X's offset at the sampling instant then differs from its offset
+after a normal period by about 0.6 mV, and the held value by about 0.75 mV, with a
+sign that changes with the code (-0.74 mV at code 4 and +0.85 mV at code 8 on a
+variant with 5.5 pF of Cs and 4% less amplifier current). vbp at the sampling
+instant is 0.9 mV lower after the long hold, so the bias line's recovery after the
+output's move is the likely carrier; this was read from one probed rerun of the
+trim's step deck and was not isolated further.
+
+Cs of 5.5 pF at the unchanged amplifier current puts the residual inside the band
+at ss_hot: the trimmed code 4 settles with 12.25 ns to spare on a variant of
+d648a03 with that Cs. Lowering the amplifier's current by 4 and 8% (PMOS diode at
+125 and 130 um) saved 99 and 184 uW at tt and met noise, but left code 4 and code
+5 at ss_hot outside the band, so the current was kept. The ``memory_mv`` figure of
+``step`` reports the effect at every corner.
+
+Clock generator timing after S1 was resized (fixed)
+---------------------------------------------------
+
+When S1 went from 400/1600 um to 1600/600 um (n/p), the phi1 and phi1b drivers kept
+their sizes. The ``clkgen_timing`` bench showed phi1 and phi1b skewed by 0.72 to
+1.16 ns against 0.15 ns, phi1e leading phi1 by up to 2.09 ns against 1.5 ns, and a
+hold window of 43.81 ns at ss_hot against 44 ns, but no row reads that bench and no
+run recorded it (``signoff sim benches/crossings.toml clkgen_timing`` on 3561552
+with the five locked corners). The drivers were sized to their charge per edge and
+the cross-coupled ties removed (8eb84e4). The bootstrapped S1 then left phi1 with
+a light load, it switched in 80 ps, and phi1e's lead fell to 0.444 ns at ff_cold.
+phi1's path is now the size of phi1e's and its lead stages are 0.45 um long, which
+gives 0.563 to 1.114 ns over the locked corners and the crossings (4ea448f).
+
+S1 limits SFDR when cold (fixed)
+--------------------------------
+
+At ss, 1.7 V and -40 C the 1600 um S1 driven by phi1 reached 204 ohm near 1.0 V,
+and the held sine near Nyquist read 44.0 dB on transistors and 44.1 dB in the
+model. S1's n gate is now bootstrapped from a 2 pF MIM capacitor charged to vdd in
+hold, so a 200 um device gives 3.9 to 4.3 ohm over 0.5 to 1.3 V at that corner, and
+the p device is 50 um. With Cs at 4 pF the model read 79.0 to 85.6 dB at the five
+corners, and ``make sine`` 79.9, 73.9 and 79.5 dB at tt, ss_hot and ss_cold
+(f330910). Three things went wrong on the way:
+
+- The model's switch run was a DC sweep, where the bootstrapped gate has no state.
+  It is now a short transient a level from the hold state. The kick run and the
+  noise deck's track operating point needed the same care: the kick run now
+  clocks a hold and a full track phase before its edge, and the noise deck holds
+  the bootstrap's top plate through a noiseless 1 Gohm.
+- Released together with phi1, the bootstrap's bottom plate was pulled 0.5 V below
+  vss by the charge that S1's gate takes before the level switch turns on. A short
+  delay inside the sampler now releases it only after that switch conducts.
+- The narrow S1 p device of the old planted fault no longer moves SFDR beside a
+  4 ohm n device, so the fault now draws the bootstrap's p devices in the n-well at
+  vdd. Their junctions clamp the top plate, and the model reads 57.1 dB at ss_hot.
+
+The edges still overshoot for a fraction of a nanosecond: xprotect's drain-source
+voltage reaches 1.87 V at ss, 1.7 V and -40 C, and xon's gate-source voltage up to
+2.03 V at ff and 125 C, because the bottom plate dips at the start of track.

@@ -3,6 +3,7 @@ import pytest
 
 from censettle import stimulus
 from censettle.benches import held, inl, step
+from test_benches import clocked_table
 
 VDD = 1.8
 OFFSET = 3e-3
@@ -18,20 +19,6 @@ def step_record(memory_up, memory_down):
         value = sample.level + OFFSET + weight * move
         items.append(held.Held(sample, sample.hold_start, sample.hold_end, value))
     return samples, items
-
-
-def clocked_table(samples, values, step=0.05e-9):
-    """phi2 high in hold, phi2e falling at the hold end, vout at each held value in hold."""
-    time = np.arange(0, samples[-1].hold_end + 5e-9, step)
-    phi2 = np.zeros_like(time)
-    phi2e = np.zeros_like(time)
-    vout = np.full_like(time, 0.6)
-    for sample, value in zip(samples, values):
-        inside = (time >= sample.hold_start) & (time < sample.hold_end)
-        phi2[inside] = VDD
-        phi2e[(time >= sample.hold_start - 1e-9) & (time < sample.hold_end)] = VDD
-        vout[inside] = value
-    return {"time": time, "v(vout)": vout, "v(xdut.phi2)": phi2, "v(phi2e)": phi2e}
 
 
 # STEP MEMORY
