@@ -41,28 +41,30 @@ unweighted one (``noise_track_plates_uv``) and the weighted terms by stage.
      - Hold (uV)
      - Total (uV)
    * - tt
-     - 1.383
-     - 81.9
-     - 113.0
-     - 96.8
-     - 148.8
+     - 1.276
+     - 74.7
+     - 94.6
+     - 96.9
+     - 135.4
    * - ss_hot, ss_cold
-     - 1.353
-     - 77.5
-     - 104.6
-     - 93.0
-     - 140.0
+     - 1.254
+     - 66.3
+     - 84.5
+     - 93.5
+     - 126.1
    * - ff_cold, ff_hot
-     - 1.420
-     - 87.2
-     - 123.4
-     - 102.0
-     - 160.1
+     - 1.302
+     - 80.8
+     - 104.4
+     - 101.7
+     - 145.7
 
 The row is taken at 125 C with each corner's process and supply, so the cold
-corners repeat the hot ones. ff misses the 150 uV limit by 10.1 uV, and tt meets
-it by 1.2 uV (``signoff sim signoff/censettle.toml noise --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot --at temp=125 -j 1`` on 21022af).
+corners repeat the hot ones. ff keeps 4.3 uV of margin to the 150 uV limit
+(``signoff run signoff/censettle.toml`` of 0d8234a, with Cs of 5.5 pF and the
+degenerated bias). On the degenerated bias with Cs at 4 pF (21022af) the same
+bench read 148.8 uV at tt, 140.0 uV at ss and 160.1 uV at ff, with k of 1.383,
+1.353 and 1.420.
 
 Bias line
 ---------
@@ -92,58 +94,62 @@ Budget
 
 The budget is set by stage on the weighted estimate, at the worst corner, against
 a design target of 140 uV. Every term is the root sum of squares of its weighted
-track and hold parts. kT/C of the 4 pF Cs (36.8 uV at 125 C) sits inside the
+track and hold parts. kT/C of Cs (31.3 uV at 125 C for 5.5 pF) sits inside the
 switches' and the amplifier's track terms, and is listed for reference only.
 
-.. list-table:: Budget against the run of 21022af, 125 C
+.. list-table:: Budget against the runs at 125 C
    :header-rows: 1
 
    * - Term
      - Target (uV)
-     - tt (uV)
-     - ff (uV)
-     - ff, before the degeneration (uV)
+     - tt, 0d8234a (uV)
+     - ff, 0d8234a (uV)
+     - ff, 21022af, Cs of 4 pF (uV)
    * - First stage
      - 80
-     - 85.3
-     - 92.4
+     - 77.4
+     - 83.9
      - 92.4
    * - Second stage
      - 78
-     - 79.0
-     - 85.7
+     - 72.4
+     - 78.3
      - 85.7
    * - Bias line
      - 25
-     - 26.9
+     - 24.1
+     - 26.8
      - 29.9
-     - 58.3
    * - Nulling resistor and Cc
      - 45
-     - 51.7
-     - 54.1
+     - 46.9
+     - 49.1
      - 54.1
    * - Switches
      - 30
-     - 32.0
-     - 33.1
+     - 26.0
+     - 26.3
      - 33.1
    * - Sources (vcm through 1 kohm, input)
      - 55
-     - 64.2
+     - 59.9
+     - 64.4
      - 68.9
-     - 69.0
    * - Total
      - 138
-     - 148.8
+     - 135.4
+     - 145.7
      - 160.1
-     - 167.9
 
-The largest weighted terms at ff (track, hold) are the vcm source (50.5 and
-42.7 uV), M6 (45.0 and 39.9), M7 (40.7 and 35.0), the input pair (40.1 + 35.1 and
-34.1 + 28.6), the mirror's source resistors and devices (about 24 and 21 each) and
-S4 (28.2 in track). Every track term carries the weight, so the remaining gap is
-closed by lowering k, not by the bias line.
+The runs are ``signoff run signoff/censettle.toml`` of 0d8234a and ``signoff sim
+signoff/censettle.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at
+temp=125`` of 21022af.
+
+The largest weighted terms at ff in the run of 0d8234a (track, hold) are the vcm
+source (46.1 and 40.7 uV), M6 (36.0 and 41.7), M7 (32.7 and 36.5), the input pair
+(33.9 + 31.0 and 32.9 + 28.1), M4 and its source resistor (about 21 and 20 each)
+and S4 (20.6 in track). Every track term carries the weight, so the levers below
+act through k as much as through the sources themselves.
 
 - vcm. The vcm source's noise reaches the output in both phases with weight k,
   and is close to kT/C of the vcm node (1.3 pF of MIM and the pair's gate). A
@@ -151,12 +157,11 @@ closed by lowering k, not by the bias line.
   then recovers too slowly. The rising step at tt settled in 37.16 ns instead of
   20.58 ns, and the code-5 step at ss_hot kept 0.85 ns of margin. vcm stays at one
   plate.
-- Cs. With the degenerated bias, Cs of 4.5 pF gives k of 1.373 and 154.1 uV at ff
-  (143.3 uV at tt), and 5 pF gives k of 1.336 and 149.2 uV at ff (138.8 uV at tt).
-  Cs cannot change alone, though. With 5 pF the rising step at tt and code 8
-  peaks at +6.06 mV and settles in 33.21 ns, and the code-5 falling step at ss_hot
-  does not settle inside the hold, so the compensation and the trim must be set
-  again with it.
+- Cs. With the degenerated bias and the old sampler, Cs of 4.5 pF gave k of 1.373
+  and 154.1 uV at ff, and 5 pF gave k of 1.336 and 149.2 uV, but 5 pF put the
+  rising step at tt and code 8 at +6.06 mV. On the bootstrapped sampler, whose
+  bottom plate carries less load, 5 pF read 150.2 uV at ff and 5.5 pF 145.8 uV,
+  and the trim settles every corner with 5.5 pF. Cs is 5.5 pF.
 - Input pair length. At L = 0.6 um (schematic amplifier) k falls to 1.297 and ff
   reads 147.4 uV against 157.5 uV at L = 0.8 um, but the DC gain at ff and 125 C
   falls to 1506, under the 2000 of its row. With Cs of 5 pF as well, ff reads
