@@ -766,3 +766,24 @@ corners, and ``make sine`` 79.9, 73.9 and 79.5 dB at tt, ss_hot and ss_cold
 The edges still overshoot for a fraction of a nanosecond: xprotect's drain-source
 voltage reaches 1.87 V at ss, 1.7 V and -40 C, and xon's gate-source voltage up to
 2.03 V at ff and 125 C, because the bottom plate dips at the start of track.
+
+Decompressed response at the mid code after Cs of 5.5 pF
+--------------------------------------------------------
+
+With the bootstrapped S1 and Cs at 4 pF the rising step at tt and code 8 overshot
+once by +0.44 mV and approached slowly (27.06 ns). With Cs at 5.5 pF the hold loop
+is faster and the same step rings to +1.10 and -1.58 mV after the slew, outside
+the 0.8 mV bounds, yet settles in 24.79 ns, and the trim still freezes code 8 at tt
+(``signoff run signoff/censettle.toml`` of 0d8234a). Three trim units were tried to
+put both extrema on the bounds, each by ``signoff sim signoff/censettle.toml step
+--corner tt`` on 0d8234a with the unit changed in ``cells/rtrim.sp`` and
+``layout/core.py``:
+
+#. 4.59 um (Rz at code 8 up by 2.5%): -0.32 and -2.61 mV, 25.59 ns.
+#. 4.70 um (up by 5%): +0.37 mV and no second extremum, 26.21 ns.
+#. 4.92 um (up by 10%): +0.25 mV and no second extremum, 27.46 ns.
+
+Each is slower than the 4.48 um unit, so the unit was kept. Between 4.48 and
+4.59 um the first extremum changes sign, so the large-signal step at this sizing
+does not pass through the textbook shape with both extrema on the bounds. The
+fitted model of the hold loop is the tool to find out why.
