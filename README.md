@@ -107,7 +107,7 @@ Other targets:
 | `make cells` | The block testbenches in `benches/cells/` at tt |
 | `make crossings` | Every block bench and `step`, `inl`, `op` and `noise` at the crossings of the ranges, schematic (`doc/crossings.rst`) |
 | `make plots` | The README's plot from the `make twopole` run; needs matplotlib |
-| `make sine` | The transistor SFDR check at tt and ss_hot (`benches/crossings.toml`) |
+| `make sine` | The transistor SFDR check at tt, ss_hot and ss_cold (`benches/crossings.toml`) |
 | `make datasheet` | The datasheet's plots from the last `signoff run` of the whole circuit; needs matplotlib |
 | `make test` | The Python tests alone |
 
