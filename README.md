@@ -80,7 +80,7 @@ On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248
 - Transistor SFDR check (`make sine` on 0d8234a, schematic): 78.84, 77.87 and 77.41 dB at tt, ss_hot and ss_cold (codes 5, 2 and 2 of the bench's own production search), against 81.91, 79.91 and 80.81 dB in the model on the same records. It took 26 minutes, one corner after another.
 - Clock generator timing (`signoff sim benches/crossings.toml clkgen_timing --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ff_hot_1v7,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot` on 4ea448f, schematic): gaps 1.02 to 1.86 ns, phi1e leading phi1 by 0.563 to 1.114 ns and phi2e leading phi2 by 0.733 to 1.349 ns, complementary skew 0.097 ns or less, hold window 45.19 to 47.42 ns.
 - Convergence, crossings and the two-pole comparison on transistors were last run on 6e04027, the design before the bootstrapped sampler, Cs of 5.5 pF and the degenerated bias (`doc/crossings.rst` and the datasheet keep those figures), and have not been rerun on this design.
-- CI: see the end of this list for the clean-clone run of this design.
+- CI: `.ci/run` in a clean clone of 6ffd63c beside `../shared`, with an empty HOME and `CI=true`, was green in 1465 s on 8 cores. Its tests passed (378), censettle, ota, rtrim and ccomp each ended SIGNOFF PASS, the censettle rows took 1142 s and its faults 212 s, and its figures equal those of the run of 0d8234a above. In a clone with nothing beside it, the lock check reads N/A ("there is no ../shared/lock") and `signoff run signoff/ccomp.toml` passes; only those two were run there.
 
 ## Use
 
