@@ -783,7 +783,39 @@ put both extrema on the bounds, each by ``signoff sim signoff/censettle.toml ste
 #. 4.70 um (up by 5%): +0.37 mV and no second extremum, 26.21 ns.
 #. 4.92 um (up by 10%): +0.25 mV and no second extremum, 27.46 ns.
 
-Each is slower than the 4.48 um unit, so the unit was kept. Between 4.48 and
+Each is slower than the 4.48 um unit, so the unit was kept. Five more single
+changes, run the same way, kept the second extremum at -1.14 mV or below whenever
+the first came near the upper bound:
+
+.. list-table:: Rising step at tt, code 8, one change at a time on 0d8234a
+   :header-rows: 1
+
+   * - Change
+     - First, second extremum (mV)
+     - Settling (ns)
+   * - none
+     - +1.10, -1.58
+     - 24.79
+   * - trim unit 4.43 um
+     - +1.74, -1.14
+     - 24.24
+   * - trim unit 4.53 um
+     - +0.45, -2.04
+     - 25.19
+   * - PMOS diode 121.5 um (1.5% less amplifier current)
+     - +1.25, -1.35
+     - 24.86
+   * - PMOS diode 118 um (1.4% more)
+     - +0.95, -1.80
+     - 24.70
+   * - Cs 5.4 pF
+     - +0.75, -1.67
+     - 24.89
+   * - five vbp plates instead of six
+     - +1.23, -1.40
+     - 24.53
+
+None changes the settling by more than 0.6 ns, so the design was left as it is. Between 4.48 and
 4.59 um the first extremum changes sign, so the large-signal step at this sizing
 does not pass through the textbook shape with both extrema on the bounds. The
 fitted model of the hold loop is the tool to find out why.
