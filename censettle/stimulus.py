@@ -125,12 +125,15 @@ def read_schedule(path):
 
 # BENCH SEQUENCES
 # step: up step at 2 with its reference at 5, down step at 6 with its reference at 9,
-# then each end level again after a 50 mV move in the same direction (11 and 13)
-STEP_LEVELS = [0.9, 0.5, 1.3, 1.3, 1.3, 1.3, 0.5, 0.5, 0.5, 0.5, 0.55, 0.5, 1.25, 1.3]
+# then each end level again after a 50 mV move in the same direction (11 and 13), and
+# a last full-scale move down (14)
+STEP_LEVELS = [0.9, 0.5, 1.3, 1.3, 1.3, 1.3, 0.5, 0.5, 0.5, 0.5, 0.55, 0.5, 1.25, 1.3, 0.5]
 STEP_STRETCHED = (5, 9)
 STEP_PAIRS = ((2, 5), (6, 9))
-# memory: (after the full-scale move, after the small move) for up and down
-STEP_MEMORY = ((2, 13), (6, 11))
+# memory: (after the full-scale move, after the small move) for up and down. The down
+# step at 6 follows the stretched hold of 5, so the memory's down move is 14, which
+# follows a normal period like every other sample of the pairs.
+STEP_MEMORY = ((2, 13), (14, 11))
 # trim search: the up step alone, with its reference at 4
 TRIM_LEVELS = [0.5, 0.5, 1.3, 1.3, 1.3]
 TRIM_STRETCHED = (4,)

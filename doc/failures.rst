@@ -703,21 +703,25 @@ The row was met again in three steps, each run the same way:
    ss_hot outside the band (next entry). A shorter input pair (L of 0.6 um)
    lowered k to 1.30 as well, but the DC gain fell to 1506 at ff_hot.
 
-Held value remembers a long hold at ss and 125 C (met, cause not isolated)
---------------------------------------------------------------------------
+Held value remembers a full-scale fall at ss and 125 C (met, cause not isolated)
+--------------------------------------------------------------------------------
 
 After the bootstrapped S1 had cut the bottom plate's load, the production trim
 froze code 4 for ss_hot, and there the falling step of the ``step`` sequence ended
 0.81 to 0.87 mV from the later samples at the same level, so it never entered the
 0.8 mV band (``signoff sim signoff/censettle.toml trim --corner ss_hot`` on
-f330910). The falling step follows the reference sample's hold, which the clock
-stretches to 250 ns. X's offset at the sampling instant then differs from its offset
-after a normal period by about 0.6 mV, and the held value by about 0.75 mV, with a
-sign that changes with the code (-0.74 mV at code 4 and +0.85 mV at code 8 on a
-variant with 5.5 pF of Cs and 4% less amplifier current). vbp at the sampling
-instant is 0.9 mV lower after the long hold, so the bias line's recovery after the
-output's move is the likely carrier; this was read from one probed rerun of the
-trim's step deck and was not isolated further.
+f330910). The error is memory of the previous sample, not slow settling: the held
+value is flat over the last 10 ns of the hold. X's offset at the sampling instant
+differs from its offset after a small move by about 0.6 mV, and the held value by
+about 0.75 mV, with a sign that changes with the code (-0.74 mV at code 4 and
++0.85 mV at code 8 on a variant with 5.5 pF of Cs and 4% less amplifier current).
+vbp at the sampling instant was 0.9 mV lower in that probed rerun of the trim's
+step deck, so the bias line's recovery after the output's move is the likely
+carrier; this was not isolated further. That falling step follows the 250 ns hold
+of its reference sample, but a full-scale fall after a normal period remembers as
+much: ``memory_mv`` reads 0.748 mV at ss_hot and code 8 once its falling pair was
+moved onto such a fall (``signoff sim signoff/censettle.toml step --corner
+tt,ss_hot`` on the commit that moved it).
 
 Cs of 5.5 pF at the unchanged amplifier current puts the residual inside the band
 at ss_hot: the trimmed code 4 settles with 12.25 ns to spare on a variant of

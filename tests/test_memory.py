@@ -74,6 +74,7 @@ def test_memory_pairs_of_the_step_sequence():
         assert levels[large] == levels[small]
         assert abs(levels[large] - levels[large - 1]) == pytest.approx(0.8)
         assert levels[small] - levels[small - 1] == pytest.approx(0.05 * np.sign(levels[large] - levels[large - 1]))
+        assert large - 1 not in stimulus.STEP_STRETCHED and small - 1 not in stimulus.STEP_STRETCHED
     # the power window and the settling pairs keep their samples
     assert levels[:10] == [0.9, 0.5, 1.3, 1.3, 1.3, 1.3, 0.5, 0.5, 0.5, 0.5]
     assert stimulus.STEP_PAIRS == ((2, 5), (6, 9))

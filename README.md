@@ -54,7 +54,7 @@ Every row of the specification and every own row is met at every corner, and `si
 - **Noise.** The estimate weights X's move by k = 1 + Cp/Cs, measured in the same deck (`doc/noise.rst`). The worst corner keeps 4.3 uV (2.9%) of margin. Before the weight the bench read 133.9 uV at tt, and with it 156.5 uV on the same design. The margin came from 20 kohm of source degeneration on the reference diode and the NMOS sinks (the bias terms fell from 55 to 24 uV at tt) and from Cs of 5.5 pF, which brings k from 1.42 to 1.30 at ff.
 - **SFDR.** S1's n gate is bootstrapped, so S1 changes by 0.19 to 0.46 ohm over 0.5 to 1.3 V at every corner, where the 1600 um switch on phi1 reached 204 ohm at ss_cold. The transistor check of `make sine` on 0d8234a (64 held samples of a 31-cycle sine near Nyquist, schematic) gives 78.8, 77.9 and 77.4 dB at tt, ss_hot and ss_cold, against 81.9, 79.9 and 80.8 dB in the model on the same records. Before, ss_cold gave 44.0 dB on transistors.
 - **Power.** 2.641 mW at tt keeps 59 uW (2.2%) inside the limit, with wire estimates on the clock generator's 43 inner nets and the clock lines (about 6 uW). The margin came from the sampler: S1 fell from 1600/600 um to 200/50 um, so phi1 and phi1b no longer switch 2.5 pC an edge, and the bootstrap recharges a 0.4 pF gate instead. Resizing the clock drivers to their new loads saved 8 uW more.
-- **Memory.** `memory_mv` is the held value after a full-scale move minus the same level after a small move, largest of the rising and falling case with its sign. At ss_hot the falling step follows the reference sample's 250 ns hold and reads 0.78 mV (`doc/failures.rst`, "Held value remembers a long hold"). The INL sequence now has a lead sample at 0.45 V, so every level read follows the same 50 mV move.
+- **Memory.** `memory_mv` is the held value after a full-scale move minus the same level after a small move, largest of the rising and falling case with its sign. Both pairs follow a normal period. At ss_hot a full-scale fall is remembered by about 0.75 mV, close to the 0.8 mV band, and its cause has not been isolated (`doc/failures.rst`, "Held value remembers a full-scale fall"). The INL sequence now has a lead sample at 0.45 V, so every level read follows the same 50 mV move.
 - **Step at code 8, tt.** The rising step settles in 24.79 ns and the falling step in 22.52 ns. Its first two extrema after the slew are +1.10 and -1.58 mV, outside the 0.8 mV bounds, so the response at the mid code is no longer exactly the decompressed one. The trim unit at 4.59, 4.70 and 4.92 um (Rz at code 8 up by 2.5, 5 and 10%) gave -0.32 and -2.61 mV (25.59 ns), +0.37 mV alone (26.21 ns) and +0.25 mV alone (27.46 ns), all slower, so the unit stays at 4.48 um (`doc/failures.rst`).
 
 ### Model against the transistors
@@ -69,7 +69,7 @@ The `model` bench runs at code 8 at every corner, because the own SFDR row reads
 | ff_cold | 29.82 | 30.85 | 16.61 | 15.17 | 9.5 | 82.6 |
 | ff_hot | 34.60 | 37.19 | 18.92 | 15.74 | 20.2 | 86.1 |
 
-The row is met at tt, but the model's loop is still built from estimated parameters and has no mirror pole and no tail node, and at ss_hot and ff_hot it misses the transistors by 26 and 20%. At ss_hot the transistors' falling step carries the memory of the stretched hold before it, which the model has no state for.
+The row is met at tt, but the model's loop is still built from estimated parameters and has no mirror pole and no tail node, and at ss_hot and ff_hot it misses the transistors by 26 and 20%. At ss_hot the transistors' falling step carries the memory of the previous sample, for which the model has no state.
 
 ### Solver
 
@@ -167,7 +167,7 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 
 - The model's loop is built from estimated parameters; it misses the transistors' settling by 26% at ss_hot and 20% at ff_hot, and its solver sizes the design's loop from the same estimates.
 - The code-8 step at tt rings to +1.10 and -1.58 mV after the slew, outside the 0.8 mV bounds, and no trim unit tried did better.
-- At ss_hot the falling step after a 250 ns hold carries 0.78 mV of memory, and its cause has not been isolated.
+- At ss_hot a full-scale fall leaves about 0.75 mV of memory in the next held value, and its cause has not been isolated.
 - Mismatch has been run on the offset and the trim law only, not on settling and INL.
 - The crossings, the convergence run, the two-pole comparison and the datasheet still describe 6e04027.
 - The bootstrap's edges overshoot the supply by up to 0.13 V for a fraction of a nanosecond (`cells/sampler.sp`).
