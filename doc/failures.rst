@@ -721,7 +721,7 @@ carrier; this was not isolated further. That falling step follows the 250 ns hol
 of its reference sample, but a full-scale fall after a normal period remembers as
 much: ``memory_mv`` reads 0.748 mV at ss_hot and code 8 once its falling pair was
 moved onto such a fall (``signoff sim signoff/censettle.toml step --corner
-tt,ss_hot`` on the commit that moved it).
+tt,ss_hot`` on 796dd16).
 
 Cs of 5.5 pF at the unchanged amplifier current puts the residual inside the band
 at ss_hot: the trimmed code 4 settles with 12.25 ns to spare on a variant of
