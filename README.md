@@ -22,7 +22,7 @@ In track, S1 connects the bottom plate B to the input and S4 closes the amplifie
 
 ## Results
 
-All figures below come from one `signoff run signoff/censettle.toml` of 0d8234a on 8 cores, the design that later commits carry unchanged (they change documents, tests and the pending list). The clean-clone `.ci/run` named under "Recorded runs" repeats the run. The amplifier, the nulling resistor and Cc are simulated from their extraction (Magic, capacitance only, the amplifier's fingers merged by `layout/merge.py`), while the sampler, the clock generator and the bias are schematics with estimated wire loads; signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot.
+All figures below come from one `signoff run signoff/censettle.toml` of 0d8234a on 8 cores, the design that later commits carry unchanged. They change documents, tests and the pending list, and 796dd16 moves the memory figure's falling pair onto a fall after a normal period, so the memory row comes from the clean-clone CI run of 06a7066, whose every other figure equals the run of 0d8234a. The clean-clone `.ci/run` named under "Recorded runs" repeats the run. The amplifier, the nulling resistor and Cc are simulated from their extraction (Magic, capacitance only, the amplifier's fingers merged by `layout/merge.py`), while the sampler, the clock generator and the bias are schematics with estimated wire loads; signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ All figures below come from one `signoff run signoff/censettle.toml` of 0d8234a 
 | DC gain in hold (own row) | 2000 | 3102 | 2547 | 3330 | 3508 | 2406 | `op` |
 | M7 headroom at 1.3 V out (own row) | 0.2 V | 0.349 | 0.204 | 0.271 | 0.470 | 0.404 | `op` |
 | Start-up margin (own row) | 0 ns or more | 0 | 0 | 0 | 100 | 0 | `startup` |
-| Memory, not a row | | +0.307 | +0.781 | +0.185 | +0.138 | +0.304 | `step`, code 8 |
+| Memory, not a row (run of 06a7066) | | +0.297 | +0.748 | +0.175 | +0.136 | +0.287 | `step`, code 8 |
 
 Every row of the specification and every own row is met at every corner, and `signoff/pending` is empty. Both planted circuit faults are caught in the same run: `inputs_swapped` fails `dc_gain`, and `bootstrap_well_on_vdd` (the bootstrap's p devices drawn in the n-well at vdd) fails `sfdr`.
 
@@ -80,7 +80,7 @@ On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248
 - Transistor SFDR check (`make sine` on 0d8234a, schematic): 78.84, 77.87 and 77.41 dB at tt, ss_hot and ss_cold (codes 5, 2 and 2 of the bench's own production search), against 81.91, 79.91 and 80.81 dB in the model on the same records. It took 26 minutes, one corner after another.
 - Clock generator timing (`signoff sim benches/crossings.toml clkgen_timing --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ff_hot_1v7,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot` on 4ea448f, schematic): gaps 1.02 to 1.86 ns, phi1e leading phi1 by 0.563 to 1.114 ns and phi2e leading phi2 by 0.733 to 1.349 ns, complementary skew 0.097 ns or less, hold window 45.19 to 47.42 ns.
 - Convergence, crossings and the two-pole comparison on transistors were last run on 6e04027, the design before the bootstrapped sampler, Cs of 5.5 pF and the degenerated bias (`doc/crossings.rst` and the datasheet keep those figures), and have not been rerun on this design.
-- CI: `.ci/run` in a clean clone of 6ffd63c beside `../shared`, with an empty HOME and `CI=true`, was green in 1465 s on 8 cores. Its tests passed (378), censettle, ota, rtrim and ccomp each ended SIGNOFF PASS, the censettle rows took 1142 s and its faults 212 s, and its figures equal those of the run of 0d8234a above. In a clone with nothing beside it, the lock check reads N/A ("there is no ../shared/lock") and `signoff run signoff/ccomp.toml` passes; only those two were run there.
+- CI: `.ci/run` in a clean clone of 06a7066 beside `../shared`, with an empty HOME and `CI=true`, was green in 1422 s on 8 cores. Its tests passed (378), censettle, ota, rtrim and ccomp each ended SIGNOFF PASS, and the censettle rows took 1085 s and its faults 219 s. An earlier clean-clone run of 6ffd63c was green in 1465 s with the same verdicts. In a clone with nothing beside it, the lock check reads N/A ("there is no ../shared/lock") and `signoff run signoff/ccomp.toml` passes; only those two were run there.
 
 ## Use
 
