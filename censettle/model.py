@@ -1,8 +1,9 @@
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 from scipy.constants import Boltzmann
+from scipy.optimize import least_squares
 
 STEP = 5e-12            # integration step of the hold and track equations
 
@@ -33,12 +34,21 @@ class Amplifier:
     cc: float
     beta: float = 1.0
     load: float = 0.0   # what the loop adds on the output, F
+    mirror_lag: float = 0.0     # 1 / the mirror's pole, s; zero leaves the mirror out
+    mirror_lead: float = 0.0    # 1 / the mirror's zero, s
+    tail: float = 0.0   # the tail node's time constant, s; zero leaves it out
 
     def __post_init__(self):
         for item in fields(self):
-            if item.name in ("beta", "load"):
+            if item.name in ("beta", "load") + TIME_CONSTANTS:
                 continue
             _positive(item.name, getattr(self, item.name))
+        for name in TIME_CONSTANTS:
+            value = np.asarray(getattr(self, name), dtype=float)
+            if value.size == 0 or not np.all(np.isfinite(value)) or np.any(value < 0):
+                raise ValueError(f"{name} must be zero or positive")
+        if np.any(np.asarray(self.mirror_lead) > np.asarray(self.mirror_lag)):
+            raise ValueError("the mirror's zero must lie above its pole")
         beta = np.asarray(self.beta, dtype=float)
         if beta.size == 0 or not np.all(np.isfinite(beta)) or np.any(beta <= 0) or np.any(beta > 1):
             raise ValueError("beta must lie in (0, 1]")
@@ -50,18 +60,40 @@ class Amplifier:
     def dc_gain(self):
         return self.gm1 * self.r1 * self.gm2 * self.r2
 
+    @property
+    def mirror_share(self):
+        """Share of the first stage's current that passes the mirror's pole (one half for a
+        plain mirror, whose zero sits at twice its pole)."""
+        lag = np.asarray(self.mirror_lag, dtype=float)
+        return np.where(lag > 0, 1 - np.asarray(self.mirror_lead) / np.where(lag > 0, lag, 1), 0.0)
+
+    def first_stage(self):
+        """Numerator and denominator of the first stage's current over gm1 times the error.
+
+        The mirror passes its share f of the current through its pole, (1 + s lead) / (1 + s lag).
+        The tail node draws the pair's common-mode current, gm1 s tail / (1 + s tail) of the
+        error, and the mirror's pole leaves f of it unbalanced, - f s lag / (1 + s lag).
+        """
+        lag, lead, tail, share = self.mirror_lag, self.mirror_lead, self.tail, self.mirror_share
+        mirror = ([1.0, lead], [1.0, lag])
+        tail_node = ([0.0, tail], [1.0, tail])
+        unbalanced = _multiply([0.0, -share * lag], tail_node[0])
+        numerator = _add(_multiply(mirror[0], tail_node[1]), unbalanced)
+        return numerator, _multiply(mirror[1], tail_node[1])
+
     def open_loop(self):
         """Numerator and denominator of vout / vid, coefficients in ascending powers of s."""
         gm1, r1, c1, gm2, r2, rz, cc = self.gm1, self.r1, self.c1, self.gm2, self.r2, self.rz, self.cc
         c2 = self.c2 + self.load
-        numerator = [self.dc_gain, -self.dc_gain * cc * (1 / gm2 - rz)]
-        denominator = [
+        miller = [self.dc_gain, -self.dc_gain * cc * (1 / gm2 - rz)]
+        stages = [
             1.0,
             r2 * (c2 + cc) + r1 * (c1 + cc) + gm2 * r1 * r2 * cc + rz * cc,
             r1 * r2 * (c1 * c2 + c1 * cc + c2 * cc) + rz * cc * (r1 * c1 + r2 * c2),
             r1 * r2 * rz * c1 * c2 * cc,
         ]
-        return numerator, denominator
+        first_numerator, first_denominator = self.first_stage()
+        return _multiply(miller, first_numerator), _multiply(stages, first_denominator)
 
     def gain(self, frequency):
         """Open-loop vout / vid at frequency (Hz)."""
@@ -79,16 +111,16 @@ class Amplifier:
         return roots[np.argsort(np.abs(roots))]
 
     def zero(self):
-        """The zero in rad/s; negative in the left half plane (Rz above 1/gm2), infinite at Rz = 1/gm2."""
-        numerator, _ = self.open_loop()
-        if numerator[1] == 0:
+        """The Miller zero in rad/s; negative in the left half plane (Rz above 1/gm2), infinite at Rz = 1/gm2."""
+        if self.rz == 1 / self.gm2:
             return math.inf
-        return -numerator[0] / numerator[1]
+        return 1 / (self.cc * (1 / self.gm2 - self.rz))
 
     def closed_loop_poles(self):
         numerator, denominator = self.open_loop()
-        total = np.array(denominator, dtype=complex)
-        total[:2] += self.beta * np.array(numerator)
+        total = np.array(_add(denominator, [self.beta * item for item in numerator]), dtype=complex)
+        while total.size > 1 and total[-1] == 0:
+            total = total[:-1]
         roots = np.roots(total[::-1])
         return roots[np.argsort(np.abs(roots))]
 
@@ -102,6 +134,78 @@ class Amplifier:
         return Amplifier(**values)
 
 
+TIME_CONSTANTS = ("mirror_lag", "mirror_lead", "tail")
+
+
+def _multiply(first, second):
+    """Product of two polynomials in ascending powers, coefficients scalars or arrays."""
+    product = [0.0] * (len(first) + len(second) - 1)
+    for i, a in enumerate(first):
+        for j, b in enumerate(second):
+            product[i + j] = product[i + j] + a * b
+    return product
+
+
+def _add(first, second):
+    longer, shorter = (first, second) if len(first) >= len(second) else (second, first)
+    return [a + (shorter[index] if index < len(shorter) else 0.0) for index, a in enumerate(longer)]
+
+
+# FIT TO THE TRANSISTORS' LOOP
+
+
+FITTED = ("gm1", "r1", "c1", "gm2", "r2", "c2", "mirror_lag", "tail")
+MAGNITUDE_SCALE = 1.0   # dB, one residual unit of the fit
+PHASE_SCALE = 3.0       # degrees, one residual unit
+SPREAD = 3.0            # a parameter this many times off its start costs as much as one unit
+
+
+def phase_error_deg(first, second):
+    return np.degrees(np.angle(np.asarray(first) / np.asarray(second)))
+
+
+def magnitude_error_db(first, second):
+    return 20 * np.log10(np.abs(np.asarray(first) / np.asarray(second)))
+
+
+def fit_loop(start, reference, frequency, gain):
+    """The amplifier whose loop gain, kick on vcm included, best matches a measured loop gain.
+
+    The fitted fields move in log from start. Each residual is the magnitude error in
+    dB and the phase error in units of 3 degrees, and a pull of one unit for a field
+    three times off its start keeps what the loop alone leaves open (gm1 against R1,
+    gm2 against C2) near the devices' own figures. The mirror's zero is fitted as its
+    ratio to the pole, which must stay above one.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 10 or gain.shape != frequency.shape:
+        raise ValueError("the fit needs a loop gain at ten frequencies or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))) or np.any(gain == 0):
+        raise ValueError("the measured loop gain holds a non-finite or zero point")
+    for name in FITTED:
+        _positive(f"start {name}", getattr(start, name))
+    ratio = start.mirror_lag / start.mirror_lead if start.mirror_lead > 0 else 2.0
+    initial = np.log([getattr(start, name) for name in FITTED] + [ratio - 1 if ratio > 1 else 1.0])
+    kick = reference.factor(frequency)
+
+    def amplifier(x):
+        values = dict(zip(FITTED, np.exp(x[:-1])))
+        values["mirror_lead"] = values["mirror_lag"] / (1 + np.exp(x[-1]))
+        return replace(start, **values)
+
+    def residuals(x):
+        model = amplifier(x).loop_gain(frequency) * kick
+        return np.concatenate([magnitude_error_db(model, gain) / MAGNITUDE_SCALE,
+                               phase_error_deg(model, gain) / PHASE_SCALE,
+                               (x - initial) / math.log(SPREAD)])
+
+    solution = least_squares(residuals, initial, method="trf", max_nfev=2000)
+    if not solution.success:
+        raise ValueError(f"the loop fit did not converge: {solution.message}")
+    return amplifier(solution.x)
+
+
 # LARGE-SIGNAL HOLD
 
 
@@ -110,13 +214,15 @@ class Slew:
     tail: float         # first-stage tail current, A
     output: float       # current of the output stage's source (M7), A
     degeneration: float = 0.0   # M6 source resistor, ohm
+    mirror_degeneration: float = 0.0    # gm3 times the mirror diode's source resistor
 
     def __post_init__(self):
         _positive("tail", self.tail)
         _positive("output", self.output)
-        degeneration = np.asarray(self.degeneration, dtype=float)
-        if degeneration.size == 0 or not np.all(np.isfinite(degeneration)) or np.any(degeneration < 0):
-            raise ValueError("degeneration must be zero or positive")
+        for name in ("degeneration", "mirror_degeneration"):
+            value = np.asarray(getattr(self, name), dtype=float)
+            if value.size == 0 or not np.all(np.isfinite(value)) or np.any(value < 0):
+                raise ValueError(f"{name} must be zero or positive")
 
 
 @dataclass
@@ -175,18 +281,75 @@ def second_stage(deviation, slew, gm2):
     return quiescent * np.exp(exponent)
 
 
+def mirror_conductance(current, slew):
+    """The mirror diode's conductance at a current, over its quiescent conductance.
+
+    The diode is taken in weak inversion behind its source resistor, so the conductance
+    falls with the current and is zero at none: the mirror cuts off rather than lag.
+    """
+    share = np.maximum(current, 0.0) / (slew.tail / 2)
+    degeneration = slew.mirror_degeneration
+    return share * (1 + degeneration) / (1 + degeneration * share)
+
+
+def pair_device(source_to_gate, slew, gm1):
+    """Current of one side of the input pair at its source-to-gate deviation.
+
+    Below its quiescent point it turns off exponentially, and above it grows on its
+    quiescent gm, so that the tail node settles where the sides share the tail current
+    and a large error leaves one side with all of it.
+    """
+    half = slew.tail / 2
+    slope = half / gm1
+    below = half * np.exp(np.minimum(source_to_gate, 0.0) / slope)
+    return np.where(source_to_gate < 0, below, half + gm1 * source_to_gate)
+
+
+def first_stage(amplifier, slew, state, error):
+    """Current into n1 and d/dt of the mirror's current and the tail node, for an error at the pair.
+
+    M1 (gate on vcm) drives n1 directly, and M2 (gate on X) feeds the mirror's diode,
+    whose copy M4 pulls from n1. The tail node (a deviation from its quiescent
+    voltage, vcm's move aside) carries the tail current less both sides on its own
+    capacitance, 2 gm1 tail. Without that node the sides split the tail at once. The
+    diode charges its gate only with what M2 carries, so a falling output, which turns
+    M2 off, leaves the mirror to cut off rather than lag.
+    """
+    a = amplifier
+    mirror, tail_node = state[4], state[5]
+    half = slew.tail / 2
+
+    # the pair's sides
+    tail_on = np.asarray(a.tail) > 0
+    differential = slew.tail * np.tanh(a.gm1 * error / slew.tail)
+    direct = np.where(tail_on, pair_device(tail_node, slew, a.gm1) - half, differential / 2)
+    diode = np.where(tail_on, pair_device(tail_node - error, slew, a.gm1) - half, -differential / 2)
+    capacitance = 2 * a.gm1 * np.where(tail_on, a.tail, 1.0)
+    rate_tail = np.where(tail_on, -(direct + diode) / capacitance, 0.0)
+
+    # mirror
+    mirror_on = np.asarray(a.mirror_lag) > 0
+    rate_mirror = np.where(mirror_on, mirror_conductance(half + mirror, slew) * (diode - mirror)
+                           / np.where(mirror_on, a.mirror_lag, 1.0), 0.0)
+    share = a.mirror_share
+    copied = np.where(mirror_on, 2 * share * mirror + (1 - 2 * share) * diode, diode)
+    return direct - copied, rate_mirror, rate_tail
+
+
 def stages(amplifier, slew, state, error):
-    """d/dt of v1 and vc, and the current into the output node, for an error at the pair."""
+    """d/dt of v1, vc, the mirror and the tail node, and the current into the output node,
+    for an error at the pair."""
     v1, vc, vo = state[0], state[1], state[2]
     a = amplifier
     through_rz = (v1 - vc - vo) / a.rz
-    first = slew.tail * np.tanh(a.gm1 * error / slew.tail)
+    first, rate_mirror, rate_tail = first_stage(a, slew, state, error)
     second = slew.output - second_stage(v1, slew, a.gm2) - vo / a.r2
-    return (first - v1 / a.r1 - through_rz) / a.c1, through_rz / a.cc, second + through_rz
+    return ((first - v1 / a.r1 - through_rz) / a.c1, through_rz / a.cc, rate_mirror, rate_tail,
+            second + through_rz)
 
 
 def hold_derivative(amplifier, slew, reference, state):
-    """d/dt of (v1, vc, vo, vcm), deviations from the settled hold.
+    """d/dt of (v1, vc, vo, vcm, mirror, tail), deviations from the settled hold.
 
     The error at X is beta times the output's deviation, because Cs and the
     parasitic at X divide the output onto X once S3 has closed, less the kick on
@@ -195,10 +358,10 @@ def hold_derivative(amplifier, slew, reference, state):
     """
     a = amplifier
     vo, vcm = state[2], state[3]
-    rate_v1, rate_vc, current = stages(a, slew, state, a.beta * vo - vcm)
+    rate_v1, rate_vc, rate_mirror, rate_tail, current = stages(a, slew, state, a.beta * vo - vcm)
     output = current / (a.c2 + a.load)
     kick = (reference.coupling * a.beta * output - vcm / reference.resistance) / reference.capacitance
-    return np.array([rate_v1, rate_vc, output, kick])
+    return np.array([rate_v1, rate_vc, output, kick, rate_mirror, rate_tail])
 
 
 def rk4(derivative, state, duration, step=STEP, keep=True):
@@ -237,7 +400,7 @@ class HoldStart:
 
 
 def initial_state(amplifier, reference, start, opened=None, plate=0.0):
-    """(v1, vc, vo, vcm) deviations just after S3 closes.
+    """(v1, vc, vo, vcm, mirror, tail) deviations just after S3 closes.
 
     The output, the converter capacitor and the bottom plate share their charge at
     once. Rz keeps n1 from following, so Cc carries its track voltage into the hold,
@@ -250,22 +413,29 @@ def initial_state(amplifier, reference, start, opened=None, plate=0.0):
         raise ValueError("the converter capacitor exceeds the loop load")
     if opened is None:
         opened = track_state(amplifier, start)
-    v1, vc, amplifier_output, vcm = opened
+    v1, vc, amplifier_output, vcm, mirror, tail = opened
     bottom = start.sampled + plate
     total = amplifier.c2 + amplifier.load
     output = (amplifier.c2 * (start.final + amplifier_output) + start.c_converter * start.previous
               + c_rest * bottom) / total
     jump = amplifier.beta * (output - bottom)
     vcm = vcm + reference.coupling / reference.capacitance * jump
-    return np.array([v1 * np.ones_like(output), vc * np.ones_like(output), output - start.final,
-                     vcm * np.ones_like(output)], dtype=float)
+    ones = np.ones_like(output)
+    return np.array([v1 * ones, vc * ones, output - start.final, vcm * ones, mirror * ones, tail * ones],
+                    dtype=float)
 
 
 def track_state(amplifier, start):
-    """(v1, vc, vo, vcm) deviations in track, the amplifier following X at the track level."""
-    v1 = -(start.track - start.final) / (amplifier.gm2 * amplifier.r2)
+    """(v1, vc, vo, vcm, mirror, tail) deviations in track, the amplifier following X at the
+    track level. The pair's error is what holds n1 there, and the mirror and the tail
+    node sit at their settled share of it."""
+    a = amplifier
+    v1 = -(start.track - start.final) / (a.gm2 * a.r2)
+    error = v1 / (a.gm1 * a.r1)
+    mirror = np.where(np.asarray(a.mirror_lag) > 0, -a.gm1 * error / 2, 0.0)
+    tail = np.where(np.asarray(a.tail) > 0, error / 2, 0.0)
     return np.array([v1, v1 - (start.track - start.final), start.track - start.final,
-                     np.zeros_like(v1)], dtype=float)
+                     np.zeros_like(v1), mirror, tail], dtype=float)
 
 
 @dataclass
@@ -303,16 +473,16 @@ class Kick:
 
 
 def open_loop_derivative(amplifier, slew, reference, state, x, slope):
-    """d/dt of (v1, vc, vo, vcm) with S4 and S3 both off: the output drives its own node
-    only, and the first stage sees X's move less vcm's."""
+    """d/dt of (v1, vc, vo, vcm, mirror, tail) with S4 and S3 both off: the output drives its
+    own node only, and the first stage sees X's move less vcm's."""
     vcm = state[3]
-    rate_v1, rate_vc, current = stages(amplifier, slew, state, x - vcm)
+    rate_v1, rate_vc, rate_mirror, rate_tail, current = stages(amplifier, slew, state, x - vcm)
     kick = (reference.coupling * slope - vcm / reference.resistance) / reference.capacitance
-    return np.array([rate_v1, rate_vc, current / amplifier.c2, kick])
+    return np.array([rate_v1, rate_vc, current / amplifier.c2, kick, rate_mirror, rate_tail])
 
 
 def open_loop(amplifier, slew, reference, start, kick, step=STEP):
-    """(v1, vc, vo, vcm) when S3 closes, from the track state through the gap.
+    """(v1, vc, vo, vcm, mirror, tail) when S3 closes, from the track state through the gap.
 
     Integrated in fractions of the gap, so that holds of different levels, whose gaps
     differ, share one count of steps.
@@ -329,7 +499,7 @@ def open_loop(amplifier, slew, reference, start, kick, step=STEP):
 
 
 def hold_start(amplifier, slew, reference, start, kick=None, step=STEP):
-    """(v1, vc, vo, vcm) just after S3 closes; with a kick, from the open loop."""
+    """(v1, vc, vo, vcm, mirror, tail) just after S3 closes; with a kick, from the open loop."""
     if kick is None:
         return initial_state(amplifier, reference, start)
     return initial_state(amplifier, reference, start, open_loop(amplifier, slew, reference, start, kick, step),

@@ -33,6 +33,8 @@ class Amplifier:
     c_first: float = 0.0
     c_load: float = 0.0
     g_load: float = 0.0
+    first_stage: tuple = ((1.0,), (1.0,))   # gm1's own frequency factor, N(s) / D(s), ascending in s
+    feedback: tuple = ((1.0,), (1.0,))      # beta's own frequency factor
 
     def __post_init__(self):
         for name in ("gm1", "r1", "c1", "gm2", "r2", "c2", "rz", "cc", "beta"):
@@ -41,9 +43,24 @@ class Amplifier:
             _check(name, getattr(self, name), positive=False)
         if self.beta > 1:
             raise ValueError(f"feedback factor {self.beta} is above 1")
+        for name in ("first_stage", "feedback"):
+            factor = getattr(self, name)
+            if len(factor) != 2 or any(len(part) == 0 for part in factor):
+                raise ValueError(f"{name} must be a numerator and a denominator")
+            for part in factor:
+                for coefficient in part:
+                    if isinstance(coefficient, bool) or not isinstance(coefficient, (int, float, np.floating)) \
+                            or not math.isfinite(coefficient):
+                        raise ValueError(f"{name} holds {coefficient!r}, not a finite number")
+                if part[0] != 1.0:
+                    raise ValueError(f"{name} must be one at DC")
 
     def sized(self, rz, cc):
         return replace(self, rz=rz, cc=cc)
+
+    def two_stage(self):
+        """The amplifier without the first stage's and the feedback's own frequency factors."""
+        return replace(self, first_stage=((1.0,), (1.0,)), feedback=((1.0,), (1.0,)))
 
 
 def _check(name, value, positive):
@@ -71,12 +88,19 @@ def frequency_scale(amp):
     return amp.beta * amp.gm1 / amp.cc
 
 
+def scaled(coefficients, scale):
+    """A polynomial in s, in ascending powers, rewritten in s / scale."""
+    return np.array([value * scale ** power for power, value in enumerate(coefficients)], dtype=float)
+
+
 def closed_loop(amp):
     """Numerator and denominator of vout/vin in s / frequency_scale, lowest power first.
 
     Node n1 carries G1 + s C1, the output G2 + s C2 with the load, and Rz in series
     with Cc joins them as s Cc / (1 + s Rz Cc). The common factor 1 + s Rz Cc is
-    divided out, so the denominator is of third order and the numerator of first.
+    divided out, so the two-stage denominator is of third order and its numerator of
+    first. The first stage's own factor (the mirror and the tail node) multiplies gm1,
+    and the feedback's own factor (the kick on vcm) multiplies beta.
     """
     scale = frequency_scale(amp)
     node1 = np.array([1 / amp.r1, (amp.c1 + amp.c_first) * scale])
@@ -84,11 +108,17 @@ def closed_loop(amp):
     series = np.array([1.0, amp.rz * amp.cc * scale])
     miller = np.array([0.0, amp.cc * scale])
     forward = poly.polysub(amp.gm2 * series, miller)
+    first_numerator, first_denominator = (scaled(part, scale) for part in amp.first_stage)
+    feedback_numerator, feedback_denominator = (scaled(part, scale) for part in amp.feedback)
 
-    numerator = amp.gm1 * forward
-    open_loop = poly.polyadd(poly.polymul(poly.polymul(node1, node2), series),
-                             poly.polymul(miller, poly.polyadd(poly.polyadd(node1, node2), [amp.gm2])))
-    denominator = poly.polyadd(open_loop, amp.beta * numerator)
+    amplifier = poly.polymul(amp.gm1 * forward, first_numerator)
+    open_loop = poly.polymul(
+        poly.polyadd(poly.polymul(poly.polymul(node1, node2), series),
+                     poly.polymul(miller, poly.polyadd(poly.polyadd(node1, node2), [amp.gm2]))),
+        first_denominator)
+    numerator = poly.polymul(amplifier, feedback_denominator)
+    denominator = poly.polyadd(poly.polymul(open_loop, feedback_denominator),
+                               amp.beta * poly.polymul(amplifier, feedback_numerator))
     return numerator, denominator
 
 
@@ -112,7 +142,8 @@ def poles(amp):
 
 
 def open_loop_poles(amp):
-    """Poles of the amplifier alone (beta = 0), slowest first."""
+    """Poles of the two-stage amplifier alone (beta = 0), slowest first."""
+    amp = amp.two_stage()
     numerator, denominator = closed_loop(amp)
     roots = poly.polyroots(poly.polysub(denominator, amp.beta * numerator)) * frequency_scale(amp)
     return roots[np.argsort(np.abs(roots))]
@@ -240,8 +271,10 @@ def two_pole_sizing(amp, band):
     This is the doublet-cancelled rule of the practical procedure in the thesis
     (section "Discussion"), taken exactly: the zero is placed on (gm2 + G2) / C2
     rather than on the approximate output pole, and Cc is found for the damping
-    whose overshoot equals the band.
+    whose overshoot equals the band. The rule knows two stages only, so the first
+    stage's and the feedback's own factors are left out of it.
     """
+    amp = amp.two_stage()
     target = overshoot_damping(band)
 
     def mismatch(log_cc):

@@ -7,7 +7,7 @@ from scipy.constants import Boltzmann
 from censettle import deck
 from censettle.benches import model as bench
 from censettle.measure import last_exit
-from censettle.model import (Amplifier, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
+from censettle.model import (Amplifier, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch, rk4,
                              hold_derivative, hold_step, initial_state, ktc_samples, open_loop,
                              second_stage, settle_error_pct, sfdr_db, track, track_state)
 
@@ -92,21 +92,49 @@ def test_bad_amplifier_fails(changes):
 # LARGE-SIGNAL HOLD
 
 
-def test_linearised_hold_has_the_closed_loop_poles():
-    a = amplifier()
-    slew = Slew(tail=400e-6, output=800e-6, degeneration=57.0)
+MIRRORED = dict(mirror_lag=2.7e-9, mirror_lead=1.3e-9, tail=2.2e-9)
+
+
+@pytest.mark.parametrize("changes", [{}, MIRRORED])
+def test_linearised_hold_has_the_closed_loop_poles(changes):
+    a = amplifier(**changes)
+    slew = Slew(tail=400e-6, output=800e-6, degeneration=57.0, mirror_degeneration=2.6)
     reference = quiet_reference()
-    jacobian = np.empty((4, 4))
-    for column in range(4):
-        delta = np.zeros(4)
+    jacobian = np.empty((6, 6))
+    for column in range(6):
+        delta = np.zeros(6)
         delta[column] = 1e-9
         jacobian[:, column] = (hold_derivative(a, slew, reference, delta)
                                - hold_derivative(a, slew, reference, -delta)) / 2e-9
     found = np.linalg.eigvals(jacobian)
+    # the mirror and the tail node, when left out, keep still
+    found = found[np.abs(found) > 1.0]
     expected = np.append(a.closed_loop_poles(), -1 / (1e3 * 8e-12))
     assert found.size == expected.size
     for pole in expected:
         assert np.min(np.abs(found - pole)) < 1e-3 * abs(pole)
+
+
+def test_mirror_doublet_and_tail_in_the_transfer_function():
+    plain, mirrored = amplifier(), amplifier(**MIRRORED)
+    assert mirrored.gain(1e3) == pytest.approx(plain.gain(1e3), rel=1e-4)
+    frequency = 1e8
+    s = 2j * np.pi * frequency
+    share = 1 - 1.3 / 2.7
+    factor = ((1 + s * 1.3e-9) / (1 + s * 2.7e-9)
+              - share * s * 2.2e-9 / (1 + s * 2.2e-9) * s * 2.7e-9 / (1 + s * 2.7e-9))
+    assert mirrored.gain(frequency) == pytest.approx(plain.gain(frequency) * factor, rel=1e-9)
+    # the mirror's pole, zero and the tail are poles and zeros of the loop
+    poles = np.abs(mirrored.poles())
+    assert np.min(np.abs(poles - 1 / 2.7e-9)) < 1e-6 / 2.7e-9
+    assert np.min(np.abs(poles - 1 / 2.2e-9)) < 1e-6 / 2.2e-9
+
+
+@pytest.mark.parametrize("changes", [dict(mirror_lag=1e-9, mirror_lead=2e-9), dict(tail=-1e-9),
+                                     dict(mirror_lag=math.nan)])
+def test_bad_mirror_or_tail_fails(changes):
+    with pytest.raises(ValueError):
+        amplifier(**changes)
 
 
 def test_second_stage_slope_and_cut_off():
@@ -165,7 +193,7 @@ def test_charge_sharing_at_the_start_of_hold():
     a = amplifier(c2=1e-12, load=3e-12)
     start = HoldStart(sampled=1.3, previous=0.5, track=0.6, final=1.3, c_converter=1e-12)
     reference = Reference(coupling=0.5e-12, capacitance=8e-12, resistance=1e3)
-    v1, vc, vo, vcm = initial_state(a, reference, start)
+    v1, vc, vo, vcm, _, _ = initial_state(a, reference, start)
     expected = (1e-12 * 0.6 + 1e-12 * 0.5 + 2e-12 * 1.3) / 4e-12
     assert vo + 1.3 == pytest.approx(expected)
     # X follows the bottom plate down, and the pair pulls vcm down with it
@@ -232,11 +260,11 @@ def test_open_loop_slews_at_the_tail_current():
 def test_charge_sharing_takes_the_kicked_bottom_plate():
     a = amplifier(c2=1e-12, load=3e-12)
     start = HoldStart(sampled=1.3, previous=0.5, track=0.6, final=1.3, c_converter=1e-12)
-    opened = np.array([-0.05, -0.6, -0.6, -0.01])
-    v1, vc, vo, vcm = initial_state(a, quiet_reference(), start, opened, plate=-0.2)
+    opened = np.array([-0.05, -0.6, -0.6, -0.01, 1e-6, -2e-3])
+    v1, vc, vo, vcm, mirror, tail = initial_state(a, quiet_reference(), start, opened, plate=-0.2)
     expected = (1e-12 * 0.7 + 1e-12 * 0.5 + 2e-12 * 1.1) / 4e-12
     assert vo + 1.3 == pytest.approx(expected)
-    assert (v1, vc, vcm) == pytest.approx((-0.05, -0.6, -0.01))
+    assert (v1, vc, vcm, mirror, tail) == pytest.approx((-0.05, -0.6, -0.01, 1e-6, -2e-3))
 
 
 def write_kick(folder, level, opened=1e-9, closed=4e-9, vdd=1.8, drop=-0.3, extra_rise=False):
@@ -588,17 +616,20 @@ def test_hold_deck_without_sampling_capacitor_fails(tmp_path):
 
 def operating_point(**changes):
     values = {
-        "n1_v": 0.75, "nz_v": 0.75, "amp_v": 0.9, "x_v": 0.601, "vcm_v": 0.6, "s4_v": 0.149, "s6_v": 0.0456,
-        "dc_gain": 3200.0, "beta": 0.658, "load_f": 4.37e-12, "rz_ohm": 642.0, "cc_f": 7.97e-12,
+        "n1_v": 0.75, "nz_v": 0.75, "amp_v": 0.9, "x_v": 0.601, "vcm_v": 0.6, "s3_v": 0.149, "s4_v": 0.149,
+        "s6_v": 0.0456, "dc_gain": 3200.0, "beta": 0.658, "load_f": 4.37e-12, "rz_ohm": 642.0, "cc_f": 7.97e-12,
         "vcm_x_re": 0.0118, "vcm_x_im": 0.0227, "mim_own_f": 4.94e-12, "mim_sampling_f": 4e-12,
         "mim_converter_f": 1.01e-12,
     }
+    # gm, gmbs, gds, cgg, cdd, capbd, css, capbs, id
     for device, figures in {
-        "m1": (3.19e-3, 5.9e-4, 9.4e-5, 2.05e-12, 4.5e-16, 2.7e-13, 1.98e-4),
-        "m2": (3.18e-3, 5.9e-4, 9.2e-5, 2.05e-12, 3.7e-16, 2.7e-13, 1.98e-4),
-        "m4": (3.47e-3, 5.8e-4, 3.6e-5, 9.5e-13, 1.1e-15, 4.7e-14, 1.98e-4),
-        "m6": (1.196e-2, 2.67e-3, 6.8e-5, 1.58e-12, 5.1e-16, 1.07e-13, 8.0e-4),
-        "m7": (8.8e-3, 2.3e-3, 2.56e-5, 4.5e-12, 1.2e-15, 2.1e-13, -8.0e-4),
+        "m1": (3.19e-3, 5.9e-4, 9.4e-5, 2.05e-12, 4.5e-16, 2.7e-13, 1.6e-12, 2.7e-13, 1.98e-4),
+        "m2": (3.18e-3, 5.9e-4, 9.2e-5, 2.05e-12, 3.7e-16, 2.7e-13, 1.6e-12, 2.7e-13, 1.98e-4),
+        "m3": (3.47e-3, 5.8e-4, 3.6e-5, 9.5e-13, 1.1e-15, 4.7e-14, 7.0e-13, 5.0e-14, 1.98e-4),
+        "m4": (3.47e-3, 5.8e-4, 3.6e-5, 9.5e-13, 1.1e-15, 4.7e-14, 7.0e-13, 5.0e-14, 1.98e-4),
+        "m5": (4.5e-3, 1.1e-3, 4.0e-5, 1.5e-12, 2.0e-13, 1.0e-13, 1.2e-12, 1.0e-13, -3.96e-4),
+        "m6": (1.196e-2, 2.67e-3, 6.8e-5, 1.58e-12, 5.1e-16, 1.07e-13, 1.2e-12, 1.1e-13, 8.0e-4),
+        "m7": (8.8e-3, 2.3e-3, 2.56e-5, 4.5e-12, 1.2e-15, 2.1e-13, 3.4e-12, 2.2e-13, -8.0e-4),
     }.items():
         values.update({f"{device}_{name}": value for name, value in zip(bench.DEVICE_FIGURES, figures)})
     values.update(changes)
@@ -618,6 +649,12 @@ def test_point_from_an_operating_point():
     assert point.slew.output == pytest.approx(8e-4)
     assert point.slew.degeneration == pytest.approx(57.0)
     assert point.reference.resistance == pytest.approx(1e3)
+    # the mirror's diode node over M3's degenerated gm, and the tail's node over the pair's gm
+    gm3 = 3.47e-3 / (1 + (3.47e-3 + 5.8e-4 + 3.6e-5) * 0.149 / 1.98e-4)
+    assert a.mirror_lag == pytest.approx((9.5e-13 * 2 + 3.7e-16 + 2.7e-13 + 4.7e-14) / gm3)
+    assert a.mirror_lead == pytest.approx(a.mirror_lag / 2)
+    assert a.tail == pytest.approx((2 * 1.6e-12 + 2 * 2.7e-13 + 2.0e-13 + 1.0e-13) / 6.37e-3)
+    assert point.slew.mirror_degeneration == pytest.approx(3.47e-3 * 0.149 / 1.98e-4)
     # the devices' own output resistance lands near the one the gain gives
     assert point.figures["r1_devices"] == pytest.approx(a.r1, rel=0.1)
 
@@ -660,3 +697,54 @@ def test_corner_step_lands_on_the_static_transfer():
     assert final == pytest.approx(1.3 + 0.7 / (3200.0 * model.beta), rel=1e-4, abs=1e-5)
     assert abs(voltage[-1] - final) < 0.8e-3
     assert voltage[0] < 1.0
+
+
+# INPUT PAIR AND MIRROR
+
+
+def test_pair_device_is_smooth_at_its_quiescent_point_and_turns_off():
+    from censettle.model import pair_device
+    slew = Slew(tail=400e-6, output=800e-6)
+    gm1 = 3e-3
+    assert pair_device(0.0, slew, gm1) == pytest.approx(200e-6)
+    for side in (-1, 1):
+        slope = (pair_device(side * 1e-6, slew, gm1) - pair_device(0.0, slew, gm1)) / (side * 1e-6)
+        assert slope == pytest.approx(gm1, rel=1e-3)
+    assert pair_device(-0.5, slew, gm1) == pytest.approx(200e-6 * math.exp(-0.5 * gm1 / 200e-6))
+    assert pair_device(0.1, slew, gm1) == pytest.approx(200e-6 + 3e-4)
+
+
+def settle_first_stage(a, slew, error, duration=40e-9, state=None):
+    """The mirror and the tail node after duration at a held error, and the mirror's track."""
+    from censettle.model import first_stage
+
+    def derivative(_, state):
+        _, rate_mirror, rate_tail = first_stage(a, slew, state, error)
+        return np.array([0, 0, 0, 0, rate_mirror, rate_tail])
+
+    return rk4(derivative, np.zeros(6) if state is None else state, duration, 5e-12)
+
+
+@pytest.mark.parametrize("error", [-0.4, 0.4])
+def test_a_large_error_leaves_one_side_with_the_tail(error):
+    from censettle.model import first_stage
+    a = amplifier(**MIRRORED)
+    slew = Slew(tail=400e-6, output=800e-6, mirror_degeneration=2.6)
+    _, history = settle_first_stage(a, slew, error)
+    into_n1, _, _ = first_stage(a, slew, history[-1], error)
+    # n1 gets the whole tail, its sign with the error's
+    assert into_n1 == pytest.approx(np.sign(error) * 400e-6, rel=0.02)
+
+
+def test_the_mirror_cuts_off_slower_than_it_turns_on():
+    a = amplifier(**MIRRORED)
+    slew = Slew(tail=400e-6, output=800e-6, mirror_degeneration=2.6)
+    time, on = settle_first_stage(a, slew, -0.4)
+    _, off = settle_first_stage(a, slew, 0.4)
+    # M2 carries the tail with X low and nothing with X high; the mirror copies it
+    assert on[-1, 4] == pytest.approx(200e-6, rel=0.02)
+    assert off[:, 4].min() > -200e-6
+    assert off[-1, 4] < -0.8 * 200e-6
+    rise = time[np.argmax(on[:, 4] > 0.8 * 200e-6)]
+    fall = time[np.argmax(off[:, 4] < -0.8 * 200e-6)]
+    assert fall > 1.5 * rise

@@ -18,6 +18,8 @@ $PROBES
 .control
 foreach level 0.5 0.9 1.3
   alterparam level=$level
+  alterparam tian_v=1
+  alterparam tian_i=0
   reset
   op
 $OPERATING_POINT
@@ -38,10 +40,22 @@ $OPERATING_POINT
   let vcm_x_re = real(v(vcm) / v(xdut.x))
   let vcm_x_im = imag(v(vcm) / v(xdut.x))
 $CAPACITORS
+
+  * LOOP GAIN BY TIAN'S METHOD
+  * The trim bench's probe, 8 points a decade from 100 kHz to 1 GHz
+  ac dec 8 100k 1g
+  wrdata loop_v_$level v(xdut.amp) i(v.xdut.vbreak)
+  alterparam tian_v=0
+  alterparam tian_i=1
+  reset
+  ac dec 8 100k 1g
+  wrdata loop_i_$level v(xdut.amp) i(v.xdut.vbreak)
 end
 
 * STATIC TRANSFER
 alterparam level=0.9
+alterparam tian_v=1
+alterparam tian_i=0
 reset
 dc vhold_shift -0.16 0.76 0.01
 set wr_singlescale

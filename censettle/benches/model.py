@@ -1,7 +1,7 @@
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -9,9 +9,10 @@ import numpy as np
 from censettle import deck, measure, solver, stimulus
 from censettle.benches.op import read_values
 from censettle.benches.step import BAND, analyse
-from censettle.model import (Amplifier, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
-                             hold_derivative, hold_start, hold_step, ktc_samples, rk4, settle_error_pct,
-                             sfdr_db, track)
+from censettle.benches.trim import Bench
+from censettle.model import (FITTED, Amplifier, HoldStart, Kick, Reference, Slew, StaticTransfer, Switch,
+                             fit_loop, hold_derivative, hold_start, hold_step, ktc_samples,
+                             magnitude_error_db, phase_error_deg, rk4, settle_error_pct, sfdr_db, track)
 from censettle.waves import column, read_table, report
 
 CODE = 8
@@ -47,13 +48,14 @@ STEP_PAIRS = ((2, 3),)
 # Copies of the amplifier's devices at its own node voltages, read for their small-
 # signal figures only. The controlled sources draw nothing from the macro, and the
 # copies stay valid on the extracted amplifier, whose devices are renumbered.
-DEVICES = ("xm1", "xm2", "xm4", "xm6", "xm7")
+DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7")
 NODES = {"n1": "xdut.n1", "vinp": "vcm", "vinn": "xdut.x", "tail": "xdut.xota.tail",
-         "d2": "xdut.xota.d2", "s4": "xdut.xota.s4", "s6": "xdut.xota.s6", "vout": "xdut.amp",
-         "vbp": "xdut.vbp", "vdd": "vdd"}
-DEVICE_FIGURES = ("gm", "gmbs", "gds", "cgg", "cdd", "capbd", "id")
+         "d2": "xdut.xota.d2", "s3": "xdut.xota.s3", "s4": "xdut.xota.s4", "s6": "xdut.xota.s6",
+         "vout": "xdut.amp", "vbp": "xdut.vbp", "vdd": "vdd"}
+DEVICE_FIGURES = ("gm", "gmbs", "gds", "cgg", "cdd", "capbd", "css", "capbs", "id")
 NODE_FIGURES = {"n1": "xdut.n1", "nz": "xdut.nz", "amp": "xdut.amp", "x": "xdut.x", "vcm": "vcm",
-                "s4": "xdut.xota.s4", "s6": "xdut.xota.s6"}
+                "s3": "xdut.xota.s3", "s4": "xdut.xota.s4", "s6": "xdut.xota.s6"}
+FIT_BAND = 2            # the fit is judged up to this multiple of the transistors' crossover
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CAPACITOR_GROUPS = ("own", "sampling", "converter")
 
@@ -200,6 +202,8 @@ class Point:
     reference: Reference
     values: dict
     figures: dict
+    start: Amplifier = None     # the devices' estimate that the fit began from
+    loop: tuple = None  # (frequency, loop gain) of the transistors
 
 
 def degenerated(values, device, source):
@@ -226,10 +230,25 @@ def point(values, wires):
           + values["m4_capbd"] + wires["n1"])
     c2 = (values["m6_cdd"] + values["m6_capbd"] + values["m7_cdd"] + values["m7_capbd"]
           + values["mim_own_f"] + wires["out"])
+
+    # mirror: the diode's node over its degenerated conductance, the zero at twice the pole
+    gm3, _ = degenerated(values, "m3", "s3")
+    diode_node = (values["m3_cgg"] + values["m4_cgg"] + values["m2_cdd"] + values["m2_capbd"]
+                  + values["m3_capbd"])
+    lag = diode_node / gm3
+
+    # tail: the pair's sources and M5's drain over the pair's transconductance
+    tail_node = sum(abs(values[f"{device}_{figure}"]) for device in ("m1", "m2")
+                    for figure in ("css", "capbs")) + values["m5_cdd"] + values["m5_capbd"]
+    tail = tail_node / (values["m1_gm"] + values["m2_gm"])
+
     amplifier = Amplifier(gm1=gm1, r1=r1, c1=c1, gm2=gm2, r2=r2, c2=c2, rz=values["rz_ohm"],
-                          cc=values["cc_f"], beta=values["beta"], load=values["load_f"])
+                          cc=values["cc_f"], beta=values["beta"], load=values["load_f"],
+                          mirror_lag=lag, mirror_lead=lag / 2, tail=tail)
+    mirror_resistor = values["s3_v"] / values["m3_id"]
     slew = Slew(tail=abs(values["m1_id"]) + abs(values["m2_id"]), output=abs(values["m7_id"]),
-                degeneration=values["s6_v"] / values["m6_id"])
+                degeneration=values["s6_v"] / values["m6_id"],
+                mirror_degeneration=values["m3_gm"] * mirror_resistor)
     reference = Reference.from_ratio(complex(values["vcm_x_re"], values["vcm_x_im"]), PROBE_FREQUENCY,
                                      fixture_resistor("rvcm"))
     figures = {"r1_devices": 1 / (values["m1_gds"] + gds4)}
@@ -245,10 +264,41 @@ def wire_loads(netlist):
     return {"n1": n1, "out": wire_capacitance(ota, "vout")}
 
 
+def read_loop(folder, level):
+    """The transistors' hold-loop gain at one level, from the two runs of Tian's probe."""
+    runs = [Bench.ac_pair(Path(folder) / f"loop_{run}_{level}") for run in ("v", "i")]
+    if not np.array_equal(runs[0][0], runs[1][0]):
+        raise ValueError(f"the two loop runs at {level} V are at different frequencies")
+    return runs[0][0], measure.tian_loop_gain(runs[0][1:], runs[1][1:])
+
+
+def fitted(item, frequency, gain):
+    """The point with its amplifier fitted to the transistors' loop gain."""
+    amplifier = fit_loop(item.amplifier, item.reference, frequency, gain)
+    return replace(item, amplifier=amplifier, start=item.amplifier, loop=(frequency, gain))
+
+
+def loop_agreement(item, band=FIT_BAND):
+    """Crossover and phase margin of the transistors and of the fitted model, and the
+    model's worst magnitude and phase error up to band times the crossover."""
+    frequency, gain = item.loop
+    model = item.amplifier.loop_gain(frequency) * item.reference.factor(frequency)
+    crossover, margin = measure.phase_margin(frequency, gain)
+    model_crossover, model_margin = measure.phase_margin(frequency, model)
+    inside = frequency <= band * crossover
+    return {"ugf_loop_mhz": crossover / 1e6, "pm_loop_deg": margin,
+            "ugf_model_mhz": model_crossover / 1e6, "pm_model_deg": model_margin,
+            "crossover_error_pct": (model_crossover / crossover - 1) * 100,
+            "pm_error_deg": model_margin - margin,
+            "fit_magnitude_db": float(np.max(np.abs(magnitude_error_db(model[inside], gain[inside])))),
+            "fit_phase_deg": float(np.max(np.abs(phase_error_deg(model[inside], gain[inside]))))}
+
+
 def read_hold(folder, netlist):
     _, _, names = control_lines()
     wires = wire_loads(netlist)
     points = [point(read_values(Path(folder) / f"hold_{level}", names), wires) for level in LEVELS]
+    points = [fitted(item, *read_loop(folder, level)) for item, level in zip(points, LEVELS)]
     table = read_table(Path(folder) / "static.txt")
     output = column(table, "v(vout)")
     static = StaticTransfer(output, column(table, "v(xdut.x)") - column(table, "v(vcm)"))
@@ -327,12 +377,13 @@ class Corner:
 
     def amplifier(self, level):
         stacked = {name: np.array([getattr(item.amplifier, name) for item in self.points])
-                   for name in ("gm1", "r1", "c1", "gm2", "r2", "c2", "rz", "cc", "beta", "load")}
+                   for name in ("gm1", "r1", "c1", "gm2", "r2", "c2", "rz", "cc", "beta", "load",
+                                "mirror_lag", "mirror_lead", "tail")}
         return Amplifier(**stacked).at(self.levels, level)
 
     def slew(self, level):
         return Slew(**{name: np.interp(level, self.levels, [getattr(item.slew, name) for item in self.points])
-                       for name in ("tail", "output", "degeneration")})
+                       for name in ("tail", "output", "degeneration", "mirror_degeneration")})
 
     def reference(self, level):
         return Reference(**{name: np.interp(level, self.levels, [getattr(item.reference, name)
@@ -436,23 +487,24 @@ def report_model(corner):
         for number, pole in enumerate(poles[1:], start=2):
             report(f"pole{number}_mhz_{tag}", abs(pole) / (2 * np.pi) / 1e6)
         report(f"zero_mhz_{tag}", amplifier.zero() / (2 * np.pi) / 1e6)
-        frequency = np.logspace(2, 10, 3201)
-        crossover, margin = measure.phase_margin(frequency, amplifier.loop_gain(frequency))
-        report(f"ugf_hold_mhz_{tag}", crossover / 1e6)
-        report(f"pm_hold_deg_{tag}", margin)
+        report(f"mirror_pole_mhz_{tag}", 1 / amplifier.mirror_lag / (2 * np.pi) / 1e6)
+        report(f"mirror_zero_mhz_{tag}", 1 / amplifier.mirror_lead / (2 * np.pi) / 1e6)
+        report(f"tail_pole_mhz_{tag}", 1 / amplifier.tail / (2 * np.pi) / 1e6)
+        for name in FITTED:
+            report(f"fit_{name}_ratio_{tag}", getattr(amplifier, name) / getattr(item.start, name))
         reference = item.reference
         report(f"vcm_coupling_pf_{tag}", reference.coupling * 1e12)
         report(f"vcm_pf_{tag}", reference.capacitance * 1e12)
-        gain = amplifier.loop_gain(frequency) * reference.factor(frequency)
-        crossover, margin = measure.phase_margin(frequency, gain)
-        report(f"ugf_hold_vcm_mhz_{tag}", crossover / 1e6)
-        report(f"pm_hold_vcm_deg_{tag}", margin)
+        for name, value in loop_agreement(item).items():
+            report(f"{name}_{tag}", value)
     for level, kick in zip(LEVELS, corner.kicks):
         tag = f"{level:.1f}".replace(".", "v")
         report(f"gap_ns_{tag}", kick.gap * 1e9)
         report(f"kick_x_mv_{tag}", kick.x[-1] * 1e3)
         report(f"kick_plate_mv_{tag}", kick.plate * 1e3)
+    report_agreement(corner.points)
     report("m6_source_ohm", corner.points[1].slew.degeneration)
+    report("mirror_degeneration", corner.points[1].slew.mirror_degeneration)
     report("slew_rising_v_per_us", min(item.slew.tail / item.amplifier.cc for item in corner.points) / 1e6)
     report("cs_pf", corner.sampling * 1e12)
     report("bottom_plate_pf", corner.bottom * 1e12)
@@ -465,6 +517,16 @@ def report_model(corner):
         report(f"plate_pf_{tag}", float(corner.switch.plate_at(level)) * 1e12)
 
 
+def report_agreement(points):
+    """The middle level's loop figures, and the worst error of the fitted loop over the levels."""
+    figures = [loop_agreement(item) for item in points]
+    middle = figures[len(figures) // 2]
+    for name in ("ugf_loop_mhz", "pm_loop_deg", "ugf_model_mhz", "pm_model_deg"):
+        report(name, middle[name])
+    for name in ("crossover_error_pct", "pm_error_deg", "fit_magnitude_db", "fit_phase_deg"):
+        report(name, max((item[name] for item in figures), key=abs))
+
+
 def write_spectrum(path, record, rate=RATE):
     """One-sided spectrum of the held record in dB against full scale, for the datasheet."""
     power = np.abs(np.fft.rfft(record - np.mean(record))) ** 2
@@ -475,12 +537,21 @@ def write_spectrum(path, record, rate=RATE):
     path.write_text("\n".join(rows) + "\n")
 
 
-def report_sizing(amplifier, band=BAND / (2 * AMPLITUDE)):
-    """The solver's two-pole and decompressed sizings of this amplifier at 0.1%, small signal."""
-    loop = solver.Amplifier(gm1=float(amplifier.gm1), r1=float(amplifier.r1), c1=float(amplifier.c1),
-                            gm2=float(amplifier.gm2), r2=float(amplifier.r2), c2=float(amplifier.c2),
-                            rz=float(amplifier.rz), cc=float(amplifier.cc), beta=float(amplifier.beta),
-                            c_load=float(amplifier.load))
+def solver_loop(amplifier, reference):
+    """The fitted hold loop as the solver takes it: the mirror and the tail node as gm1's
+    own factor, and the kick on vcm as beta's."""
+    names = ("gm1", "r1", "c1", "gm2", "r2", "c2", "rz", "cc", "beta")
+    first = tuple(tuple(float(value) for value in part) for part in amplifier.first_stage())
+    resistance = float(reference.resistance)
+    feedback = ((1.0, resistance * float(reference.capacitance - reference.coupling)),
+                (1.0, resistance * float(reference.capacitance)))
+    return solver.Amplifier(**{name: float(getattr(amplifier, name)) for name in names},
+                            c_load=float(amplifier.load), first_stage=first, feedback=feedback)
+
+
+def report_sizing(amplifier, reference, band=BAND / (2 * AMPLITUDE)):
+    """The solver's two-pole and decompressed sizings of the fitted loop at 0.1%, small signal."""
+    loop = solver_loop(amplifier, reference)
     report("settle_design_small_ns", solver.settle(loop, band) * 1e9)
     rz, cc = solver.two_pole_sizing(loop, band)
     report("rz_twopole_ohm", rz)
@@ -543,7 +614,7 @@ def main():
     record = corner.record(hold)
     report("sfdr_db", sfdr_db(record, SIGNAL_BIN))
     write_spectrum(folder / "spectrum.csv", record)
-    report_sizing(corner.amplifier(MIDDLE))
+    report_sizing(corner.amplifier(MIDDLE), corner.reference(MIDDLE))
     return 0
 
 

@@ -1,6 +1,6 @@
 """Two-pole testbench: the same amplifier with its zero on the output pole, stepped on transistors.
 
-The amplifier is read from the model bench's own hold runs at the corner. For each
+The amplifier is the model bench's loop fitted at the corner's middle level. For each
 Cc of a sweep the nulling resistor puts the zero on the output pole, the practical
 procedure's starting point in the thesis's "Discussion" section. Each sizing, and
 the solver's decompressed sizing of the same amplifier, is drawn with res_high_po
@@ -147,13 +147,6 @@ def variant_top(drawn, text=None):
 # AMPLIFIER
 
 
-def loop_amplifier(amplifier):
-    """The model bench's amplifier as the solver takes it."""
-    names = ("gm1", "r1", "c1", "gm2", "r2", "c2", "rz", "cc", "beta")
-    values = {name: float(getattr(amplifier, name)) for name in names}
-    return solver.Amplifier(**values, c_load=float(amplifier.load))
-
-
 def sizings(loop, passives, band):
     drawn = [draw(f"cc{value:g}p", solver.cancelling_rz(loop, value * 1e-12), value * 1e-12, passives)
              for value in SWEEP_PF]
@@ -205,8 +198,9 @@ def main():
                               stimulus="trim")
 
         points, _ = model.read_hold(hold_run.result(), netlist)
-        amplifier = min(points, key=lambda item: abs(item.level - model.MIDDLE)).amplifier
-        loop = loop_amplifier(amplifier)
+        middle = min(points, key=lambda item: abs(item.level - model.MIDDLE))
+        amplifier = middle.amplifier
+        loop = model.solver_loop(amplifier, middle.reference)
         passives = read_calibration(calibration_run.result() / "calibration.txt")
         sweep, decompressed = sizings(loop, passives, band)
 
