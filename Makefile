@@ -42,9 +42,16 @@ sine: stimulus
 plots:
 	$(PYTHON) -m censettle.plots
 
-# datasheet plots from the last signoff run of the whole circuit; needs matplotlib
+# results table and plots of the datasheet from one signoff run of the whole circuit;
+# needs matplotlib. COMMIT is the run's commit, and SINE and MISMATCH name the
+# folders of make sine and make mismatch where they were run.
+RUN ?= build/signoff/censettle
+COMMAND ?= signoff run signoff/censettle.toml
+
 datasheet:
-	$(PYTHON) doc/datasheet.py --spec build/signoff/censettle/spec --out doc
+	$(PYTHON) doc/datasheet.py --run $(RUN) --commit "$(COMMIT)" --command "$(COMMAND)" --out doc \
+	  $(if $(SINE),--sine $(SINE) --sine-commit "$(SINE_COMMIT)") \
+	  $(if $(MISMATCH),--mismatch $(MISMATCH) --mismatch-commit "$(MISMATCH_COMMIT)")
 
 # step and inl once more at reltol 1e-6
 tolerance: stimulus
