@@ -135,12 +135,13 @@ The model bench and the solver explain why. At tt the model's hold loop (Cc
 has its crossover near 66 MHz and its output poles at 111 MHz, so at this Cc the
 small-signal step is monotonic at every Rz and settles in 41.6 ns. The solver puts
 the two-pole optimum at 414 ohm and 5.76 pF (10.0 ns) and the decompressed sizing
-at 478 ohm and 5.05 pF (7.7 ns), both small signal (``model`` at tt, run
-``/tmp/me_model``). Cc stays at 8 pF because the first stage's noise in hold
+at 478 ohm and 5.05 pF (7.7 ns), both small signal (``signoff sim signoff/censettle.toml model --corner tt``
+at 1552071). Cc stays at 8 pF because the first stage's noise in hold
 scales as kT/(beta Cc), and the noise row has 17 uV left at the worst corner.
 
 Three sizings nearer the solver's were stepped on transistors at tt (amplifier
-extracted, Rz and Cc scaled in a copy of the netlist, runs in ``/tmp/me_dc``):
+extracted, Rz and Cc scaled in copies of the netlist of 1552071, step runs whose
+command was not recorded):
 
 #. Cc 7.2 pF with Rz 641, 705 and 770 ohm: the rising slew ends in an overshoot of
    +20.8, +15.7 and +11.6 mV, settling in 42.5, 41.0 and 30.9 ns.
@@ -153,8 +154,8 @@ With less Cc the first stage slews faster than M7 can charge the load
 n1 recovers. The decompressed response needs both a smaller Cc and more output
 current, which the noise and power rows do not leave room for.
 
-The two-pole comparison (``make twopole``, tt, schematic, run
-``/tmp/twosine_twopole2``, before the slow-corner amplifier and the S1 change) put
+The two-pole comparison (``make twopole`` at 4256e45, tt, schematic, before the
+slow-corner amplifier and the S1 change) put
 the zero on the output pole for Cc from 4 to 10 pF. The fastest, 5 pF, settled in
 32.90 ns with +153.5 mV after the slew; the product at code 8 settled in 33.36 ns
 and the solver's sizing (485 ohm, 4.71 pF) in 31.53 ns with +164.9 mV. On
@@ -164,7 +165,8 @@ transistors the product is therefore no faster than the best two-pole sizing
 The fourth attempt followed the practical procedure of the thesis's "Discussion"
 section on the transistor step at tt, with Cc held at 8 pF and the output
 stage's current as a further knob (amplifier extracted, devices scaled in copies
-of the netlist, about 30 runs in ``/tmp/dc4_*``). On the amplifier of that time
+of the netlist of 8af1219, about 30 step runs at tt whose command was not
+recorded). On the amplifier of that time
 the rising step at code 8 rang to +4.32 and -5.94 mV after the slew and settled in
 27.84 ns. Three things moved it to the bounds:
 
@@ -179,12 +181,12 @@ the rising step at code 8 rang to +4.32 and -5.94 mV after the slew and settled 
   of +0.81 and +0.86 mV at 0.785 and 0.78 of Rz, outside the band. Six plates
   hold it at +0.73 mV in the same copies and +0.76 mV in the signoff run below.
 
-In the full ``signoff run`` of a406ad7 (run ``/tmp/me_full1``, core extracted) the
+In ``signoff run signoff/censettle.toml`` at a406ad7 (core extracted) the
 rising step at code 8 and tt had its first two extrema after the slew at +0.77 and
 -0.41 mV, and settled in 19.01 ns, the falling step in 27.25 ns (27.84 and 31.79 ns
 before). The crossings then showed the DC gain short at ff, 1.7 V and 125 C (see
-below), and M6 was widened from 384 to 422.4 um. In the full run of 6e04027 (run
-``/tmp/me_full2``) the extrema are +0.91 and -0.74 mV, nearer the thesis's shape,
+below), and M6 was widened from 384 to 422.4 um. In ``signoff run
+signoff/censettle.toml`` at 6e04027 the extrema are +0.91 and -0.74 mV, nearer the thesis's shape,
 and the steps settle in 20.58 and 27.39 ns. The trim freezes code 8 at tt, 5 at the
 slow corners and 12 at the fast ones. The power at tt rose from 2.595 to 2.693 mW,
 7 uW inside the limit.
@@ -235,15 +237,17 @@ Held output kept a slow tail from vbp and vcm (fixed)
 -----------------------------------------------------
 
 With the amplifier extracted, the step at tt never entered the 0.8 mV band: after
-the ringing the output stayed 1.0 to 1.2 mV off for the whole hold (``step`` on
-the extraction, run ``/tmp/me_x2``). A run at ff_hot with X, vbp and vcm saved
-(``/tmp/me_d5b``, schematic) showed where it went: every step kicks vbp through
+the ringing the output stayed 1.0 to 1.2 mV off for the whole hold
+(``signoff sim signoff/censettle.toml step --corner tt`` at 15a1fbd, amplifier extracted). A copy of
+the step deck with X, vbp and vcm saved, run at ff_hot on the schematic of the same
+commit (command not recorded), showed where it went: every step kicks vbp through
 M7's Cgd and vcm through the input pair's Cgs, and the 2 kohm filter on vbp (35 ns)
 and the 20.5 pF on vcm with its 1 kohm source (20 ns) were still recovering when
 the hold ended. The stretched reference hold let both relax, so an unchanged
 level read 1.5 mV apart in a normal and a stretched hold. Two changes were run at
 tt on the extraction: vcm on 5.1 pF (tail 0.7 mV), and vcm on 5.1 pF with vbp on
-the diode alone (tail 0.3 mV, ``/tmp/var/run_V3``). The second was kept; it costs
+the diode alone (tail 0.3 mV, ``signoff sim signoff/censettle.toml step --corner tt`` on the
+variant that 5a08e86 committed). The second was kept; it costs
 14 uV of noise at 125 C (129.1 uV in all).
 
 INL at the slow corners (fixed)
@@ -293,9 +297,9 @@ Slow settling and load headroom at the slow corners
 
 At ss_hot the production trim froze code 4, which left the 0.1% band 1.07 ns before
 the end of the hold, and the endpoint INL read 0.655 mV. We ran the step at that
-code with the internal nodes and the drain currents of M1 to M7 saved (run
-``/tmp/amp2_s1_sshot_c4``, amplifier, trim resistor and Cc extracted, the other
-cells schematic). The rising full-scale step went through four phases:
+code with the internal nodes and the drain currents of M1 to M7 saved (a copy of
+the step deck of 9f27348 at code 4 and ss_hot, command not recorded, amplifier,
+trim resistor and Cc extracted, the other cells schematic). The rising full-scale step went through four phases:
 
 - The flip pulls X down to 0.2 V, so M2 takes the whole tail current, and the tail
   node drops by 0.2 V and pulls ``vcm`` down by 21 mV.
@@ -309,13 +313,16 @@ cells schematic). The rising full-scale step went through four phases:
   recovers through its 1 kohm source with about 9 ns, because the pair's gate adds
   about 5 pF to the 5.1 pF of MIM. The held output moves with the ``vcm`` error.
 
-At ss_cold and code 4 (run ``/tmp/amp2_s0_sscold_c4``) the slew is the same, with M6
+At ss_cold and code 4 (the same deck at ss_cold) the slew is the same, with M6
 down to 70 uA, and an overdamped approach from -17 mV at 23 ns enters the band at
 39.7 ns. Slew current alone buys little here. M5 and M7 must grow together, and the
 power margin at tt pays for about 5% of both, about 1 ns of slew. The ``vcm`` tail
 was the larger term.
 
-The attempts, each at ss_hot:
+The attempts, each at ss_hot. Variant A is dc73a9b and variant B is 2b25455, and
+each run is one ``signoff sim signoff/censettle.toml BENCH --corner CORNER`` of the
+bench named, or a copy of the step deck at the code named where the command was
+not recorded:
 
 .. list-table::
    :header-rows: 1
@@ -324,25 +331,26 @@ The attempts, each at ss_hot:
      - Run
      - Result
    * - ``vcm`` on two plates (2.55 pF), amplifier unchanged, code 4
-     - ``/tmp/amp2_e1_vcm2``
+     - step deck at code 4 on a copy of 9f27348
      - band left at 30.2 ns (14.8 ns margin), 0.483 mV off at the end of the hold
    * - ``vcm`` with no plate, amplifier unchanged, code 4
-     - ``/tmp/amp2_e1_vcm0``, ``/tmp/amp2_n_vcm0_ffhot``
+     - step deck at code 4 and ``noise`` at ff_hot and 125 C, on a copy of 9f27348
      - 0.369 mV off at the end, but the output noise reads 151.3 uV at ff_hot
    * - M5 at 4.2 and M7 at 8.4 times the ``vbp`` diode, the diode at 0.83 uA/um,
        ``vcm`` on two plates
-     - ``/tmp/amp2_inlA_sshot``, ``/tmp/amp2_sA_sshot_c4``
+     - ``inl`` and the step deck at code 4, dc73a9b (A)
      - INL 0.443 mV at code 3. At code 4 the band is left at 35.4 ns and the end
        error is 0.241 mV
    * - As above, ``vcm`` on one plate (1.3 pF)
-     - ``/tmp/amp2_inlB_sshot``
+     - ``inl``, 2b25455 (B)
      - INL 0.344 mV at code 3
 
 The last variant is kept. The lower density of the ``vbp`` diode also brings M7's
 VDSsat down, which mends ``load_headroom`` at ss_hot. Its rows, each from one
-``signoff sim`` run of the bench at the corner (amplifier, trim resistor and Cc
-extracted, the other cells schematic), or from ``signoff run`` of the amplifier's
-own configuration:
+``signoff sim signoff/censettle.toml BENCH --corner CORNER`` (amplifier, trim
+resistor and Cc extracted, the other cells schematic), or from ``signoff run
+signoff/ota.toml``, at the commit given. The ``op`` bench does not see the ``vcm``
+plates, so variant A's run stands for B:
 
 .. list-table::
    :header-rows: 1
@@ -354,71 +362,71 @@ own configuration:
    * - ``inl`` at ss_hot, code 3
      - 0.344 mV
      - at most 0.4 mV
-     - ``/tmp/amp2_inlB_sshot``
+     - ``inl --corner ss_hot``, 2b25455
    * - ``inl`` at ss_cold, code 3
      - 0.197 mV
      - at most 0.4 mV
-     - ``/tmp/amp2_inlB_sscold``
+     - ``inl --corner ss_cold``, 2b25455
    * - ``inl`` at tt (code 7), ff_cold and ff_hot (code 11)
      - 0.167, 0.069 and 0.203 mV
      - at most 0.4 mV
-     - ``/tmp/amp2_inlB_tt``, ``/tmp/amp2_inlB_ffcold``, ``/tmp/amp2_inlB_ffhot``
+     - ``inl --corner tt``, ``ff_cold`` and ``ff_hot``, 2b25455
    * - ``settling`` at tt, ss_hot, ss_cold, ff_cold, ff_hot
      - 17.96, 14.80, 6.26, 18.85, 18.44 ns
      - at least 0
-     - ``/tmp/amp2_trimB_*``
+     - ``trim`` at each corner, 2b25455
    * - ``phase_margin`` (hold), lowest at ff_cold
      - 75.1 deg
      - at least 40 deg
-     - ``/tmp/amp2_trimB_ffcold``
+     - ``trim --corner ff_cold``, 2b25455
    * - ``track_stability``, lowest at ff_cold
      - 50.2 deg
      - at least 40 deg
-     - ``/tmp/amp2_trimB_ffcold``
+     - ``trim --corner ff_cold``, 2b25455
    * - ``trim_vs_mid`` at tt, ff_cold and ff_hot
      - 1.55, 2.20 and 12.69 ns
      - at least 0
-     - ``/tmp/amp2_trimB_*``
+     - ``trim`` at each corner, 2b25455
    * - ``load_headroom`` at ss_hot
      - 0.2042 V
      - at least 0.2 V
-     - ``/tmp/amp2_opA``
+     - ``op`` at each corner, dc73a9b
    * - ``tail_headroom`` at ss_cold
      - 0.2065 V
      - at least 0.2 V
-     - ``/tmp/amp2_opA``
+     - ``op`` at each corner, dc73a9b
    * - ``m1_headroom``, lowest at ff_hot
      - 0.2074 V
      - at least 0.1 V
-     - ``/tmp/amp2_opA``
+     - ``op`` at each corner, dc73a9b
    * - ``dc_gain``, lowest at ff_hot
      - 2450
      - at least 2000
-     - ``/tmp/amp2_opA``
+     - ``op`` at each corner, dc73a9b
    * - ``hold``, highest at ff_hot (code 8)
      - 4.74 mV
      - at most 10 mV
-     - ``/tmp/amp2_stepB_*``, ``/tmp/amp2_stepA_tt``
+     - ``step`` at each corner, 2b25455, and ``step --corner tt``, dc73a9b
    * - ``power`` at tt
      - 2.572 mW
      - at most 2.7 mW
-     - ``/tmp/amp2_stepA_tt``
+     - ``step --corner tt``, dc73a9b
    * - ``noise`` at 125 C, highest at ff
      - 146.6 uV
      - at most 150 uV
-     - ``/tmp/amp2_nB_*``
+     - ``noise`` at each corner with ``--at temp=125``, 2b25455
    * - ``startup`` at ss_cold, ss_hot, ff_hot
      - 100, 100, 0 ns
      - at least 0
-     - ``/tmp/amp2_startB_*``
+     - ``startup`` at each corner, 2b25455
    * - ``offset_sigma`` at tt, 20 mismatch samples
      - 0.0096 mV
      - at most 3 mV
-     - ``/tmp/amp2_offB_tt``
+     - ``offset --corner tt --samples 20``, 2b25455
    * - ``ota`` configuration (DRC, LVS, ``dc_gain``)
      - SIGNOFF PASS, 2551
      - at least 2000
-     - ``/tmp/amp2_ota_signoff``
+     - ``signoff run signoff/ota.toml``, 2b25455
 
 The production trim now freezes code 3 at the slow corners, code 7 at tt and code 11
 at the fast corners. At ff_hot the output is within 0.1 mV at the first read but not
@@ -427,7 +435,8 @@ slow corners.
 
 What is left at ss_hot is ``vbp``. M7's Cgd kicks it up by about 4 mV during the slew,
 and it recovers with about 14 ns, so at code 3 the output is still 0.40 mV high at the
-end of the hold (run ``/tmp/amp2_sB_sshot_c3``). Less MIM on ``vbp`` shortens the
+end of the hold (the step deck at code 3 and ss_hot on 2b25455, command not
+recorded). Less MIM on ``vbp`` shortens the
 recovery but raises the kick and the bias noise, and more diode current would need
 power that is no longer there.
 
@@ -438,8 +447,8 @@ The held sine (``sine``, 64 held samples of a 31-cycle sine, 0.9 +- 0.4 V, at th
 code frozen by the production trim) gave 53.0 dB at tt and 55.7 dB at ss_hot on
 the schematic, while the model gave 70.9 and 66.7 dB for the same record. HD2 was
 the largest spur. We ran the sampler alone with its clock generator, held in track
-and driven by the sine through 100 ohm as in the bench fixture (run
-``/tmp/sfdr_mech``, schematic). The spur was already there:
+and driven by the sine through 100 ohm as in the bench fixture (a deck of its own
+on the cells of 36d93ec, schematic, command not recorded). The spur was already there:
 
 .. list-table::
    :header-rows: 1
@@ -470,12 +479,13 @@ The model now reads the capacitance at vin and at b against level from the
 switch sweep (an AC probe at 1 MHz on a copy of the sampler with both pins held at
 the level) and tracks with two nodes, vin behind the source and b behind S1. The
 estimated wires on both nets are added. With the old sampler the model gave
-53.11 dB at tt (run ``/tmp/sfdr_model_tt``) and 56.0 dB at ss_hot (run
-``/tmp/sfdr_model_sshot``), within 0.3 dB of the transistors.
+53.11 dB at tt and 56.0 dB at ss_hot (``signoff sim signoff/censettle.toml model``
+at each corner, 36d93ec), within 0.3 dB of the transistors.
 
 The track delay is roughly Rs C(v) + R(v) Cs, so the capacitance and the
 resistance of S1 trade against each other. We swept the widths of S1 with the
-model's track alone (switch sweep, runs ``/tmp/sfdr_scan``, 64-sample record):
+model's track alone (switch sweeps on copies of the sampler of 36d93ec, 64-sample
+record, command not recorded):
 
 .. list-table::
    :header-rows: 1
@@ -519,7 +529,8 @@ matters: halving it, or making its n device four times wider, moved the figure b
 We tried S1 at 2400 um of ``nfet_01v8_lvt`` in 240 fingers and 600 um of
 ``pfet_01v8`` in 16. Its change over the swing is 13.6 ohm at ss_hot (the budget
 is 15 ohm), and its peak at ss, -40 C and 1.7 V fell from 193 to 180 ohm. With
-it, ``sine`` (run ``/tmp/sfdr_sine1``, schematic) gave:
+it, the ``sine`` bench of ``benches/crossings.toml`` at e064906 (tt and ss_hot,
+schematic) gave:
 
 .. list-table::
    :header-rows: 1
@@ -540,22 +551,25 @@ it, ``sine`` (run ``/tmp/sfdr_sine1``, schematic) gave:
      - 62.04 dB
      - 41.88 ns (44.79 before)
 
-The model bench gave 64.79 dB at ss_hot (run ``/tmp/sfdr_model2_sshot``), so the
+The model bench gave 64.79 dB at ss_hot (``signoff sim signoff/censettle.toml model --corner
+ss_hot`` at e064906), so the
 ``sfdr`` row was met and the stretch row was not. The cost is in hold. The loop
 load rose from 4.72 to 5.40 pF at ss_hot (0.9 V, code 2), and the six times larger
 gate on phi1 delays its fall and with it the start of hold, so the hold window
 is 2.3 ns shorter at tt and 2.9 ns shorter at ss_hot.
 
-The trim at tt (run ``/tmp/sfdr_trim_tt``) picked code 9 and left 8.43 ns of
-settling margin, with 80.6 degrees in hold and 56.8 degrees in track. Noise at
-125 C was 131.9 uV at tt and 138.7 uV at ff_hot (runs ``/tmp/sfdr_noise_tt`` and
-``/tmp/sfdr_noise_ffhot``), within the 150 uV row. The same trim with the old sampler (run
-``/tmp/sfdr_trim_tt_before``) picked code 8 and left 17.02 ns, with 82.5 and 59.0
-degrees. The wider S1 therefore costs 8.6 ns of settling margin at tt, from the
-heavier bottom plate and the later start of hold. At ss_hot the trim (run ``/tmp/sfdr_trim_sshot``) found no code that settles
+The trim at tt (``signoff sim signoff/censettle.toml trim --corner tt`` at e064906) picked
+code 9 and left 8.43 ns of settling margin, with 80.6 degrees in hold and 56.8
+degrees in track. Noise at 125 C was 131.9 uV at tt and 138.7 uV at ff_hot
+(``signoff sim signoff/censettle.toml noise --at temp=125`` at each corner,
+e064906),
+within the 150 uV row. The same trim with the old sampler (at 36d93ec) picked code
+8 and left 17.02 ns, with 82.5 and 59.0 degrees. The wider S1 therefore costs 8.6 ns of settling margin at tt, from the
+heavier bottom plate and the later start of hold. At ss_hot the trim (``trim
+--corner ss_hot`` at e064906) found no code that settles
 inside the hold (codes 4 to 8), against 1.07 ns of margin before. S1 was
 therefore returned to 400 / 1600 um, and with the new model the ``sfdr`` row fails at
-56.0 dB (run ``/tmp/sfdr_model_sshot``). The fix stays open until the hold window is won back (a stronger phi1
+56.0 dB (``model --corner ss_hot`` at 36d93ec). The fix stays open until the hold window is won back (a stronger phi1
 driver in the clock generator, or less of S1 on b) or the trade is made at a
 narrower n device, such as 1200 to 2000 um.
 
@@ -564,13 +578,14 @@ Note that ss_cold is still poor in the model's track alone (45.7 dB before and
 
 With the slow-corner amplifier the hold has more margin at ss_hot, so we tried the
 middle of the scan, S1 of 1600 um n and 600 um p, on the extracted amplifier. The
-model bench gave 63.44 dB at ss_hot (run ``/tmp/me_s1v_model``). The trim left
-14.32, 7.79 and 8.15 ns of settling margin at tt, ss_hot and ss_cold (runs
-``/tmp/me_s1v_trim_*``, codes 7, 3 and 3), the INL read 0.323 mV at ss_hot and
-0.187 mV at ss_cold (``/tmp/me_s1v_inl_*``), the noise at ff_hot and 125 C 146.2 uV
-and the power at tt 2.595 mW (``/tmp/me_s1v_noise``, ``/tmp/me_s1v_step``). This
-sizing is kept. The planted fault, its p device at 150 um, gives 53.0 dB
-(``/tmp/me_s1v_fault``).
+model bench gave 63.44 dB at ss_hot. The trim left 14.32, 7.79 and 8.15 ns of
+settling margin at tt, ss_hot and ss_cold (codes 7, 3 and 3), the INL read
+0.323 mV at ss_hot and 0.187 mV at ss_cold, the noise at ff_hot and 125 C 146.2 uV
+and the power at tt 2.595 mW. Each figure is one ``signoff sim
+signoff/censettle.toml`` run of ``model``, ``trim``, ``inl``, ``noise`` (with
+``--at temp=125``) or ``step`` at the corners named, at 7ff2f8d. This sizing is
+kept. The planted fault, its p device at 150 um, gives 53.0 dB (``model --corner
+ss_hot`` on a copy of 7ff2f8d with the fault's patch applied).
 
 
 Model agreement lost with the wider S1, then at the decompressed sizing (open)
@@ -583,7 +598,8 @@ at tt (full ``signoff run`` before the change). With 1600/600 um it was 19.8%
 model moved by less than 1 ns.
 
 The cause was read from the model bench's own steps at tt rerun with phi1, phi2,
-b, X, n1 and vcm saved (``/tmp/ma``). S4 opens when phi1e falls, and S3 closes
+b, X, n1 and vcm saved (copies of its step decks on the cells of 7ff2f8d, command
+not recorded). S4 opens when phi1e falls, and S3 closes
 about 3 ns later. In that gap S1 turns off, and the wider device's channel charge
 pulls the bottom plate down by 200 to 350 mV and X, through Cs, by 130 to 240 mV.
 With the loop open, the amplifier answers that move of X. At 0.5 V, n1 fell by
@@ -597,17 +613,17 @@ levels) gives the gap, X's move across it and the bottom plate's move at phi2
 rising. The model integrates its amplifier open loop over the gap with that move
 of X on the first stage, then shares charge with the kicked bottom plate. At tt
 the settling error fell to 14.4% (rising step 31.86 ns against 27.84 ns, falling
-step 30.77 ns against 31.75 ns, ``signoff sim ... model --corner tt``, run
-``/tmp/me_kick_tt``, amplifier extracted). The rising step's tail is still slower
+step 30.77 ns against 31.75 ns, ``signoff sim signoff/censettle.toml model --corner tt`` at
+7134f31, amplifier extracted). The rising step's tail is still slower
 in the model, where ``vcm`` falls from 0.77 to 0.19 mV between 28 and 35 ns after
 the hold starts, against 0.49 to 0.07 mV on the transistors.
 
 The decompressed sizing (M7 at 907 uA, tail at 407 uA, the 4.48 um trim unit, see
-"Decompressed response not at the bounds") moved the row again. In the full
-``signoff run`` of a406ad7 (run ``/tmp/me_full1``, core extracted) the falling
+"Decompressed response not at the bounds") moved the row again. In ``signoff run
+signoff/censettle.toml`` at a406ad7 (core extracted) the falling
 step agrees (27.08 ns against 27.16 ns) and the rising step does not (23.35 ns
 against 19.01 ns), 22.9% against the 15% of the specification. With M6 at
-422.4 um (run ``/tmp/me_full2`` of 6e04027) it is 16.8%: 24.04 against 20.59 ns
+422.4 um (``signoff run signoff/censettle.toml`` at 6e04027) it is 16.8%: 24.04 against 20.59 ns
 rising, 27.10 against 27.31 ns falling, and the model leaves the band at 24 ns by
 0.015 mV. The analysis below was made on a406ad7. The transistors'
 rising step at code 8 now sits on the decompressed optimum. Its first extremum
@@ -623,20 +639,21 @@ all at tt on the same netlist:
 #. The mirror pole. The mirror's degenerated diode (0.86 mS) with about 2.2 pF on
    its node puts a pole near 61 MHz, inside the loop's band, and the model has
    none. Half of the first stage's current was delayed through that pole in the
-   hold and the open loop (an ad-hoc copy of the model, ``/tmp/mb/mirror.py``).
+   hold and the open loop (an ad-hoc copy of the model of a406ad7, not committed).
    The rising step then overshot by 31 mV and settled in 35.8 ns, 88% from the
    transistors. The likely reason, not checked on the transistors, is that in
    slew the mirror's side cuts off, while a linear lag holds on to the slewing
    current for its whole time constant.
 #. The bias line. vbp rises by 3.2 mV during the rising step on the transistors
-   and recovers in about 10 ns (a rerun of the model bench's step with vbp saved,
-   ``/tmp/mb/up``), which lowers the currents of M5 and M7 together. With a
+   and recovers in about 10 ns (a rerun of the model bench's step at tt with vbp
+   saved, on a406ad7, command not recorded), which lowers the currents of M5 and M7 together. With a
    coupling of 4 mV per volt of output and 10 ns read off that run, the model
    matched both steps within 1.2%. Taken from a block run as the model requires
    (v(vbp) over the amplifier's output at 10 MHz in the hold deck, 8.8 mV/V and
-   15.7 ns at tt), it gave 36.68 ns against 19.01 ns at tt (run ``/tmp/me_bias1``)
-   and was taken out again. Its vbp peaked at 2.7 mV against the transistors'
-   3.2 mV (ad-hoc copy, ``/tmp/mb/vbp.py``), so the line itself is close, but the
+   15.7 ns at tt), it gave 36.68 ns against 19.01 ns at tt (``signoff sim signoff/censettle.toml
+   model --corner tt`` at 54bdbe1) and was taken out again. Its vbp peaked at
+   2.7 mV against the transistors' 3.2 mV (an ad-hoc copy of the model, not
+   committed), so the line itself is close, but the
    model's output answers vbp through gm5 and gm7 far more strongly than the
    transistors' does. Why was not analysed.
 
@@ -648,7 +665,7 @@ stage, which the third attempt points to.
 DC gain at ff, 1.7 V and 125 C after the decompressed sizing (fixed)
 --------------------------------------------------------------------
 
-The crossings rerun on the decompressed sizing (run ``/tmp/me_cross7``, schematic)
+The crossings rerun on the decompressed sizing (``make crossings`` at a406ad7, schematic)
 gave a DC gain in hold of 1926 at ff, 1.7 V, 125 C and low passives, against 2122
 on the earlier amplifier and the 2000 of the ``dc_gain`` row, which the sign-off
 corners meet (2313 at ff_hot, 1.9 V). M6 now carries 907 uA, and M1 keeps only
@@ -657,8 +674,9 @@ and 461 um 2080 in copies of the op deck, but the same copies of the extracted
 step at tt moved the rising step's extrema from +0.77 and -0.41 mV to +0.83 and
 -0.77 mV and to +1.09 and -1.07 mV. M6 is now 422.4 um (26.4 um fingers, so that
 the drawn contacts stay on the grid; 422 um failed licon.2 in both DRC decks). The
-op bench at the crossing gives 2009 (run ``/tmp/me_crossop8``), 2150 at ff with
-high passives and 125 C, and the decompressed step at tt keeps +0.91 and -0.74 mV.
+op bench at the crossing gives 2009, and 2150 at ff with high passives and 125 C
+(the ``op`` bench of ``benches/crossings.toml`` at ff_hot_1v7 and ff_highrc_hot,
+6e04027), and the decompressed step at tt keeps +0.91 and -0.74 mV.
 The margin at the crossing is 9 V/V.
 
 Kick run too short at ss and 125 C (fixed)
@@ -666,7 +684,8 @@ Kick run too short at ss and 125 C (fixed)
 
 The first kick deck ran 8 ns past its clock edge. At ss, 1.7 V and 125 C phi2 rises
 later than that, so the model bench stopped with "1 phi1e falls, 0 phi2 rises" at
-ss_hot (run ``/tmp/me_kick_c``) while the other corners ran. The reader refused the
+ss_hot (``signoff sim signoff/censettle.toml model`` at every corner at 7134f31) while the
+other corners ran. The reader refused the
 run as it should. The deck now runs to 16 ns, which holds both edges at every corner
 (the gap is 4.14 ns at ss_hot against 2.46 ns at ff_cold).
 

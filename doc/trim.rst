@@ -25,19 +25,23 @@ Code 8 of the law follows the unit length almost linearly:
 
     R(8) = 145 ohm + 87.8 ohm/um x l
 
-from runs at l=4.90 um (575.5 ohm, ``/tmp/trim_c1``) and l=4.74 um (561.4 ohm,
-``/tmp/trim_final``), both at tt on the schematic with the terminals at 0.87 V.
+from runs at l=4.90 um (575.5 ohm) and l=4.74 um (561.4 ohm), both at tt on the
+schematic with the terminals at 0.87 V. These runs and the mismatch and temperature
+runs below were made while abce2f5 was prepared, before its testbenches moved the
+terminals to 0.75 V, and their commit was not recorded.
 The 145 ohm covers the contact heads and the switches. A change of the optimum
 is followed by the one length, and the ratios stay as they are.
 
 With the amplifier of the headroom window, drawn and extracted, the production
 trim at tt picked code 11 of the 4.74 um law (29.2 ns against 44.0 ns at code 8,
-``/tmp/me_t1``). The unit was lengthened to 5.78 um, so that code 8 now gives
+``signoff sim signoff/censettle.toml trim --corner tt`` on the extracted amplifier
+before 0607e0a, commit not recorded). The unit was lengthened to 5.78 um, so that code 8 now gives
 the resistance of that code 11: 641 ohm at tt on the extraction (``signoff run
 signoff/rtrim.toml``, 531 ohm at ff_cold and 786 ohm at ss_hot). The decompressed
 sizing then asked for 0.775 of that resistance at tt, and the unit is now 4.48 um:
 527 ohm at code 8 at tt on the extraction, 436 ohm at ff_cold and 649 ohm at
-ss_hot (``signoff run signoff/rtrim.toml``, run ``/tmp/me_cell_rtrim``). The
+ss_hot (``signoff run signoff/rtrim.toml`` at a406ad7, and the cell and its
+configuration are unchanged since). The
 production trim freezes code 8 at tt, so code 8 sits on the typical optimum and
 the range spans 0.724 to 1.50 of it. The table below is of the 4.74 um law; every
 resistance scales by about 0.96 and the steps stay as they are.
@@ -46,8 +50,8 @@ Law at tt
 ---------
 
 From ``signoff sim signoff/rtrim.toml rtrim_codes --corner tt,ss_hot,ff_cold --schematic``
-in ``/tmp/me_rtrim`` (schematic, 10 mV across at 0.75 V, the n1 level of the present
-amplifier in hold, 1.8 V, 27 C):
+at abce2f5 (schematic, 10 mV across at 0.75 V, the n1 level of the amplifier in hold
+at the time, 1.8 V, 27 C):
 
 ====  ==========  =============
 Code  R (ohm)     Step (%)
@@ -71,9 +75,10 @@ Code  R (ohm)     Step (%)
 ====  ==========  =============
 
 The steps run from 3.6 to 7.1%. At ss_hot and ff_cold every step stays within
-0.01 points of these, while code 8 reads 674.2 and 453.8 ohm (same run folder).
+0.01 points of these, while code 8 reads 674.2 and 453.8 ohm (same run).
 With the terminals at 0.87 V, the n1 level of the earlier amplifier, code 8 read
-561.4 ohm at tt (``/tmp/trim_final``): the switches conduct better at the lower level.
+561.4 ohm at tt (the run above whose commit was not recorded): the switches conduct
+better at the lower level.
 
 Equal ratios centred on code 8 would need 5.8% a step, because code 15 must
 reach 1.48 of code 8 in seven steps. A law whose bits switch only parallel
@@ -101,7 +106,9 @@ ss_hot   3.49            7.22            0.47%
 ff_cold  3.51            7.21            0.56%
 =======  ==============  ==============  ============
 
-From ``/tmp/trim_final``, schematic. The law stays monotonic with every seed,
+From ``signoff sim signoff/rtrim.toml rtrim_mismatch --corner tt,ss_hot,ff_cold
+--schematic`` in the same state as the 0.87 V runs above, commit not recorded. The law stays
+monotonic with every seed,
 and at every corner the smallest step is that from code 0 to code 1.
 
 Temperature
@@ -109,8 +116,9 @@ Temperature
 
 The amplifier's gm6 falls about 20% from 27 to 125 C and rises about 23% from
 27 to -40 C, so an Rz that tracks 1/gm6 would rise 25% hot and fall 19% cold.
-Code 8 moves much less (``signoff sim ... rtrim_r --at temp=-40,27,125`` in
-``/tmp/trim_t1``, schematic):
+Code 8 moves much less (``signoff sim signoff/rtrim.toml rtrim_r --corner
+tt,ss_hot,ff_cold --schematic --at temp=-40,27,125`` with the terminals at 0.87 V,
+commit not recorded):
 
 =======  ==========  ==========  ===========  ==================
 Corner   -40 C       27 C        125 C        R(125) / R(-40)
@@ -126,7 +134,8 @@ the units' own coefficient.
 
 We looked at a fixed series part of another material with a larger
 coefficient. Each element was simulated alone at the n1 level over the same
-temperatures (``/tmp/trim_tc``, schematic, tt, 1.8 V):
+temperatures (decks of their own, schematic, tt, 1.8 V, command and commit not
+recorded):
 
 =============================================  =========  =========  ==========================
 Element                                        -40 C      125 C      Share of R(8) for half way
@@ -161,7 +170,7 @@ Supply
 
 The switches are near threshold at the n1 level. At tt, code 8 reads 592.3,
 561.4 and 550.1 ohm at 1.7, 1.8 and 1.9 V, and at ss_hot's models and 27 C it
-reads 700.6 and 640.7 ohm at 1.7 and 1.8 V (``/tmp/trim_tc``, schematic). The
+reads 700.6 and 640.7 ohm at 1.7 and 1.8 V (the same element runs, schematic). The
 ratios hold, but a code frozen at 1.8 V sees Rz move with supply by up to 9%.
 Wider switches would reduce this at the cost of capacitance on the compensation
 path.
