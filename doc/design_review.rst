@@ -84,7 +84,7 @@ Findings
      - Costs margin
      - reltol 1e-5, vntol 1e-8, gear, and a 100 ps maximum step in ``step``,
        ``trim`` and ``inl``, chosen by ``make convergence`` (20, 50 and 100 ps).
-     - ``make tolerance`` and ``make convergence`` (README, "Recorded runs").
+     - ``make tolerance`` and ``make convergence`` (``doc/runs.rst``).
    * - Minor
      - The converter's capacitor keeps the previous sample, so slewing happens in
        both directions.

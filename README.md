@@ -22,7 +22,7 @@ In track, S1 connects the bottom plate B to the input and S4 closes the amplifie
 
 ## Results
 
-All figures below come from one `signoff run signoff/censettle.toml` of 0d8234a on 8 cores, the design that later commits carry unchanged. They change documents, tests and the pending list, and 796dd16 moves the memory figure's falling pair onto a fall after a normal period, so the memory row comes from the clean-clone CI run of 06a7066, whose every other figure equals the run of 0d8234a. The clean-clone `.ci/run` named under "Recorded runs" repeats the run. The amplifier, the nulling resistor and Cc are simulated from their extraction (Magic, capacitance only, the amplifier's fingers merged by `layout/merge.py`), while the sampler, the clock generator and the bias are schematics with estimated wire loads; signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot.
+The figures below come from `.ci/run` in a clean clone of 06a7066, whose `signoff run signoff/censettle.toml` ended SIGNOFF PASS. The amplifier, the nulling resistor and Cc are simulated from their extraction, and the sampler, the clock generator and the bias are schematics with estimated wire loads. signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot. The datasheet's results table (`doc/results.rst`, made by `make datasheet`) holds every figure of the run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -47,15 +47,11 @@ All figures below come from one `signoff run signoff/censettle.toml` of 0d8234a 
 | DC gain in hold (own row) | 2000 | 3102 | 2547 | 3330 | 3508 | 2406 | `op` |
 | M7 headroom at 1.3 V out (own row) | 0.2 V | 0.349 | 0.204 | 0.271 | 0.470 | 0.404 | `op` |
 | Start-up margin (own row) | 0 ns or more | 0 | 0 | 0 | 100 | 0 | `startup` |
-| Memory, not a row (run of 06a7066) | | +0.297 | +0.748 | +0.175 | +0.136 | +0.287 | `step`, code 8 |
+| Memory, not a row | | +0.297 | +0.748 | +0.175 | +0.136 | +0.287 | `step`, code 8 |
 
 Every row of the specification and every own row is met at every corner, and `signoff/pending` is empty. Both planted circuit faults are caught in the same run: `inputs_swapped` fails `dc_gain`, and `bootstrap_well_on_vdd` (the bootstrap's p devices drawn in the n-well at vdd) fails `sfdr`.
 
-- **Noise.** The estimate weights X's move by k = 1 + Cp/Cs, measured in the same deck (`doc/noise.rst`). The worst corner keeps 4.3 uV (2.9%) of margin. Before the weight the bench read 133.9 uV at tt, and with it 156.5 uV on the same design. The margin came from 20 kohm of source degeneration on the reference diode and the NMOS sinks (the bias terms fell from 55 to 24 uV at tt) and from Cs of 5.5 pF, which brings k from 1.42 to 1.30 at ff.
-- **SFDR.** S1's n gate is bootstrapped, so S1 changes by 0.19 to 0.46 ohm over 0.5 to 1.3 V at every corner, where the 1600 um switch on phi1 reached 204 ohm at ss_cold. The transistor check of `make sine` on 0d8234a (64 held samples of a 31-cycle sine near Nyquist, schematic) gives 78.8, 77.9 and 77.4 dB at tt, ss_hot and ss_cold, against 81.9, 79.9 and 80.8 dB in the model on the same records. Before, ss_cold gave 44.0 dB on transistors.
-- **Power.** 2.641 mW at tt keeps 59 uW (2.2%) inside the limit, with wire estimates on the clock generator's 43 inner nets and the clock lines (about 6 uW). The margin came from the sampler: S1 fell from 1600/600 um to 200/50 um, so phi1 and phi1b no longer switch 2.5 pC an edge, and the bootstrap recharges a 0.4 pF gate instead. Resizing the clock drivers to their new loads saved 8 uW more.
-- **Memory.** `memory_mv` is the held value after a full-scale move minus the same level after a small move, largest of the rising and falling case with its sign. Both pairs follow a normal period. At ss_hot a full-scale fall is remembered by about 0.75 mV, close to the 0.8 mV band, and its cause has not been isolated (`doc/failures.rst`, "Held value remembers a full-scale fall"). The INL sequence now has a lead sample at 0.45 V, so every level read follows the same 50 mV move.
-- **Step at code 8, tt.** The rising step settles in 24.79 ns and the falling step in 22.52 ns. Its first two extrema after the slew are +1.10 and -1.58 mV, outside the 0.8 mV bounds, so the response at the mid code is no longer exactly the decompressed one. The trim unit at 4.59, 4.70 and 4.92 um (Rz at code 8 up by 2.5, 5 and 10%) gave -0.32 and -2.61 mV (25.59 ns), +0.37 mV alone (26.21 ns) and +0.25 mV alone (27.46 ns), all slower, so the unit stays at 4.48 um (`doc/failures.rst`).
+The discussion of each result and the runs outside CI are in `doc/runs.rst`.
 
 ### Model against the transistors
 
@@ -74,13 +70,6 @@ The row is met at tt, but the model's loop is still built from estimated paramet
 ### Solver
 
 On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248 pF (0.79% and 0.68% from the published 18.2 kohm and 3.27 pF), which settle into the 1% band in 91.14 ns against 110.3 ns for the two-pole values, 1.211 times faster in the solver's own step response and in an ngspice transient of the macromodel alike (`solver`). On the design's own hold loop at tt and 0.1% (the `model` bench's estimated parameters) it returns 424 ohm and 5.37 pF (7.2 ns small signal), with the two-pole optimum at 365 ohm and 6.18 pF (9.5 ns), against the design's 529 ohm and 7.97 pF (34 ns small signal). The design keeps 8 pF for the noise row, and on transistors the large-signal step, not the small-signal loop, decides the settling.
-
-## Recorded runs
-
-- Transistor SFDR check (`make sine` on 0d8234a, schematic): 78.84, 77.87 and 77.41 dB at tt, ss_hot and ss_cold (codes 5, 2 and 2 of the bench's own production search), against 81.91, 79.91 and 80.81 dB in the model on the same records. It took 26 minutes, one corner after another.
-- Clock generator timing (`signoff sim benches/crossings.toml clkgen_timing --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ff_hot_1v7,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot` on 4ea448f, schematic): gaps 1.02 to 1.86 ns, phi1e leading phi1 by 0.563 to 1.114 ns and phi2e leading phi2 by 0.733 to 1.349 ns, complementary skew 0.097 ns or less, hold window 45.19 to 47.42 ns.
-- Convergence, crossings and the two-pole comparison on transistors were last run on 6e04027, the design before the bootstrapped sampler, Cs of 5.5 pF and the degenerated bias (`doc/crossings.rst` and the datasheet keep those figures), and have not been rerun on this design.
-- CI: `.ci/run` in a clean clone of 06a7066 beside `../shared`, with an empty HOME and `CI=true`, was green in 1422 s on 8 cores. Its tests passed (378), censettle, ota, rtrim and ccomp each ended SIGNOFF PASS, and the censettle rows took 1085 s and its faults 219 s. An earlier clean-clone run of 6ffd63c was green in 1465 s with the same verdicts. In a clone with nothing beside it, the lock check reads N/A ("there is no ../shared/lock") and `signoff run signoff/ccomp.toml` passes; only those two were run there.
 
 ## Use
 
@@ -108,7 +97,7 @@ Other targets:
 | `make crossings` | Every block bench and `step`, `inl`, `op` and `noise` at the crossings of the ranges, schematic (`doc/crossings.rst`) |
 | `make plots` | The README's plot from the `make twopole` run; needs matplotlib |
 | `make sine` | The transistor SFDR check at tt, ss_hot and ss_cold (`benches/crossings.toml`) |
-| `make datasheet` | The datasheet's plots from the last `signoff run` of the whole circuit; needs matplotlib |
+| `make datasheet RUN=... COMMIT=...` | The datasheet's results table (`doc/results.rst`) and plots from one `signoff run` of the whole circuit, with `make sine` and `make mismatch` where given as `SINE=` and `MISMATCH=`; needs matplotlib |
 | `make test` | The Python tests alone |
 
 Python 3 with numpy and scipy runs the scripts, gdstk draws the layout, and pytest runs the tests. `.ci/run` installs them from PyPI. The machine also needs ngspice, Magic, netgen and KLayout, which `signoff` calls.
@@ -169,7 +158,7 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 - The code-8 step at tt rings to +1.10 and -1.58 mV after the slew, outside the 0.8 mV bounds, and no trim unit tried did better.
 - At ss_hot a full-scale fall leaves about 0.75 mV of memory in the next held value, and its cause has not been isolated.
 - Mismatch has been run on the offset and the trim law only, not on settling and INL.
-- The crossings, the convergence run, the two-pole comparison and the datasheet still describe 6e04027.
+- The crossings, the convergence run and the two-pole comparison still describe 6e04027.
 - The bootstrap's edges overshoot the supply by up to 0.13 V for a fraction of a nanosecond (`cells/sampler.sp`).
 
-The design failures met so far are in `doc/failures.rst`, and the review of the plan and of the circuits, with the test that covers each finding, is in `doc/design_review.rst`.
+The design failures met so far are in `doc/failures.rst`, the datasheet is `doc/datasheet.rst`, and the review of the plan and of the circuits, with the test that covers each finding, is in `doc/design_review.rst`.
