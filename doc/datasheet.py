@@ -232,9 +232,9 @@ def check_worst(run, config):
             continue
         if figure is None or not found:
             raise DatasheetError(f"row {row.name}: report.json and values.csv disagree on whether it ran")
-        worst = min(found) if row.low is not None else max(found)
-        if not math.isclose(worst, figure, rel_tol=1e-3, abs_tol=1e-12):
-            raise DatasheetError(f"row {row.name}: worst of values.csv {worst:g} against report.json {figure:g}")
+        worst = ([min(found)] if row.low is not None else []) + ([max(found)] if row.high is not None else [])
+        if not any(math.isclose(value, figure, rel_tol=1e-3, abs_tol=1e-12) for value in worst):
+            raise DatasheetError(f"row {row.name}: worst of values.csv {worst} against report.json {figure:g}")
 
 
 def read_figures(folder):

@@ -219,7 +219,7 @@ numbers. Each finding is kept with what was done and the run that covers it now.
        (``layout/merge.py``; one device a finger ran three times slower), the
        two-pole comparison left the sign-off run, and the command benches run
        their transients side by side.
-     - The CI wall time printed by ``.ci/run`` and recorded in the README.
+     - The CI wall time printed by ``.ci/run`` and recorded in ``doc/runs.rst``.
 
 Review of the corners, layout and model
 ---------------------------------------

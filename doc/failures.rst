@@ -197,8 +197,8 @@ Frozen trim code slower than mid code at ff_cold (fixed)
 The trim searches at 27 C and 1.8 V with the corner's process and passives and
 freezes the code it finds. With fast transistors and low passives it keeps code
 10. At -40 C and 1.9 V that code settles in 13.78 ns against 13.55 ns at code 8,
-so ``trim_vs_mid`` misses by 0.23 ns at ff_cold (full ``signoff run``,
-schematic). At 27 C the same process and passives settle in 13.40 ns at code
+so ``trim_vs_mid`` misses by 0.23 ns at ff_cold (``signoff run
+signoff/censettle.toml`` at aa9d98c, schematic). At 27 C the same process and passives settle in 13.40 ns at code
 10 and 19.63 ns at code 8; cold, code 8 speeds up to 13.55 ns and code 10 does
 not. The rule sees one temperature only. Not mended yet, and the cause is not
 analysed: a code that is never slower than code 8 over temperature needs the
