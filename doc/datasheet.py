@@ -662,7 +662,11 @@ def paired_panel(axis, corners, printed, pairs, title, unit):
         absent_panel(axis, title)
         return
     axis.set_xticks(range(len(corners)), corners, fontsize=7, rotation=30)
+    axis.set_xlim(-0.6, len(corners) - 0.4)
     axis.set_ylim(0, 1.5 * axis.get_ylim()[1])
+    for position, corner in enumerate(corners):
+        if not any(name in printed[corner] for name, _ in pairs):
+            axis.text(position, 0.05 * axis.get_ylim()[1], ABSENT, ha="center", fontsize=6, rotation=90)
     axis.set_title(title, fontsize=8)
     axis.set_ylabel(unit, fontsize=8)
     axis.legend(fontsize=6, ncol=2, loc="upper left")
