@@ -84,7 +84,7 @@ Findings
      - Costs margin
      - reltol 1e-5, vntol 1e-8, gear, and a 100 ps maximum step in ``step``,
        ``trim`` and ``inl``, chosen by ``make convergence`` (20, 50 and 100 ps).
-     - ``make tolerance`` and ``make convergence`` (README, "Recorded runs").
+     - ``make tolerance`` and ``make convergence`` (``doc/runs.rst``).
    * - Minor
      - The converter's capacitor keeps the previous sample, so slewing happens in
        both directions.
@@ -219,7 +219,7 @@ numbers. Each finding is kept with what was done and the run that covers it now.
        (``layout/merge.py``; one device a finger ran three times slower), the
        two-pole comparison left the sign-off run, and the command benches run
        their transients side by side.
-     - The CI wall time printed by ``.ci/run`` and recorded in the README.
+     - The CI wall time printed by ``.ci/run`` and recorded in ``doc/runs.rst``.
 
 Review of the corners, layout and model
 ---------------------------------------
