@@ -158,6 +158,7 @@ FITTED = ("gm1", "r1", "c1", "gm2", "r2", "c2", "mirror_lag", "tail")
 MAGNITUDE_SCALE = 1.0   # dB, one residual unit of the fit
 PHASE_SCALE = 3.0       # degrees, one residual unit
 SPREAD = 3.0            # a parameter this many times off its start costs as much as one unit
+FIT_STARTS = ((1.0, 1.0), (0.7, 2.5), (1.4, 2.5), (0.7, 1.0))  # mirror and tail times over the estimate
 
 
 def phase_error_deg(first, second):
@@ -168,14 +169,15 @@ def magnitude_error_db(first, second):
     return 20 * np.log10(np.abs(np.asarray(first) / np.asarray(second)))
 
 
-def fit_loop(start, reference, frequency, gain):
+def fit_loop(start, reference, frequency, gain, limit=None):
     """The amplifier whose loop gain, kick on vcm included, best matches a measured loop gain.
 
     The fitted fields move in log from start. Each residual is the magnitude error in
     dB and the phase error in units of 3 degrees, and a pull of one unit for a field
     three times off its start keeps what the loop alone leaves open (gm1 against R1,
     gm2 against C2) near the devices' own figures. The mirror's zero is fitted as its
-    ratio to the pole, which must stay above one.
+    ratio to the pole, which must stay above one. With a limit (Hz) the points above it
+    are left out of the fit.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -183,6 +185,11 @@ def fit_loop(start, reference, frequency, gain):
         raise ValueError("the fit needs a loop gain at ten frequencies or more")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))) or np.any(gain == 0):
         raise ValueError("the measured loop gain holds a non-finite or zero point")
+    if limit is not None:
+        inside = frequency <= limit
+        if np.count_nonzero(inside) < 10:
+            raise ValueError(f"fewer than ten points of the loop gain lie below {limit:g} Hz")
+        frequency, gain = frequency[inside], gain[inside]
     for name in FITTED:
         _positive(f"start {name}", getattr(start, name))
     ratio = start.mirror_lag / start.mirror_lead if start.mirror_lead > 0 else 2.0
@@ -200,10 +207,19 @@ def fit_loop(start, reference, frequency, gain):
                                phase_error_deg(model, gain) / PHASE_SCALE,
                                (x - initial) / math.log(SPREAD)])
 
-    solution = least_squares(residuals, initial, method="trf", max_nfev=2000)
-    if not solution.success:
-        raise ValueError(f"the loop fit did not converge: {solution.message}")
-    return amplifier(solution.x)
+    # The mirror and the tail trade phase near the crossover, which leaves more than one
+    # minimum, so the fit sets out from a few mirror and tail times and keeps the best.
+    best = None
+    for mirror, tail in FIT_STARTS:
+        moved = initial.copy()
+        moved[FITTED.index("mirror_lag")] += math.log(mirror)
+        moved[FITTED.index("tail")] += math.log(tail)
+        solution = least_squares(residuals, moved, method="trf", max_nfev=2000)
+        if solution.success and (best is None or solution.cost < best.cost):
+            best = solution
+    if best is None:
+        raise ValueError("the loop fit did not converge from any start")
+    return amplifier(best.x)
 
 
 # LARGE-SIGNAL HOLD

@@ -156,3 +156,14 @@ def test_solver_refuses_a_bad_factor(factor):
     loop = bench.solver_loop(truth(), reference())
     with pytest.raises(ValueError):
         solver.Amplifier(**{**loop.__dict__, "first_stage": factor})
+
+
+def test_fit_leaves_out_the_points_above_its_limit():
+    target = truth()
+    gain = measured(target)
+    spoiled = np.where(FREQUENCY > 3e8, gain * np.exp(-1j * np.radians(40)), gain)
+    fit = fit_loop(truth(gm1=3.3e-3), reference(), FREQUENCY, spoiled, limit=3e8)
+    crossover, margin = phase_margin(FREQUENCY, gain)
+    assert phase_margin(FREQUENCY, measured(fit))[0] == pytest.approx(crossover, rel=0.01)
+    with pytest.raises(ValueError):
+        fit_loop(truth(), reference(), FREQUENCY, gain, limit=2e5)

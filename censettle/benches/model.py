@@ -56,6 +56,10 @@ DEVICE_FIGURES = ("gm", "gmbs", "gds", "cgg", "cdd", "capbd", "css", "capbs", "i
 NODE_FIGURES = {"n1": "xdut.n1", "nz": "xdut.nz", "amp": "xdut.amp", "x": "xdut.x", "vcm": "vcm",
                 "s3": "xdut.xota.s3", "s4": "xdut.xota.s4", "s6": "xdut.xota.s6"}
 FIT_BAND = 2            # the fit is judged up to this multiple of the transistors' crossover
+# and made up to this one: at ss and -40 C near mid-supply the transistors' phase falls
+# 20 to 40 degrees further above it, from a pole that the model does not carry, where the
+# loop gain is already below -20 dB
+FIT_LIMIT = 5
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CAPACITOR_GROUPS = ("own", "sampling", "converter")
 
@@ -274,7 +278,8 @@ def read_loop(folder, level):
 
 def fitted(item, frequency, gain):
     """The point with its amplifier fitted to the transistors' loop gain."""
-    amplifier = fit_loop(item.amplifier, item.reference, frequency, gain)
+    crossover, _ = measure.phase_margin(frequency, gain)
+    amplifier = fit_loop(item.amplifier, item.reference, frequency, gain, limit=FIT_LIMIT * crossover)
     return replace(item, amplifier=amplifier, start=item.amplifier, loop=(frequency, gain))
 
 
