@@ -167,3 +167,9 @@ def test_fit_leaves_out_the_points_above_its_limit():
     assert phase_margin(FREQUENCY, measured(fit))[0] == pytest.approx(crossover, rel=0.01)
     with pytest.raises(ValueError):
         fit_loop(truth(), reference(), FREQUENCY, gain, limit=2e5)
+
+
+def test_solver_loop_without_a_reference_has_no_kick():
+    loop = bench.solver_loop(truth())
+    assert loop.feedback == ((1.0,), (1.0,))
+    assert loop.first_stage[1] == pytest.approx((1.0, 2.3e-9 + 0.8e-9, 2.3e-9 * 0.8e-9))

@@ -123,7 +123,7 @@ def amplifier(**changes):
 
 
 def test_loop_amplifier_carries_the_load():
-    loop = model_bench.solver_loop(amplifier(), model.Reference(coupling=0.0, capacitance=9e-12, resistance=1e3))
+    loop = model_bench.solver_loop(amplifier())
     assert loop.c_load == pytest.approx(1.6e-12)
     assert loop.c2 == pytest.approx(0.35e-12)
     assert loop.gm2 == pytest.approx(2.7e-3)

@@ -542,22 +542,30 @@ def write_spectrum(path, record, rate=RATE):
     path.write_text("\n".join(rows) + "\n")
 
 
-def solver_loop(amplifier, reference):
+def solver_loop(amplifier, reference=None):
     """The fitted hold loop as the solver takes it: the mirror and the tail node as gm1's
-    own factor, and the kick on vcm as beta's."""
+    own factor, and with a reference the kick on vcm as beta's."""
     names = ("gm1", "r1", "c1", "gm2", "r2", "c2", "rz", "cc", "beta")
     first = tuple(tuple(float(value) for value in part) for part in amplifier.first_stage())
-    resistance = float(reference.resistance)
-    feedback = ((1.0, resistance * float(reference.capacitance - reference.coupling)),
-                (1.0, resistance * float(reference.capacitance)))
+    feedback = ((1.0,), (1.0,))
+    if reference is not None:
+        resistance = float(reference.resistance)
+        feedback = ((1.0, resistance * float(reference.capacitance - reference.coupling)),
+                    (1.0, resistance * float(reference.capacitance)))
     return solver.Amplifier(**{name: float(getattr(amplifier, name)) for name in names},
                             c_load=float(amplifier.load), first_stage=first, feedback=feedback)
 
 
 def report_sizing(amplifier, reference, band=BAND / (2 * AMPLITUDE)):
-    """The solver's two-pole and decompressed sizings of the fitted loop at 0.1%, small signal."""
-    loop = solver_loop(amplifier, reference)
-    report("settle_design_small_ns", solver.settle(loop, band) * 1e9)
+    """The solver's two-pole and decompressed sizings of the fitted amplifier at 0.1%, small signal.
+
+    The sizings are of the amplifier's own loop. The kick on vcm is a slow doublet of
+    the reference pin, which Rz and Cc cannot place, and with it in the loop no sizing
+    puts both extrema on the bounds; the design's settling is printed with it and without.
+    """
+    report("settle_design_small_ns", solver.settle(solver_loop(amplifier, reference), band) * 1e9)
+    loop = solver_loop(amplifier)
+    report("settle_design_amplifier_ns", solver.settle(loop, band) * 1e9)
     rz, cc = solver.two_pole_sizing(loop, band)
     report("rz_twopole_ohm", rz)
     report("cc_twopole_pf", cc * 1e12)

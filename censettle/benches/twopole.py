@@ -1,8 +1,9 @@
 """Two-pole testbench: the same amplifier with its zero on the output pole, stepped on transistors.
 
-The amplifier is the model bench's loop fitted at the corner's middle level. For each
-Cc of a sweep the nulling resistor puts the zero on the output pole, the practical
-procedure's starting point in the thesis's "Discussion" section. Each sizing, and
+The amplifier is the model bench's loop fitted at the corner's middle level, the kick
+on vcm left out as the solver leaves it out. For each Cc of a sweep the nulling
+resistor puts the zero on the output pole, the practical procedure's starting point
+in the thesis's "Discussion" section. Each sizing, and
 the solver's decompressed sizing of the same amplifier, is drawn with res_high_po
 units and MIM plates in place of rtrim and ccomp and stepped with the stimulus that
 the product gets at code 8.
@@ -198,9 +199,8 @@ def main():
                               stimulus="trim")
 
         points, _ = model.read_hold(hold_run.result(), netlist)
-        middle = min(points, key=lambda item: abs(item.level - model.MIDDLE))
-        amplifier = middle.amplifier
-        loop = model.solver_loop(amplifier, middle.reference)
+        amplifier = min(points, key=lambda item: abs(item.level - model.MIDDLE)).amplifier
+        loop = model.solver_loop(amplifier)
         passives = read_calibration(calibration_run.result() / "calibration.txt")
         sweep, decompressed = sizings(loop, passives, band)
 
