@@ -842,3 +842,32 @@ None changes the settling by more than 0.6 ns, so the design was left as it is. 
 4.59 um the first extremum changes sign, so the large-signal step at this sizing
 does not pass through the textbook shape with both extrema on the bounds. The
 fitted model of the hold loop is the tool to find out why.
+
+Fitted model slower than the transistors on the rising step
+-----------------------------------------------------------
+
+The first model fitted to the hold loop matched the transistors' loop gain within
+0.1 dB and 1 degree at every corner, yet at tt its rising step settled in 37 ns
+against 24.8 ns, with a 34 mV overshoot that the transistors do not show. Two
+faults were found by stepping the model from the transistors' own node voltages
+(n1, Cc, the output, vcm, M4's source and the tail node, read from a probed copy of
+the model bench's rising step at tt). The mirror's diode had been put on the side of
+the pair that drives n1 directly, so the rising step, which turns M2 fully on, was
+modelled as the mirror cutting off. And the tail node drew the pair's common-mode
+current from a linear law, gm1 (2 vtail - error), which in slew, with M1 off, asked
+for 190 uA that the transistors never carry. The diode now sits behind M2, whose
+gate is X, and each side of the pair is a device on the tail node, which turns off
+exponentially below its quiescent point and carries the tail current less both
+sides on its own capacitance. The rising step then followed the transistors within
+20 mV over the whole slew.
+
+Loop fit caught on the phase above five times the crossover
+-----------------------------------------------------------
+
+Fitted over the whole sweep, the loop at ss_cold and 0.9 V crossed over 6.6% below
+the transistors, while both other levels agreed within 1.4%. At that level the
+transistors' phase falls 20 to 40 degrees further between 300 MHz and 1 GHz than at
+either end of the range, from a pole that the model does not carry, and the fit gave
+up crossover accuracy to follow it. The fit now uses the points below five times the
+crossover (above them the loop gain is more than 14 dB below unity) and sets out from four mirror
+and tail starts, and every level of every corner crosses over within 0.6%.

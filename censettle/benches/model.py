@@ -58,7 +58,7 @@ NODE_FIGURES = {"n1": "xdut.n1", "nz": "xdut.nz", "amp": "xdut.amp", "x": "xdut.
 FIT_BAND = 2            # the fit is judged up to this multiple of the transistors' crossover
 # and made up to this one: at ss and -40 C near mid-supply the transistors' phase falls
 # 20 to 40 degrees further above it, from a pole that the model does not carry, where the
-# loop gain is already below -20 dB
+# loop gain is already more than 14 dB below unity
 FIT_LIMIT = 5
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CAPACITOR_GROUPS = ("own", "sampling", "converter")
