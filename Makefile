@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/censettle.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all gmid stimulus typical test signoff check twopole sine tolerance convergence cells crossings plots datasheet layout clean
+.PHONY: all gmid stimulus typical test signoff check twopole sine mismatch tolerance convergence cells crossings plots datasheet layout clean
 
 all: stimulus
 
@@ -32,6 +32,10 @@ check: test signoff
 # two-pole sizings (zero on the output pole) of the same amplifier on transistors, for the speed comparison
 twopole: stimulus
 	signoff sim benches/crossings.toml twopole --corner tt
+
+# settling and INL at the frozen trim code over ten mismatch seeds, three dies at a time
+mismatch: stimulus
+	signoff sim benches/crossings.toml mismatch --corner ss_hot --out build/mismatch
 
 # SFDR of a held sine on transistors at the production code, beside the model's
 # One corner at a time, because each runs two ngspice processes of its own.

@@ -88,11 +88,14 @@ class Bench:
         return rows[:, 0], rows[:, 1] + 1j * rows[:, 2], rows[:, 4] + 1j * rows[:, 5]
 
 
-def production_setup():
-    """The run's environment, a Bench in its folder, and the production and corner headers."""
+def production_setup(folder=None, header_text=None):
+    """The run's environment, a Bench in its folder, and the production and corner headers.
+
+    folder and header_text default to the run's own; a mismatch run passes one die's."""
     env = deck.environment()
-    header_text = Path(env["SIGNOFF_HEADER"]).read_text()
-    bench = Bench(Path(env["SIGNOFF_DIR"]), header_text, env["SIGNOFF_NETLIST"])
+    if header_text is None:
+        header_text = Path(env["SIGNOFF_HEADER"]).read_text()
+    bench = Bench(Path(folder if folder is not None else env["SIGNOFF_DIR"]), header_text, env["SIGNOFF_NETLIST"])
     production = bench.header("trim", deck.retarget_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD))
     corner = bench.header("corner", header_text)
     return env, bench, production, corner
