@@ -87,48 +87,48 @@ This is the command of ``make crossings`` with ``-j 2`` added. In the table,
 ssL is ss with low passives and ffH is ff with high passives. A limit in
 parentheses is a design budget of the architecture, not a row.
 
-===============  ======================================  =============  =======  ==========  ========  =======  ========  =======
-Bench            Figure                                  Limit          ss_cold  ff_hot_1v7  ssL_cold  ssL_hot  ffH_cold  ffH_hot
-===============  ======================================  =============  =======  ==========  ========  =======  ========  =======
-``bias_op``      vbp within 1 mV after the ramp (ns)                    355.9    310.8       320.9     317.3    345.3     341.8
-``bias_op``      M5 current (uA)                                        391.9    407.3       392.6     403.8    403.7     411.7
-``bias_op``      M7 current (uA)                                        897.3    914.5       898.9     912.6    912.7     923.5
-``bias_op``      sink headroom over VDSsat (V)                          0.069    0.277       0.125     0.254    0.288     0.413
-``ccomp_c``      Cc (pF)                                 6.8 to 9.2     8.883    6.995       6.995     6.995    8.883     8.883
-``rtrim_r``      Rz at code 8 (ohm)                      358 to 696     588.1    489.3       452.9     501.0    572.2     625.7
-``rtrim_r``      smallest step between codes (%)         0 or more      3.52     3.58        3.50      3.55     3.57      3.58
-``rtrim_r``      largest step between codes (%)          7.5            7.03     7.16        7.00      7.11     7.13      7.15
-``clkgen``       smaller non-overlap gap (ns)            (0.5 to 2.5)   1.675    1.341       1.675     1.756    1.021     1.143
-``clkgen``       phi1e lead on phi1 (ns)                 (0.5 to 1.5)   1.030    0.829       1.030     1.114    0.563     0.690
-``clkgen``       phi2e lead on phi2 (ns)                 (0.5 to 1.5)   1.196    1.025       1.196     1.349    0.733     0.891
-``clkgen``       largest complement skew (ns)            (0.15)         0.097    0.075       0.097     0.089    0.072     0.070
-``clkgen``       hold window (ns)                        (44 to 48)     45.57    46.38       45.57     45.19    47.41     46.93
-``ota_ac``       hold phase margin at 0.9 V (deg)        40             76.86    75.73       78.34     75.29    78.95     83.13
-``ota_ac``       lowest hold phase margin, 0.5 to 1.3 V  40             67.36    75.44       67.62     75.01    78.81     82.88
-``ota_ac``       hold crossover at 0.9 V (MHz)                          74.5     40.9        64.4      42.3     73.9      41.9
-``ota_ac``       track phase margin (deg)                40             54.99    57.90       63.64     56.77    68.18     66.99
-``ota_dc``       DC gain at 0.9 V, amplifier alone       2000           3288     1939 miss   3481      2687     3295      2081
-``ota_dc``       follower offset (mV)                                   0.478    2.288       1.437     1.488    0.694     0.690
-``sampler_ron``  S1 largest resistance (ohm)                            4.331    6.492       4.680     8.080    3.052     5.280
-``sampler_ron``  S1 change over 0.5 to 1.3 V (ohm)       (15)           0.396    0.398       0.549     0.661    0.140     0.180
-``sampler_ron``  S3 largest resistance (ohm)                            483.5    12.59       483.5     27.14    15.42     8.918
-``sampler_ron``  level of S3's largest resistance (V)                   0.98     0.90        0.98      0.90     1.14      0.80
-``sampler_ron``  S4 resistance (ohm)                                    85.84    110.2       85.84     144.8    46.77     84.01
-``sampler_ron``  S4 charge at 0.5 V, as printed (fC)                    -4.711   -7.014      -5.727    -6.332   -6.727    -8.406
-``sampler_ron``  S4 charge at 1.3 V, as printed (fC)                    -4.758   -6.908      -5.680    -6.260   -8.615    -10.38
-``op``           M1 headroom (V)                         0.1            0.4927   0.1760      0.5093    0.2954   0.4042    0.1870
-``op``           M5 headroom (V)                         0.2            0.2066   0.5444      0.2067    0.3995   0.5195    0.7136
-``op``           DC gain in hold                         2000           3330     2015        3510      2737     3328      2168
-``op``           M7 headroom at 1.3 V (V)                0.2            0.2705   0.2039      0.2695    0.2029   0.4712    0.4050
-``step``         held error (mV)                         10             1.699    2.756       2.163     2.496    2.211     2.574
-``step``         settling margin, code 8 (ns)            0 or more      4.323    13.17       22.19     12.76    11.24     1.581
-``step``         rising settling time, code 8 (ns)                      40.95    32.92       23.09     32.13    35.87     45.07
-``step``         memory (mV)                                            +0.079   +0.185      +0.080    +0.170   -0.078    -0.200
-``step``         supply power (mW)                       2.7 at tt      2.437    2.509       2.440     2.491    2.789     2.843
-``inl``          INL, code 8 (mV)                        0.4            0.2712   0.04734     0.01623   0.03385  0.01302   0.2195
-``noise``        x_weight                                               1.252    1.289       1.320     1.298    fails     1.218
-``noise``        noise at the corner's temperature (uV)  150 at 125 C   88.58    143.4       97.25     142.9    fails     125.5
-===============  ======================================  =============  =======  ==========  ========  =======  ========  =======
+=================  ======================================  =============  =======  ==========  ========  =======  ========  =======
+Bench              Figure                                  Limit          ss_cold  ff_hot_1v7  ssL_cold  ssL_hot  ffH_cold  ffH_hot
+=================  ======================================  =============  =======  ==========  ========  =======  ========  =======
+``bias_op``        vbp within 1 mV after the ramp (ns)                    355.9    310.8       320.9     317.3    345.3     341.8
+``bias_op``        M5 current (uA)                                        391.9    407.3       392.6     403.8    403.7     411.7
+``bias_op``        M7 current (uA)                                        897.3    914.5       898.9     912.6    912.7     923.5
+``bias_op``        sink headroom over VDSsat (V)                          0.069    0.277       0.125     0.254    0.288     0.413
+``ccomp_c``        Cc (pF)                                 6.8 to 9.2     8.883    6.995       6.995     6.995    8.883     8.883
+``rtrim_r``        Rz at code 8 (ohm)                      358 to 696     588.1    489.3       452.9     501.0    572.2     625.7
+``rtrim_r``        smallest step between codes (%)         0 or more      3.52     3.58        3.50      3.55     3.57      3.58
+``rtrim_r``        largest step between codes (%)          7.5            7.03     7.16        7.00      7.11     7.13      7.15
+``clkgen_timing``  smaller non-overlap gap (ns)            (0.5 to 2.5)   1.675    1.341       1.675     1.756    1.021     1.143
+``clkgen_timing``  phi1e lead on phi1 (ns)                 (0.5 to 1.5)   1.030    0.829       1.030     1.114    0.563     0.690
+``clkgen_timing``  phi2e lead on phi2 (ns)                 (0.5 to 1.5)   1.196    1.025       1.196     1.349    0.733     0.891
+``clkgen_timing``  largest complement skew (ns)            (0.15)         0.097    0.075       0.097     0.089    0.072     0.070
+``clkgen_timing``  hold window (ns)                        (44 to 48)     45.57    46.38       45.57     45.19    47.41     46.93
+``ota_ac``         hold phase margin at 0.9 V (deg)        40             76.86    75.73       78.34     75.29    78.95     83.13
+``ota_ac``         lowest hold phase margin, 0.5 to 1.3 V  40             67.36    75.44       67.62     75.01    78.81     82.88
+``ota_ac``         hold crossover at 0.9 V (MHz)                          74.5     40.9        64.4      42.3     73.9      41.9
+``ota_ac``         track phase margin (deg)                40             54.99    57.90       63.64     56.77    68.18     66.99
+``ota_dc``         DC gain at 0.9 V, amplifier alone       2000           3288     1939 miss   3481      2687     3295      2081
+``ota_dc``         follower offset (mV)                                   0.478    2.288       1.437     1.488    0.694     0.690
+``sampler_ron``    S1 largest resistance (ohm)                            4.331    6.492       4.680     8.080    3.052     5.280
+``sampler_ron``    S1 change over 0.5 to 1.3 V (ohm)       (15)           0.396    0.398       0.549     0.661    0.140     0.180
+``sampler_ron``    S3 largest resistance (ohm)                            483.5    12.59       483.5     27.14    15.42     8.918
+``sampler_ron``    level of S3's largest resistance (V)                   0.98     0.90        0.98      0.90     1.14      0.80
+``sampler_ron``    S4 resistance (ohm)                                    85.84    110.2       85.84     144.8    46.77     84.01
+``sampler_ron``    S4 charge at 0.5 V, as printed (fC)                    -4.711   -7.014      -5.727    -6.332   -6.727    -8.406
+``sampler_ron``    S4 charge at 1.3 V, as printed (fC)                    -4.758   -6.908      -5.680    -6.260   -8.615    -10.38
+``op``             M1 headroom (V)                         0.1            0.4927   0.1760      0.5093    0.2954   0.4042    0.1870
+``op``             M5 headroom (V)                         0.2            0.2066   0.5444      0.2067    0.3995   0.5195    0.7136
+``op``             DC gain in hold                         2000           3330     2015        3510      2737     3328      2168
+``op``             M7 headroom at 1.3 V (V)                0.2            0.2705   0.2039      0.2695    0.2029   0.4712    0.4050
+``step``           held error (mV)                         10             1.699    2.756       2.163     2.496    2.211     2.574
+``step``           settling margin, code 8 (ns)            0 or more      4.323    13.17       22.19     12.76    11.24     1.581
+``step``           rising settling time, code 8 (ns)                      40.95    32.92       23.09     32.13    35.87     45.07
+``step``           memory (mV)                                            +0.079   +0.185      +0.080    +0.170   -0.078    -0.200
+``step``           supply power (mW)                       2.7 at tt      2.437    2.509       2.440     2.491    2.789     2.843
+``inl``            INL, code 8 (mV)                        0.4            0.2712   0.04734     0.01623   0.03385  0.01302   0.2195
+``noise``          x_weight                                               1.252    1.289       1.320     1.298    fails     1.218
+``noise``          noise at the corner's temperature (uV)  150 at 125 C   88.58    143.4       97.25     142.9    fails     125.5
+=================  ======================================  =============  =======  ==========  ========  =======  ========  =======
 
 The limits come from these rows: ``capacitance`` of ``ccomp``;
 ``resistance``, ``monotonic`` and ``step_spread`` of ``rtrim``; ``dc_gain`` of
@@ -161,17 +161,24 @@ Findings
 --------
 
 - Every row that the crossings read is met except one, and one figure is
-  missing. The ``ota`` configuration's ``dc_gain`` row reads 1939 at ff, 1.7 V
-  and 125 C with low passives, 61 V/V under its 2000. That configuration runs at tt, ss_hot and
-  ff_cold only, so no CI run sees this corner. The same amplifier inside the
-  macro (``op``) gives 2015 there and meets the project's own ``dc_gain`` row.
-  The crossing is inside the specification's ranges.
+  missing. The ``dc_gain`` row of the ``ota`` configuration reads 1939 at ff,
+  1.7 V and 125 C with low passives, 61 V/V under its 2000. That configuration
+  runs at tt, ss_hot and ff_cold only, so no CI run sees this crossing, which
+  is inside the specification's ranges. The same amplifier inside the macro
+  (``op``) gives 2015 there and meets the project's own ``dc_gain`` row. On the
+  amplifier's extraction, with its ff_cold corner taken to the crossing, the
+  ``ota`` configuration gives the same 1938.6 and prints the row as missed::
+
+      signoff sim signoff/ota.toml ota_dc --corner ff_cold --at vdd=1.7 --at temp=125 -j 1
+
 - The cause is the input pair's output conductance at ff and 125 C. An
-  operating point of the same ``ota_dc`` deck at the crossing puts M1 at 0.281 V
-  of VSD against 0.111 V of VDSsat, and its gds of 125 uS is most of the
-  conductance at n1, where the degenerated mirror M4 adds only about 10 uS. The low supply costs twice. The pair's n-well sits on vdd, so at 1.7 V
-  its VSG is smaller and the tail falls with it, which leaves M1 0.03 V less
-  VSD than at 1.9 V (gds 114 uS). M7 has 0.80 V of VSD instead of 1.00 V, and
+  operating point of this run's ``ota_dc`` deck at the crossing, with each
+  device's gds, VDS and VDSsat printed, puts M1 at 0.281 V of VSD against
+  0.111 V of VDSsat. Its gds of 125 uS is most of the
+  conductance at n1, where the degenerated mirror M4 adds only about 10 uS.
+  The low supply costs twice. The pair's n-well sits on vdd, so at 1.7 V its
+  VSG is smaller and the tail falls with it, which leaves M1 0.03 V less VSD
+  than at 1.9 V (gds 114 uS there). M7 has 0.80 V of VSD instead of 1.00 V, and
   its gds rises from 29 to 36 uS, which takes about 8% from the second stage.
   At ff_hot (1.9 V, same passives and temperature) the bench gives 2338
   (``signoff sim benches/crossings.toml ota_dc --corner ff_hot -j 1``). The
@@ -184,7 +191,7 @@ Findings
   voltage across it. The post-processor refuses the term, so that crossing has
   no noise figure. The noise row is taken at 125 C, where
   every corner runs. At 6e04027 the same failure came from a clock driver.
-- The bootstrapped S1 stays between 3.05 and 8.08 ohm and changes by 0.66 ohm
+- The bootstrapped S1 stays between 2.91 and 8.08 ohm and changes by 0.66 ohm
   or less over the signal range at every crossing, where the switch on phi1
   reached 204 ohm at ss_cold. S3 is still a plain transmission gate and keeps
   its dead zone near 1.0 V at ss, 1.7 V and -40 C (483.5 ohm with either set
