@@ -25,19 +25,17 @@ Running it
 ss_hot into ``build/mismatch``. Three dies are simulated at a time, each in its
 own folder (``seed1`` to ``seed10``) with one ngspice thread. The per-seed table
 is written as ``mismatch.csv`` in the run folder
-(``build/mismatch/spec/mismatch/ss_hot``), and
+(``build/mismatch/spec/mismatch/ss_hot``). The run took about 22 minutes on
+three cores. A recorded table is printed again with its spread by::
 
     python3 -m censettle.benches.mismatch --summary PATH/mismatch.csv
-
-prints the table and the spread of a recorded run again. The whole run took
-about 22 minutes on three cores.
 
 Note that ``benches/crossings.toml`` names no extracted cell, so this bench
 simulates every cell as a schematic, the amplifier too. The sign-off rows at
 ss_hot are taken with the extracted amplifier, nulling resistor and Cc.
 
-Results at ss_hot
------------------
+Schematic
+---------
 
 ``make mismatch`` at commit 164217a, ss_hot, schematic (every cell, the
 amplifier included). Limits: settling margin 0 ns or more, INL 0.4 mV or less.
@@ -87,11 +85,50 @@ signoff/censettle.toml trim --corner ss_hot --schematic`` and the same with
   nanoseconds at this corner, and the margin covers it.
 - INL spreads by 4 uV of sigma around 0.124 mV, far inside the limit.
 
+Extracted core
+--------------
+
+The same bench was also run with the drawn cells as the sign-off rows see them
+(the amplifier from its merged extraction, ``rtrim`` and ``ccomp`` extracted by
+Magic, the other cells schematic) at commit 4976e72, ss_hot. That configuration
+is ``benches/crossings.toml``'s header, ss_hot corner and ``mismatch`` bench with
+the drawn cells of ``signoff/censettle.toml`` added. It is not part of the
+repository, so ``make mismatch`` does not repeat this run, which took about 36
+minutes on three cores.
+
+======  ======  ===============  ==================  =========  ========
+Seed    Code    Settling (ns)    Margin (ns)         INL (mV)   Status
+======  ======  ===============  ==================  =========  ========
+1       4       35.794           9.108               0.3128     pass
+2       4       33.738           11.116              0.3284     pass
+3       4       34.032           10.842              0.3275     pass
+4       4       34.386           10.430              0.3172     pass
+5       4       32.189           12.711              0.3163     pass
+6       4       31.604           13.344              0.3114     pass
+7       4       31.221           13.670              0.3302     pass
+8       4       34.554           10.302              0.3282     pass
+9       4       33.195           11.672              0.3168     pass
+10      4       33.646           11.239              0.3268     pass
+======  ======  ===============  ==================  =========  ========
+
+==================  ========  ========  ========  ========
+Figure              Min       Max       Mean      Sigma
+==================  ========  ========  ========  ========
+Code                4         4         4         0
+Settling (ns)       31.22     35.79     33.44     1.417
+Margin (ns)         9.108     13.67     11.44     1.435
+INL (mV)            0.3114    0.3302    0.3216    0.0073
+==================  ========  ========  ========  ========
+
+Every die froze code 4, the code of the sign-off run without mismatch, and
+every die meets both rows. The margin spreads from 9.1 to 13.7 ns around the
+11.8 ns of the sign-off run, and the worst INL is 0.330 mV, 70 uV inside the
+limit.
+
 Not covered
 -----------
 
-- The run is schematic throughout. The extracted core at ss_hot gives code 4,
-  11.8 ns of margin and 0.321 mV of INL without mismatch, so the mismatch
-  spread of the extracted core has not been measured.
 - Only ss_hot was run. The loop phase margins and the gain over code 8 were not
   taken under mismatch.
+- Ten dies show the spread but not its tails. The smallest margin seen is 9.1 ns
+  and the largest INL 0.330 mV.
