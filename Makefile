@@ -33,9 +33,10 @@ check: test signoff
 twopole: stimulus
 	signoff sim benches/crossings.toml twopole --corner tt
 
-# settling and INL at the frozen trim code over ten mismatch seeds, three dies at a time
-mismatch: stimulus
-	signoff sim benches/crossings.toml mismatch --corner ss_hot --out build/mismatch
+# settling and INL at the frozen trim code over ten mismatch seeds, three dies at a time,
+# with the drawn cells extracted as in the sign-off rows
+mismatch: stimulus layout
+	signoff sim benches/mismatch.toml mismatch --corner ss_hot --out build/mismatch
 
 # SFDR of a held sine on transistors at the production code, beside the model's
 # One corner at a time, because each runs two ngspice processes of its own.
@@ -61,7 +62,7 @@ datasheet:
 tolerance: stimulus
 	$(PYTHON) -m censettle.tolerance --reltol 1e-6 --out build/tolerance
 
-# step and inl at coarser maximum steps, against the benches' own 20 ps
+# step and inl at 50 and 100 ps of maximum step; the benches themselves run at 100 ps
 convergence: stimulus
 	$(PYTHON) -m censettle.tolerance --maxstep 50p 100p --out build/convergence
 

@@ -312,6 +312,11 @@ def status_of(run, row):
     for item in items:
         if item.get("name") == row.name:
             return {"pass": "met", "fail": "missed"}.get(item.get("status"), item.get("status") or ABSENT)
+    # stretch rows are reported as notes, not items
+    for note in run.report["checks"].get("spec", {}).get("notes", []):
+        match = re.match(rf"stretch row {re.escape(row.name)}, (met|missed)\b", note)
+        if match:
+            return f"{match.group(1)} (stretch)"
     return ABSENT
 
 

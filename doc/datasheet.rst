@@ -233,19 +233,20 @@ Layout
 .. figure:: layout.png
 
    ``ota``, ``rtrim`` and ``ccomp`` as drawn by ``layout/core.py``, pictured by
-   ``layout/picture.py`` at c0b0aa5.
+   ``layout/picture.py`` after ``make layout`` at 21014ff.
 
 Each drawn cell has zero DRC errors in Magic and KLayout and an LVS match in
-netgen in its own sign-off configuration. The picture predates the changes of
-a406ad7 (M5, M7 and the trim unit) and 6e04027 (M6), so its device sizes are
-older than the layout's. The sampler, the clock generator and the bias are not
-drawn.
+netgen in its own sign-off configuration (``signoff run`` of ``signoff/ota.toml``,
+``signoff/rtrim.toml`` and ``signoff/ccomp.toml`` at 21014ff). The sampler, the
+clock generator and the bias are not drawn.
 
 Limitations
 -----------
 
-- The model's loop is built from estimated parameters. It misses the transistors'
-  settling by up to about a quarter at ss_hot and ff_hot, where only tt is a row.
+- The model's loop is fitted to the transistors' within 0.6% of crossover at every
+  corner, but its 0.1% settling misses the transistors' by 18.0% at tt, against the
+  15% of ``model_agreement`` (``doc/model.rst``), and by 31.7% at ss_hot, where the
+  transistors' falling step carries the previous sample's memory.
 - The code-8 step at tt rings outside the 0.8 mV bounds after the slew, and no
   trim unit tried did better.
 - The figures come from a mixed run: the sampler, the clock generator and the

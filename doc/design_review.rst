@@ -225,9 +225,7 @@ Review of the corners, layout and model
 ---------------------------------------
 
 The landing with the corners closed, the core drawn and the model built was
-reviewed in the same way, with runs of the reviewer's own. E1 to E4 are below;
-E5 to E7 (the model's loop, mismatch of settling and INL, and the documents' run
-names) are not done yet.
+reviewed in the same way, with runs of the reviewer's own. E1 to E7 are below.
 
 .. list-table::
    :header-rows: 1
@@ -274,3 +272,31 @@ names) are not done yet.
        switch 2.5 pC an edge.
      - ``step`` at tt (``power_mw``); ``clkgen_timing`` at the locked corners and
        the crossings.
+   * - E5
+     - The model's hold loop crossed over at 52.5 MHz against 40.95 MHz on
+       transistors at tt, with no mirror pole (near 61 MHz) and no tail node, and
+       the solver sized from the same estimates.
+     - Blocks ``model_agreement``
+     - The ``model`` bench fits the loop to the transistors' Tian loop gain at three
+       levels (mirror doublet and tail node in the transfer function). In slew the
+       mirror's diode cuts off with its current, and each side of the pair is a
+       device on the tail node. The solver sizes the fitted amplifier
+       (``doc/model.rst``). The crossover now agrees within 0.6% and the phase margin
+       within 0.5 degrees at every corner. ``model_agreement`` is still missed
+       (18.0% at tt) and is on the pending list.
+     - ``model`` at every corner, printing ``crossover_error_pct``,
+       ``pm_error_deg`` and ``settle_error_pct`` (``signoff run`` of 21014ff);
+       ``make twopole``; ``tests/test_model_fit.py``.
+   * - E6
+     - Settling and INL at the frozen code were never run under mismatch.
+     - Costs confidence in settling and INL
+     - Ten fixed seeds of the kit's mismatch at ss_hot, each a die with its own
+       production trim, with the drawn cells extracted. Every die meets both rows
+       (margin 9.1 to 13.7 ns, INL 0.311 to 0.330 mV, code 4 on every die).
+     - ``make mismatch`` (``doc/mismatch.rst``).
+   * - E7
+     - The documents named runs by scratch folders.
+     - A reader cannot find a figure's run
+     - Every figure names its commit and command, or says that the commit or
+       command was not recorded (``doc/runs.rst``).
+     - The text itself; ``make datasheet`` writes the run into ``doc/results.rst``.

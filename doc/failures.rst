@@ -859,7 +859,7 @@ for 190 uA that the transistors never carry. The diode now sits behind M2, whose
 gate is X, and each side of the pair is a device on the tail node, which turns off
 exponentially below its quiescent point and carries the tail current less both
 sides on its own capacitance. The rising step then followed the transistors within
-20 mV over the whole slew.
+25 mV over the whole slew.
 
 Loop fit caught on the phase above five times the crossover
 -----------------------------------------------------------
@@ -871,3 +871,20 @@ either end of the range, from a pole that the model does not carry, and the fit 
 up crossover accuracy to follow it. The fit now uses the points below five times the
 crossover (above them the loop gain is more than 14 dB below unity) and sets out from four mirror
 and tail starts, and every level of every corner crosses over within 0.6%.
+
+Model agreement missed after the fit (open)
+-------------------------------------------
+
+With the loop fitted within 0.6% of the transistors' crossover at every corner, the
+model's rising step at tt settles in 29.25 ns against 24.79 ns (18.0%, limit 15%).
+Its late hump peaks at +0.803 mV at 29 ns, 0.003 mV over the band, against +0.57 mV
+on transistors, and it follows the vcm pin, which reads 0.96 mV at 28 ns against
+0.53 mV. Three attempts on this model are recorded: the fitted loop with a linear
+tail node (42.8%, above), the tail node as devices (18.0%, the design as it stands),
+and vcm kicked from the model's tail node rather than from X, which follows the
+transistors' path through M1's gate (47.8% in a trial on the run's data, because
+the kick then arrives with the tail's lag). A coupling of 0.8 times its small-signal
+value gives 3.5%, but nothing measures a large-signal coupling, so the model keeps
+the measured one. The earlier attempts on the estimated model (S1's kick in the
+open loop, the mirror pole, the bias line) are above. ``doc/model.rst`` has the
+figures of the signoff run of 21014ff.

@@ -21,24 +21,24 @@ are left out of the spread, and the bench exits non-zero.
 Running it
 ----------
 
-``make mismatch`` runs the ``mismatch`` bench of ``benches/crossings.toml`` at
-ss_hot into ``build/mismatch``. Three dies are simulated at a time, each in its
-own folder (``seed1`` to ``seed10``) with one ngspice thread. The per-seed table
-is written as ``mismatch.csv`` in the run folder
-(``build/mismatch/spec/mismatch/ss_hot``). The run took about 22 minutes on
-three cores. A recorded table is printed again with its spread by::
+``make mismatch`` runs the ``mismatch`` bench of ``benches/mismatch.toml`` at
+ss_hot into ``build/mismatch``, with the amplifier from its merged extraction and
+``rtrim`` and ``ccomp`` extracted by Magic, as the sign-off rows see them. Three dies
+are simulated at a time, each in its own folder (``seed1`` to ``seed10``) with one
+ngspice thread. The per-seed table is written as ``mismatch.csv`` in the run folder
+(``build/mismatch/spec/mismatch/ss_hot``). A recorded table is printed again with
+its spread by::
 
     python3 -m censettle.benches.mismatch --summary PATH/mismatch.csv
 
-Note that ``benches/crossings.toml`` names no extracted cell, so this bench
-simulates every cell as a schematic, the amplifier too. The sign-off rows at
-ss_hot are taken with the extracted amplifier, nulling resistor and Cc.
+The same bench in ``benches/crossings.toml`` simulates every cell as a schematic.
 
 Schematic
 ---------
 
-``make mismatch`` at commit 164217a, ss_hot, schematic (every cell, the
-amplifier included). Limits: settling margin 0 ns or more, INL 0.4 mV or less.
+``make mismatch`` at commit 164217a, when the target ran the bench of
+``benches/crossings.toml``, ss_hot, schematic (every cell, the amplifier included),
+about 22 minutes on three cores. Limits: settling margin 0 ns or more, INL 0.4 mV or less.
 
 ======  ======  ===============  ==================  =========  ========
 Seed    Code    Settling (ns)    Margin (ns)         INL (mV)   Status
@@ -88,12 +88,11 @@ signoff/censettle.toml trim --corner ss_hot --schematic`` and the same with
 Extracted core
 --------------
 
-The same bench was also run with the drawn cells as the sign-off rows see them
-(the amplifier from its merged extraction, ``rtrim`` and ``ccomp`` extracted by
-Magic, the other cells schematic) at commit 4976e72, ss_hot. That configuration
-is ``benches/crossings.toml``'s header, ss_hot corner and ``mismatch`` bench with
-the drawn cells of ``signoff/censettle.toml`` added. It is not part of the
-repository, so ``make mismatch`` does not repeat this run, which took about 36
+The same bench with the drawn cells as the sign-off rows see them (the amplifier
+from its merged extraction, ``rtrim`` and ``ccomp`` extracted by Magic, the other
+cells schematic), at commit 4976e72, ss_hot, with the configuration that was then
+committed as ``benches/mismatch.toml``: ``signoff sim benches/mismatch.toml
+mismatch --corner ss_hot``, which ``make mismatch`` now runs. It took about 36
 minutes on three cores.
 
 ======  ======  ===============  ==================  =========  ========

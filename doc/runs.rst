@@ -22,12 +22,19 @@ wire loads. signoff labels such a mixed run "schematic".
    * - Commit
      - Command
      - Result
+   * - 21014ff
+     - ``signoff run`` of ``signoff/censettle.toml``, ``ota``, ``rtrim`` and
+       ``ccomp``, 8 cores shared with other runs
+     - censettle met 20 of 21 rows and failed ``model_agreement`` (17.97% at tt),
+       which was not yet on the pending list; both faults were caught. ota, rtrim
+       and ccomp ended SIGNOFF PASS. The censettle rows took 1894 s. The README's
+       results table and ``doc/model.rst`` are from this run. The model is fitted
+       to the transistors' loop from this commit on.
    * - 06a7066
      - ``.ci/run`` in a clean clone beside ``../shared``, empty HOME, ``CI=true``,
        8 cores
      - Green in 1422 s. 378 tests passed, and censettle, ota, rtrim and ccomp each
-       ended SIGNOFF PASS. The censettle rows took 1085 s and its faults 219 s. The
-       README's results table and ``doc/results.rst`` are from this run.
+       ended SIGNOFF PASS. The censettle rows took 1085 s and its faults 219 s.
    * - 6ffd63c
      - ``.ci/run`` in a clean clone, as above
      - Green in 1465 s with the same verdicts
@@ -66,15 +73,32 @@ Runs outside CI
        leading phi2 by 0.733 to 1.349 ns, complementary skew 0.097 ns or less, hold
        window 45.19 to 47.42 ns
 
-The crossings, the convergence run and the two-pole comparison were last run on
-6e04027, the design before the bootstrapped sampler, Cs of 5.5 pF and the
-degenerated bias, and have not been rerun on the present design. Their records
-are under "Earlier designs" below.
+   * - 3a2b936
+     - ``make crossings`` with two jobs (the same ``signoff sim`` line with ``-j 2``,
+       schematic), ``make convergence`` and ``make tolerance``
+     - ``doc/crossings.rst`` and ``doc/convergence.rst``. One miss (the amplifier's
+       own DC gain at ff, 1.7 V, 125 C and low passives, 1939) and one crossing
+       without a noise figure, both on the pending list.
+   * - a800d6d
+     - ``make twopole`` (tt, schematic)
+     - The solver's sizing of the fitted amplifier (414 ohm, 6.42 pF) settles in
+       25.66 ns on transistors, against 28.74 ns for the design at code 8 and
+       28.97 ns for the best two-pole sizing (``doc/model.rst``).
+   * - 164217a, 4976e72
+     - ``make mismatch`` (ss_hot, ten seeds), first on schematic cells, then with
+       the drawn cells extracted (``benches/mismatch.toml``)
+     - Every die meets the settling and INL rows (``doc/mismatch.rst``).
+
+The crossings, the convergence run and the two-pole comparison of 6e04027, the
+design before the bootstrapped sampler, Cs of 5.5 pF and the degenerated bias, are
+under "Earlier designs" below.
 
 Results in detail
 -----------------
 
-The figures below are from the run of 06a7066 unless another run is named.
+The figures below are from the run of 06a7066 unless another run is named. The
+design did not change between 06a7066 and 21014ff, and the transistor figures of
+both runs are equal.
 
 Noise
 ~~~~~

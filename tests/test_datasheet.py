@@ -2,6 +2,7 @@ import importlib.util
 import json
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -231,3 +232,14 @@ def test_broken_run_exits_nonzero(tmp_path):
     assert datasheet.main(["--run", str(tmp_path), "--commit", "abc1234", "--out", str(tmp_path),
                            "--no-plots"]) == 1
     assert not (tmp_path / "results.rst").exists()
+
+
+@pytest.mark.parametrize("note, expected", [
+    ("stretch row offset_sigma, met on the schematic: 0.0063 mV (at most 3) at tt", "met (stretch)"),
+    ("stretch row offset_sigma, missed on the schematic: 4 mV (at most 3) at tt", "missed (stretch)"),
+    ("stretch row offset_sigma_extra, met on the schematic: 1 mV", datasheet.ABSENT),
+])
+def test_stretch_row_status_is_read_from_its_note(note, expected):
+    row = SimpleNamespace(name="offset_sigma")
+    run = SimpleNamespace(report={"checks": {"spec": {"items": [], "notes": [note]}}})
+    assert datasheet.status_of(run, row) == expected

@@ -181,7 +181,8 @@ foreach index 1 2
   let across = v(x) - v(b)
   meas tran across_before find across at=$&before
   meas tran across_after find across at=$&after
-  let charge_fc = (across_after - across_before) * 4e-12 * 1e15
+  * Cs is five plates of 1.1 pF in the sampler cell
+  let charge_fc = (across_after - across_before) * 5.5e-12 * 1e15
   echo s4_charge_{$ends[$index]}_fc = $&charge_fc
 end
 .endc

@@ -22,7 +22,7 @@ In track, S1 connects the bottom plate B to the input and S4 closes the amplifie
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of 06a7066, whose `signoff run signoff/censettle.toml` ended SIGNOFF PASS. The amplifier, the nulling resistor and Cc are simulated from their extraction, and the sampler, the clock generator and the bias are schematics with estimated wire loads. signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot. The datasheet's results table (`doc/results.rst`, made by `make datasheet`) holds every figure of the run.
+The figures below come from `signoff run signoff/censettle.toml` at 21014ff. Every row is met except `model_agreement`, which is on the pending list. The amplifier, the nulling resistor and Cc are simulated from their extraction, and the sampler, the clock generator and the bias are schematics with estimated wire loads. signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot. The datasheet's results table (`doc/results.rst`, made by `make datasheet`) holds every figure of the run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -36,9 +36,9 @@ The figures below come from `.ci/run` in a clean clone of 06a7066, whose `signof
 | Output noise at 125 C, weighted | 150 uV | 135.4 | 126.1 | 126.1 | 145.7 | 145.7 | `noise`, code 8 |
 | X's charge weight k at 125 C | | 1.276 | 1.254 | 1.254 | 1.302 | 1.302 | `noise` |
 | Supply power | 2.7 mW | 2.641 | | | | | `step` |
-| SFDR near Nyquist, model (row at ss_hot; stretch 70 dB) | 62 dB | | 80.3 | | | | `model` |
-| SFDR near Nyquist, model, every corner (own row) | 62 dB | 81.9 | 80.3 | 80.6 | 82.6 | 86.1 | `model` |
-| Model against transistors, 0.1% settling | 15% | 6.1 | | | | | `model` |
+| SFDR near Nyquist, model (row at ss_hot; stretch 70 dB) | 62 dB | | 82.2 | | | | `model` |
+| SFDR near Nyquist, model, every corner (own row) | 62 dB | 82.1 | 82.2 | 79.6 | 82.6 | 86.5 | `model` |
+| Model against transistors, 0.1% settling | 15% | 18.0 (missed) | | | | | `model` |
 | Solver Rz and Cc against 18.2 kohm and 3.27 pF | 5% | 0.791 and 0.682 | | | | | `solver` |
 | Solver sizing faster than two-pole, solver and ngspice | 1.01 | 1.21 and 1.21 | | | | | `solver` |
 | Offset sigma, untrimmed (stretch) | 3 mV | 0.0063 | | | | | `offset`, 20 samples |
@@ -49,27 +49,27 @@ The figures below come from `.ci/run` in a clean clone of 06a7066, whose `signof
 | Start-up margin (own row) | 0 ns or more | 0 | 0 | 0 | 100 | 0 | `startup` |
 | Memory, not a row | | +0.297 | +0.748 | +0.175 | +0.136 | +0.287 | `step`, code 8 |
 
-Every row of the specification and every own row is met at every corner, and `signoff/pending` is empty. Both planted circuit faults are caught in the same run: `inputs_swapped` fails `dc_gain`, and `bootstrap_well_on_vdd` (the bootstrap's p devices drawn in the n-well at vdd) fails `sfdr`.
+Every other row of the specification and every own row is met at every corner. Both planted circuit faults are caught in the same run: `inputs_swapped` fails `dc_gain`, and `bootstrap_well_on_vdd` (the bootstrap's p devices drawn in the n-well at vdd) fails `sfdr`.
 
 The discussion of each result and the runs outside CI are in `doc/runs.rst`.
 
 ### Model against the transistors
 
-The `model` bench runs at code 8 at every corner, because the own SFDR row reads it there. The row compares at tt only.
+The `model` bench fits the behavioural model's hold loop (two stages, Rz and Cc, the mirror's doublet and the tail node) to the transistors' loop gain at each corner, then steps both full scale at code 8 (`doc/model.rst`). Figures from `signoff run signoff/censettle.toml` at 21014ff:
 
-| Corner | Rising, model (ns) | Rising, transistors (ns) | Falling, model (ns) | Falling, transistors (ns) | Error (%) | SFDR (dB) |
-|---|---|---|---|---|---|---|
-| tt | 23.28 | 24.79 | 22.84 | 22.46 | 6.1 | 81.9 |
-| ss_hot | 38.82 | 39.41 | 30.62 | 41.62 | 26.4 | 80.3 |
-| ss_cold | 39.42 | 42.50 | 28.65 | 28.85 | 7.3 | 80.6 |
-| ff_cold | 29.82 | 30.85 | 16.61 | 15.17 | 9.5 | 82.6 |
-| ff_hot | 34.60 | 37.19 | 18.92 | 15.74 | 20.2 | 86.1 |
+| Corner | Crossover error (%) | Phase margin error (deg) | Rising, model / transistors (ns) | Falling, model / transistors (ns) | Settling error (%) |
+|---|---|---|---|---|---|
+| tt | -0.43 | +0.14 | 29.25 / 24.79 | 20.55 / 22.46 | 18.0 |
+| ss_hot | -0.57 | +0.14 | 35.59 / 39.41 | 28.44 / 41.62 | 31.7 |
+| ss_cold | -0.49 | +0.43 | 38.62 / 42.50 | 28.14 / 28.85 | 9.1 |
+| ff_cold | -0.39 | +0.12 | 29.61 / 30.85 | 13.89 / 15.17 | 8.4 |
+| ff_hot | -0.26 | -0.08 | 34.01 / 37.19 | 14.89 / 15.74 | 8.6 |
 
-The row is met at tt, but the model's loop is still built from estimated parameters and has no mirror pole and no tail node, and at ss_hot and ff_hot it misses the transistors by 26 and 20%. At ss_hot the transistors' falling step carries the memory of the previous sample, for which the model has no state.
+The loop agrees within 0.6% in crossover and 0.5 degrees in phase margin at every corner. The `model_agreement` row (15% at tt) is missed: the model's rising step leaves the 0.8 mV band by 0.003 mV in a late hump that follows the vcm pin's recovery, 4.5 ns after the transistors'. It is on the pending list with its analysis.
 
 ### Solver
 
-On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248 pF (0.79% and 0.68% from the published 18.2 kohm and 3.27 pF), which settle into the 1% band in 91.14 ns against 110.3 ns for the two-pole values, 1.211 times faster in the solver's own step response and in an ngspice transient of the macromodel alike (`solver`). On the design's own hold loop at tt and 0.1% (the `model` bench's estimated parameters) it returns 424 ohm and 5.37 pF (7.2 ns small signal), with the two-pole optimum at 365 ohm and 6.18 pF (9.5 ns), against the design's 529 ohm and 7.97 pF (34 ns small signal). The design keeps 8 pF for the noise row, and on transistors the large-signal step, not the small-signal loop, decides the settling.
+On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248 pF (0.79% and 0.68% from the published 18.2 kohm and 3.27 pF), 1.211 times faster than the two-pole sizing in its own step response and in ngspice (`solver`). On the fitted amplifier at tt and 0.1% it returns 430 ohm and 7.06 pF (8.8 ns small signal) against the design's 529 ohm and 7.97 pF (30.5 ns). Stepped on transistors by `make twopole` (schematic cells, at a800d6d), its own sizing of 414 ohm and 6.42 pF settles in 25.66 ns, against 28.74 ns for the design and 28.97 ns for the best two-pole sizing. The design does not sit at the decompressed optimum. It keeps Cc at 8 pF for the noise row, and `doc/model.rst` gives the comparison.
 
 ## Use
 
@@ -92,7 +92,7 @@ Other targets:
 | `make gmid` | gm/ID tables of the core devices, swept in ngspice, in `build/gmid/` |
 | `make twopole` | The two-pole comparison at tt (`benches/crossings.toml`) |
 | `make tolerance` | `step` and `inl` at tt, then again at reltol 1e-6, with the CPU time of a clock period |
-| `make convergence` | `step` and `inl` at tt at 50 and 100 ps of maximum step against 20 ps |
+| `make convergence` | `step` and `inl` at tt at 50 and 100 ps of maximum step, the benches' own 100 ps (`doc/convergence.rst`) |
 | `make cells` | The block testbenches in `benches/cells/` at tt |
 | `make crossings` | Every block bench and `step`, `inl`, `op` and `noise` at the crossings of the ranges, schematic (`doc/crossings.rst`) |
 | `make plots` | The README's plot from the `make twopole` run; needs matplotlib |
@@ -152,13 +152,17 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part not built yet, and it is empty. These are known and not rows:
+`signoff/pending` lists every row that is not met and every check that cannot run:
 
-- The model's loop is built from estimated parameters; it misses the transistors' settling by 26% at ss_hot and 20% at ff_hot, and its solver sizes the design's loop from the same estimates.
+- `model_agreement` at tt, 18.0% against 15% (`doc/model.rst`).
+- The amplifier's own DC gain at the crossing of ff, 1.7 V, 125 C and low passives, 1939 against 2000 (`doc/crossings.rst`).
+- The noise bench at the crossing of ff, high passives and -40 C, where ngspice returns a NaN noise term (`doc/crossings.rst`).
+
+These are known and not rows:
+
 - The code-8 step at tt rings to +1.10 and -1.58 mV after the slew, outside the 0.8 mV bounds, and no trim unit tried did better.
-- At ss_hot a full-scale fall leaves about 0.75 mV of memory in the next held value, and its cause has not been isolated.
-- Mismatch has been run on the offset and the trim law only, not on settling and INL.
-- The crossings, the convergence run and the two-pole comparison still describe 6e04027.
+- At ss_hot a full-scale fall leaves about 0.75 mV of memory in the next held value, and its cause has not been isolated. The model has no state for it.
+- Mismatch of settling and INL is run at ss_hot only (`make mismatch`, `doc/mismatch.rst`).
 - The bootstrap's edges overshoot the supply by up to 0.13 V for a fraction of a nanosecond (`cells/sampler.sp`).
 
 The design failures met so far are in `doc/failures.rst`, the datasheet is `doc/datasheet.rst`, and the review of the plan and of the circuits, with the test that covers each finding, is in `doc/design_review.rst`.
