@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from censettle import measure  # noqa: E402
+from censettle.benches import mismatch as mismatch_bench  # noqa: E402
 from censettle.benches.held import held_values  # noqa: E402
 from censettle.benches.step import BAND, analyse  # noqa: E402
 from censettle.waves import read_table  # noqa: E402
@@ -27,7 +28,6 @@ MID_CODE = 8
 STAGES = ("first_stage", "second_stage", "bias", "trim", "switches", "sources")
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 LOGS = ("run.log", "post.log", "command.log")
-MISMATCH_FIELDS = ("seed", "code", "settle_ns", "settle_margin_ns", "inl_mv", "status")
 
 # Bench figures that are not rows, each as (bench, figure, label, unit)
 CORNER_FIGURES = (
@@ -405,31 +405,11 @@ def sine_table(folder, source):
 
 
 def read_mismatch(path):
-    """Seeds of the mismatch run as dicts; a missing file, a garbled row or a lost figure fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"no {path}")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or tuple(rows[0]) != MISMATCH_FIELDS:
-        raise DatasheetError(f"{path}: header is not {','.join(MISMATCH_FIELDS)}")
-    if len(rows) < 2:
-        raise DatasheetError(f"{path}: no seed")
-    seeds = []
-    for line, entry in enumerate(rows[1:], start=2):
-        if len(entry) != len(MISMATCH_FIELDS):
-            raise DatasheetError(f"{path}:{line}: {len(entry)} fields")
-        seed = dict(zip(MISMATCH_FIELDS, entry))
-        failed = seed["status"].startswith("failed")
-        for name in MISMATCH_FIELDS[1:5]:
-            if seed[name] == "" and failed:
-                seed[name] = None
-            else:
-                seed[name] = finite(seed[name], f"{path}:{line}: {name}")
-        if not failed and seed["status"] != "pass" and not seed["status"].startswith("miss "):
-            raise DatasheetError(f"{path}:{line}: status {seed['status']!r}")
-        seeds.append(seed)
-    return seeds
+    """The dies of a mismatch run, read by the bench's own reader."""
+    try:
+        return mismatch_bench.read_csv(path)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def mismatch_table(folder, source):
@@ -438,15 +418,15 @@ def mismatch_table(folder, source):
         if folder is not None and Path(folder).exists():
             raise DatasheetError(f"{folder}: no mismatch.csv")
         return list_table(title, ["Figure", "Result"], [["Settling and INL over fixed seeds", NOT_RUN]])
-    seeds = read_mismatch(Path(folder) / "mismatch.csv")
-    ran = [seed for seed in seeds if not seed["status"].startswith("failed")]
-    table = [["Seeds", str(len(seeds))],
-             ["Seeds that failed to run", str(len(seeds) - len(ran))],
-             ["Seeds that miss a row", str(sum(1 for seed in ran if seed["status"] != "pass"))],
-             ["Frozen codes", ", ".join(str(code) for code in sorted({int(seed["code"]) for seed in ran}))
+    dies = read_mismatch(Path(folder) / "mismatch.csv")
+    ran = [die for die in dies if not die.failure]
+    table = [["Seeds", str(len(dies))],
+             ["Seeds that failed to run", str(len(dies) - len(ran))],
+             ["Seeds that miss a row", str(mismatch_bench.counts(ran, mismatch_bench.row_limits())["misses"])],
+             ["Frozen codes", ", ".join(str(code) for code in sorted({int(die.code) for die in ran}))
               or ABSENT]]
     for name, label in (("settle_margin_ns", "Settling margin (ns)"), ("inl_mv", "INL (mV)")):
-        found = [seed[name] for seed in ran]
+        found = [getattr(die, name) for die in ran]
         spread = f"{number(min(found))} to {number(max(found))}, mean {number(float(np.mean(found)))}" \
             if found else ABSENT
         table.append([label, spread])
