@@ -12,7 +12,10 @@ Small signal
 ------------
 
 The open-loop gain is the two-stage Miller amplifier with Rz in series with Cc,
-three poles and the Miller zero, times the first stage's own factor
+three poles and the Miller zero, as in the section "Transfer Function and Step
+Response" of the thesis "Operational Amplifier Compensation using
+Doublet-Decompression for Switched-Capacitor Circuits", times the first stage's own
+factor
 
 .. math::
 
@@ -25,7 +28,9 @@ diode's pole (t_p) before it reaches n1, and the rest goes straight to n1, which
 puts the zero at t_z. A plain mirror has f = 1/2 and its zero at twice its pole.
 The second term is the tail node. While the node lags the input by t_t, the
 pair's common-mode current flows into it, and the mirror's pole leaves f of that
-current unbalanced at n1. The loop gain is beta times the open-loop gain times the
+current unbalanced at n1. Such a doublet near the crossover leaves a slow
+settling component of its own (Kamath, Meyer and Gray, "Relationship between
+frequency response and settling time of operational amplifiers"). The loop gain is beta times the open-loop gain times the
 vcm pin's factor, (1 + sR(C - Ck)) / (1 + sRC), with R the 1 kohm source of vcm, C
 the capacitance on vcm and Ck its coupling from X.
 
