@@ -22,6 +22,14 @@ wire loads. signoff labels such a mixed run "schematic".
    * - Commit
      - Command
      - Result
+   * - c58ca37
+     - ``.ci/run`` in a clean clone beside ``../shared``, empty HOME, ``CI=true``,
+       8 cores
+     - Green in 1490 s. 453 tests passed. censettle ended SIGNOFF OPEN, with
+       ``model_agreement`` its only open row (on the pending list), and both faults
+       caught (231 s); its rows took 1126 s. ota, rtrim and ccomp ended SIGNOFF
+       PASS. Every figure equals the run of 21014ff. ``doc/results.rst`` and the
+       datasheet's plots are from this run.
    * - 21014ff
      - ``signoff run`` of ``signoff/censettle.toml``, ``ota``, ``rtrim`` and
        ``ccomp``, 8 cores shared with other runs
