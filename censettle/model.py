@@ -15,6 +15,13 @@ def _positive(name, value):
     return array
 
 
+def _non_negative(name, value):
+    array = np.asarray(value, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)) or np.any(array < 0):
+        raise ValueError(f"{name} must be zero or positive")
+    return array
+
+
 # SMALL-SIGNAL AMPLIFIER
 
 
@@ -43,18 +50,13 @@ class Amplifier:
             if item.name in ("beta", "load") + TIME_CONSTANTS:
                 continue
             _positive(item.name, getattr(self, item.name))
-        for name in TIME_CONSTANTS:
-            value = np.asarray(getattr(self, name), dtype=float)
-            if value.size == 0 or not np.all(np.isfinite(value)) or np.any(value < 0):
-                raise ValueError(f"{name} must be zero or positive")
+        for name in TIME_CONSTANTS + ("load",):
+            _non_negative(name, getattr(self, name))
         if np.any(np.asarray(self.mirror_lead) > np.asarray(self.mirror_lag)):
             raise ValueError("the mirror's zero must lie above its pole")
         beta = np.asarray(self.beta, dtype=float)
         if beta.size == 0 or not np.all(np.isfinite(beta)) or np.any(beta <= 0) or np.any(beta > 1):
             raise ValueError("beta must lie in (0, 1]")
-        load = np.asarray(self.load, dtype=float)
-        if load.size == 0 or not np.all(np.isfinite(load)) or np.any(load < 0):
-            raise ValueError("load must be zero or positive")
 
     @property
     def dc_gain(self):
@@ -236,9 +238,7 @@ class Slew:
         _positive("tail", self.tail)
         _positive("output", self.output)
         for name in ("degeneration", "mirror_degeneration"):
-            value = np.asarray(getattr(self, name), dtype=float)
-            if value.size == 0 or not np.all(np.isfinite(value)) or np.any(value < 0):
-                raise ValueError(f"{name} must be zero or positive")
+            _non_negative(name, getattr(self, name))
 
 
 @dataclass
@@ -255,9 +255,7 @@ class Reference:
     def __post_init__(self):
         _positive("capacitance", self.capacitance)
         _positive("resistance", self.resistance)
-        coupling = np.asarray(self.coupling, dtype=float)
-        if coupling.size == 0 or not np.all(np.isfinite(coupling)) or np.any(coupling < 0):
-            raise ValueError("coupling must be zero or positive")
+        coupling = _non_negative("coupling", self.coupling)
         if np.any(coupling >= self.capacitance):
             raise ValueError("coupling must be less than the capacitance on vcm")
 

@@ -49,9 +49,7 @@ class Amplifier:
                 raise ValueError(f"{name} must be a numerator and a denominator")
             for part in factor:
                 for coefficient in part:
-                    if isinstance(coefficient, bool) or not isinstance(coefficient, (int, float, np.floating)) \
-                            or not math.isfinite(coefficient):
-                        raise ValueError(f"{name} holds {coefficient!r}, not a finite number")
+                    _check(name, coefficient, positive=None)
                 if part[0] != 1.0:
                     raise ValueError(f"{name} must be one at DC")
 
@@ -64,13 +62,15 @@ class Amplifier:
 
 
 def _check(name, value, positive):
+    """A finite real number; positive True asks for more than zero, False for zero or more,
+    None for any sign."""
     if value is None:
         raise ValueError(f"{name} is missing")
     if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
         raise ValueError(f"{name} must be a real number, not {value!r}")
     if not math.isfinite(value):
         raise ValueError(f"{name} is not finite")
-    if value < 0 or (positive and value == 0):
+    if positive is not None and (value < 0 or (positive and value == 0)):
         raise ValueError(f"{name} = {value:g} must be {'positive' if positive else 'zero or more'}")
 
 

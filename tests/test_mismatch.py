@@ -44,11 +44,11 @@ def fake_die(monkeypatch):
 
 @pytest.fixture
 def fake_inl(fake_die, monkeypatch):
-    def inl_at(corner, netlist, code, folder, vdd):
+    def at_code(corner, netlist, code, folder, vdd):
         fake_die["inl"] = (Path(corner).read_text(), code)
-        return 0.25
+        return {"inl_mv": 0.25}
 
-    monkeypatch.setattr(mismatch, "inl_at", inl_at)
+    monkeypatch.setattr(mismatch.inl, "at_code", at_code)
     return fake_die
 
 

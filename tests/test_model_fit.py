@@ -117,7 +117,8 @@ def test_agreement_of_the_model_with_itself_is_nil():
 @pytest.mark.parametrize("order", [(0.9, 1.2, 1.0), (1.2, 1.0, 0.9)])
 def test_report_takes_the_worst_level_in_either_order(order, capsys):
     model = truth()
-    bench.report_agreement([point_with_loop(model, measured(model) * scale) for scale in order])
+    bench.report_agreement([bench.loop_agreement(point_with_loop(model, measured(model) * scale))
+                            for scale in order])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     worst = bench.loop_agreement(point_with_loop(model, measured(model) * 1.2))
     assert float(printed["crossover_error_pct"]) == pytest.approx(worst["crossover_error_pct"], rel=1e-3)

@@ -38,14 +38,20 @@ def inl_deck(header, netlist, code, root=deck.ROOT):
     return deck.bench_deck(INL_DECK, header, netlist, code, root)
 
 
+def at_code(header, netlist, code, folder, vdd):
+    """The INL figures at a code, run in its own folder under folder."""
+    run = Path(folder) / f"inl_code{code}"
+    run.mkdir(exist_ok=True)
+    deck.run(inl_deck(header, netlist, code), run, "inl")
+    return figures(read_table(run / "inl.txt"), vdd, deck.ROOT)
+
+
 def trimmed():
     env, bench, production, corner = production_setup()
     result = production_trim(bench, production)
-    run = Path(env["SIGNOFF_DIR"]) / f"inl_code{result.code}"
-    run.mkdir(exist_ok=True)
-    deck.run(inl_deck(corner, env["SIGNOFF_NETLIST"], result.code), run, "inl")
     report("code", result.code)
-    for name, value in figures(read_table(run / "inl.txt"), float(env["SIGNOFF_VDD"]), deck.ROOT).items():
+    for name, value in at_code(corner, env["SIGNOFF_NETLIST"], result.code, env["SIGNOFF_DIR"],
+                               float(env["SIGNOFF_VDD"])).items():
         report(name, value)
     return 0
 

@@ -15,7 +15,7 @@ from censettle import deck
 from censettle.benches import inl
 from censettle.benches.trim import production_setup, production_trim
 from censettle.rtrim_mismatch import mismatch_header
-from censettle.waves import read_table, report
+from censettle.waves import report
 
 SEEDS = range(1, 11)
 WORKERS = 3
@@ -73,13 +73,6 @@ def die_setup(seed, folder):
     return production_setup(folder=folder, header_text=mismatch_header(header_text, seed))
 
 
-def inl_at(corner, netlist, code, folder, vdd):
-    run = Path(folder) / f"inl_code{code}"
-    run.mkdir(exist_ok=True)
-    deck.run(inl.inl_deck(corner, netlist, code), run, "inl")
-    return inl.figures(read_table(run / "inl.txt"), vdd, deck.ROOT)["inl_mv"]
-
-
 def reason(error):
     lines = str(error).strip().splitlines()
     return f"{type(error).__name__}: {lines[0] if lines else 'no message'}"
@@ -101,7 +94,7 @@ def run_die(seed, folder):
             part.settle_margin_ns = min(trimmed.margin.values()) * 1e9
         else:
             part.failure = f"no settling at code {part.code}"
-        part.inl_mv = inl_at(corner, env["SIGNOFF_NETLIST"], part.code, folder, vdd)
+        part.inl_mv = inl.at_code(corner, env["SIGNOFF_NETLIST"], part.code, folder, vdd)["inl_mv"]
     except Exception as error:  # a failed seed is recorded, never dropped
         part.failure = "; ".join(filter(None, [part.failure, reason(error)]))
     return part

@@ -471,7 +471,8 @@ def run_hold(folder, header, netlist):
 
 
 def report_model(corner):
-    for item in corner.points:
+    agreement = [loop_agreement(item) for item in corner.points]
+    for item, figures in zip(corner.points, agreement):
         amplifier, tag = item.amplifier, f"{item.level:.1f}".replace(".", "v")
         report(f"gm1_ms_{tag}", amplifier.gm1 * 1e3)
         report(f"r1_kohm_{tag}", amplifier.r1 / 1e3)
@@ -500,14 +501,14 @@ def report_model(corner):
         reference = item.reference
         report(f"vcm_coupling_pf_{tag}", reference.coupling * 1e12)
         report(f"vcm_pf_{tag}", reference.capacitance * 1e12)
-        for name, value in loop_agreement(item).items():
+        for name, value in figures.items():
             report(f"{name}_{tag}", value)
     for level, kick in zip(LEVELS, corner.kicks):
         tag = f"{level:.1f}".replace(".", "v")
         report(f"gap_ns_{tag}", kick.gap * 1e9)
         report(f"kick_x_mv_{tag}", kick.x[-1] * 1e3)
         report(f"kick_plate_mv_{tag}", kick.plate * 1e3)
-    report_agreement(corner.points)
+    report_agreement(agreement)
     report("m6_source_ohm", corner.points[1].slew.degeneration)
     report("mirror_degeneration", corner.points[1].slew.mirror_degeneration)
     report("slew_rising_v_per_us", min(item.slew.tail / item.amplifier.cc for item in corner.points) / 1e6)
@@ -522,9 +523,9 @@ def report_model(corner):
         report(f"plate_pf_{tag}", float(corner.switch.plate_at(level)) * 1e12)
 
 
-def report_agreement(points):
-    """The middle level's loop figures, and the worst error of the fitted loop over the levels."""
-    figures = [loop_agreement(item) for item in points]
+def report_agreement(figures):
+    """The middle level's loop figures, and the worst error of the fitted loop over the
+    levels, from loop_agreement at each level in order."""
     middle = figures[len(figures) // 2]
     for name in ("ugf_loop_mhz", "pm_loop_deg", "ugf_model_mhz", "pm_model_deg"):
         report(name, middle[name])
