@@ -888,3 +888,23 @@ value gives 3.5%, but nothing measures a large-signal coupling, so the model kee
 the measured one. The earlier attempts on the estimated model (S1's kick in the
 open loop, the mirror pole, the bias line) are above. ``doc/model.rst`` has the
 figures of the signoff run of 21014ff.
+
+Amplifier gain short at ff, 1.7 V and 125 C (open)
+--------------------------------------------------
+
+``make crossings`` at 3a2b936 reads the amplifier's own DC gain as 1939 at the
+crossing of ff, 1.7 V, 125 C and low passives, against the 2000 of the ``ota``
+configuration's row (1938.6 with the extracted amplifier). M1 keeps 0.281 V of VSD
+against 0.111 V of VDSsat, and its gds of 125 uS dominates n1. At 1.7 V the tail
+sits 0.03 V lower, and M7's gds rises from 29 to 36 uS. The in-macro ``op`` row
+still reads 2015 at its worst crossing. No fix has been made yet, because any
+change to M1, M6 or M7 moves the decompressed step and needs the compensation
+sized again. The crossing is on the pending list.
+
+Noise bench without a figure at ff, high passives and -40 C (open)
+------------------------------------------------------------------
+
+At that crossing ngspice returns a NaN drain-current noise term for the sampler's
+``xdischarge`` device, which conducts with no voltage across it in hold. The bench
+refuses the term, as it must, so the crossing has no noise figure. It is on the
+pending list. The noise row at 125 C is not affected.
