@@ -847,11 +847,14 @@ Fitted model slower than the transistors on the rising step
 -----------------------------------------------------------
 
 The first model fitted to the hold loop matched the transistors' loop gain within
-0.1 dB and 1 degree at every corner, yet at tt its rising step settled in 37 ns
-against 24.8 ns, with a 34 mV overshoot that the transistors do not show. Two
+0.1 dB and 1 degree at tt, yet there its rising step settled in 37 ns against
+24.8 ns, with a 34 mV overshoot that the transistors do not show (``signoff sim
+signoff/censettle.toml model --corner tt`` on a working copy before f5de064,
+commit not recorded). Two
 faults were found by stepping the model from the transistors' own node voltages
-(n1, Cc, the output, vcm, M4's source and the tail node, read from a probed copy of
-the model bench's rising step at tt). The mirror's diode had been put on the side of
+(n1, Cc, the output, vcm, M4's source and the tail node, read from a copy of the
+model bench's rising-step deck at tt with the inner nodes saved; commit not
+recorded, design of 3a2b936). The mirror's diode had been put on the side of
 the pair that drives n1 directly, so the rising step, which turns M2 fully on, was
 modelled as the mirror cutting off. And the tail node drew the pair's common-mode
 current from a linear law, gm1 (2 vtail - error), which in slew, with M1 off, asked
@@ -865,7 +868,8 @@ Loop fit caught on the phase above five times the crossover
 -----------------------------------------------------------
 
 Fitted over the whole sweep, the loop at ss_cold and 0.9 V crossed over 6.6% below
-the transistors, while both other levels agreed within 1.4%. At that level the
+the transistors, while both other levels agreed within 1.4% (``signoff sim
+signoff/censettle.toml model`` at the five corners on the model of f5de064). At that level the
 transistors' phase falls 20 to 40 degrees further between 300 MHz and 1 GHz than at
 either end of the range, from a pole that the model does not carry, and the fit gave
 up crossover accuracy to follow it. The fit now uses the points below five times the
@@ -882,9 +886,10 @@ on transistors, and it follows the vcm pin, which reads 0.96 mV at 28 ns against
 0.53 mV. Three attempts on this model are recorded: the fitted loop with a linear
 tail node (42.8%, above), the tail node as devices (18.0%, the design as it stands),
 and vcm kicked from the model's tail node rather than from X, which follows the
-transistors' path through M1's gate (47.8% in a trial on the run's data, because
+transistors' path through M1's gate (47.8% in a trial on the hold data of a
+``model`` run at tt, commit not recorded, because
 the kick then arrives with the tail's lag). A coupling of 0.8 times its small-signal
-value gives 3.5%, but nothing measures a large-signal coupling, so the model keeps
+value gives 3.5% (the model rerun on the data of the signoff run of 21014ff), but nothing measures a large-signal coupling, so the model keeps
 the measured one. The earlier attempts on the estimated model (S1's kick in the
 open loop, the mirror pole, the bias line) are above. ``doc/model.rst`` has the
 figures of the signoff run of 21014ff.

@@ -125,9 +125,9 @@ Without the mirror and the tail node, the devices' estimates of the same run cro
 over at 56.2 MHz at tt with 91.0 degrees of margin, against 46.1 MHz and 76.3
 degrees on transistors. With the estimated mirror and tail the start is already at
 46.6 MHz and 75.5 degrees. The mirror's pole, which the devices place at 61 MHz and
-the fit at 71 MHz, lies inside the loop's band. In a trial fit on the same data
-(not a project command) with the mirror's pole held fifty times higher, the
-crossover came out 36% high.
+the fit at 71 MHz, lies inside the loop's band. In a trial fit with the mirror's pole held fifty times higher
+(on the hold data of a ``model`` run at tt of the same design, commit not recorded,
+not a project command), the crossover came out 36% high.
 
 The full-scale steps are those of the ``step`` bench, one each way at code 8.
 
@@ -171,12 +171,14 @@ output follows the transistors' within 25 mV through the slew (15 mV after its f
 +0.803 mV at 29 ns, against +0.57 mV on transistors. The band is 0.8 mV, so the
 model leaves it 0.003 mV over and 4.5 ns later than the transistors. The hump is the
 vcm pin's recovery from the pair's kick: at 28 ns the model's vcm reads 0.96 mV
-against 0.53 mV on the transistors (a copy of the model bench's rising step at tt
-with the inner nodes saved, not a project command). The
+against 0.53 mV on the transistors (a copy of the model bench's rising-step deck at tt
+of the same design with the inner nodes saved, commit not recorded, not a project
+command). The
 model kicks vcm from X's move with the coupling read at 10 MHz about the quiescent
 point, while in slew M1 is off and couples less. With the coupling at 0.8 of its
 small-signal value the same step settles in 25.65 ns (3.5% from the transistors),
-and at 0.6 in 27.16 ns, which shows how narrowly the figure turns on that term; no
+and at 0.6 in 27.16 ns (the model rerun on the data of the signoff run of 21014ff,
+not a project command), which shows how narrowly the figure turns on that term; no
 such scale is put in the model, because it has no measurement behind it. At ss_hot
 the transistors' falling step carries the memory of the previous sample, for which
 the model has no state.
