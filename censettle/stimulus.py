@@ -124,20 +124,22 @@ def read_schedule(path):
 
 
 # BENCH SEQUENCES
-# step: up step at 2 with its reference at 5, down step at 6 with its reference at 9,
-# then each end level again after a 50 mV move in the same direction (11 and 13), and
-# a last full-scale move down (14)
-STEP_LEVELS = [0.9, 0.5, 1.3, 1.3, 1.3, 1.3, 0.5, 0.5, 0.5, 0.5, 0.55, 0.5, 1.25, 1.3, 0.5]
-STEP_STRETCHED = (5, 9)
-STEP_PAIRS = ((2, 5), (6, 9))
-# memory: (after the full-scale move, after the small move) for up and down. The down
-# step at 6 follows the stretched hold of 5, so the memory's down move is 14, which
-# follows a normal period like every other sample of the pairs.
-STEP_MEMORY = ((2, 13), (14, 11))
-# trim search: the up step alone, with its reference at 4
-TRIM_LEVELS = [0.5, 0.5, 1.3, 1.3, 1.3]
-TRIM_STRETCHED = (4,)
-TRIM_PAIRS = ((2, 4),)
+# step: a full-scale rise at 6 and a fall at 8, each read against its own stretched hold
+# and each after a normal period at the other level. The same moves at 2 and 4 are held
+# normally and repeated at 3 and 5, then each end level comes again after a 50 mV move in
+# the same direction (10 and 12), and a last full-scale move down (13).
+STEP_LEVELS = [0.9, 0.5, 1.3, 1.3, 0.5, 0.5, 1.3, 1.3, 0.5, 0.55, 0.5, 1.25, 1.3, 0.5]
+STEP_STRETCHED = (6, 8)
+STEP_PAIRS = ((6, 6), (8, 8))       # (step, sample whose held value is the final value)
+# repeats: (after the full-scale move, the next sample at the same level) for up and down
+STEP_REPEATS = ((2, 3), (4, 5))
+# memory: (after the full-scale move, after the small move) for up and down, each after
+# a normal period
+STEP_MEMORY = ((2, 12), (13, 10))
+# trim search: the rise alone, read against its own stretched hold
+TRIM_LEVELS = [0.5, 0.5, 1.3]
+TRIM_STRETCHED = (2,)
+TRIM_PAIRS = ((2, 2),)
 # The held value remembers the previous sample, so every level read must follow the
 # same 50 mV move: the lead sample at 0.45 V sets that move for 0.5 V and is not read.
 INL_LEAD = 1

@@ -35,6 +35,7 @@ CORNER_FIGURES = (
     ("trim", "settle_ns", "Settling, trimmed", "ns"),
     ("trim", "settle_mid_ns", "Settling at code 8", "ns"),
     ("trim", "ugf_hold_mhz", "Hold loop crossover, trimmed", "MHz"),
+    ("trim", "read_error_mv", "Held value less the step's final value, trimmed", "mV"),
     ("step", "settle_up_ns", "Rising step settling, code 8", "ns"),
     ("step", "settle_down_ns", "Falling step settling, code 8", "ns"),
     ("step", "memory_mv", "Memory of a full-scale move, code 8", "mV"),
@@ -516,7 +517,7 @@ def plot_steps(pyplot, spec, config, out):
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("time in hold (ns)", fontsize=8)
         axis.legend(fontsize=6, loc="lower right")
-    axes[0].set_ylabel("vout - held value (mV)", fontsize=8)
+    axes[0].set_ylabel("vout - final value (mV)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -66,13 +66,22 @@ def test_garbled_schedule_fails(tmp_path, text):
         stimulus.read_schedule(path)
 
 
-def test_step_pairs_are_a_step_and_its_later_reference():
-    for step, reference in stimulus.STEP_PAIRS + stimulus.TRIM_PAIRS:
-        levels = stimulus.STEP_LEVELS if (step, reference) in stimulus.STEP_PAIRS else stimulus.TRIM_LEVELS
-        assert levels[step] != levels[step - 1]
-        assert levels[reference] == levels[step]
-        assert reference - step >= 2
-    assert {stimulus.STEP_LEVELS[2], stimulus.STEP_LEVELS[6]} == {1.3, 0.5}
+def test_each_step_is_read_against_its_own_stretched_hold():
+    sequences = ((stimulus.STEP_LEVELS, stimulus.STEP_STRETCHED, stimulus.STEP_PAIRS),
+                 (stimulus.TRIM_LEVELS, stimulus.TRIM_STRETCHED, stimulus.TRIM_PAIRS))
+    for levels, stretched, pairs in sequences:
+        assert sorted(step for step, _ in pairs) == sorted(stretched)
+        for (step, reference), sign in zip(pairs, (1, -1)):
+            assert reference == step
+            assert sign * (levels[step] - levels[step - 1]) == pytest.approx(0.8)
+            # the period before the step is a normal one, so the read window can be measured on it
+            assert step - 1 not in stretched and step - 1 >= 1
+    assert [stimulus.STEP_LEVELS[step] for step, _ in stimulus.STEP_PAIRS] == [1.3, 0.5]
+
+
+def test_step_sequence_is_no_longer_than_before():
+    samples = stimulus.schedule(stimulus.STEP_LEVELS, stimulus.STEP_STRETCHED)
+    assert stimulus.end_time(samples) <= 2.2e-6 + 5e-9
 
 
 # WAVEFORM FILES
@@ -164,7 +173,7 @@ def test_worst_error_in_both_orders(errors, expected):
 
 def test_settling_of_a_known_exponential(tmp_path):
     # up step 0.5 -> 1.3 at sample 2 settles as exp(-t/tau) from 0.6 V, so it
-    # leaves the 0.8 mV band at tau ln(0.7 / 0.8e-3)
+    # leaves the 0.8 mV band at tau ln(0.7 / 0.8e-3), and the window is a normal hold's
     levels = stimulus.TRIM_LEVELS
     samples = stimulus.schedule(levels, stimulus.TRIM_STRETCHED)
     stimulus.write_schedule(tmp_path / "s.csv", samples)
@@ -173,12 +182,13 @@ def test_settling_of_a_known_exponential(tmp_path):
     run = analyse(table, VDD, ".", str(tmp_path / "s.csv"), stimulus.TRIM_PAIRS)
     expected = tau * math.log(0.7 / BAND)
     assert run.settling["up"] == pytest.approx(expected, abs=0.05e-9)
-    assert run.margin["up"] == pytest.approx(samples[2].hold_end - held.READ_LEAD - samples[2].hold_start
-                                             - expected, abs=0.1e-9)
+    assert run.margin["up"] == pytest.approx(stimulus.PERIOD - stimulus.TRACK - held.READ_LEAD - expected,
+                                             abs=0.1e-9)
 
 
-def test_settling_is_against_the_later_reference(tmp_path):
-    # the step sample settles 5 mV away from where the later samples hold, so it never settles
+def test_a_step_held_off_its_level_still_settles_against_itself(tmp_path):
+    # the step sample settles 5 mV away from its level; its own stretched hold is the
+    # final value, so it settles, and the repeat memory of the step bench shows the offset
     levels = stimulus.TRIM_LEVELS
     samples = stimulus.schedule(levels, stimulus.TRIM_STRETCHED)
     stimulus.write_schedule(tmp_path / "s.csv", samples)
@@ -186,7 +196,9 @@ def test_settling_is_against_the_later_reference(tmp_path):
     values[2] += 5e-3
     table = clocked_table(samples, values)
     run = analyse(table, VDD, ".", str(tmp_path / "s.csv"), stimulus.TRIM_PAIRS)
-    assert math.isinf(run.settling["up"])
+    assert run.responses["up"].final == pytest.approx(values[2], abs=1e-9)
+    assert math.isfinite(run.settling["up"])
+    assert run.read_error["up"] == pytest.approx(0.0, abs=1e-6)
 
 
 # NOISE

@@ -75,9 +75,76 @@ def test_memory_pairs_of_the_step_sequence():
         assert abs(levels[large] - levels[large - 1]) == pytest.approx(0.8)
         assert levels[small] - levels[small - 1] == pytest.approx(0.05 * np.sign(levels[large] - levels[large - 1]))
         assert large - 1 not in stimulus.STEP_STRETCHED and small - 1 not in stimulus.STEP_STRETCHED
-    # the power window and the settling pairs keep their samples
-    assert levels[:10] == [0.9, 0.5, 1.3, 1.3, 1.3, 1.3, 0.5, 0.5, 0.5, 0.5]
-    assert stimulus.STEP_PAIRS == ((2, 5), (6, 9))
+    first, last = step.POWER_SAMPLES
+    assert not set(range(first, last)) & set(stimulus.STEP_STRETCHED)
+
+
+# REPEAT MEMORY
+
+
+def test_repeat_memory_of_a_known_record():
+    # 0.5 mV a volt of move kept up and 0.3 down, over a full-scale move of 0.8 V
+    # against none
+    _, items = step_record(-0.5e-3, -0.3e-3)
+    moves = step.repeat_memory(items)
+    assert moves["up"] == pytest.approx(-0.5e-3 * 0.8, abs=1e-9)
+    assert moves["down"] == pytest.approx(0.3e-3 * 0.8, abs=1e-9)
+
+
+def test_repeat_memory_shows_a_wrongly_held_step():
+    _, items = step_record(0.0, 0.0)
+    items[2].value += 5e-3
+    items[4].value -= 2e-3
+    moves = step.repeat_memory(items)
+    assert moves["up"] == pytest.approx(5e-3, abs=1e-9)
+    assert moves["down"] == pytest.approx(-2e-3, abs=1e-9)
+
+
+def test_repeat_memory_from_waveforms(tmp_path):
+    samples, items = step_record(-0.5e-3, 0.2e-3)
+    stimulus.write_schedule(tmp_path / "s.csv", samples)
+    table = clocked_table(samples, [item.value for item in items])
+    values = held.held_values(table, tmp_path / "s.csv", VDD)
+    moves = step.repeat_memory(values)
+    assert moves["up"] == pytest.approx(-0.4e-3, abs=1e-7)
+    assert moves["down"] == pytest.approx(-0.16e-3, abs=1e-7)
+
+
+def test_repeat_pairs_of_the_step_sequence():
+    levels = stimulus.STEP_LEVELS
+    for (moved, repeat), sign in zip(stimulus.STEP_REPEATS, (1, -1)):
+        assert sign * (levels[moved] - levels[moved - 1]) == pytest.approx(0.8)
+        assert levels[repeat] == levels[repeat - 1] == levels[moved]
+        assert not {moved - 1, moved, repeat - 1, repeat} & set(stimulus.STEP_STRETCHED)
+
+
+def test_repeat_memory_without_its_samples_fails():
+    _, items = step_record(-0.5e-3, -0.5e-3)
+    with pytest.raises(ValueError):
+        step.repeat_memory(items[:5])
+    with pytest.raises(ValueError):
+        step.repeat_memory(items[:3] + items[4:])
+    with pytest.raises(ValueError):
+        step.repeat_memory([])
+
+
+@pytest.mark.parametrize("pairs", [((4, 5), (2, 3)),    # directions swapped
+                                   ((2, 4), (4, 5)),    # not a repeat at the same level
+                                   ((3, 12), (4, 5)),   # no move before the first
+                                   ((6, 7), (4, 5)),    # a stretched hold
+                                   ((2, 3), (8, 9)),    # a stretched hold and no repeat
+                                   ((2, 2), (4, 5))])
+def test_garbled_repeat_pairs_fail(pairs):
+    _, items = step_record(-0.5e-3, -0.5e-3)
+    with pytest.raises(ValueError):
+        step.repeat_memory(items, pairs=pairs)
+
+
+def test_repeat_after_a_stretched_hold_fails():
+    samples = stimulus.schedule([0.9, 0.5, 1.3, 1.3, 1.3, 0.5, 0.5], stretched=(4,))
+    items = [held.Held(s, s.hold_start, s.hold_end, s.level) for s in samples]
+    with pytest.raises(ValueError, match="stretched sample 4"):
+        step.repeat_memory(items, pairs=((2, 3), (5, 6)))
 
 
 # INL LEAD SAMPLE

@@ -44,6 +44,33 @@ def held_values(table, schedule_path, vdd):
     return held
 
 
+def normal_hold(held, index):
+    """phi2 rising to the read of the nearest normal hold before sample `index`.
+
+    Sample 0 follows the supply ramp and is never used."""
+    for item in reversed(held[1:index]):
+        if not item.sample.stretched:
+            return item.hold_end - item.hold_start
+    raise ValueError(f"no normal hold before sample {index}")
+
+
+def read_window(held, index):
+    """phi2 rising and the read of one sample.
+
+    A stretched hold is read on its own waveform where a normal hold of the same deck
+    would be read. That waveform is the normal one only up to the clock edge that would
+    have ended the hold, about 0.4 ns before the read, so the small kick that this edge
+    puts on vout in a normal hold is not in the read."""
+    if not 0 <= index < len(held):
+        raise ValueError(f"sample {index} outside {len(held)} held samples")
+    item = held[index]
+    if item.sample.index != index:
+        raise ValueError(f"held sample {item.sample.index} in place of {index}")
+    if not item.sample.stretched:
+        return item.hold_start, item.hold_end
+    return item.hold_start, item.hold_start + normal_hold(held, index)
+
+
 def worst_error(held, first=1):
     """Largest |held - level| from sample `first` on; the first sample follows the supply ramp."""
     errors = [item.value - item.sample.level for item in held[first:]]

@@ -1,40 +1,79 @@
 """Figures of the step testbench: held error, settling at code 8, extrema, memory and power."""
 
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from censettle import measure
-from censettle.benches.held import held_values, worst_error
-from censettle.stimulus import STEP_MEMORY, STEP_PAIRS
+from censettle.benches.held import held_values, read_window, worst_error
+from censettle.stimulus import STEP_MEMORY, STEP_PAIRS, STEP_REPEATS
 from censettle.trim import Response
 from censettle.waves import column, read_table, report, run_folder, supply
 
 BAND = 0.8e-3           # 0.1% of the 0.8 V full scale
-POWER_SAMPLES = (6, 9)  # three normal periods after the first reference
+POWER_SAMPLES = (3, 6)  # three normal periods, one of them after a full-scale fall
 SCHEDULE = "benches/stimulus/step.csv"
 
 
 @dataclass
 class StepRun:
     held: list
-    responses: dict     # "up" and "down": Response against the later settled sample
+    responses: dict     # "up" and "down": Response from phi2 rising to the read
     settling: dict
     margin: dict
+    read: dict = field(default_factory=dict)        # vout at the read, virtual for a stretched hold
+    read_error: dict = field(default_factory=dict)  # read less the final value
 
 
 def analyse(table, vdd, root=".", schedule=SCHEDULE, pairs=STEP_PAIRS):
+    """Each (step, reference) pair read in the step's hold window against the reference's
+    held value. A step that is its own reference must have its hold stretched."""
     time, vout = column(table, "time"), column(table, "v(vout)")
     held = held_values(table, Path(root) / schedule, vdd)
-    responses, settling, margin = {}, {}, {}
+    if not pairs:
+        raise ValueError("no step to read")
+    run = StepRun(held, {}, {}, {})
     for direction, (step, reference) in zip(("up", "down"), pairs):
-        # the reference follows further normal periods at the same level, then a
-        # stretched hold, so a wrongly tracked step sample shows as an error here
+        if step < 1:
+            raise ValueError(f"step {step} follows the supply ramp")
+        start, read = read_window(held, step)
+        if not step <= reference < len(held) or held[reference].sample.index != reference:
+            raise ValueError(f"no held sample {reference} to read step {step} against")
+        if held[reference].sample.level != held[step].sample.level:
+            raise ValueError(f"step {step} and its reference {reference} are at two levels")
+        if step == reference and not held[step].sample.stretched:
+            raise ValueError(f"step {step} is its own reference but its hold is not stretched")
+
         final = held[reference].value
-        responses[direction] = Response(time, vout, final, held[step].hold_start, held[step].hold_end)
-        settling[direction] = measure.last_exit(time, vout, final, BAND, held[step].hold_start, held[step].hold_end)
-        margin[direction] = held[step].hold_end - held[step].hold_start - settling[direction]
-    return StepRun(held, responses, settling, margin)
+        run.read[direction] = measure.sample_at(time, vout, read)
+        run.read_error[direction] = run.read[direction] - final
+        run.responses[direction] = Response(time, vout, final, start, read)
+        run.settling[direction] = measure.last_exit(time, vout, final, BAND, start, read)
+        run.margin[direction] = read - start - run.settling[direction]
+    return run
+
+
+def repeat_memory(held, pairs=STEP_REPEATS):
+    """Held value after the full-scale move minus held value at the same level after no
+    move, for the up and the down pair. Every sample read and the one before it are held
+    normally."""
+    moves = {}
+    for direction, (moved, repeat) in zip(("up", "down"), pairs):
+        if not 1 <= moved < repeat < len(held):
+            raise ValueError(f"repeat pair {moved}, {repeat} outside {len(held)} held samples")
+        for index in (moved - 1, moved, repeat - 1, repeat):
+            if held[index].sample.index != index:
+                raise ValueError(f"held sample {held[index].sample.index} in place of {index}")
+            if held[index].sample.stretched:
+                raise ValueError(f"repeat pair {moved}, {repeat} reads around the stretched sample {index}")
+        level = held[moved].sample.level
+        sign = 1 if direction == "up" else -1
+        if sign * (level - held[moved - 1].sample.level) <= 0:
+            raise ValueError(f"repeat pair {moved}, {repeat} does not follow a move {direction}")
+        if held[repeat].sample.level != level or held[repeat - 1].sample.level != level:
+            raise ValueError(f"repeat pair {moved}, {repeat} is not a repeat at {level:g} V")
+        moves[direction] = held[moved].value - held[repeat].value
+    return moves
 
 
 def memory(held, pairs=STEP_MEMORY):
@@ -58,11 +97,16 @@ def memory(held, pairs=STEP_MEMORY):
     return moves
 
 
+def largest(values, name):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise ValueError(f"no {name}")
+    return max(values.values(), key=abs)
+
+
 def worst_memory(moves):
     """The larger memory of the two directions, with its sign."""
-    if not moves:
-        raise ValueError("no memory pairs")
-    return max(moves.values(), key=abs)
+    return largest(moves, "memory pairs")
 
 
 def main():
@@ -72,15 +116,17 @@ def main():
     time = column(table, "time")
 
     report("hold_error_mv", abs(worst_error(run.held)) * 1e3)
-    up_step, up_later = STEP_PAIRS[0][0], STEP_PAIRS[0][0] + 2
-    report("track_error_mv", (run.held[up_step].value - run.held[up_later].value) * 1e3)
     for direction, response in run.responses.items():
         report(f"settle_{direction}_ns", run.settling[direction] * 1e9)
         report(f"margin_{direction}_ns", run.margin[direction] * 1e9)
+        report(f"read_error_{direction}_mv", run.read_error[direction] * 1e3)
         peaks = measure.extrema(response.time, response.voltage, response.final, response.t_start,
                                 response.t_end, count=2, prominence=1e-4, band=BAND)
         for number, (_, excursion) in enumerate(peaks, start=1):
             report(f"peak{number}_{direction}_mv", excursion * 1e3)
+    report("read_error_mv", largest(run.read_error, "read errors") * 1e3)
+    for direction, value in repeat_memory(run.held).items():
+        report(f"repeat_memory_{direction}_mv", value * 1e3)
     memories = memory(run.held)
     for direction, value in memories.items():
         report(f"memory_{direction}_mv", value * 1e3)
