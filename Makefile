@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/censettle.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all gmid stimulus typical test signoff check twopole sine mismatch tolerance convergence cells crossings plots datasheet layout clean
+.PHONY: all gmid stimulus typical test signoff check twopole sine mismatch settling tolerance convergence cells crossings plots datasheet layout clean
 
 all: stimulus
 
@@ -37,6 +37,12 @@ twopole: stimulus
 # with the drawn cells extracted as in the sign-off rows
 mismatch: stimulus layout
 	signoff sim benches/mismatch.toml mismatch --corner ss_hot --out build/mismatch
+
+# trimmed settling at every supply and temperature crossing and the passive corners,
+# extracted cells; each trim runs two ngspice processes, so three at a time
+settling: stimulus layout
+	mkdir -p build/settling
+	signoff sim benches/settling.toml trim -j 3 --out build/settling/run | tee build/settling/summary.txt
 
 # SFDR of a held sine on transistors at the production code, beside the model's
 # One corner at a time, because each runs two ngspice processes of its own.

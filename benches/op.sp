@@ -25,12 +25,13 @@ ep_n1 p_n1 0 xdut.n1 0 1
 ep_d2 p_d2 0 xdut.xota.d2 0 1
 ep_vcm p_vcm 0 vcm 0 1
 ep_x p_x 0 xdut.x 0 1
-ep_vbp p_vbp 0 xdut.vbp 0 1
+ep_vbp5 p_vbp5 0 xdut.vbp5 0 1
+ep_vbp7 p_vbp7 0 xdut.vbp7 0 1
 ep_vout p_vout 0 vout 0 1
 xp1 p_n1 p_vcm p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=0.8 nf=80 ad=174 as=178.3 pd=1223 ps=1254
 xp2 p_d2 p_x p_tail p_vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=0.8 nf=80 ad=174 as=178.3 pd=1223 ps=1254
-xp5 p_tail p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=489 l=1 nf=24 ad=70.89 as=76.8 pd=495.7 ps=537
-xp7 p_vout p_vbp p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=1089 l=1 nf=45 ad=157.9 as=161.4 pd=1102.7 ps=1127.2
+xp5 p_tail p_vbp5 p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=489 l=1 nf=24 ad=70.89 as=76.8 pd=495.7 ps=537
+xp7 p_vout p_vbp7 p_vdd p_vdd sky130_fd_pr__pfet_01v8 w=1089 l=1 nf=45 ad=157.9 as=161.4 pd=1102.7 ps=1127.2
 
 .control
 foreach level 0.9 1.3
@@ -51,9 +52,10 @@ foreach level 0.9 1.3
   let n1_v = v(xdut.n1)
   let d2_v = v(xdut.xota.d2)
   let tail_v = v(xdut.xota.tail)
-  let vbp_v = v(xdut.vbp)
+  let vbp5_v = v(xdut.vbp5)
+  let vbp7_v = v(xdut.vbp7)
   let supply_a = -i(vsupply)
-  print out_v x_v vcm_v n1_v d2_v tail_v vbp_v m1_vsd m1_vdsat m2_vsd m2_vdsat m5_vsd m5_vdsat m7_vsd m7_vdsat supply_a > op_$level
+  print out_v x_v vcm_v n1_v d2_v tail_v vbp5_v vbp7_v m1_vsd m1_vdsat m2_vsd m2_vdsat m5_vsd m5_vdsat m7_vsd m7_vdsat supply_a > op_$level
   ac lin 1 1 1
   let gain = mag(v(vout) / (v(vcm) - v(xdut.x)))
   print gain >> op_$level

@@ -633,12 +633,11 @@ def draw_ota():
     y_tail = levels[-1]["tail"]
     y_5 = y_tail + 0.9 + 0.24 + 0.4 + BAR + 0.37
     tail_nets = ["vdd" if index % 2 == 0 else "tail" for index in range(nf + 1)]
-    tail = mos(cell, model, x0, y_5, w_tail, l_tail, tail_nets, ["vbp"] * nf, {"vbp": "bottom"})
+    tail = mos(cell, model, x0, y_5, w_tail, l_tail, tail_nets, ["vbp5"] * nf, {"vbp5": "bottom"})
 
     # SECOND STAGE over its degeneration, right of the left column
     x_left = max([row.x1 for row in pairs + units + [tail]] + [x_res_right])
     x_well = x_left + 1.4                                     # well tap column of the pair
-    x_vbp = x_left + 2.9
     x_right = x_left + 5.0
     stage_names = [name for name in OTA if name.startswith("xrs6")]
     stage_heads, x_stage_res, y_stage_res = resistor_row(cell, x_right, y_res, y_vss, stage_names)
@@ -651,13 +650,13 @@ def draw_ota():
     y_vout = stage.y1 + BAR + 0.37 + 0.6
     y_7 = y_vout + 0.9 + 0.24 + 0.4 + BAR + 0.37
     nets = ["vdd" if index % 2 == 0 else "vout" for index in range(nf + 1)]
-    load = mos(cell, model, x_right, y_7, w_load, l_load, nets, ["vbp"] * nf, {"vbp": "bottom"})
+    load = mos(cell, model, x_right, y_7, w_load, l_load, nets, ["vbp7"] * nf, {"vbp7": "top"})
 
     # RAILS
     # The load has its own well and rail, joined in metal 1 to the pair's well tap column.
     x_end = max(stage.x1, load.x1, x_stage_res) + 3.5
     y_vdd = tail.y1 + 1.0
-    y_vdd_load = load.y1 + 1.0
+    y_vdd_load = load.y1 + 1.1                               # clears the gate contacts (licon.14)
     tap(cell, "ptap", 0.5, x_end, y_vss)
     tap(cell, "ntap", 0.5, x_well + 0.3, y_vdd)
     tap(cell, "ntap", x_right - 0.3, x_end, y_vdd_load)
@@ -743,13 +742,15 @@ def draw_ota():
     for net in ("vinp", "vinn"):
         for row in pairs:
             via(cell, *row.pads[net], "met1", "met2")
-    tail_x, tail_y = tail.pads["vbp"]
-    load_x, load_y = load.pads["vbp"]
+
+    # BIAS LINES
+    # M7's gate bar runs along the vdd rail and is contacted left of the output plates,
+    # away from every vout wire, because each output step kicks this line through its
+    # capacitance to vout.
+    tail_x, tail_y = tail.pads["vbp5"]
+    load_x, load_y = load.pads["vbp7"]
     via(cell, tail_x, tail_y, "met1", "met2")
     via(cell, load_x, load_y, "met1", "met2")
-    hline(cell, load_y, x_vbp, load_x)
-    via(cell, x_vbp, load_y, "met2", "met3")
-    jog(cell, x_vbp, load_y, tail_x, tail_y)
 
     # OUTPUT LOAD
     # Plates two by two above the load on one vss metal-3 sheet, each column's tops on a
@@ -779,7 +780,8 @@ def draw_ota():
         pin(cell, "met2", net, pad_x - 0.25, pad_y - 0.25, pad_x + 0.25, pad_y + 0.25)
     pin(cell, "met2", "n1", x_n1 - 0.5, y_n1 - BUS / 2, x_n1 + 0.25, y_n1 + BUS / 2)
     pin(cell, "met2", "vout", stage.x1 - 0.8, y_vout - BUS / 2, stage.x1, y_vout + BUS / 2)
-    pin(cell, "met2", "vbp", tail_x - 0.25, tail_y - BUS / 2, tail_x + 0.8, tail_y + BUS / 2)
+    pin(cell, "met2", "vbp5", tail_x - 0.25, tail_y - BUS / 2, tail_x + 0.8, tail_y + BUS / 2)
+    pin(cell, "met2", "vbp7", load_x - 0.8, load_y - 0.16, load_x + 0.16, load_y + 0.16)
     pin(cell, "met1", "vdd", 0.6, y_vdd - 0.16, 1.6, y_vdd + 0.16)
     pin(cell, "met1", "vss", 0.6, y_vss - 0.16, 1.6, y_vss + 0.16)
 

@@ -4,7 +4,7 @@
 * extraction is simulated. The clock generator's inner nets are loaded by the same rule
 * inside the cell, so that every deck that places it alone carries them too.
 .subckt censettle_wires vin vcm ibias clk code3 code2 code1 code0 vout phi2e phi2eb
-+ vbp phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz vss
++ vbp5 vbp7 phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz vss
 
 * PINS
 cvin vin vss 14f            $ 120 um to S1
@@ -26,7 +26,8 @@ cn1 n1 vss 6f               $ 40 um
 cnz nz vss 5f               $ 30 um
 
 * BIAS
-cvbp vbp vss 10f            $ 80 um
+cvbp5 vbp5 vss 10f          $ 80 um
+cvbp7 vbp7 vss 10f          $ 80 um
 
 * CLOCK LINES
 * A switch's gate wiring is counted as route: a strap along the gate contacts at

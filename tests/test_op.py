@@ -2,7 +2,7 @@ import pytest
 
 from censettle.benches import op
 
-LINE = ("out_v = {out}\nx_v = {x}\nvcm_v = 0.6\nn1_v = 0.75\nd2_v = 0.75\ntail_v = 1.2\nvbp_v = 0.64\n"
+LINE = ("out_v = {out}\nx_v = {x}\nvcm_v = 0.6\nn1_v = 0.75\nd2_v = 0.75\ntail_v = 1.2\nvbp5_v = 0.64\nvbp7_v = 0.64\n"
         "m1_vsd = {m1}\nm1_vdsat = 0.08\nm2_vsd = {m2}\nm2_vdsat = 0.08\nm5_vsd = 0.6\nm5_vdsat = 0.15\n"
         "m7_vsd = {m7}\nm7_vdsat = 0.15\nsupply_a = 1.3e-3\ngain = {gain}\n")
 

@@ -102,7 +102,7 @@ def test_variant_top_replaces_rtrim_and_ccomp():
     assert "xrz3 n1 nz vss sky130_fd_pr__res_high_po w=1.41 l=7.250" in text
     assert "xcc3 nz vout sky130_fd_pr__cap_mim_m3_1 w=24.500 l=24.500" in text
     assert "xcc4" not in text
-    assert "xota vcm x vout n1 vbp vdd vss ota" in text
+    assert "xota vcm x vout n1 vbp5 vbp7 vdd vss ota" in text
 
 
 def test_variant_top_without_rtrim_fails():

@@ -17,7 +17,7 @@ vvcm vcm_source 0 dc 0.6 pwl(0 0 100n 0.6)
 rvcm vcm_source vcm 1k
 
 * INPUT AND CLOCK
-* The clock starts after 1 us, once vbp has settled, and is high (track) for 50 ns of 100 ns.
+* The clock starts after 1 us, once the bias lines have settled, and is high (track) for 50 ns of 100 ns.
 vinput vin_source 0 dc 0.9 pwl(0 0 100n 0.9)
 rinput vin_source vin 100
 vclk clk_source 0 pulse(0 {vdd} 1.01u 0.2n 0.2n 49.8n 100n)
@@ -32,14 +32,14 @@ rcode0 code0 0 1k
 
 * MACRO
 * As in the top level, except for the clock generator's supply.
-xbias ibias vcm vbp vdd 0 bias
+xbias ibias vcm vbp5 vbp7 vdd 0 bias
 xclkgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd_clock 0 clkgen
 xsampler vin b x vout phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 sampler
-xota vcm x vout n1 vbp vdd 0 ota
+xota vcm x vout n1 vbp5 vbp7 vdd 0 ota
 xrtrim n1 nz code3 code2 code1 code0 vdd 0 rtrim
 xccomp nz vout ccomp
 xwires vin vcm ibias clk code3 code2 code1 code0 vout phi2e phi2eb
-+ vbp phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz 0 censettle_wires
++ vbp5 vbp7 phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz 0 censettle_wires
 
 * CONVERTER SWITCH AND CAPACITOR
 xadc_n vout phi2e adc_top 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

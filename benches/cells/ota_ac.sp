@@ -32,14 +32,14 @@ rcode0 code0_source code0 1k
 
 * MACRO
 * As in the top level, except that the amplifier and Cc drive amp, not vout.
-xbias ibias vcm vbp vdd 0 bias
+xbias ibias vcm vbp5 vbp7 vdd 0 bias
 xclkgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 clkgen
 xsampler vin b x vout phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 sampler
-xota vcm x amp n1 vbp vdd 0 ota
+xota vcm x amp n1 vbp5 vbp7 vdd 0 ota
 xrtrim n1 nz code3 code2 code1 code0 vdd 0 rtrim
 xccomp nz amp ccomp
 xwires vin vcm ibias clk code3 code2 code1 code0 vout phi2e phi2eb
-+ vbp phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz 0 censettle_wires
++ vbp5 vbp7 phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz 0 censettle_wires
 
 * LOOP BREAK
 * Test-only Tian probe, a measuring device that is not part of the macro.

@@ -7,10 +7,14 @@ vsupply vdd_source 0 dc {vdd}
 rsupply vdd_source vdd 0.2
 
 * BIAS
-* vbp from a 100 uA PMOS diode at 0.89 uA/um, the density of the bias cell
-ibias_sink vbp 0 dc 100u
-rbias_sink vbp 0 10meg
-xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=112.5 l=1 nf=5 ad=16.31 as=19.57 pd=113.9 ps=136.7
+* Each gate line from its own PMOS diode at 0.83 uA/um, as in the bias cell: 20 uA for
+* the tail and 80 uA for the load
+ibias_sink5 vbp5 0 dc 20u
+rbias_sink5 vbp5 0 10meg
+xpdiode5 vbp5 vbp5 vdd vdd sky130_fd_pr__pfet_01v8 w=23.93 l=1 nf=1 ad=3.47 as=4.16 pd=24.24 ps=29.07
+ibias_sink7 vbp7 0 dc 80u
+rbias_sink7 vbp7 0 10meg
+xpdiode7 vbp7 vbp7 vdd vdd sky130_fd_pr__pfet_01v8 w=95.71 l=1 nf=4 ad=13.88 as=16.66 pd=96.96 ps=116.3
 
 * VCM THROUGH ITS SOURCE RESISTANCE
 vvcm vcm_source 0 dc 0.6
@@ -25,13 +29,13 @@ rvcm vcm_source vcm 1k
 vheld_charge vout held dc 0.3 ac 1
 rheld held x 1g
 
-xdut vcm x vout n1 vbp vdd 0 ota
+xdut vcm x vout n1 vbp5 vbp7 vdd 0 ota
 
 * FOLLOWER
 * A second amplifier closed around itself as in track, its input swept through 1 kohm.
 vfollow follow_source 0 dc 0.6
 rfollow follow_source follow_in 1k
-xfollower follow_in follow_out follow_out follow_n1 vbp vdd 0 ota
+xfollower follow_in follow_out follow_out follow_n1 vbp5 vbp7 vdd 0 ota
 .csparam supply={vdd}
 
 .control

@@ -74,14 +74,14 @@ rcode3 code3_source code3 1k
 rcode2 code2 0 1k
 rcode1 code1 0 1k
 rcode0 code0 0 1k
-xbias ibias vcm vbp vdd 0 bias
+xbias ibias vcm vbp5 vbp7 vdd 0 bias
 xclkgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 clkgen
 xsampler vin b x vout phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 sampler
-xota vcm x vout n1 vbp vdd 0 ota
+xota vcm x vout n1 vbp5 vbp7 vdd 0 ota
 xrtrim n1 nz code3 code2 code1 code0 vdd 0 rtrim
 xccomp nz vout ccomp
 xwires vin vcm ibias clk code3 code2 code1 code0 vout phi2e phi2eb
-+ vbp phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz 0 censettle_wires
++ vbp5 vbp7 phi1 phi1b phi1e phi1eb phi2 phi2b b x n1 nz 0 censettle_wires
 xadc_n vout phi2e adc_top 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xadc_p vout phi2eb adc_top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xadc_cap adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36

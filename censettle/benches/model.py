@@ -51,7 +51,8 @@ STEP_PAIRS = ((2, 3),)
 DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7")
 NODES = {"n1": "xdut.n1", "vinp": "vcm", "vinn": "xdut.x", "tail": "xdut.xota.tail",
          "d2": "xdut.xota.d2", "s3": "xdut.xota.s3", "s4": "xdut.xota.s4", "s6": "xdut.xota.s6",
-         "vout": "xdut.amp", "vbp": "xdut.vbp", "vdd": "vdd"}
+         "vout": "xdut.amp", "vbp5": "xdut.vbp5", "vbp7": "xdut.vbp7",
+         "vdd": "vdd"}
 DEVICE_FIGURES = ("gm", "gmbs", "gds", "cgg", "cdd", "capbd", "css", "capbs", "id")
 NODE_FIGURES = {"n1": "xdut.n1", "nz": "xdut.nz", "amp": "xdut.amp", "x": "xdut.x", "vcm": "vcm",
                 "s3": "xdut.xota.s3", "s4": "xdut.xota.s4", "s6": "xdut.xota.s6"}

@@ -7,7 +7,7 @@ import sys
 from censettle.waves import report, run_folder
 
 LEVELS = (0.9, 1.3)
-NAMES = ("out_v", "x_v", "vcm_v", "n1_v", "d2_v", "tail_v", "vbp_v", "m1_vsd", "m1_vdsat", "m2_vsd",
+NAMES = ("out_v", "x_v", "vcm_v", "n1_v", "d2_v", "tail_v", "vbp5_v", "vbp7_v", "m1_vsd", "m1_vdsat", "m2_vsd",
          "m2_vdsat", "m5_vsd", "m5_vdsat", "m7_vsd", "m7_vdsat", "supply_a", "gain")
 VALUE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)")
 

@@ -1,4 +1,4 @@
-"""Start-up testbench: vbp and the held output reach their operating point from the supply ramp."""
+"""Start-up testbench: the bias lines and the held output reach their operating point from the supply ramp."""
 
 import sys
 
@@ -9,14 +9,15 @@ from censettle.benches.held import held_values
 from censettle.stimulus import FIRST_READ
 from censettle.waves import column, read_table, report, run_folder, supply
 
-VBP_BAND = 1e-3       # vbp within 1 mV of its operating point
+VBP_BAND = 1e-3       # each bias line within 1 mV of its operating point
+LINES = ("vbp5", "vbp7")
 HELD_BAND = 0.1e-3    # an eighth of the 0.8 mV settling band
 
 
 def ready(times, values, band):
     """First of times after which every value stays within band of the last one.
 
-    vbp ripples with the clock, so it is compared at the same phase of every period
+    The bias lines ripple with the clock, so it is compared at the same phase of every period
     (the read times), as the held output is.
     """
     times = np.asarray(times, dtype=float)
@@ -36,18 +37,21 @@ def main():
     table = read_table(run_folder() / "startup.txt")
     held = held_values(table, "benches/stimulus/startup.csv", supply())
     reads = np.array([item.hold_end for item in held])
-    vbp = measure.sample_at(column(table, "time"), column(table, "v(xdut.vbp)"), reads)
-    vbp_time = ready(reads, vbp, VBP_BAND)
+    line_times = {}
+    for line in LINES:
+        values = measure.sample_at(column(table, "time"), column(table, f"v(xdut.{line})"), reads)
+        line_times[line] = ready(reads, values, VBP_BAND)
     held_time = ready(reads, [item.value for item in held], HELD_BAND)
 
     # the first read of every row's bench is sample 1 of the same schedule
     first_read = held[1].hold_end
     if abs(first_read - FIRST_READ) > 1e-9:
         raise ValueError(f"sample 1 is read at {first_read * 1e9:.1f} ns, not near {FIRST_READ * 1e9:.0f} ns")
-    report("vbp_ready_ns", vbp_time * 1e9)
+    for line, time in line_times.items():
+        report(f"{line}_ready_ns", time * 1e9)
     report("held_ready_ns", held_time * 1e9)
     report("first_read_ns", first_read * 1e9)
-    report("startup_margin_ns", (first_read - max(vbp_time, held_time)) * 1e9)
+    report("startup_margin_ns", (first_read - max(*line_times.values(), held_time)) * 1e9)
     return 0
 
 
