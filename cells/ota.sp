@@ -37,7 +37,7 @@ xrs6_0 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_1 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_2 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
 xrs6_3 s6 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.74
-xm7 vout vbp7 vdd vdd sky130_fd_pr__pfet_01v8 w=1089 l=1 nf=45 ad=157.9 as=161.4 pd=1102.7 ps=1127.2
+xm7 vout vbp7 vdd vdd sky130_fd_pr__pfet_01v8 w=1089 l=1 nf=45 ad=667.9 as=161.4 pd=1168.4 ps=1127.2
 
 * OUTPUT LOAD
 * 4.9 pF raises the second stage's effective load and so lowers its kT/C noise in hold

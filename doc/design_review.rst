@@ -128,11 +128,12 @@ Cases from the second reading
      - Settling measured against the same sample's stretched hold passes a
        wrongly sampled value.
      - Rows settling, hold, INL
-     - The reference is a later sample at the same level, held after one or two
-       more normal periods and then stretched. ``step`` also prints the track error
-       (step sample against the next sample at the same level).
-     - ``step``, ``trim``; ``tests/test_benches.py`` (a step sample 5 mV off never
-       settles).
+     - Each step is read against its own stretched hold, as the settling row
+       requires, and a wrongly sampled value shows in the hold error and in the
+       repeat memory that ``step`` and ``trim`` print (held value after a
+       full-scale move less the repeat at the same level).
+     - ``step``, ``trim``; ``tests/test_step_read.py``, ``tests/test_memory.py``
+       (a wrongly held step shows in the repeat memory).
    * - C3
      - Rows required on extracted transistors run on the schematic, and nothing
        puts the extracted cells into the whole circuit.
@@ -300,3 +301,9 @@ reviewed in the same way, with runs of the reviewer's own. E1 to E7 are below.
      - Every figure names its commit and command, or says that the commit or
        command was not recorded (``doc/runs.rst``).
      - The text itself; ``make datasheet`` writes the run into ``doc/results.rst``.
+   * - E8
+     - At ss_hot the held output sat 0.97 mV from its own final value: output steps
+       kicked the tail and load's shared bias line.
+     - Blocks settling
+     - Separate tail and load lines, the load's decoupled.
+     - ``trim`` at every corner (``settled_at_read``); ``make settling``.

@@ -913,3 +913,46 @@ At that crossing ngspice returns a NaN drain-current noise term for the sampler'
 ``xdischarge`` device, which conducts with no voltage across it in hold. The bench
 refuses the term, as it must, so the crossing has no noise figure. It is on the
 pending list. The noise row at 125 C is not affected.
+
+Held output short of its own final value at ss and 125 C (fixed)
+----------------------------------------------------------------
+
+Read against the final value of the same step (its own hold stretched with the
+clock paused), the rising step at ss_hot and the frozen code 4 was still 0.97 mV
+high when phi2e fell and never entered the band. The ``step`` and ``trim`` benches
+had read it against a later sample's stretched hold, which follows the opposite
+history and sat about 1 mV higher, so the tail was hidden (fixed in the benches at
+f8c353b). The trims and probes below are transients of that own-step sequence at
+ss_hot and code 4 with the extracted amplifier of ea23081, from a script outside
+the repository (command not recorded), unless a run is named.
+
+The cause was the shared bias line ``vbp`` of M5 and M7. M7's Cgd and 69 fF of drawn
+wiring coupled every output step into it, and the 100 uA diode with 7.7 pF of MIM
+and 7.6 pF of gates brought it back with a time constant of about 14 ns, so it was
+still 1.1 mV high at the read. The tail current followed the line, moving the pair's
+VSG and X's charge, and M7's current followed it into the output. With M7's gate on
+an ideal source the same step read +0.04 mV and settled at 29.6 ns. The track phase
+kicks the line the other way when the output returns to vcm, which is the memory
+of a full-scale move noted above.
+
+#. More or less MIM on the shared line: 0, 2, 4, 6 and 12 plates read +0.93, +1.01,
+   +1.01, +0.97 and +0.81 mV. A smaller line capacitance recovers sooner but takes a
+   larger kick, and 20 plates had not settled from start-up by the step.
+#. A buffered line: the master device on 20 uA and an 80 uA follower driving the
+   gates. With a PMOS follower the line moved 28 mV from its operating point and
+   rang, and at ss, 1.7 V and -40 C the line sits at 0.44 V, too low for it. With an
+   NMOS follower the loop needed 0.5 to 2 pF on its inner node to be stable, and it
+   then recovered more slowly than the diode (-0.82 and -0.90 mV).
+#. Separate lines (kept). M5 has its own 20 uA diode on ``vbp5``, which no output
+   step reaches, and M7 an 80 uA diode with eight MIM plates on ``vbp7``. Twelve
+   plates read better (+0.33 mV with the drawn coupling taken out) but left the line
+   1.8 mV from its operating point at the first read after start-up. The layout
+   contacts M7's gate bar on the vdd side, which took the coupling between the line
+   and vout from 69.3 to 62.2 fF. About 57 fF of that was M7's own drain columns
+   beside its gate fingers, so those columns are now 1.2 um wide with sparse contact
+   pads and a thin metal-1 line, which leaves 23.8 fF for 0.28 pF more drain
+   junction on vout. At ss_hot and code 6 the read error went from +0.51 to +0.40 mV.
+
+``signoff sim signoff/censettle.toml trim`` on 50da14f freezes code 6 at ss_hot
+with 13.22 ns of margin, +0.51 mV at the read and 4.94 ns faster than code 8, and
+code 9 at tt with 21.45 ns of margin and +0.39 mV.

@@ -41,9 +41,11 @@ signoff/rtrim.toml``, 531 ohm at ff_cold and 786 ohm at ss_hot). The decompresse
 sizing then asked for 0.775 of that resistance at tt, and the unit is now 4.48 um:
 527 ohm at code 8 at tt on the extraction, 436 ohm at ff_cold and 649 ohm at
 ss_hot (``signoff run signoff/rtrim.toml`` at a406ad7, and the cell and its
-configuration are unchanged since). The
-production trim freezes code 8 at tt, so code 8 sits on the typical optimum and
-the range spans 0.724 to 1.50 of it. The table below is of the 4.74 um law; every
+configuration are unchanged since). With
+each step read against its own final value and the bias lines of the tail and the
+load separate, the production trim freezes code 9 at tt, one step above code 8
+(``signoff sim signoff/censettle.toml trim --corner tt`` at 50da14f), and the range
+spans 0.724 to 1.50 of code 8. The table below is of the 4.74 um law; every
 resistance scales by about 0.96 and the steps stay as they are.
 
 Law at tt

@@ -76,6 +76,8 @@ MODELS = {
 }
 
 SD = 0.29        # contacted source or drain
+DRAIN = 1.2      # width of M7's vout columns
+SPARSE = 1.36    # contact pitch on a wide column
 BAR = 0.35       # diffusion to gate bar
 BUS = 0.48       # metal-2 strap width
 LINE = 0.4       # metal-3 line width
@@ -151,19 +153,26 @@ def riser(cell, x, ys):
 
 
 # MOS FINGER ROW
-def mos(cell, model, x0, y0, w, l, nets, gates, sides):
+def mos(cell, model, x0, y0, w, l, nets, gates, sides, wide=None):
     """One diffusion with len(gates) fingers; nets are the source and drain columns.
 
     A gate net sits on a poly bar above ("top") or below ("bottom") the diffusion. A gate
-    given as None is a dummy tied to the outer column next to it.
+    given as None is a dummy tied to the outer column next to it. With wide, a (net,
+    width) pair, the columns of that net are drawn that wide.
+
+    A wide column holds its contacts and metal back from the gates to cut their fringe
+    capacitance. Its contacts sit on separate local-interconnect pads at the SPARSE pitch,
+    joined by a minimum-width metal-1 line, because a full-length local-interconnect strip
+    couples more to the gates than that line does.
     """
     kind = MODELS[model]
-    pitch = l + SD
     count = len(gates)
-    x1 = x0 + count * pitch + SD
+    widths = [wide[1] if wide and net == wide[0] else SD for net in nets]
+    edges = [x0 + sum(widths[:index]) + index * l for index in range(len(nets) + 1)]
+    x1 = edges[-1] - l
     y1 = y0 + w
     row = types.SimpleNamespace(model=model, x0=x0, y0=y0, x1=x1, y1=y1)
-    row.columns = [(x0 + SD / 2 + index * pitch, net) for index, net in enumerate(nets)]
+    row.columns = [(edge + width / 2, net) for edge, width, net in zip(edges, widths, nets)]
     row.pads = {}
 
     # diffusion and implants
@@ -177,7 +186,18 @@ def mos(cell, model, x0, y0, w, l, nets, gates, sides):
     # source and drain columns
     contacts = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
     first = y0 + (w - (contacts - 1) * 0.34 - 0.17) / 2
-    for x, _ in row.columns:
+    pads = max(1, int((w - 0.12 - 0.17) / SPARSE + 1e-6) + 1)
+    lowest = y0 + (w - (pads - 1) * SPARSE - 0.17) / 2
+    for (x, _), width in zip(row.columns, widths):
+        if width != SD:
+            for index in range(pads):
+                y = lowest + index * SPARSE
+                box(cell, "licon", x - 0.085, y, x + 0.085, y + 0.17)
+                box(cell, "li", x - 0.085, y - 0.085, x + 0.085, y + 0.255)
+                box(cell, "mcon", x - 0.085, y, x + 0.085, y + 0.17)
+                box(cell, "met1", x - 0.115, y - 0.06, x + 0.115, y + 0.23)
+            box(cell, "met1", x - 0.07, y0, x + 0.07, y1)
+            continue
         for index in range(contacts):
             y = first + index * 0.34
             box(cell, "licon", x - 0.085, y, x + 0.085, y + 0.17)
@@ -188,7 +208,7 @@ def mos(cell, model, x0, y0, w, l, nets, gates, sides):
     # gates
     half = max(l / 2, 0.135)
     levels = {"top": (y1 + BAR, y1 + BAR + 0.37), "bottom": (y0 - BAR - 0.37, y0 - BAR)}
-    fingers = [x0 + SD + index * pitch + l / 2 for index in range(count)]
+    fingers = [edge - l / 2 for edge in edges[1:count + 1]]
     for index, (centre, net) in enumerate(zip(fingers, gates)):
         if net is None:
             side = "bottom" if index == 0 else "top"
@@ -649,8 +669,9 @@ def draw_ota():
     model, w_load, l_load, nf = fingers("xm7")
     y_vout = stage.y1 + BAR + 0.37 + 0.6
     y_7 = y_vout + 0.9 + 0.24 + 0.4 + BAR + 0.37
+    # The load's vout columns are drawn wide to cut the kick of every output step into vbp7.
     nets = ["vdd" if index % 2 == 0 else "vout" for index in range(nf + 1)]
-    load = mos(cell, model, x_right, y_7, w_load, l_load, nets, ["vbp7"] * nf, {"vbp7": "top"})
+    load = mos(cell, model, x_right, y_7, w_load, l_load, nets, ["vbp7"] * nf, {"vbp7": "top"}, wide=("vout", DRAIN))
 
     # RAILS
     # The load has its own well and rail, joined in metal 1 to the pair's well tap column.

@@ -15,7 +15,7 @@ The amplifier, the nulling resistor and the compensation capacitor are drawn (`l
                                        n1 |  |
                                           +--Rz(code)--Cc--+ vout
  clk --> clkgen --> phi1 phi1e phi2 phi2e (and complements)
- ibias (10 uA) --> bias --> vbp (ota), 5.1 pF on vcm
+ ibias (10 uA) --> bias --> vbp5, vbp7 (ota), 5.1 pF on vcm
 ```
 
 In track, S1 connects the bottom plate B to the input and S4 closes the amplifier around itself, so X sits at vcm plus the offset. S4 opens first, and S1 about 1 ns later. In hold, S3 flips B onto the output and the amplifier restores X, so the output equals the sampled input with the offset cancelled. The converter's switch is driven by `phi2e`, which falls before `phi2`, so the converter samples while the loop is still closed.
@@ -90,6 +90,7 @@ Other targets:
 | `make layout` | Draws `ota`, `rtrim` and `ccomp` into `build/gds/`, extracts the amplifier and merges its fingers (`layout/merge.py`) |
 | `make stimulus` | Writes the clock and input waveforms and their sample schedules in `benches/stimulus/` |
 | `make gmid` | gm/ID tables of the core devices, swept in ngspice, in `build/gmid/` |
+| `make settling` | The `trim` bench with the drawn cells extracted at the twelve crossings of 1.7 and 1.9 V, -40 and 125 C and the three processes, and at the four passive corners against the transistors (`benches/settling.toml`) |
 | `make twopole` | The two-pole comparison at tt (`benches/crossings.toml`) |
 | `make tolerance` | `step` and `inl` at tt, then again at reltol 1e-6, with the CPU time of a clock period |
 | `make convergence` | `step` and `inl` at tt at 50 and 100 ps of maximum step, the benches' own 100 ps (`doc/convergence.rst`) |
@@ -106,18 +107,18 @@ Python 3 with numpy and scipy runs the scripts, gdstk draws the layout, and pyte
 
 | Cell | Contents |
 |---|---|
-| `ota` | `pfet_01v8_lvt` input pair (1200/0.8 each), `nfet_01v8_lvt` mirror over 0.75 kohm of `res_high_po`, tail of 407 uA, `nfet_01v8` second stage (422.4/0.8) of 907 uA with 57 ohm of source degeneration, 4.9 pF of MIM on vout |
+| `ota` | `pfet_01v8_lvt` input pair (1200/0.8 each), `nfet_01v8_lvt` mirror over 0.75 kohm of `res_high_po`, tail of 407 uA on `vbp5`, `nfet_01v8` second stage (422.4/0.8) of 907 uA with 57 ohm of source degeneration and its load on `vbp7`, 4.9 pF of MIM on vout |
 | `rtrim` | Nulling resistor of 22 identical `res_high_po` units in binary branches beside a fixed branch, switched by transmission gates, with its own code inverters; R = 8 Ru / (29 - code), 527 ohm at code 8 at tt with the 4.48 um unit (`doc/trim.rst`) |
 | `ccomp` | Compensation capacitor, 8 pF of `cap_mim_m3_1` in five plates |
 | `sampler` | Cs of 5.5 pF (`cap_mim_m3_1`, five plates), S1 (200/50 um) and S3 as transmission gates of `nfet_01v8_lvt` and `pfet_01v8`, S1's n gate bootstrapped from 2 pF of MIM charged to vdd in hold, S4 |
 | `clkgen` | Two-phase non-overlapping clock with the early phases `phi1e` and `phi2e`, complements and drivers, with estimated wiring on its inner nets |
-| `bias` | NMOS reference diode for the 10 uA input and ten sinks, each over 20 kohm of `res_high_po`, a 100 uA PMOS diode for `vbp` with 7.7 pF of MIM to vdd, 1.3 pF of MIM on `vcm` |
+| `bias` | NMOS reference diode for the 10 uA input and ten sinks, each over 20 kohm of `res_high_po`, PMOS diodes of 20 uA for the tail line `vbp5` and 80 uA for the load line `vbp7`, 10.4 pF of MIM from `vbp7` to vdd, 1.3 pF of MIM on `vcm` |
 
 The top level is `netlist/censettle.sp`, with the estimated wire loads between cells in `netlist/wires.sp`. The testbenches drive the macro through the fixture in `benches/fixture.sp`: supply, bias current and `vcm` through their source resistances, the input through 100 ohm with 1 ns edges, the clock through 100 ohm with 0.2 ns edges, and the converter's load as a transmission gate into 1 pF of MIM. Every whole-circuit testbench starts from a supply ramp.
 
 ## Layout
 
-`layout/core.py` draws the three core cells with gdstk; the GDS is build output. The input pair is four rows of 40 fingers in ABBA and BAAB order with end dummies, so both centroids sit on the middle of the array; the mirror is a symmetric row of ten units a side with dummies; every resistor is a row of identical units in one direction with end dummies; the MIM plates of the load and of Cc sit on their own metal-3 sheets. Each cell has its own configuration of kind analog (`signoff/ota.toml`, `rtrim.toml`, `ccomp.toml`) with zero DRC errors in Magic and KLayout, an LVS match in netgen and one row on that cell alone. The whole-circuit configuration simulates their extractions; the amplifier's has one device a finger and ran three times slower, so `layout/merge.py` merges parallel fingers back into multi-finger devices and keeps every extracted capacitor. The whole-circuit configuration and `signoff/ota.toml` simulate that merged netlist, which signoff checks against the schematic and against Magic's capacitance; LVS and DRC run on the GDS itself.
+`layout/core.py` draws the three core cells with gdstk; the GDS is build output. The input pair is four rows of 40 fingers in ABBA and BAAB order with end dummies, so both centroids sit on the middle of the array; the mirror is a symmetric row of ten units a side with dummies; every resistor is a row of identical units in one direction with end dummies; the MIM plates of the load and of Cc sit on their own metal-3 sheets. M7's gate bar is contacted on its vdd side, and its vout columns are 1.2 um wide with sparse contact pads and a thin metal-1 line, so that each output step couples only 24 fF into `vbp7`. Each cell has its own configuration of kind analog (`signoff/ota.toml`, `rtrim.toml`, `ccomp.toml`) with zero DRC errors in Magic and KLayout, an LVS match in netgen and one row on that cell alone. The whole-circuit configuration simulates their extractions; the amplifier's has one device a finger and ran three times slower, so `layout/merge.py` merges parallel fingers back into multi-finger devices and keeps every extracted capacitor. The whole-circuit configuration and `signoff/ota.toml` simulate that merged netlist, which signoff checks against the schematic and against Magic's capacitance; LVS and DRC run on the GDS itself.
 
 ![Core cells](doc/layout.png)
 
@@ -138,12 +139,12 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 
 | Bench | What it prints |
 |---|---|
-| `step` | Held error over a level sequence with full-scale steps up and down, settling and extrema at code 8, power over three clock periods, and the memory of a full-scale move against a small one (`memory_mv`) |
-| `trim` | The production trim at 27 C and 1.8 V with the corner's process and passives, then the corner at that frozen code and at code 8, and the hold and track loop gains by Tian's method |
+| `step` | Held error over a level sequence with full-scale steps up and down, settling, extrema and the error at the read of each step against its own stretched hold at code 8, power over three clock periods, the memory of a full-scale move against a small one (`memory_mv`) and against a repeat at the same level (`repeat_memory_up_mv`, `repeat_memory_down_mv`) |
+| `trim` | The production trim at 27 C and 1.8 V with the corner's process and passives, then the corner at that frozen code and at code 8, each step read against its own hold stretched with the clock paused, and the hold and track loop gains by Tian's method |
 | `inl` | The same production trim, then endpoint-fit INL over 17 levels from 0.5 to 1.3 V at the frozen code after a lead sample at 0.45 V, read when `phi2e` falls |
 | `noise` | X's charge weight k from a held vcm move, then track (v(b) - k v(x)) and hold `.noise` of every source, integrated from 1 kHz to 10 GHz and added in power, with a term per device and per stage. ngspice has no periodic noise analysis, so this is an estimate (`doc/noise.rst`) |
 | `op` | Hold operating point and open-loop DC gain at 0.9 and 1.3 V out: headroom of M1, M2, M5 and M7 |
-| `startup` | vbp and the held output from the supply ramp, read at every period, against the first held value that any row reads |
+| `startup` | Both bias lines and the held output from the supply ramp, read at every period, against the first held value that any row reads |
 | `offset` | Held offset at 0.9 V and the amplifier's offset at X, one mismatch sample a run |
 | `model` | The model's parameters from its own block runs at the corner (hold loop at 0.5, 0.9 and 1.3 V, S1's resistance and the sampler's capacitance against level, S1's kick as track turns to hold), its poles, zero and gain, its 0.1% settling against its own transistor steps at code 8, its SFDR near Nyquist and the solver's sizings of the same amplifier |
 | `solver` | The solver's Rz and Cc on the published macromodel at a 1% band, and the speed-up over the two-pole sizing from the solver's step response and from an ngspice transient of the macromodel |
