@@ -32,7 +32,7 @@ Block diagram
                                            n1 |  |
                                               +--Rz(code)--Cc--+ vout
      clk --> clkgen --> phi1 phi1e phi2 phi2e (and complements)
-     ibias --> bias --> vbp (ota), decoupling on vcm
+     ibias --> bias --> vbp5 (tail), vbp7 (load, decoupled), decoupling on vcm
 
 In track, S1 connects the bottom plate B to the input and S4 closes the amplifier
 around itself. S4 opens first, so the sample is taken on X with a charge that does

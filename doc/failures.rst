@@ -894,8 +894,8 @@ the measured one. The earlier attempts on the estimated model (S1's kick in the
 open loop, the mirror pole, the bias line) are above. ``doc/model.rst`` has the
 figures of the signoff run of 21014ff.
 
-Amplifier gain short at ff, 1.7 V and 125 C (open)
---------------------------------------------------
+Amplifier gain short at ff, 1.7 V and 125 C (met since the bias lines split)
+----------------------------------------------------------------------------
 
 ``make crossings`` at 3a2b936 reads the amplifier's own DC gain as 1939 at the
 crossing of ff, 1.7 V, 125 C and low passives, against the 2000 of the ``ota``
@@ -904,7 +904,11 @@ against 0.111 V of VDSsat, and its gds of 125 uS dominates n1. At 1.7 V the tail
 sits 0.03 V lower, and M7's gds rises from 29 to 36 uS. The in-macro ``op`` row
 still reads 2015 at its worst crossing. No fix has been made yet, because any
 change to M1, M6 or M7 moves the decompressed step and needs the compensation
-sized again. The crossing is on the pending list.
+sized again. The stand-alone deck also ran M5 and M7 5 to 6% above their currents in
+the macro, because its 100 uA diode sat at 0.89 uA/um. Since the bias lines were
+split, the deck takes each line from its own diode at the macro's 0.83 uA/um, and
+the extracted amplifier reads 2022 there (``signoff sim signoff/ota.toml ota_dc
+--corner ff_cold --at vdd=1.7 --at temp=125 -j 1`` on 6fd8239), 1% over the row.
 
 Noise bench without a figure at ff, high passives and -40 C (open)
 ------------------------------------------------------------------

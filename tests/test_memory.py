@@ -34,12 +34,15 @@ def test_memory_of_a_known_record():
     assert step.worst_memory(moves) == pytest.approx(-0.375e-3, abs=1e-9)
 
 
-def test_memory_from_waveforms(tmp_path):
-    samples, items = step_record(-0.5e-3, 0.2e-3)
+def held_from_waveforms(tmp_path, samples, items):
     stimulus.write_schedule(tmp_path / "s.csv", samples)
     table = clocked_table(samples, [item.value for item in items])
-    values = held.held_values(table, tmp_path / "s.csv", VDD)
-    moves = step.memory(values)
+    return held.held_values(table, tmp_path / "s.csv", VDD)
+
+
+def test_memory_from_waveforms(tmp_path):
+    samples, items = step_record(-0.5e-3, 0.2e-3)
+    moves = step.memory(held_from_waveforms(tmp_path, samples, items))
     assert moves["up"] == pytest.approx(-0.375e-3, abs=1e-7)
     assert moves["down"] == pytest.approx(-0.15e-3, abs=1e-7)
 
@@ -102,10 +105,7 @@ def test_repeat_memory_shows_a_wrongly_held_step():
 
 def test_repeat_memory_from_waveforms(tmp_path):
     samples, items = step_record(-0.5e-3, 0.2e-3)
-    stimulus.write_schedule(tmp_path / "s.csv", samples)
-    table = clocked_table(samples, [item.value for item in items])
-    values = held.held_values(table, tmp_path / "s.csv", VDD)
-    moves = step.repeat_memory(values)
+    moves = step.repeat_memory(held_from_waveforms(tmp_path, samples, items))
     assert moves["up"] == pytest.approx(-0.4e-3, abs=1e-7)
     assert moves["down"] == pytest.approx(-0.16e-3, abs=1e-7)
 
