@@ -47,17 +47,18 @@ xpdiode7 vbp7 vbp7 vdd vdd sky130_fd_pr__pfet_01v8 w=96.19 l=1 nf=4 ad=13.95 as=
 
 * LOAD LINE DECOUPLING
 * Every output step moves this line through M7's Cgd, and the held output follows its
-* recovery. 10.4 pF of MIM to vdd beside the 5.4 pF of M7's gates keeps the kick small
-* at a time constant of about 19 ns; the diode still pulls the line down within the
-* supply ramp and the first 250 ns.
+* recovery. 10.4 pF of MIM beside the 5.4 pF of M7's gates keeps the kick small. Half
+* the plates go to vss so that the line starts near mid-supply: with all of them on vdd
+* the line rose with the ramp, and the 80 uA sinks left the held output 100 ns late at
+* ss, 1.7 V and -40 C.
 xdecouple_vbp7_0 vbp7 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xdecouple_vbp7_1 vbp7 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xdecouple_vbp7_2 vbp7 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xdecouple_vbp7_3 vbp7 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xdecouple_vbp7_4 vbp7 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xdecouple_vbp7_5 vbp7 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xdecouple_vbp7_6 vbp7 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xdecouple_vbp7_7 vbp7 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_vbp7_4 vbp7 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_vbp7_5 vbp7 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_vbp7_6 vbp7 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_vbp7_7 vbp7 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * VCM DECOUPLING
 * One 25 um plate, 1.3 pF. The input pair's gate adds about 5 pF, so vcm recovers

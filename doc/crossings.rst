@@ -75,8 +75,9 @@ while the noise row is taken at 125 C.
 Results
 -------
 
-Every figure below comes from one run of the crossings on 3a2b936, schematic
-with estimated wire loads, on two cores::
+Every figure below comes from one run of the crossings on 3a2b936, before the
+tail and the load had separate bias lines, schematic with estimated wire loads, on
+two cores. It has not been run again since the split::
 
     signoff sim benches/crossings.toml bias_op ccomp_c clkgen_timing ota_ac ota_dc \
       rtrim_codes rtrim_r sampler_ron step inl op noise \
@@ -162,7 +163,8 @@ Findings
 
 - Every row that the crossings read is met except one, and one figure is
   missing. The ``dc_gain`` row of the ``ota`` configuration reads 1939 at ff,
-  1.7 V and 125 C with low passives, 61 V/V under its 2000. That configuration
+  1.7 V and 125 C with low passives, 61 V/V under its 2000 (met since the bias
+  lines were split, see the end of this list). That configuration
   runs at tt, ss_hot and ff_cold only, so no CI run sees this crossing, which
   is inside the specification's ranges. The same amplifier inside the macro
   (``op``) gives 2015 there and meets the project's own ``dc_gain`` row. On the
@@ -183,8 +185,12 @@ Findings
   At ff_hot (1.9 V, same passives and temperature) the bench gives 2338
   (``signoff sim benches/crossings.toml ota_dc --corner ff_hot -j 1``). The
   stand-alone deck also runs M5 and M7 5 to 6% above their currents in the
-  macro (432 and 960 uA against 407 and 914 uA), because its vbp comes from a
-  100 uA diode of its own, so its gain reads lower than the macro's.
+  macro (432 and 960 uA against 407 and 914 uA), because its vbp came from a
+  100 uA diode of its own, so its gain read lower than the macro's. Since the
+  tail and the load have separate bias lines, the deck takes each from its own
+  diode at the macro's density, and the extracted amplifier reads 2022 at the
+  crossing (``signoff sim signoff/ota.toml ota_dc --corner ff_cold --at vdd=1.7
+  --at temp=125 -j 1`` on 6fd8239).
 - The noise bench cannot run at ff_highrc_cold. ngspice prints a NaN
   drain-current term in the hold run for ``xsampler.xdischarge``, which grips
   the bootstrap capacitor's lower plate at vss in hold and so conducts with no
@@ -216,3 +222,54 @@ Findings
   the value of Cs when the deck was written. Cs is now 5.5 pF, so the charge
   that S4 leaves is 1.375 times the printed figure. The voltage step on X that
   the figure stands for is unaffected.
+
+Trimmed settling at the crossings
+---------------------------------
+
+``make settling`` runs the ``trim`` bench of ``benches/settling.toml`` with the
+amplifier, ``rtrim`` and ``ccomp`` extracted, as the sign-off rows see them, at
+the twelve crossings of 1.7 and 1.9 V and -40 and 125 C with each process and its
+passives (tt typical, ss high, ff low) and at the four passive corners against the
+transistors. Each crossing has its own production trim at 27 C and 1.8 V, and every
+step is read against its own hold stretched with the clock paused. The figures
+below come from ``make settling`` at 6fd8239. Margin is the settling row's figure,
+"over 8" the ``trim_vs_mid`` figure (code 8's settling less the frozen code's),
+"read" the held value at the read less the step's final value (the project's row
+``settled_at_read``, at most 0.8 mV), and "repeat" the held value after the
+full-scale rise less a repeat at 1.3 V.
+
+===============  =====  ============  ============  ============  ============  ==========  ==========
+Crossing         Code   Margin (ns)   Over 8 (ns)   Read (mV)     Repeat (mV)   PM hold     PM track
+===============  =====  ============  ============  ============  ============  ==========  ==========
+tt_1v7_cold      9      19.29         -1.94         +0.218        -0.141        75.89       59.13
+tt_1v7_hot       9      16.71         +7.6          +0.406        -0.174        75.29       55.85
+tt_1v9_cold      9      22.62         -0.934        +0.204        -0.139        75.67       58.87
+tt_1v9_hot       9      11.87         +2.58         +0.393        -0.178        74.88       56.29
+ss_1v7_cold      5      12.48         +6.95         +0.169        -0.108        76.82       59.26
+ss_1v7_hot       5      14.28         +6            +0.505        -0.79         74.86       56.41
+ss_1v9_cold      5      20.35         +6.3          +0.257        -0.174        76.56       64.34
+ss_1v9_hot       5      6.268         -6.62 miss    +0.493        -0.555        74.23       56.23
+ff_1v7_cold      13     20.04         +3.63         +0.183        -0.115        73.31       62.67
+ff_1v7_hot       13     18.66         +8.34         +0.327        -0.217        75.79       55.04
+ff_1v9_cold      13     25.71         +7.72         +0.16         -0.108        72.84       55.63
+ff_1v9_hot       13     20.88         +8.49         +0.308        -0.188        75.3        55.47
+ss_lowrc_cold    13     14.62         -3.78 miss    +0.123        -0.0644       67.51       38.81 miss
+ss_lowrc_hot     13     15.29         +5.08         +0.333        -0.249        74.28       53.44
+ff_highrc_cold   6      20.63         +5.23         +0.241        -0.172        77.33       62.17
+ff_highrc_hot    6      9.605         +4.37         +0.244        -0.322        76.51       59.5
+===============  =====  ============  ============  ============  ============  ==========  ==========
+
+- Every crossing settles inside the hold at its frozen code, with 6.27 ns left at
+  the least (ss, 1.9 V, 125 C), and the read error is 0.51 mV at the most.
+- At ss, 1.9 V and 125 C the frozen code 5 settles 6.62 ns later than code 8. The
+  search at 27 C and 1.8 V picks code 5 for a fast step whose first peak is 8.8 mV,
+  and that peak settles later when hot and at 1.9 V. At ss, 1.7 V and -40 C with
+  low passives, code 13 is 3.78 ns slower than code 8 and its track loop keeps
+  38.81 degrees, under the 40 of ``track_stability``. These three are on the
+  pending list.
+- With typical passives and cold, code 9 is 0.93 and 1.94 ns slower than code 8.
+  The specification asks the trimmed code to beat the mid code at the slow and
+  fast passive corners only.
+- The repeat figure is largest at ss and 125 C (-0.79 mV at 1.7 V). On the shared
+  bias line the track phase's kick carried about 1 mV of it. What carries the rest
+  on the separate lines has not been isolated.

@@ -957,6 +957,15 @@ of a full-scale move noted above.
    pads and a thin metal-1 line, which leaves 23.8 fF for 0.28 pF more drain
    junction on vout. At ss_hot and code 6 the read error went from +0.51 to +0.40 mV.
 
+With all eight plates on vdd the line rose with the supply ramp, and the 80 uA sinks
+had to pull it down through 1.26 V at ss, 1.7 V and -40 C. The ``startup`` row read
+-100 ns there, with the held output settled only at 600 ns (``signoff run
+signoff/censettle.toml`` at c5130ac). Six and seven plates on vdd met it with 0 ns
+but cost 9 and 7 ns of settling margin at ss_hot. Four plates now go to vss, so the
+line starts near mid-supply: the same row reads 100 ns at ss_cold and tt, and the
+settling at ss_hot is unchanged (``signoff sim signoff/censettle.toml startup`` on
+copies of c5130ac, and the own-step transient above).
+
 ``signoff sim signoff/censettle.toml trim`` on 50da14f freezes code 6 at ss_hot
 with 13.22 ns of margin, +0.51 mV at the read and 4.94 ns faster than code 8, and
 code 9 at tt with 21.45 ns of margin and +0.39 mV.

@@ -90,44 +90,45 @@ Extracted core
 
 The same bench with the drawn cells as the sign-off rows see them (the amplifier
 from its merged extraction, ``rtrim`` and ``ccomp`` extracted by Magic, the other
-cells schematic), at commit 4976e72, ss_hot, with the configuration that was then
-committed as ``benches/mismatch.toml``: ``signoff sim benches/mismatch.toml
-mismatch --corner ss_hot``, which ``make mismatch`` now runs. It took about 36
-minutes on three cores.
+cells schematic), with the tail and the load on separate bias lines and every step
+read against its own stretched hold: ``signoff sim benches/mismatch.toml mismatch
+--corner ss_hot``, the command of ``make mismatch``, at c5130ac. It took about 30
+minutes on three cores shared with other runs.
 
 ======  ======  ===============  ==================  =========  ========
 Seed    Code    Settling (ns)    Margin (ns)         INL (mV)   Status
 ======  ======  ===============  ==================  =========  ========
-1       4       35.794           9.108               0.3128     pass
-2       4       33.738           11.116              0.3284     pass
-3       4       34.032           10.842              0.3275     pass
-4       4       34.386           10.430              0.3172     pass
-5       4       32.189           12.711              0.3163     pass
-6       4       31.604           13.344              0.3114     pass
-7       4       31.221           13.670              0.3302     pass
-8       4       34.554           10.302              0.3282     pass
-9       4       33.195           11.672              0.3168     pass
-10      4       33.646           11.239              0.3268     pass
+1       5       38.349           6.587               0.2495     pass
+2       5       29.713           15.178              0.2303     pass
+3       5       31.484           13.343              0.2401     pass
+4       6       30.585           14.247              0.2070     pass
+5       5       28.634           16.272              0.2233     pass
+6       6       27.819           16.944              0.2168     pass
+7       6       31.356           13.446              0.1757     pass
+8       5       31.727           13.176              0.2299     pass
+9       6       31.058           13.692              0.2003     pass
+10      5       29.995           14.840              0.2425     pass
 ======  ======  ===============  ==================  =========  ========
 
 ==================  ========  ========  ========  ========
 Figure              Min       Max       Mean      Sigma
 ==================  ========  ========  ========  ========
-Code                4         4         4         0
-Settling (ns)       31.22     35.79     33.44     1.417
-Margin (ns)         9.108     13.67     11.44     1.435
-INL (mV)            0.3114    0.3302    0.3216    0.0073
+Code                5         6         5.4       0.52
+Settling (ns)       27.82     38.35     31.07     2.856
+Margin (ns)         6.587     16.94     13.77     2.827
+INL (mV)            0.1757    0.2495    0.2215    0.0224
 ==================  ========  ========  ========  ========
 
-Every die froze code 4, the code of the sign-off run without mismatch, and
-every die meets both rows. The margin spreads from 9.1 to 13.7 ns around the
-11.8 ns of the sign-off run, and the worst INL is 0.330 mV, 70 uV inside the
-limit.
+Every die meets both rows. Six dies froze code 5, the code of ss_hot without
+mismatch, and four froze code 6. Die 1 keeps the least margin, 6.59 ns at code 5,
+and the others keep 13.2 to 16.9 ns. INL is at most 0.250 mV. On the shared bias
+line of 4976e72, read against a later sample's stretched hold, every die had
+frozen code 4 with 9.1 to 13.7 ns of margin and 0.311 to 0.330 mV of INL.
 
 Not covered
 -----------
 
 - Only ss_hot was run. The loop phase margins and the gain over code 8 were not
   taken under mismatch.
-- Ten dies show the spread but not its tails. The smallest margin seen is 9.1 ns
-  and the largest INL 0.330 mV.
+- Ten dies show the spread but not its tails. The smallest margin seen is 6.59 ns
+  and the largest INL 0.250 mV.

@@ -69,19 +69,21 @@ bench read 148.8 uV at tt, 140.0 uV at ss and 160.1 uV at ff, with k of 1.383,
 Bias line
 ---------
 
-The reference diode's drain noise reaches M5 and M7 with a current gain of about
-90 (ten sinks, then 9.07 for M7), and it was the largest bias term. The reference
+The reference diode's drain noise reaches M7 with a current gain of about 90 (eight
+sinks, then 11.34 from the load line's diode) and M5 with about 41 (two sinks, then
+20.35 from the tail line's diode), and it was the largest bias term. The reference
 diode and each of the ten sinks now have 20 kohm of ``res_high_po`` in the source.
 With gm R of about 2, the drain noise of each device (thermal and flicker) is
 divided by about 9 in power, and the resistor adds less than that back. The drop
-is 0.2 V. It leaves the sinks 0.07 V above VDSsat at ss, 1.7 V and -40 C, where vbp
-is lowest (``bias_op``). 40 kohm starved the sinks there (87 uA instead of
+is 0.2 V. It leaves the sinks 0.07 V above VDSsat at ss, 1.7 V and -40 C, where the
+bias lines are lowest (``bias_op``). 40 kohm starved the sinks there (87 uA instead of
 100 uA) and gained under 1 uV.
 
 The degenerated sinks also lost the excess current of the plain mirror (0.3% at
 tt, 0.6% at ss and 125 C). M5 and M7 followed, and the settling margin at ss_hot
-fell from 6.33 to 5.59 ns. The PMOS diode was narrowed from 120 to 119.64 um, which
-puts M5 and M7 back at their tt currents, so power at tt is again 2.693 mW and the
+fell from 6.33 to 5.59 ns. The PMOS diode was narrowed from 120 to 119.64 um (it is
+now split into the 23.69 and 96.19 um diodes of the two lines), which put M5 and M7
+back at their tt currents, so power at tt is again 2.693 mW and the
 rising step at tt is unchanged (+0.91 and -0.74 mV, 20.58 ns). At ss_hot the
 margin is 5.90 ns.
 
