@@ -232,7 +232,7 @@ the twelve crossings of 1.7 and 1.9 V and -40 and 125 C with each process and it
 passives (tt typical, ss high, ff low) and at the four passive corners against the
 transistors. Each crossing has its own production trim at 27 C and 1.8 V, and every
 step is read against its own hold stretched with the clock paused. The figures
-below come from ``make settling`` at 6fd8239. Margin is the settling row's figure,
+below come from ``make settling`` at 65db7c5. Margin is the settling row's figure,
 "over 8" the ``trim_vs_mid`` figure (code 8's settling less the frozen code's),
 "read" the held value at the read less the step's final value (the project's row
 ``settled_at_read``, at most 0.8 mV), and "repeat" the held value after the
@@ -241,33 +241,36 @@ full-scale rise less a repeat at 1.3 V.
 ===============  =====  ============  ============  ============  ============  ==========  ==========
 Crossing         Code   Margin (ns)   Over 8 (ns)   Read (mV)     Repeat (mV)   PM hold     PM track
 ===============  =====  ============  ============  ============  ============  ==========  ==========
-tt_1v7_cold      9      19.29         -1.94         +0.218        -0.141        75.89       59.13
-tt_1v7_hot       9      16.71         +7.6          +0.406        -0.174        75.29       55.85
-tt_1v9_cold      9      22.62         -0.934        +0.204        -0.139        75.67       58.87
-tt_1v9_hot       9      11.87         +2.58         +0.393        -0.178        74.88       56.29
-ss_1v7_cold      5      12.48         +6.95         +0.169        -0.108        76.82       59.26
-ss_1v7_hot       5      14.28         +6            +0.505        -0.79         74.86       56.41
-ss_1v9_cold      5      20.35         +6.3          +0.257        -0.174        76.56       64.34
-ss_1v9_hot       5      6.268         -6.62 miss    +0.493        -0.555        74.23       56.23
-ff_1v7_cold      13     20.04         +3.63         +0.183        -0.115        73.31       62.67
-ff_1v7_hot       13     18.66         +8.34         +0.327        -0.217        75.79       55.04
-ff_1v9_cold      13     25.71         +7.72         +0.16         -0.108        72.84       55.63
-ff_1v9_hot       13     20.88         +8.49         +0.308        -0.188        75.3        55.47
-ss_lowrc_cold    13     14.62         -3.78 miss    +0.123        -0.0644       67.51       38.81 miss
-ss_lowrc_hot     13     15.29         +5.08         +0.333        -0.249        74.28       53.44
-ff_highrc_cold   6      20.63         +5.23         +0.241        -0.172        77.33       62.17
-ff_highrc_hot    6      9.605         +4.37         +0.244        -0.322        76.51       59.5
+tt_1v7_cold      9      19.25         -1.97         +0.215        -0.141        75.89       59.12
+tt_1v7_hot       9      16.7          +7.54         +0.404        -0.174        75.29       55.85
+tt_1v9_cold      9      22.6          -0.936        +0.198        -0.139        75.66       58.86
+tt_1v9_hot       9      11.95         +2.6          +0.389        -0.178        74.88       56.29
+ss_1v7_cold      5      12.47         +6.95         +0.17         -0.107        76.82       59.25
+ss_1v7_hot       5      14.3          +6.03         +0.506        -0.788        74.86       56.41
+ss_1v9_cold      5      20.33         +6.31         +0.254        -0.173        76.55       64.34
+ss_1v9_hot       5      6.31          -6.56 miss    +0.491        -0.553        74.23       56.23
+ff_1v7_cold      13     20.01         +3.54         +0.177        -0.115        73.3        62.66
+ff_1v7_hot       13     18.66         +8.29         +0.323        -0.217        75.79       55.04
+ff_1v9_cold      13     25.7          +7.69         +0.158        -0.109        72.83       55.62
+ff_1v9_hot       13     20.87         +8.45         +0.304        -0.188        75.3        55.47
+ss_lowrc_cold    13     14.62         -3.78 miss    +0.124        -0.0644       67.5        38.79 miss
+ss_lowrc_hot     13     15.3          +5.09         +0.333        -0.249        74.27       53.44
+ff_highrc_cold   5      21.91         +6.53         +0.254        -0.177        77.23       61.89
+ff_highrc_hot    5      12.17         +6.96         +0.365        -0.383        75.52       58.68
 ===============  =====  ============  ============  ============  ============  ==========  ==========
 
-- Every crossing settles inside the hold at its frozen code, with 6.27 ns left at
-  the least (ss, 1.9 V, 125 C), and the read error is 0.51 mV at the most.
-- At ss, 1.9 V and 125 C the frozen code 5 settles 6.62 ns later than code 8. The
+- Every crossing settles inside the hold at its frozen code, with 6.31 ns left at
+  the least (ss, 1.9 V, 125 C), and the read error is 0.51 mV at the most. The run
+  of 6fd8239, with all of the load line's plates on vdd, gave the same codes and
+  margins within 0.1 ns except at ff with high passives, which froze code 6
+  there.
+- At ss, 1.9 V and 125 C the frozen code 5 settles 6.56 ns later than code 8. The
   search at 27 C and 1.8 V picks code 5 for a fast step whose first peak is 8.8 mV,
   and that peak settles later when hot and at 1.9 V. At ss, 1.7 V and -40 C with
   low passives, code 13 is 3.78 ns slower than code 8 and its track loop keeps
-  38.81 degrees, under the 40 of ``track_stability``. These three are on the
+  38.79 degrees, under the 40 of ``track_stability``. These three are on the
   pending list.
-- With typical passives and cold, code 9 is 0.93 and 1.94 ns slower than code 8.
+- With typical passives and cold, code 9 is 0.94 and 1.97 ns slower than code 8.
   The specification asks the trimmed code to beat the mid code at the slow and
   fast passive corners only.
 - The repeat figure is largest at ss and 125 C (-0.79 mV at 1.7 V). On the shared

@@ -128,9 +128,11 @@ Step response
    frozen code and at code 8, against the 0.8 mV band, from the ``trim`` runs of
    |run|.
 
-The output slews for about 16 ns and then settles. At tt the trim freezes code 8
-itself. Elsewhere the frozen code settles sooner than code 8, which the row
-``trim_vs_mid`` checks.
+The output slews for about 16 ns, overshoots by several millivolts and then
+settles. Each step is read against its own final value, from the same deck with
+that hold stretched and the clock paused. The trim freezes code 9 at tt, 5 at ss
+and 13 at ff, and at every corner the frozen code settles sooner than code 8,
+which the row ``trim_vs_mid`` checks.
 
 Trim
 ----
@@ -141,7 +143,7 @@ Trim
 
 The production step searches the code at 27 C and 1.8 V with the part's own
 process and passives, reading the first two extrema of the rising step against
-the band, and freezes it. The resistor follows R = 8 Ru / (29 - code), so each
+the band around the step's own final value, and freezes it. The resistor follows R = 8 Ru / (29 - code), so each
 code is 3.6 to 7.1% from its neighbour (``doc/trim.rst``).
 
 Linearity
@@ -214,10 +216,13 @@ Memory
 
 ``memory_mv`` of the ``step`` bench is the held value after a full-scale move
 minus the held value at the same level after a small move, the larger of the
-rising and the falling case with its sign. It is not a row, and it is listed with
-the bench figures in the results table. The largest is at ss_hot after a
-full-scale fall, close to the 0.8 mV band, and its cause has not been isolated
-(``doc/failures.rst``, "Held value remembers a full-scale fall").
+rising and the falling case with its sign. The repeat memory is the held value
+after a full-scale move minus that of the next sample at the same level. Neither
+is a row, and both are listed with the bench figures in the results table. The
+largest are at ss_hot: 0.56 mV after a full-scale fall at code 8, and -0.79 mV
+after a full-scale rise at the frozen code. Before the tail and the load had
+separate bias lines, the shared line's kick in track carried about 1 mV of this
+(``doc/failures.rst``).
 
 Mismatch
 --------
@@ -233,22 +238,28 @@ Layout
 .. figure:: layout.png
 
    ``ota``, ``rtrim`` and ``ccomp`` as drawn by ``layout/core.py``, pictured by
-   ``layout/picture.py`` after ``make layout`` at 21014ff.
+   ``layout/picture.py`` after ``make layout`` at 6fd8239.
 
 Each drawn cell has zero DRC errors in Magic and KLayout and an LVS match in
-netgen in its own sign-off configuration (``signoff run`` of ``signoff/ota.toml``,
-``signoff/rtrim.toml`` and ``signoff/ccomp.toml`` at 21014ff). The sampler, the
-clock generator and the bias are not drawn.
+netgen in its own sign-off configuration (``signoff run`` of ``signoff/ota.toml``
+on the drawing of 6fd8239, and of ``signoff/rtrim.toml`` and ``signoff/ccomp.toml``
+at 21014ff, whose cells have not changed since). M7's gate bar is contacted on its
+vdd side, and its vout columns are drawn 1.2 um wide with sparse contacts, so each
+output step couples 24 fF into the load's bias line. The sampler, the clock
+generator and the bias are not drawn.
 
 Limitations
 -----------
 
 - The model's loop is fitted to the transistors' within 0.6% of crossover at every
-  corner, but its 0.1% settling misses the transistors' by 18.0% at tt, against the
-  15% of ``model_agreement`` (``doc/model.rst``), and by 31.7% at ss_hot, where the
-  transistors' falling step carries the previous sample's memory.
-- The code-8 step at tt rings outside the 0.8 mV bounds after the slew, and no
-  trim unit tried did better.
+  corner, but its 0.1% settling misses the transistors' by 24.9% at tt, against the
+  15% of ``model_agreement`` (``doc/model.rst``), and by 19.5% at ss_hot. The
+  transistors' rising step at code 8 overshoots at the end of the slew and comes
+  back from above, and the model settles sooner.
+- At two crossings outside the sign-off corners (ss at 1.9 V and 125 C, and ss with
+  low passives at 1.7 V and -40 C) the frozen code settles later than code 8, and
+  at the second the track loop keeps 38.8 degrees of phase margin
+  (``doc/crossings.rst``).
 - The figures come from a mixed run: the sampler, the clock generator and the
   bias are schematics with estimated wire loads.
 - The bootstrap's edges overshoot the supply by up to 0.13 V for a fraction of a

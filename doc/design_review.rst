@@ -293,7 +293,8 @@ reviewed in the same way, with runs of the reviewer's own. E1 to E7 are below.
      - Costs confidence in settling and INL
      - Ten fixed seeds of the kit's mismatch at ss_hot, each a die with its own
        production trim, with the drawn cells extracted. Every die meets both rows
-       (margin 9.1 to 13.7 ns, INL 0.311 to 0.330 mV, code 4 on every die).
+       (margin 6.6 to 16.9 ns, INL 0.176 to 0.250 mV, codes 5 and 6, ``make
+       mismatch`` at c5130ac).
      - ``make mismatch`` (``doc/mismatch.rst``).
    * - E7
      - The documents named runs by scratch folders.

@@ -969,3 +969,15 @@ copies of c5130ac, and the own-step transient above).
 ``signoff sim signoff/censettle.toml trim`` on 50da14f freezes code 6 at ss_hot
 with 13.22 ns of margin, +0.51 mV at the read and 4.94 ns faster than code 8, and
 code 9 at tt with 21.45 ns of margin and +0.39 mV.
+
+Model agreement after the bias lines split (open)
+-------------------------------------------------
+
+With the tail and the load on separate lines, ``model_agreement`` reads 24.94% at tt
+against the 17.97% of 21014ff (``signoff run signoff/censettle.toml`` at 65db7c5).
+The loop still fits within 0.49% of crossover and 0.24 degrees of phase margin, but
+the transistors' rising step at code 8 now overshoots by 14.3 mV at the end of the
+slew and returns from above in 30.04 ns, while the model settles in 22.55 ns. The
+shared line's kick may have cut M7's current in the rising slew and so damped the
+overshoot, but this was not checked. No change to the model has been tried for it
+yet.

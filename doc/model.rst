@@ -76,7 +76,7 @@ The output stage, the charge sharing, S1's kick and the vcm pin are as before.
 Results
 -------
 
-All figures are from ``signoff run signoff/censettle.toml`` at commit 21014ff
+All figures are from ``signoff run signoff/censettle.toml`` at commit 65db7c5
 (``model`` bench, code 8, the amplifier, Rz and Cc extracted, the other cells
 schematic). The loop figures are at the 0.9 V level, and the errors are the worst of
 the three levels. The fit is judged up to twice the crossover.
@@ -91,37 +91,37 @@ the three levels. The fit is judged up to twice the crossover.
      - Worst fit error (dB, deg)
      - Mirror pole, zero, tail (MHz)
    * - tt
-     - 46.08 / 45.89
-     - 76.28 / 76.41
-     - -0.43
-     - 0.061, 0.37
-     - 71.4, 173.8, 421.8
-   * - ss_hot
-     - 38.00 / 37.79
-     - 77.35 / 77.49
-     - -0.57
-     - 0.065, 0.38
-     - 58.9, 146.8, 298.4
-   * - ss_cold
-     - 65.33 / 65.00
-     - 72.76 / 73.13
+     - 46.21 / 45.99
+     - 75.38 / 75.61
      - -0.49
-     - 0.068, 0.40
-     - 59.7, 148.6, 276.1
+     - 0.040, 0.38
+     - 72.9, 179.7, 421.4
+   * - ss_hot
+     - 38.09 / 37.87
+     - 76.40 / 76.64
+     - -0.59
+     - 0.044, 0.39
+     - 59.5, 150.5, 300.7
+   * - ss_cold
+     - 64.96 / 64.70
+     - 71.84 / 72.19
+     - -0.40
+     - 0.070, 0.39
+     - 59.9, 150.1, 277.8
    * - ff_cold
-     - 58.35 / 58.14
-     - 74.14 / 74.25
-     - -0.39
-     - 0.056, 0.32
-     - 85.8, 213.7, 571.7
+     - 58.47 / 58.20
+     - 73.30 / 73.52
+     - -0.47
+     - 0.039, 0.32
+     - 88.5, 223.3, 570.0
    * - ff_hot
-     - 38.61 / 38.53
-     - 70.74 / 70.67
-     - -0.26
-     - 0.074, 0.31
-     - 72.9, 179.5, 318.8
+     - 38.76 / 38.63
+     - 70.02 / 70.07
+     - -0.40
+     - 0.040, 0.33
+     - 75.7, 190.1, 320.3
 
-Without the mirror and the tail node, the devices' estimates of the same run cross
+Without the mirror and the tail node, the devices' estimates of the run of 21014ff cross
 over at 56.2 MHz at tt with 91.0 degrees of margin, against 46.1 MHz and 76.3
 degrees on transistors. With the estimated mirror and tail the start is already at
 46.6 MHz and 75.5 degrees. The mirror's pole, which the devices place at 61 MHz and
@@ -140,33 +140,38 @@ The full-scale steps are those of the ``step`` bench, one each way at code 8.
      - Error (%)
      - SFDR, model (dB)
    * - tt
-     - 29.25 / 24.79
-     - 20.55 / 22.46
-     - 18.0
-     - 82.1
+     - 22.55 / 30.04
+     - 20.78 / 22.27
+     - 24.9
+     - 82.3
    * - ss_hot
-     - 35.59 / 39.41
-     - 28.44 / 41.62
-     - 31.7
-     - 82.2
+     - 35.70 / 39.61
+     - 28.69 / 35.65
+     - 19.5
+     - 82.5
    * - ss_cold
-     - 38.62 / 42.50
-     - 28.14 / 28.85
-     - 9.1
+     - 38.49 / 40.54
+     - 28.19 / 28.38
+     - 5.1
      - 79.6
    * - ff_cold
-     - 29.61 / 30.85
-     - 13.89 / 15.17
+     - 28.27 / 28.24
+     - 14.00 / 15.27
      - 8.4
      - 82.6
    * - ff_hot
-     - 34.01 / 37.19
-     - 14.89 / 15.74
-     - 8.6
-     - 86.5
+     - 32.28 / 33.41
+     - 14.97 / 15.54
+     - 3.6
+     - 86.6
 
-The ``model_agreement`` row (15% at tt) is missed by the rising step. The model's
-output follows the transistors' within 25 mV through the slew (15 mV after its first
+The ``model_agreement`` row (15% at tt) is missed by the rising step. Since the tail
+and the load have separate bias lines, the transistors' rising step at code 8
+overshoots by 14.3 mV at the end of the slew and comes back from above, and the
+model settles 7.5 ns sooner. This has not been analysed further.
+
+At 21014ff, on the shared bias line, the row read 18.0%. The model's
+output followed the transistors' within 25 mV through the slew (15 mV after its first
 3 ns) and within 5.2 mV from 18 ns on, but after the first ring it rises in a late hump that peaks at
 +0.803 mV at 29 ns, against +0.57 mV on transistors. The band is 0.8 mV, so the
 model leaves it 0.003 mV over and 4.5 ns later than the transistors. The hump is the

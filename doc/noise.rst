@@ -31,7 +31,7 @@ is quadratic in w, so the three runs give every term, and the spectrum, exactly
 at the measured k. The bench prints ``x_weight``, the weighted track term, the
 unweighted one (``noise_track_plates_uv``) and the weighted terms by stage.
 
-.. list-table:: Weighted estimate at 125 C, code 8, amplifier, trim resistor and Cc extracted
+.. list-table:: Weighted estimate at 125 C, code 8, amplifier, trim resistor and Cc extracted (``signoff run signoff/censettle.toml`` at 65db7c5)
    :header-rows: 1
 
    * - Corner
@@ -42,27 +42,28 @@ unweighted one (``noise_track_plates_uv``) and the weighted terms by stage.
      - Total (uV)
    * - tt
      - 1.276
-     - 74.7
-     - 94.6
-     - 96.9
-     - 135.4
+     - 75.6
+     - 95.8
+     - 98.0
+     - 137.0
    * - ss_hot, ss_cold
      - 1.254
-     - 66.3
-     - 84.5
-     - 93.5
-     - 126.1
+     - 68.7
+     - 85.7
+     - 94.5
+     - 127.6
    * - ff_cold, ff_hot
      - 1.302
-     - 80.8
-     - 104.4
-     - 101.7
-     - 145.7
+     - 81.8
+     - 105.6
+     - 102.9
+     - 147.4
 
 The row is taken at 125 C with each corner's process and supply, so the cold
-corners repeat the hot ones. ff keeps 4.3 uV of margin to the 150 uV limit
-(``signoff run signoff/censettle.toml`` of 0d8234a, with Cs of 5.5 pF and the
-degenerated bias). On the degenerated bias with Cs at 4 pF (21022af) the same
+corners repeat the hot ones. ff keeps 2.6 uV of margin to the 150 uV limit. On the
+shared bias line (``signoff run signoff/censettle.toml`` of 0d8234a, with Cs of
+5.5 pF and the degenerated bias) it kept 4.3 uV: the tail's own 20 uA diode raised
+the bias term at ff from 26.8 to 35.4 uV. On the degenerated bias with Cs at 4 pF (21022af) the same
 bench read 148.8 uV at tt, 140.0 uV at ss and 160.1 uV at ff, with k of 1.383,
 1.353 and 1.420.
 
@@ -104,48 +105,57 @@ switches' and the amplifier's track terms, and is listed for reference only.
 
    * - Term
      - Target (uV)
-     - tt, 0d8234a (uV)
+     - tt, 65db7c5 (uV)
+     - ff, 65db7c5 (uV)
      - ff, 0d8234a (uV)
      - ff, 21022af, Cs of 4 pF (uV)
    * - First stage
      - 80
-     - 77.4
+     - 77.3
+     - 83.9
      - 83.9
      - 92.4
    * - Second stage
      - 78
-     - 72.4
+     - 71.8
+     - 77.8
      - 78.3
      - 85.7
-   * - Bias line
+   * - Bias lines
      - 25
-     - 24.1
+     - 33.0
+     - 35.4
      - 26.8
      - 29.9
    * - Nulling resistor and Cc
      - 45
-     - 46.9
+     - 46.6
+     - 48.9
      - 49.1
      - 54.1
    * - Switches
      - 30
-     - 26.0
+     - 25.9
+     - 26.3
      - 26.3
      - 33.1
    * - Sources (vcm through 1 kohm, input)
      - 55
-     - 59.9
+     - 60.3
+     - 64.9
      - 64.4
      - 68.9
    * - Total
      - 138
-     - 135.4
+     - 137.0
+     - 147.4
      - 145.7
      - 160.1
 
-The runs are ``signoff run signoff/censettle.toml`` of 0d8234a and ``signoff sim
-signoff/censettle.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at
-temp=125`` of 21022af.
+The runs are ``signoff run signoff/censettle.toml`` of 65db7c5 and 0d8234a and
+``signoff sim signoff/censettle.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+--at temp=125`` of 21022af. The bias lines are over their target of 25 uV since the
+tail has its own 20 uA diode, and the total stays inside the limit.
 
 The largest weighted terms at ff in the run of 0d8234a (track, hold) are the vcm
 source (46.1 and 40.7 uV), M6 (36.0 and 41.7), M7 (32.7 and 36.5), the input pair

@@ -22,6 +22,15 @@ wire loads. signoff labels such a mixed run "schematic".
    * - Commit
      - Command
      - Result
+   * - 65db7c5
+     - ``signoff run signoff/censettle.toml``, 8 cores shared with ``make settling``
+     - SIGNOFF OPEN: 21 of 22 rows met, ``model_agreement`` open at 24.94% (on the
+       pending list), both faults caught (197 s); the rows took 1957 s. The README's
+       results table, ``doc/results.rst`` and the datasheet's plots are from this run.
+   * - c5130ac
+     - ``signoff run signoff/censettle.toml``, 8 cores shared with ``make mismatch``
+     - SIGNOFF FAIL: ``startup`` read -100 ns at ss_cold with all of ``vbp7``'s
+       plates on vdd (fixed at 65db7c5), ``model_agreement`` 25.1%.
    * - c58ca37
      - ``.ci/run`` in a clean clone beside ``../shared``, empty HOME, ``CI=true``,
        8 cores
@@ -56,8 +65,9 @@ wire loads. signoff labels such a mixed run "schematic".
      - The lock check reads N/A ("there is no ../shared/lock") and ccomp passes.
        Only those two were run there.
 
-The design has not changed since 0d8234a. Later commits change documents, tests,
-the pending list and the memory figure of ``step``.
+The design changed at 50da14f (separate bias lines for the tail and the load),
+6fd8239 (M7's wide drain columns) and 65db7c5 (the load line's plates split between
+vdd and vss). From f8c353b on, every step is read against its own stretched hold.
 
 Runs outside CI
 ---------------
@@ -68,6 +78,22 @@ Runs outside CI
    * - Commit
      - Command
      - Result
+   * - 65db7c5
+     - ``make settling`` (the ``trim`` bench at the twelve supply and temperature
+       crossings and the four passive corners, extracted core)
+     - ``doc/crossings.rst``.
+   * - 6fd8239
+     - ``make settling``, the same, before the load line's plates were split
+     - The first run of the target: the same codes and margins within 0.1 ns, except
+       ff with high passives, which froze code 6.
+   * - c5130ac
+     - ``make mismatch`` (ss_hot, ten seeds, extracted core)
+     - Every die meets the settling and INL rows, codes 5 and 6, margin 6.59 to
+       16.94 ns, INL 0.176 to 0.250 mV (``doc/mismatch.rst``).
+   * - 6fd8239
+     - ``signoff run signoff/ota.toml``, and ``signoff sim signoff/ota.toml ota_dc
+       --corner ff_cold --at vdd=1.7 --at temp=125 -j 1``
+     - SIGNOFF PASS; the stand-alone gain at ff, 1.7 V and 125 C reads 2022.
    * - 0d8234a
      - ``make sine`` (tt, ss_hot and ss_cold, one corner after another, schematic)
      - SFDR on transistors 78.84, 77.87 and 77.41 dB at codes 5, 2 and 2 of the
@@ -104,15 +130,15 @@ under "Earlier designs" below.
 Results in detail
 -----------------
 
-The figures below are from the run of 06a7066 unless another run is named. The
-design did not change between 06a7066 and 21014ff, and the transistor figures of
-both runs are equal.
+The figures below are from the run of 65db7c5 unless another run is named.
 
 Noise
 ~~~~~
 
 The estimate weights X's move by k = 1 + Cp/Cs, measured in the same deck
-(``doc/noise.rst``). The worst corner keeps 4.3 uV (2.9%) of margin. Before the
+(``doc/noise.rst``). The worst corner keeps 2.6 uV (1.7%) of margin. The bias term at
+ff rose from 26.8 to 35.4 uV when the tail got a 20 uA diode of its own (run of
+0d8234a against this one). Before the
 weight the bench read 133.9 uV at tt, and with it 156.5 uV on the same design. The
 margin came from 20 kohm of source degeneration on the reference diode and the NMOS
 sinks (the bias terms fell from 55 to 24 uV at tt) and from Cs of 5.5 pF, which
@@ -131,7 +157,7 @@ gave 44.0 dB on transistors.
 Power
 ~~~~~
 
-2.641 mW at tt keeps 59 uW (2.2%) inside the limit, with wire estimates on the
+2.631 mW at tt keeps 69 uW (2.6%) inside the limit, with wire estimates on the
 clock generator's 43 inner nets and the clock lines (about 6 uW). The margin came
 from the sampler. S1 fell from 1600/600 um to 200/50 um, so phi1 and phi1b no
 longer switch 2.5 pC an edge, and the bootstrap recharges a 0.4 pF gate instead.
@@ -142,17 +168,21 @@ Memory
 
 ``memory_mv`` is the held value after a full-scale move minus the same level after
 a small move, the larger of the rising and the falling case with its sign. Both
-pairs follow a normal period. At ss_hot a full-scale fall is remembered by about
-0.75 mV, close to the 0.8 mV band, and its cause has not been isolated
-(``doc/failures.rst``, "Held value remembers a full-scale fall"). The INL sequence
-has a lead sample at 0.45 V, so every level read follows the same 50 mV move.
+pairs follow a normal period. At ss_hot and code 8 a full-scale fall is remembered
+by 0.56 mV (0.75 mV on the shared bias line). The held value after a full-scale
+rise less that of a repeat at 1.3 V reads -0.79 mV at ss_hot and the frozen code 5.
+The INL sequence has a lead sample at 0.45 V, so every level read follows the same
+50 mV move.
 
 Step at code 8, tt
 ~~~~~~~~~~~~~~~~~~
 
-The rising step settles in 24.79 ns and the falling step in 22.52 ns. Its first two
-extrema after the slew are +1.10 and -1.58 mV, outside the 0.8 mV bounds, so the
-response at the mid code is no longer exactly the decompressed one. The trim unit at
+Read against its own final value, the rising step settles in 31.98 ns and the
+falling step in 21.10 ns. The rising step overshoots by 14.31 mV at the end of the
+slew and comes back from above (second extremum +0.32 mV), so code 8 is not the
+decompressed optimum at tt, and the trim freezes code 9 (24.74 ns). On the shared
+bias line of 06a7066, read against a later sample, the first two extrema were +1.10
+and -1.58 mV and the rising step settled in 24.79 ns. On that design the trim unit at
 4.59, 4.70 and 4.92 um (Rz at code 8 up by 2.5, 5 and 10%) gave -0.32 and -2.61 mV
 (25.59 ns), +0.37 mV alone (26.21 ns) and +0.25 mV alone (27.46 ns), all slower, so
 the unit stays at 4.48 um. Each was ``signoff sim signoff/censettle.toml step

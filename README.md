@@ -2,7 +2,7 @@
 
 censettle is a trimmed flip-around track-and-hold hard macro on SKY130 (sky130A) for a 10-bit, 10 MS/s converter. One sampling capacitor takes the input in track and is flipped around a two-stage Miller amplifier in hold, so the amplifier's offset cancels and the feedback factor is close to one. The amplifier is compensated by doublet decompression: the nulling resistor puts the left-half-plane zero between the dominant and the first non-dominant pole, so that the held output can settle to 0.1% sooner than with the classic two-pole sizing. The resistor is trimmed by a 4-bit code on pins. The macro runs from 1.7 to 1.9 V at -40 to 125 C.
 
-The amplifier, the nulling resistor and the compensation capacitor are drawn (`layout/core.py`) and simulated from their extraction in every whole-circuit run; the sampler, the clock generator and the bias stay schematics with estimated wire loads. S1's n gate is bootstrapped, so its resistance stays flat over the input range at every corner. The one row of the specification that is still missed, `model_agreement`, is listed under "Open items".
+The amplifier, the nulling resistor and the compensation capacitor are drawn (`layout/core.py`) and simulated from their extraction in every whole-circuit run; the sampler, the clock generator and the bias stay schematics with estimated wire loads. S1's n gate is bootstrapped, so its resistance stays flat over the input range at every corner. The one row of the specification that is still missed, `model_agreement`, is listed under "Open items". The tail and the second-stage load have bias lines of their own (`vbp5`, `vbp7`), so the output's steps do not move the tail current and the pair's operating point.
 
 ```
              phi1 (S1)              phi1e (S4)
@@ -22,54 +22,56 @@ In track, S1 connects the bottom plate B to the input and S4 closes the amplifie
 
 ## Results
 
-The figures below come from `signoff run signoff/censettle.toml` at 21014ff. Every row is met except `model_agreement`, which is on the pending list. The amplifier, the nulling resistor and Cc are simulated from their extraction, and the sampler, the clock generator and the bias are schematics with estimated wire loads. signoff labels such a mixed run "schematic". The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot. The datasheet's results table (`doc/results.rst`, made by `make datasheet`) holds every figure of the run.
+The figures below come from `signoff run signoff/censettle.toml` at 65db7c5. Every row is met except `model_agreement`, which is on the pending list. The amplifier, the nulling resistor and Cc are simulated from their extraction, and the sampler, the clock generator and the bias are schematics with estimated wire loads. signoff labels such a mixed run "schematic". Each full-scale step is read against its own hold, stretched with the clock paused. The noise row is taken at 125 C with each corner's process and supply, so ss_cold repeats ss_hot and ff_cold repeats ff_hot. The datasheet's results table (`doc/results.rst`, made by `make datasheet`) holds every figure of the run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Held error (hold_tt, hold) | 10 mV | 2.60 | 2.62 | 1.85 | 2.85 | 3.39 | `step`, code 8 |
-| Settling margin, trimmed | 0 ns or more | 21.4 | 11.8 | 12.3 | 24.3 | 13.6 | `trim` |
-| Trimmed code (frozen at 27 C, 1.8 V) | | 8 | 4 | 4 | 12 | 12 | `trim` |
-| Gain over code 8 | 0 ns or more | 0 | 11.6 | 9.50 | 8.04 | 4.09 | `trim` |
-| Hold phase margin, trimmed | 40 deg | 77.7 | 74.9 | 78.3 | 75.6 | 75.5 | `trim` |
-| Track phase margin, trimmed | 40 deg | 59.4 | 56.5 | 62.5 | 57.7 | 56.3 | `trim` |
-| Endpoint INL at the frozen code | 0.4 mV | 0.082 | 0.321 | 0.059 | 0.042 | 0.093 | `inl` |
-| Output noise at 125 C, weighted | 150 uV | 135.4 | 126.1 | 126.1 | 145.7 | 145.7 | `noise`, code 8 |
+| Held error (hold_tt, hold) | 10 mV | 2.42 | 2.47 | 1.76 | 2.85 | 3.17 | `step`, code 8 |
+| Settling margin, trimmed | 0 ns or more | 21.4 | 14.3 | 12.5 | 25.7 | 20.9 | `trim` |
+| Held value less the step's final value, trimmed (own row) | 0.8 mV | +0.303 | +0.506 | +0.170 | +0.158 | +0.304 | `trim` |
+| Trimmed code (frozen at 27 C, 1.8 V) | | 9 | 5 | 5 | 13 | 13 | `trim` |
+| Gain over code 8 | 0 ns or more | 7.24 | 6.03 | 6.95 | 7.69 | 8.45 | `trim` |
+| Hold phase margin, trimmed | 40 deg | 77.3 | 74.9 | 76.8 | 72.8 | 75.3 | `trim` |
+| Track phase margin, trimmed | 40 deg | 58.8 | 56.4 | 59.3 | 55.6 | 55.5 | `trim` |
+| Endpoint INL at the frozen code | 0.4 mV | 0.047 | 0.279 | 0.099 | 0.025 | 0.047 | `inl` |
+| Output noise at 125 C, weighted | 150 uV | 137.0 | 127.6 | 127.6 | 147.4 | 147.4 | `noise`, code 8 |
 | X's charge weight k at 125 C | | 1.276 | 1.254 | 1.254 | 1.302 | 1.302 | `noise` |
-| Supply power | 2.7 mW | 2.641 | | | | | `step` |
-| SFDR near Nyquist, model (row at ss_hot; stretch 70 dB) | 62 dB | | 82.2 | | | | `model` |
-| SFDR near Nyquist, model, every corner (own row) | 62 dB | 82.1 | 82.2 | 79.6 | 82.6 | 86.5 | `model` |
-| Model against transistors, 0.1% settling | 15% | 18.0 (missed) | | | | | `model` |
-| Solver Rz and Cc against 18.2 kohm and 3.27 pF | 5% | 0.791 and 0.682 | | | | | `solver` |
+| Supply power | 2.7 mW | 2.631 | | | | | `step` |
+| SFDR near Nyquist, model (row at ss_hot; stretch 70 dB) | 62 dB | | 82.5 | | | | `model` |
+| SFDR near Nyquist, model, every corner (own row) | 62 dB | 82.3 | 82.5 | 79.6 | 82.6 | 86.6 | `model` |
+| Model against transistors, 0.1% settling | 15% | 24.9 (missed) | | | | | `model` |
+| Solver Rz and Cc against 18.2 kohm and 3.27 pF | 5% | 0.791 and 0.683 | | | | | `solver` |
 | Solver sizing faster than two-pole, solver and ngspice | 1.01 | 1.21 and 1.21 | | | | | `solver` |
-| Offset sigma, untrimmed (stretch) | 3 mV | 0.0063 | | | | | `offset`, 20 samples |
-| M1 headroom in hold (own row) | 0.1 V | 0.370 | 0.278 | 0.493 | 0.421 | 0.205 | `op` |
-| M5 headroom in hold (own row) | 0.2 V | 0.443 | 0.399 | 0.207 | 0.520 | 0.714 | `op` |
-| DC gain in hold (own row) | 2000 | 3102 | 2547 | 3330 | 3508 | 2406 | `op` |
-| M7 headroom at 1.3 V out (own row) | 0.2 V | 0.349 | 0.204 | 0.271 | 0.470 | 0.404 | `op` |
-| Start-up margin (own row) | 0 ns or more | 0 | 0 | 0 | 100 | 0 | `startup` |
-| Memory, not a row | | +0.297 | +0.748 | +0.175 | +0.136 | +0.287 | `step`, code 8 |
+| Offset sigma, untrimmed (stretch) | 3 mV | 0.0035 | | | | | `offset`, 20 samples |
+| M1 headroom in hold (own row) | 0.1 V | 0.370 | 0.279 | 0.494 | 0.422 | 0.206 | `op` |
+| M5 headroom in hold (own row) | 0.2 V | 0.442 | 0.398 | 0.206 | 0.519 | 0.713 | `op` |
+| DC gain in hold (own row) | 2000 | 3114 | 2559 | 3343 | 3519 | 2417 | `op` |
+| M7 headroom at 1.3 V out (own row) | 0.2 V | 0.349 | 0.205 | 0.271 | 0.471 | 0.404 | `op` |
+| Start-up margin (own row) | 0 ns or more | 100 | 100 | 100 | 100 | 100 | `startup` |
+| Held value after a full-scale rise less a repeat, trimmed, not a row | | -0.186 | -0.788 | -0.107 | -0.109 | -0.188 | `trim` |
+| Memory, not a row | | +0.184 | +0.556 | +0.178 | +0.101 | +0.112 | `step`, code 8 |
 
 Every other row of the specification and every own row is met at every corner. Both planted circuit faults are caught in the same run: `inputs_swapped` fails `dc_gain`, and `bootstrap_well_on_vdd` (the bootstrap's p devices drawn in the n-well at vdd) fails `sfdr`.
 
-The discussion of each result and the runs outside CI are in `doc/runs.rst`.
+`make settling` runs the same trim at the twelve crossings of 1.7 and 1.9 V and -40 and 125 C with each process, and at the four passive corners against the transistors. Every crossing settles inside the hold with 6.31 ns left at the least, and the held value is within 0.51 mV of the step's final value. Two crossings freeze a code that settles later than code 8, and one keeps 38.8 degrees of track phase margin (`doc/crossings.rst`, on the pending list). `make mismatch` puts ten dies at ss_hot through their own production trim, and every die meets the settling and INL rows (`doc/mismatch.rst`). The discussion of each result and the runs outside CI are in `doc/runs.rst`.
 
 ### Model against the transistors
 
-The `model` bench fits the behavioural model's hold loop (two stages, Rz and Cc, the mirror's doublet and the tail node) to the transistors' loop gain at each corner, then steps both full scale at code 8 (`doc/model.rst`). Figures from `signoff run signoff/censettle.toml` at 21014ff:
+The `model` bench fits the behavioural model's hold loop (two stages, Rz and Cc, the mirror's doublet and the tail node) to the transistors' loop gain at each corner, then steps both full scale at code 8 (`doc/model.rst`). Figures from `signoff run signoff/censettle.toml` at 65db7c5:
 
 | Corner | Crossover error (%) | Phase margin error (deg) | Rising, model / transistors (ns) | Falling, model / transistors (ns) | Settling error (%) |
 |---|---|---|---|---|---|
-| tt | -0.43 | +0.14 | 29.25 / 24.79 | 20.55 / 22.46 | 18.0 |
-| ss_hot | -0.57 | +0.14 | 35.59 / 39.41 | 28.44 / 41.62 | 31.7 |
-| ss_cold | -0.49 | +0.43 | 38.62 / 42.50 | 28.14 / 28.85 | 9.1 |
-| ff_cold | -0.39 | +0.12 | 29.61 / 30.85 | 13.89 / 15.17 | 8.4 |
-| ff_hot | -0.26 | -0.08 | 34.01 / 37.19 | 14.89 / 15.74 | 8.6 |
+| tt | -0.49 | +0.24 | 22.55 / 30.04 | 20.78 / 22.27 | 24.9 |
+| ss_hot | -0.59 | +0.24 | 35.70 / 39.61 | 28.69 / 35.65 | 19.5 |
+| ss_cold | -0.40 | +0.43 | 38.49 / 40.54 | 28.19 / 28.38 | 5.1 |
+| ff_cold | -0.47 | +0.23 | 28.27 / 28.24 | 14.00 / 15.27 | 8.4 |
+| ff_hot | -0.40 | +0.07 | 32.28 / 33.41 | 14.97 / 15.54 | 3.6 |
 
-The loop agrees within 0.6% in crossover and 0.5 degrees in phase margin at every corner. The `model_agreement` row (15% at tt) is missed: the model's rising step leaves the 0.8 mV band by 0.003 mV in a late hump that follows the vcm pin's recovery, 4.5 ns after the transistors'. It is on the pending list with its analysis.
+The loop agrees within 0.6% in crossover and 0.5 degrees in phase margin at every corner. The `model_agreement` row (15% at tt) is missed: the transistors' rising step at code 8 overshoots by 14.3 mV at the end of the slew and comes back from above, and the model settles 7.5 ns sooner. It is on the pending list.
 
 ### Solver
 
-On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248 pF (0.79% and 0.68% from the published 18.2 kohm and 3.27 pF), 1.211 times faster than the two-pole sizing in its own step response and in ngspice (`solver`). On the fitted amplifier at tt and 0.1% it returns 430 ohm and 7.06 pF (8.8 ns small signal) against the design's 529 ohm and 7.97 pF (30.5 ns). Stepped on transistors by `make twopole` (schematic cells, at a800d6d), its own sizing of 414 ohm and 6.42 pF settles in 25.66 ns, against 28.74 ns for the design and 28.97 ns for the best two-pole sizing. The design does not sit at the decompressed optimum. It keeps Cc at 8 pF for the noise row, and `doc/model.rst` gives the comparison.
+On the published macromodel at a 1% band the solver returns 18.34 kohm and 3.248 pF (0.79% and 0.68% from the published 18.2 kohm and 3.27 pF), 1.211 times faster than the two-pole sizing in its own step response and in ngspice (`solver`). On the fitted amplifier at tt and 0.1% it returns 423 ohm and 7.20 pF (9.1 ns small signal) against the design's 528 ohm and 7.97 pF (30.6 ns). Stepped on transistors by `make twopole` (schematic cells, at a800d6d, before the bias lines were split), its own sizing of 414 ohm and 6.42 pF settled in 25.66 ns, against 28.74 ns for the design and 28.97 ns for the best two-pole sizing. The design does not sit at the decompressed optimum. It keeps Cc at 8 pF for the noise row, and `doc/model.rst` gives the comparison.
 
 ## Use
 
@@ -155,15 +157,16 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 
 `signoff/pending` lists every row that is not met and every check that cannot run:
 
-- `model_agreement` at tt, 18.0% against 15% (`doc/model.rst`).
-- The amplifier's own DC gain at the crossing of ff, 1.7 V, 125 C and low passives, 1939 against 2000 (`doc/crossings.rst`).
+- `model_agreement` at tt, 24.9% against 15% (`doc/model.rst`).
+- At the crossing of ss, 1.9 V and 125 C the frozen code 5 settles 6.56 ns later than code 8, and at ss, 1.7 V and -40 C with low passives code 13 settles 3.78 ns later than code 8 and its track loop keeps 38.8 degrees (`make settling`, `doc/crossings.rst`).
 - The noise bench at the crossing of ff, high passives and -40 C, where ngspice returns a NaN noise term (`doc/crossings.rst`).
 
 These are known and not rows:
 
-- The code-8 step at tt rings to +1.10 and -1.58 mV after the slew, outside the 0.8 mV bounds, and no trim unit tried did better.
-- At ss_hot a full-scale fall leaves about 0.75 mV of memory in the next held value, and its cause has not been isolated. The model has no state for it.
+- The code-8 step at tt overshoots by 14.3 mV at the end of the slew and comes back from above. The trim freezes code 9 at tt.
+- At ss_hot the held value after a full-scale rise is 0.79 mV below that of a repeat at 1.3 V at the frozen code, and a full-scale fall is remembered by 0.56 mV at code 8. The model has no state for it.
 - Mismatch of settling and INL is run at ss_hot only (`make mismatch`, `doc/mismatch.rst`).
 - The bootstrap's edges overshoot the supply by up to 0.13 V for a fraction of a nanosecond (`cells/sampler.sp`).
+- `make sine`, `make twopole` and `make crossings` have not been run since the bias lines were split.
 
 The design failures met so far are in `doc/failures.rst`, the datasheet is `doc/datasheet.rst`, and the review of the plan and of the circuits, with the test that covers each finding, is in `doc/design_review.rst`.
