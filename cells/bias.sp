@@ -40,9 +40,9 @@ xpdiode5 vbp5 vbp5 vdd vdd sky130_fd_pr__pfet_01v8 w=23.69 l=1 nf=1 ad=3.44 as=4
 * LOAD LINE
 * 80 uA at the same density, mirrored 11.34 times by M7. The density is low enough for
 * M5 to keep 0.2 V at ss, 1.7 V and -40 C, and for M7 at ss, 1.7 V and 125 C with 1.3 V
-* out. The degenerated sinks give 0.3% less current than nominal at tt, and the diodes
-* are 0.3% narrower than the ratio to put M5 and M7 back where the compensation and the
-* power were set.
+* out. The diodes are set on M5's and M7's currents at tt (407 and 907 uA), where the
+* compensation and the power were set, not on the ratios: the one-finger tail diode is
+* 1% narrower and the load diode 0.5% wider than its ratio.
 xpdiode7 vbp7 vbp7 vdd vdd sky130_fd_pr__pfet_01v8 w=96.19 l=1 nf=4 ad=13.95 as=16.74 pd=97.45 ps=116.9
 
 * LOAD LINE DECOUPLING
