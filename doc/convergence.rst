@@ -17,7 +17,8 @@ amplifier, Rz and Cc are extracted as in sign-off. The ``inl`` bench signs off
 as a trim search followed by the sequence, so its deck at code 8 is taken from
 ``benches/crossings.toml`` and is schematic.
 
-Every run below is on 3a2b936 at tt, one ngspice thread a run, with at most two
+These runs predate the separate bias lines of the tail and the load and have not
+been repeated since. Every run below is on 3a2b936 at tt, one ngspice thread a run, with at most two
 runs side by side.
 
 Maximum step

@@ -284,9 +284,9 @@ reviewed in the same way, with runs of the reviewer's own. E1 to E7 are below.
        device on the tail node. The solver sizes the fitted amplifier
        (``doc/model.rst``). The crossover now agrees within 0.6% and the phase margin
        within 0.5 degrees at every corner. ``model_agreement`` is still missed
-       (18.0% at tt) and is on the pending list.
+       (24.9% at tt) and is on the pending list.
      - ``model`` at every corner, printing ``crossover_error_pct``,
-       ``pm_error_deg`` and ``settle_error_pct`` (``signoff run`` of 21014ff);
+       ``pm_error_deg`` and ``settle_error_pct`` (``signoff run`` of 65db7c5);
        ``make twopole``; ``tests/test_model_fit.py``.
    * - E6
      - Settling and INL at the frozen code were never run under mismatch.
