@@ -2,7 +2,7 @@
 
 censettle is a trimmed flip-around track-and-hold hard macro on SKY130 (sky130A) for a 10-bit, 10 MS/s converter. One sampling capacitor takes the input in track and is flipped around a two-stage Miller amplifier in hold, so the amplifier's offset cancels and the feedback factor is close to one. The amplifier is compensated by doublet decompression: the nulling resistor puts the left-half-plane zero between the dominant and the first non-dominant pole, so that the held output can settle to 0.1% sooner than with the classic two-pole sizing. The resistor is trimmed by a 4-bit code on pins. The macro runs from 1.7 to 1.9 V at -40 to 125 C.
 
-The amplifier, the nulling resistor and the compensation capacitor are drawn (`layout/core.py`) and simulated from their extraction in every whole-circuit run; the sampler, the clock generator and the bias stay schematics with estimated wire loads. S1's n gate is bootstrapped, so its resistance stays flat over the input range at every corner. The one row of the specification that is still missed, `model_agreement`, is listed under "Open items". The tail and the second-stage load have bias lines of their own (`vbp5`, `vbp7`), so the output's steps do not move the tail current and the pair's operating point.
+The amplifier, the nulling resistor and the compensation capacitor are drawn (`layout/core.py`) and simulated from their extraction in every whole-circuit run; the sampler, the clock generator and the bias stay schematics with estimated wire loads. S1's n gate is bootstrapped, so its resistance stays flat over the input range at every corner. The tail and the second-stage load have bias lines of their own (`vbp5`, `vbp7`), so the output's steps do not move the tail current and the pair's operating point. The one row of the specification that is still missed, `model_agreement`, is listed under "Open items".
 
 ```
              phi1 (S1)              phi1e (S4)
