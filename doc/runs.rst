@@ -22,6 +22,14 @@ wire loads. signoff labels such a mixed run "schematic".
    * - Commit
      - Command
      - Result
+   * - d5c9d7a
+     - ``.ci/run`` in a clean clone beside ``../shared``, empty HOME, ``CI=true``,
+       8 cores
+     - Green in 1468 s. 488 tests passed. censettle ended SIGNOFF OPEN with
+       ``model_agreement`` its only open row (24.94%, on the pending list) and both
+       faults caught; its rows took 1157 s. ota, rtrim and ccomp ended SIGNOFF PASS.
+       In a clone with nothing beside it, ``signoff run signoff/ccomp.toml`` alone
+       passed with the lock check N/A.
    * - 65db7c5
      - ``signoff run signoff/censettle.toml``, 8 cores shared with ``make settling``
      - SIGNOFF OPEN: 21 of 22 rows met, ``model_agreement`` open at 24.94% (on the
