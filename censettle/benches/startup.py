@@ -17,7 +17,7 @@ HELD_BAND = 0.1e-3    # an eighth of the 0.8 mV settling band
 def ready(times, values, band):
     """First of times after which every value stays within band of the last one.
 
-    The bias lines ripple with the clock, so it is compared at the same phase of every period
+    The bias lines ripple with the clock, so each is compared at the same phase of every period
     (the read times), as the held output is.
     """
     times = np.asarray(times, dtype=float)

@@ -109,6 +109,18 @@ def worst_memory(moves):
     return largest(moves, "memory pairs")
 
 
+def report_reads(run):
+    """Read errors against each step's own final value and the repeat memories; returns
+    the worst read error with its sign."""
+    for direction, value in run.read_error.items():
+        report(f"read_error_{direction}_mv", value * 1e3)
+    worst = largest(run.read_error, "read errors")
+    report("read_error_mv", worst * 1e3)
+    for direction, value in repeat_memory(run.held).items():
+        report(f"repeat_memory_{direction}_mv", value * 1e3)
+    return worst
+
+
 def main():
     vdd = supply()
     table = read_table(run_folder() / "step.txt")
@@ -119,14 +131,11 @@ def main():
     for direction, response in run.responses.items():
         report(f"settle_{direction}_ns", run.settling[direction] * 1e9)
         report(f"margin_{direction}_ns", run.margin[direction] * 1e9)
-        report(f"read_error_{direction}_mv", run.read_error[direction] * 1e3)
         peaks = measure.extrema(response.time, response.voltage, response.final, response.t_start,
                                 response.t_end, count=2, prominence=1e-4, band=BAND)
         for number, (_, excursion) in enumerate(peaks, start=1):
             report(f"peak{number}_{direction}_mv", excursion * 1e3)
-    report("read_error_mv", largest(run.read_error, "read errors") * 1e3)
-    for direction, value in repeat_memory(run.held).items():
-        report(f"repeat_memory_{direction}_mv", value * 1e3)
+    report_reads(run)
     memories = memory(run.held)
     for direction, value in memories.items():
         report(f"memory_{direction}_mv", value * 1e3)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from censettle import deck, measure, trim
-from censettle.benches.step import analyse, largest, repeat_memory
+from censettle.benches.step import analyse, report_reads
 from censettle.stimulus import TRIM_PAIRS
 from censettle.waves import read_table, report
 
@@ -135,13 +135,7 @@ def main():
     # neither settling is no gain: an undecided figure must not pass
     gain = -np.inf if np.isinf(worst) else worst_mid - worst
     report("gain_over_mid_ns", gain * 1e9)
-    for direction, value in trimmed.read_error.items():
-        report(f"read_error_{direction}_mv", value * 1e3)
-    read_error = largest(trimmed.read_error, "read errors")
-    report("read_error_mv", read_error * 1e3)
-    report("read_error_abs_mv", abs(read_error) * 1e3)
-    for direction, value in repeat_memory(trimmed.held).items():
-        report(f"repeat_memory_{direction}_mv", value * 1e3)
+    report("read_error_abs_mv", abs(report_reads(trimmed)) * 1e3)
     report("ugf_hold_mhz", margins["hold"][0] / 1e6)
     report("pm_hold_deg", margins["hold"][1])
     report("ugf_track_mhz", margins["track"][0] / 1e6)
