@@ -31,9 +31,9 @@ xs1p b phi1b vin vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=4 ad=7.25 as=10.875 
 * xgateoff would see. The gate oxide of xs1n and xbot faces the channel at vin. The
 * three p devices on top have their n-well on top, because top rises above vdd and
 * would forward-bias a well tied to vdd.
-* Edges still overshoot for a fraction of a nanosecond: xprotect's drain-source reaches
-* 1.87 V at ss, 1.7 V and -40 C as gate falls, and bot dips below vss at the start of
-* track, which puts up to 0.13 V over the supply across xon's gate and source.
+* At 1.9 V some sampler devices see more than the supply: internal nodes of the
+* bottom-plate release logic below overshoot vdd at phi1 edges, and one floats below
+* vss through the hold. No bench bounds device voltages yet.
 * 2 pF against about 0.4 pF on gate
 xcboot0 top bot sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcboot1 top bot sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

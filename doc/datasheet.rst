@@ -62,7 +62,7 @@ Pins
      - Signal, 0.5 to 1.3 V
    * - ``vcm``
      - input
-     - Amplifier reference, 0.6 V
+     - Amplifier reference, 0.6 V through a 1 kohm source
    * - ``ibias``
      - input
      - 10 uA into the pin
@@ -97,6 +97,9 @@ Operating conditions
      - 0.5 to 1.3 V (0.8 V peak to peak around 0.9 V)
    * - Input source
      - 100 ohm or less, edges of 1 ns
+   * - Reference (vcm)
+     - 0.6 V through a 1 kohm source, as in the testbenches; no other source
+       impedance has been run
    * - Load
      - The converter's transmission gate and 1 pF
    * - Trim
@@ -262,5 +265,9 @@ Limitations
   (``doc/crossings.rst``).
 - The figures come from a mixed run: the sampler, the clock generator and the
   bias are schematics with estimated wire loads.
-- The bootstrap's edges overshoot the supply by up to 0.13 V for a fraction of a
-  nanosecond (``cells/sampler.sp``).
+- At 1.9 V some sampler devices see more than the supply: internal nodes of the
+  bottom-plate release logic overshoot vdd at phi1 edges, and one floats below vss
+  through the hold (``cells/sampler.sp``). No bench bounds the voltage across
+  devices, so the 1.95 V limit of censettle architecture, Ports, is not checked.
+- The absolute maximum of ``vin``, the power-up order and a source range for
+  ``vcm`` wider than 1 kohm are not stated yet.

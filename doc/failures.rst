@@ -981,3 +981,16 @@ slew and returns from above in 30.04 ns, while the model settles in 22.55 ns. Th
 shared line's kick may have cut M7's current in the rising slew and so damped the
 overshoot, but this was not checked. No change to the model has been tried for it
 yet.
+
+Device stress in the sampler understated (open)
+-----------------------------------------------
+
+The datasheet, the README and the sampler's comment said that the bootstrap's edges
+overshoot the supply by up to 0.13 V for a fraction of a nanosecond. That sentence
+came from probing the bootstrap's own devices (xprotect at ss, 1.7 V and -40 C, and
+xon at ff and 125 C, above). The release delay added in the same change was not
+probed at ff and 1.9 V, and its internal nodes go beyond the rails there: they
+overshoot vdd at phi1 edges, and one floats below vss through the hold. The
+sentence is replaced by one that gives no figure, and the missing check is the
+``device_stress`` row of the pending list. No bench bounds device voltages yet, and
+no change to the circuit has been tried.

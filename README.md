@@ -15,7 +15,7 @@ The amplifier, the nulling resistor and the compensation capacitor are drawn (`l
                                        n1 |  |
                                           +--Rz(code)--Cc--+ vout
  clk --> clkgen --> phi1 phi1e phi2 phi2e (and complements)
- ibias (10 uA) --> bias --> vbp5, vbp7 (ota), 5.1 pF on vcm
+ ibias (10 uA) --> bias --> vbp5, vbp7 (ota), 1.3 pF on vcm
 ```
 
 In track, S1 connects the bottom plate B to the input and S4 closes the amplifier around itself, so X sits at vcm plus the offset. S4 opens first, and S1 about 1 ns later. In hold, S3 flips B onto the output and the amplifier restores X, so the output equals the sampled input with the offset cancelled. The converter's switch is driven by `phi2e`, which falls before `phi2`, so the converter samples while the loop is still closed.
@@ -114,7 +114,7 @@ Python 3 with numpy and scipy runs the scripts, gdstk draws the layout, and pyte
 | `ccomp` | Compensation capacitor, 8 pF of `cap_mim_m3_1` in five plates |
 | `sampler` | Cs of 5.5 pF (`cap_mim_m3_1`, five plates), S1 (200/50 um) and S3 as transmission gates of `nfet_01v8_lvt` and `pfet_01v8`, S1's n gate bootstrapped from 2 pF of MIM charged to vdd in hold, S4 |
 | `clkgen` | Two-phase non-overlapping clock with the early phases `phi1e` and `phi2e`, complements and drivers, with estimated wiring on its inner nets |
-| `bias` | NMOS reference diode for the 10 uA input and ten sinks, each over 20 kohm of `res_high_po`, PMOS diodes of 20 uA for the tail line `vbp5` and 80 uA for the load line `vbp7`, 10.4 pF of MIM from `vbp7` to vdd, 1.3 pF of MIM on `vcm` |
+| `bias` | NMOS reference diode for the 10 uA input and ten sinks, each over 20 kohm of `res_high_po`, PMOS diodes of 20 uA for the tail line `vbp5` and 80 uA for the load line `vbp7`, 10.4 pF of MIM on `vbp7`, half to vdd and half to vss, 1.3 pF of MIM on `vcm` |
 
 The top level is `netlist/censettle.sp`, with the estimated wire loads between cells in `netlist/wires.sp`. The testbenches drive the macro through the fixture in `benches/fixture.sp`: supply, bias current and `vcm` through their source resistances, the input through 100 ohm with 1 ns edges, the clock through 100 ohm with 0.2 ns edges, and the converter's load as a transmission gate into 1 pF of MIM. Every whole-circuit testbench starts from a supply ramp.
 
@@ -130,7 +130,7 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 |---|---|---|
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
 | `vin` | input | Signal, 0.5 to 1.3 V |
-| `vcm` | input | Amplifier reference, 0.6 V |
+| `vcm` | input | Amplifier reference, 0.6 V through a 1 kohm source |
 | `ibias` | input | 10 uA into the pin |
 | `clk` | input | 10 MHz; high selects track |
 | `code3` to `code0` | input | Trim code, 1.8 V logic; 8 is the mid code |
@@ -160,13 +160,14 @@ The top level is `netlist/censettle.sp`, with the estimated wire loads between c
 - `model_agreement` at tt, 24.9% against 15% (`doc/model.rst`).
 - At the crossing of ss, 1.9 V and 125 C the frozen code 5 settles 6.56 ns later than code 8, and at ss, 1.7 V and -40 C with low passives code 13 settles 3.78 ns later than code 8 and its track loop keeps 38.8 degrees (`make settling`, `doc/crossings.rst`).
 - The noise bench at the crossing of ff, high passives and -40 C, where ngspice returns a NaN noise term (`doc/crossings.rst`).
+- `device_stress`: at 1.9 V some sampler devices see more than the supply. Internal nodes of the bottom-plate release logic overshoot vdd at phi1 edges, and one floats below vss through the hold (`cells/sampler.sp`). No bench bounds the voltage across devices against the 1.95 V of censettle architecture, Ports.
+- `pin_limits` and `vcm_source_range`: the datasheet states no absolute maximum of `vin` and no power-up order, and gives `vcm` only the 1 kohm source of the testbenches, where the same section asks for at least 0 to 1 kohm.
 
 These are known and not rows:
 
 - The code-8 step at tt overshoots by 14.3 mV at the end of the slew and comes back from above. The trim freezes code 9 at tt.
 - At ss_hot the held value after a full-scale rise is 0.79 mV below that of a repeat at 1.3 V at the frozen code, and a full-scale fall is remembered by 0.56 mV at code 8. The model has no state for it.
 - Mismatch of settling and INL is run at ss_hot only (`make mismatch`, `doc/mismatch.rst`).
-- The bootstrap's edges overshoot the supply by up to 0.13 V for a fraction of a nanosecond (`cells/sampler.sp`).
 - `make sine`, `make twopole` and `make crossings` have not been run since the bias lines were split.
 
 The design failures met so far are in `doc/failures.rst`, the datasheet is `doc/datasheet.rst`, and the review of the plan and of the circuits, with the test that covers each finding, is in `doc/design_review.rst`.
